@@ -1,0 +1,302 @@
+"""Capacitor sizing of the switched-capacitor integrator (architecture sections 5.1 to 5.3).
+
+Ratios and the finite-gain charge equation come from "Switched Capacitor Integrator Design and Simulations",
+section "Analysis of the SC Integrator". The -3 dB frequency is the lf bench's discrete formula (design review
+DR11, architecture section 6); the trim sub-units follow design review DR1. Run `python -m orctile.design.sizing`
+to write docs/sizing.md.
+"""
+from __future__ import annotations
+
+import math
+from fractions import Fraction
+from pathlib import Path
+from typing import NamedTuple
+
+import sympy as sp
+
+COMMAND = "python -m orctile.design.sizing"
+FS_HZ = 500e3  # clock frequency, architecture section 5
+POLE_HZ = 25e3  # integrator pole, reference section "Analysis of the SC Integrator"
+LF_GAIN = 2.5  # LF gain target, same section
+POLE_RATIO = 0.7304  # C_I/(C_F+C_I) to four places, as the reference prints it
+F3DB_TOL = 0.05 / 3  # one third of the 5 % pole tolerance, architecture section 5.1
+N_F_MAX = 40  # search bound on n_F
+N_I_PER_N_F_MAX = 10  # search bound on n_I: a <= 10/11 puts the pole far below 25 kHz
+CU_FF = 100.0  # unit capacitance, default inside 80..150 fF (architecture section 5.2)
+CU_RANGE_FF = (80.0, 150.0)  # architecture section 5.2
+SUBUNIT_MIN_FF = 10.0  # smallest trim sub-unit, architecture section 5.2
+SUBUNITS_PER_UNIT = 8  # sub-unit = C_u/8 (architecture section 5.3, DR1)
+CS_WHOLE_UNITS = 9  # C_S = 9 units + 4 fixed sub-units + trim bits (architecture section 5.3)
+CS_FIXED_SUBUNITS = 4
+TRIM_CODES = range(8)  # TRIM[2:0], bits of 1, 2 and 4 sub-units
+TRIM_NOMINAL = 4  # code 4 gives C_S = 10 units
+MIM_AREA_FF_UM2 = 1.5  # kit's cap_cmim area density (PCell parameter cmim_caspec 1.5m F/m^2)
+MIM_PERIM_FF_UM = 0.04  # kit's cap_cmim perimeter term (cmim_cpspec 40p F/m)
+GRID_UM = 0.005  # layout grid
+T_K = 300.0  # temperature for kT/C
+K_BOLTZMANN = 1.380649e-23  # J/K
+SWITCH_CJ_FF = 2.0  # estimate: drain junction of one static minimum-size HV switch
+K_DB_POINTS = (60, 70, 76, 80)  # op-amp gains for the finite-K table; 76 dB is the op-amp target (5.4)
+
+
+class SizingError(ValueError):
+    """A sizing number is off its target or outside the range where its formula holds."""
+
+
+class UnitCounts(NamedTuple):
+    n_f: int
+    n_s: int
+    n_i: int
+
+
+def pole_ratio_exact() -> sp.Expr:
+    """C_I/(C_F+C_I) = exp(-2 pi f_p / f_s): the pole at z = e^(sT), reference "Analysis of the SC Integrator"."""
+    return sp.exp(-2 * sp.pi * sp.Rational(int(POLE_HZ)) / sp.Rational(int(FS_HZ)))
+
+
+def check_pole_ratio(a: float, expected: float = POLE_RATIO) -> float:
+    """Return a when it rounds to `expected` at four places, else raise SizingError."""
+    if round(a, 4) != expected:
+        raise SizingError(f"pole ratio {a:.6f} does not round to {expected} at four places")
+    return a
+
+
+def pole_ratio() -> float:
+    return check_pole_ratio(float(pole_ratio_exact().evalf(20)))
+
+
+def cs_over_cf(gain: float = LF_GAIN) -> float:
+    """At K -> inf, H(1) = C_S/(C_F+C_I)/(1-a) = C_S/C_F, so C_S/C_F is the LF gain."""
+    return gain
+
+
+def ci_over_cs(a: float, gain: float = LF_GAIN) -> float:
+    # a = C_I/(C_F+C_I) gives C_I/C_F = a/(1-a); dividing by C_S/C_F = gain gives C_I/C_S
+    return a / ((1 - a) * gain)
+
+
+def f3db_hz(a: float, fs: float = FS_HZ) -> float:
+    """-3 dB frequency of b/(z - a): |e^(jwT) - a|^2 = 2 (1-a)^2 (lf bench formula, DR11)."""
+    if not 0 < a < 1:
+        raise SizingError(f"pole ratio {a} is outside (0, 1)")
+    cos_wt = (1 + a**2 - 2 * (1 - a) ** 2) / (2 * a)
+    if not -1 <= cos_wt <= 1:
+        raise SizingError(f"pole ratio {a} has no -3 dB point below fs/2 (cos(wT) = {cos_wt:.4f})")
+    return math.acos(cos_wt) * fs / (2 * math.pi)
+
+
+def choose_unit_counts(gain: float = LF_GAIN, pole_hz: float = POLE_HZ, tol: float = F3DB_TOL,
+                       n_f_max: int = N_F_MAX) -> UnitCounts:
+    """Fewest total units with n_S/n_F = gain exactly and |f3db - pole|/pole <= tol (architecture 5.1)."""
+    ratio = Fraction(gain).limit_denominator(1000)
+    found = []
+    for n_f in range(1, n_f_max + 1):
+        n_s = ratio * n_f
+        if n_s.denominator != 1:
+            continue
+        for n_i in range(1, N_I_PER_N_F_MAX * n_f + 1):
+            try:
+                err = abs(f3db_hz(n_i / (n_f + n_i)) - pole_hz) / pole_hz
+            except SizingError:
+                continue
+            if err <= tol:
+                found.append((n_f + int(n_s) + n_i, err, UnitCounts(n_f, int(n_s), n_i)))
+    if not found:
+        raise SizingError(f"no unit counts with n_F <= {n_f_max} meet the -3 dB tolerance")
+    return min(found)[2]
+
+
+def cs_units(code: int) -> float:
+    """C_S in units for TRIM[2:0] = code: 9 + (4 + code)/8 (architecture section 5.3, DR1)."""
+    if code not in TRIM_CODES:
+        raise SizingError(f"trim code {code} is outside 0..7")
+    return CS_WHOLE_UNITS + (CS_FIXED_SUBUNITS + code) / SUBUNITS_PER_UNIT
+
+
+def trim_table(gain: float = LF_GAIN) -> list[dict]:
+    """Per code: C_S units, ideal LF gain, change against nominal and step from the code below, in % of nominal."""
+    nominal = cs_units(TRIM_NOMINAL)
+    rows = []
+    for code in TRIM_CODES:
+        cs = cs_units(code)
+        step = None if code == 0 else (cs - cs_units(code - 1)) / nominal * 100
+        rows.append({"code": code, "cs_units": cs, "gain": gain * cs / nominal,
+                     "vs_nominal_pct": (cs / nominal - 1) * 100, "step_pct": step})
+    return rows
+
+
+def charge_equation_gain() -> tuple[sp.Expr, tuple[sp.Symbol, ...]]:
+    """H(z) solved from the reference's charge conservation t1 -> t2, with a parasitic C_P at node V2.
+
+    Node voltages of the reference: t1: V1 = Vin, V2 = 0, V3 = -Vout/K; t2: V1 = 0, V2 = V3 = -Vout/K.
+    C_P stands for what else hangs on V2 (the trim switches' junctions); C_P = 0 is the reference's equation.
+    """
+    K, cs, cf, ci, cp, z, vin, vout = sp.symbols("K C_S C_F C_I C_P z V_in V_out", positive=True)
+    vin1, vout1, vout2 = vin / z, vout / z, vout  # Vin(t1) = z^-1 Vin, Vout(t1) = z^-1 Vout, Vout(t2) = Vout
+    q1 = cs * (0 - vin1) + cf * (0 - 0) + ci * (-vout1 / K - vout1) + cp * 0
+    q2 = cs * (-vout2 / K - 0) + (cf + ci) * (-vout2 / K - vout2) + cp * (-vout2 / K)
+    h = sp.solve(sp.Eq(q1, q2), vout)[0] / vin
+    return sp.simplify(h), (K, cs, cf, ci, cp, z)
+
+
+def check_charge_equation() -> sp.Expr:
+    """H(1) from the charge equation must equal the closed form K C_S / (C_S + C_P + (K+1) C_F)."""
+    h, (K, cs, cf, ci, cp, z) = charge_equation_gain()
+    closed_h = K * cs / ((cs + cp + (K + 1) * (cf + ci)) * z - (K + 1) * ci)
+    h1 = sp.simplify(h.subs(z, 1))
+    if sp.simplify(h - closed_h) != 0 or sp.simplify(h1 - K * cs / (cs + cp + (K + 1) * cf)) != 0:
+        raise SizingError(f"charge equation gives H(z) = {h}, not the closed form")
+    return h1
+
+
+def lf_gain(K: float, cs: float, cf: float, ci: float, cp: float = 0.0) -> float:
+    """H(1) of K C_S / ([C_S + C_P + (K+1)(C_F+C_I)] z - (K+1) C_I) = K C_S / (C_S + C_P + (K+1) C_F)."""
+    return K * cs / ((cs + cp + (K + 1) * (cf + ci)) - (K + 1) * ci)
+
+
+def pole_a(K: float, cs: float, cf: float, ci: float, cp: float = 0.0) -> float:
+    """Pole of the finite-K transfer function: (K+1) C_I / (C_S + C_P + (K+1)(C_F+C_I))."""
+    return (K + 1) * ci / (cs + cp + (K + 1) * (cf + ci))
+
+
+def ktc_uvrms(c_ff: float, t_k: float = T_K) -> float:
+    """Sampled kT/C noise sqrt(kT/C) in uVrms."""
+    return math.sqrt(K_BOLTZMANN * t_k / (c_ff * 1e-15)) * 1e6
+
+
+def check_unit_ff(cu_ff: float) -> float:
+    """C_u inside 80..150 fF and a sub-unit C_u/8 of at least 10 fF (architecture section 5.2)."""
+    lo, hi = CU_RANGE_FF
+    if not lo <= cu_ff <= hi or cu_ff / SUBUNITS_PER_UNIT < SUBUNIT_MIN_FF:
+        raise SizingError(f"unit {cu_ff} fF is outside {lo}..{hi} fF or its sub-unit is below {SUBUNIT_MIN_FF} fF")
+    return cu_ff
+
+
+def mim_side_um(c_ff: float) -> float:
+    """Side s of a square cap_cmim: area term s^2 plus perimeter term 4 s, rounded to the layout grid."""
+    s = (-4 * MIM_PERIM_FF_UM + math.sqrt((4 * MIM_PERIM_FF_UM) ** 2 + 4 * MIM_AREA_FF_UM2 * c_ff)) / (
+        2 * MIM_AREA_FF_UM2)
+    return round(round(s / GRID_UM) * GRID_UM, 3)
+
+
+def mim_ff(side_um: float) -> float:
+    return MIM_AREA_FF_UM2 * side_um**2 + MIM_PERIM_FF_UM * 4 * side_um
+
+
+def trim_junction_shift(K: float, cu_ff: float = CU_FF, cj_ff: float = SWITCH_CJ_FF) -> tuple[float, float]:
+    """Worst case: all three trim plates on V2, each with two switch drains. Returns (C_P fF, gain shift)."""
+    cp_ff = 3 * 2 * cj_ff
+    n = choose_unit_counts()
+    cs, cf, ci = (x * cu_ff for x in (n.n_s, n.n_f, n.n_i))
+    return cp_ff, lf_gain(K, cs, cf, ci, cp_ff) / lf_gain(K, cs, cf, ci) - 1
+
+
+def report(cu_ff: float = CU_FF) -> str:
+    check_unit_ff(cu_ff)
+    check_charge_equation()
+    a = pole_ratio()
+    n = choose_unit_counts()
+    a_units = n.n_i / (n.n_f + n.n_i)
+    f_units, f_ideal = f3db_hz(a_units), f3db_hz(a)
+    sub_ff = cu_ff / SUBUNITS_PER_UNIT
+    cs_ff = n.n_s * cu_ff
+    side, sub_side = mim_side_um(cu_ff), mim_side_um(sub_ff)
+    k76 = 10 ** (76 / 20)
+    cp_ff, shift = trim_junction_shift(k76, cu_ff)
+    lines = [
+        f"<!-- generated by `{COMMAND}`; do not edit -->",
+        "# Integrator sizing",
+        "",
+        'Ratios and the charge equation: "Switched Capacitor Integrator Design and Simulations", section '
+        '"Analysis of the SC Integrator". Counts, trim and unit: architecture sections 5.1 to 5.3; -3 dB formula '
+        "of the lf bench (architecture section 6, design review DR11).",
+        "",
+        "## Ratios",
+        "",
+        "| quantity | value | rule |",
+        "|---|---|---|",
+        f"| a = C_I/(C_F+C_I) | {a:.6f} (rounds to {POLE_RATIO}) | exp(-2 pi 25 kHz / 500 kHz) |",
+        f"| C_S/C_F | {cs_over_cf():.4f} | LF gain = C_S/C_F at K -> inf |",
+        f"| C_I/C_S | {ci_over_cs(a):.4f} | a / ((1-a) 2.5) |",
+        "",
+        "## Unit counts",
+        "",
+        f"Rule: fewest total units (n_F <= {N_F_MAX}) with n_S/n_F = 2.5 exactly and |f3db - 25 kHz| / 25 kHz "
+        f"<= 5 %/3 = {F3DB_TOL * 100:.2f} %, f3db from cos(wT) = (1 + a^2 - 2(1-a)^2)/(2a), f3db = acos(.) fs/(2 pi).",
+        "",
+        "| case | n_F | n_S | n_I | a | f3db_khz | error |",
+        "|---|---|---|---|---|---|---|",
+        f"| chosen | {n.n_f} | {n.n_s} | {n.n_i} | {a_units:.4f} | {f_units / 1e3:.2f} | "
+        f"{(f_units / POLE_HZ - 1) * 100:+.2f} % |",
+        f"| ideal a | | | | {a:.4f} | {f_ideal / 1e3:.2f} | {(f_ideal / POLE_HZ - 1) * 100:+.2f} % |",
+        "",
+        "## Trim (TRIM[2:0] on C_S)",
+        "",
+        f"Sub-unit C_u/8; C_S = 9 units + 4 fixed sub-units + bits of 1, 2, 4 sub-units; nominal code {TRIM_NOMINAL}.",
+        "",
+        "| code | C_S units | LF gain (K -> inf) | vs nominal | step |",
+        "|---|---|---|---|---|",
+    ]
+    for row in trim_table():
+        step = "" if row["step_pct"] is None else f"{row['step_pct']:.2f} %"
+        lines.append(f"| {row['code']} | {row['cs_units']:.3f} | {row['gain']:.5f} | "
+                     f"{row['vs_nominal_pct']:+.2f} % | {step} |")
+    lines += [
+        "",
+        f"## Finite op-amp gain ({n.n_f}/{n.n_s}/{n.n_i} units)",
+        "",
+        "H(1) = K C_S / (C_S + (K+1) C_F); pole (K+1) C_I / (C_S + (K+1)(C_F+C_I)); "
+        "the closed form equals the sympy solution of the charge equation.",
+        "",
+        "| K_db | K | LF gain | gain error | a | f3db_khz |",
+        "|---|---|---|---|---|---|",
+    ]
+    for k_db in K_DB_POINTS:
+        K = 10 ** (k_db / 20)
+        g = lf_gain(K, n.n_s, n.n_f, n.n_i)
+        pa = pole_a(K, n.n_s, n.n_f, n.n_i)
+        lines.append(f"| {k_db} | {K:.0f} | {g:.5f} | {(g / LF_GAIN - 1) * 100:+.4f} % | {pa:.5f} | "
+                     f"{f3db_hz(pa) / 1e3:.2f} |")
+    lines += [
+        "",
+        "## Unit capacitor",
+        "",
+        f"C_u = {cu_ff:g} fF (parameter, inside 80..150 fF). MIM density of the kit's cap_cmim: "
+        f"{MIM_AREA_FF_UM2} fF/um^2 plus {MIM_PERIM_FF_UM} fF/um of perimeter; square side solved from "
+        f"{MIM_AREA_FF_UM2} s^2 + {4 * MIM_PERIM_FF_UM:g} s = C and rounded to the {GRID_UM * 1e3:g} nm grid.",
+        "",
+        "| capacitor | C_ff | side_um | C at that side, fF | kT/C at 300 K, uVrms |",
+        "|---|---|---|---|---|",
+        f"| unit C_u | {cu_ff:g} | {side:.3f} | {mim_ff(side):.2f} | {ktc_uvrms(cu_ff):.1f} |",
+        f"| sub-unit C_u/8 | {sub_ff:g} | {sub_side:.3f} | {mim_ff(sub_side):.2f} | {ktc_uvrms(sub_ff):.1f} |",
+        f"| C_S = {n.n_s} C_u | {cs_ff:g} | | | {ktc_uvrms(cs_ff):.1f} |",
+        "",
+        f"A larger unit lowers kT/C as 1/sqrt(C) and grows area as C; {cu_ff:g} fF keeps the sub-unit at "
+        f"{sub_ff:g} fF, above the {SUBUNIT_MIN_FF:g} fF floor.",
+        "",
+        "## Trim LSB error budget",
+        "",
+        f"LSB = one sub-unit = {sub_ff:g} fF = {100 / (n.n_s * SUBUNITS_PER_UNIT):.2f} % of C_S; after trim the "
+        f"quantization error is at most half of it, {50 / (n.n_s * SUBUNITS_PER_UNIT):.3f} %. Each trim plate "
+        f"carries the drains of two static minimum-size switches (to V2 and to VREF), estimated at "
+        f"{SWITCH_CJ_FF:g} fF each (parameter): {2 * SWITCH_CJ_FF:g} fF, "
+        f"{2 * SWITCH_CJ_FF / sub_ff * 100:.0f} % of the LSB, if it carried signal charge. It does not: "
+        "with its bit at 0 the plate sits at VREF, a fixed node; with its bit at 1 it sits at V2, which the charge "
+        "equation holds at the reference in phi and at -Vout/K in phi-bar, so the junctions enter as C_P in "
+        "H(1) = K C_S / (C_S + C_P + (K+1) C_F). With all three plates on V2 "
+        f"(C_P = {cp_ff:g} fF) at K = 76 dB the LF gain moves by {shift * 100:+.5f} %. The switch gates are static, "
+        "so they inject no charge in operation.",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main(path: Path | None = None) -> Path:
+    path = path or Path(__file__).resolve().parents[2] / "docs" / "sizing.md"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(report())
+    return path
+
+
+if __name__ == "__main__":
+    main()
