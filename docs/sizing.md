@@ -26,14 +26,14 @@ Sub-unit C_u/8; C_S = 9 units + 4 fixed sub-units + bits of 1, 2, 4 sub-units; n
 
 | code | C_S units | LF gain (K -> inf) | vs nominal | step |
 |---|---|---|---|---|
-| 0 | 9.500 | 2.3750 | -5.00 % |  |
-| 1 | 9.625 | 2.4062 | -3.75 % | 1.25 % |
-| 2 | 9.750 | 2.4375 | -2.50 % | 1.25 % |
-| 3 | 9.875 | 2.4688 | -1.25 % | 1.25 % |
-| 4 | 10.000 | 2.5000 | +0.00 % | 1.25 % |
-| 5 | 10.125 | 2.5312 | +1.25 % | 1.25 % |
-| 6 | 10.250 | 2.5625 | +2.50 % | 1.25 % |
-| 7 | 10.375 | 2.5938 | +3.75 % | 1.25 % |
+| 0 | 9.500 | 2.37500 | -5.00 % |  |
+| 1 | 9.625 | 2.40625 | -3.75 % | 1.25 % |
+| 2 | 9.750 | 2.43750 | -2.50 % | 1.25 % |
+| 3 | 9.875 | 2.46875 | -1.25 % | 1.25 % |
+| 4 | 10.000 | 2.50000 | +0.00 % | 1.25 % |
+| 5 | 10.125 | 2.53125 | +1.25 % | 1.25 % |
+| 6 | 10.250 | 2.56250 | +2.50 % | 1.25 % |
+| 7 | 10.375 | 2.59375 | +3.75 % | 1.25 % |
 
 ## Finite op-amp gain (4/10/11 units)
 
@@ -60,4 +60,4 @@ A larger unit lowers kT/C as 1/sqrt(C) and grows area as C; 100 fF keeps the sub
 
 ## Trim LSB error budget
 
-LSB = one sub-unit = 12.5 fF = 1.25 % of C_S; after trim the quantization error is at most half of it, 0.625 %. Each trim plate carries the drains of two static minimum-size switches (to V2 and to VREF), estimated at 2 fF each (parameter): 4 fF, 32 % of the LSB, if it carried signal charge. It does not: the plate sits at V2, which the charge equation holds at the reference in phi and at -Vout/K in phi-bar, so the junctions enter as C_P in H(1) = K C_S / (C_S + C_P + (K+1) C_F). With all three plates on V2 (C_P = 12 fF) at K = 76 dB the LF gain moves by -0.00048 %. The switch gates are static, so they inject no charge in operation.
+LSB = one sub-unit = 12.5 fF = 1.25 % of C_S; after trim the quantization error is at most half of it, 0.625 %. Each trim plate carries the drains of two static minimum-size switches (to V2 and to VREF), estimated at 2 fF each (parameter): 4 fF, 32 % of the LSB, if it carried signal charge. It does not: with its bit at 0 the plate sits at VREF, a fixed node; with its bit at 1 it sits at V2, which the charge equation holds at the reference in phi and at -Vout/K in phi-bar, so the junctions enter as C_P in H(1) = K C_S / (C_S + C_P + (K+1) C_F). With all three plates on V2 (C_P = 12 fF) at K = 76 dB the LF gain moves by -0.00048 %. The switch gates are static, so they inject no charge in operation.
