@@ -58,7 +58,7 @@ class Tech:
         root = kit_root(self.kit, self.pdk_root)
         try:
             self.rules = json.loads(_need(root / TECH_JSON).read_text())["techParams"]
-        except (json.JSONDecodeError, KeyError) as err:
+        except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as err:
             raise KitError(f"kit file {root / TECH_JSON} has no readable techParams: {err}") from err
         text = _need(root / LAYER_PROPS).read_text()
         self.layers = {}
