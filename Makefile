@@ -1,0 +1,48 @@
+# Orctile: every flow step is a target (architecture sections 3 and 10).
+#   make         main job: set-up, layouts, netlists, reports, signoff on everything built so far
+#   make test    the tests: pytest, then the same signoff runs
+# Needs PDK_ROOT (the folder holding ihp-sg13g2) and the signoff command on PATH.
+
+PYTHON3 ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup layouts netlists reports test pytest signoff-primitives pending clean
+
+all: setup layouts netlists reports signoff-primitives pending
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON3) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[dev]'
+	touch $@
+
+# GDS of every cell into build/gds (never committed); budget: under 60 s for all
+layouts: setup
+	$(PY) -m orctile layouts --out build/gds
+
+# SPICE subcircuits of the generated cells (committed; line 1 names the generator)
+netlists: setup
+	$(PY) -m orctile netlists --out netlists
+
+# generated reports (committed; line 1 names the command)
+reports: setup
+	$(PY) -m orctile.design.sizing
+
+signoff-primitives: layouts netlists
+	signoff run signoff/primitives.toml
+
+pending:
+	@echo "== signoff/pending (open items)"
+	@cat signoff/pending
+
+pytest: setup layouts
+	$(PY) -m pytest -q
+
+test: pytest signoff-primitives
+
+clean:
+	rm -rf build

@@ -1,0 +1,5 @@
+import sys
+
+from orctile.cli import main
+
+sys.exit(main())
