@@ -45,7 +45,7 @@ def cut_positions(lo: float, hi: float, size: float, space: float, enclosure: fl
     """Lower edges of as many cuts of `size` as fit in [lo, hi] with `enclosure` at both ends and
     `space` between, centred; returns [] when not even one fits."""
     room = hi - lo - 2 * enclosure
-    n = int((room + space) // (size + space) + 1e-9)
+    n = int((room + space) / (size + space) + 1e-6)  # 1e-6 absorbs float error at an exact fit
     if n < 1:
         return []
     pitch = size + space

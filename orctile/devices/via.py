@@ -60,9 +60,7 @@ def via_enclosure(via: str) -> float:
 
 
 def _positions(lo: float, hi: float, size: float, space: float, enclosure: float) -> list[float]:
-    # a tenth of the grid absorbs float error where the cuts fill the box exactly; every length is on
-    # the 5 nm grid, so it can never admit a cut that does not fit
-    return cut_positions(lo, hi + tech().grid / 10, size, space, enclosure)
+    return cut_positions(lo, hi, size, space, enclosure)
 
 
 def cut_boxes(via: str, x1: float, y1: float, x2: float, y2: float) -> list[tuple[float, float, float, float]]:
