@@ -112,3 +112,20 @@ def test_tgate_spice_matches_parameters():
 def test_tgate_refuses_a_width_of_partial_fingers():
     with pytest.raises(ValueError, match="whole number"):
         Tgate(10.0, 21.0, 0.45, 0.40, 2.5)
+
+
+def test_tap_refuses_an_unknown_kind_and_a_box_with_no_contact():
+    from orctile.devices.tap import tap
+    cell = new_layout().create_cell("t")
+    with pytest.raises(ValueError, match="neither"):
+        tap(cell, "xtap", 0, 0, 1, 1)
+    with pytest.raises(ValueError, match="holds no contact"):
+        tap(cell, "ptap", 0, 0, 0.295, 1)  # 0.005 um short of Cnt.a + 2 Cnt.c
+
+
+def test_tap_box_exactly_one_contact_wide_holds_one_column(tmp_path):
+    from orctile.devices.tap import tap
+    layout = new_layout()
+    cell = layout.create_cell("t")
+    tap(cell, "ptap", 0, 0, 0.30, 0.30)  # Cnt.a + 2 Cnt.c exactly
+    assert region(layout, cell, "Cont").count() == 1

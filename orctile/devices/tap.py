@@ -33,7 +33,7 @@ def tap(cell: kdb.Cell, kind: str, x1: float, y1: float, x2: float, y2: float, w
         raise ValueError(f"tap kind '{kind}' is neither ptap nor ntap")
     t = tech()
     enc = t.rule("Cnt.c")
-    if min(x2 - x1, y2 - y1) < t.rule("Cnt.a") + 2 * enc:
+    if round(min(x2 - x1, y2 - y1) - t.rule("Cnt.a") - 2 * enc, 6) < 0:
         raise ValueError(f"{kind} box {x2 - x1:.3f} x {y2 - y1:.3f} um holds no contact")
     rect(cell, "Activ", x1, y1, x2, y2)
     if contacts(cell, x1, y1, x2, y2, enc) == 0:
