@@ -8,9 +8,9 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup layouts netlists reports test pytest signoff-primitives pending clean
+.PHONY: all setup layouts netlists reports test pytest signoff-primitives table pending clean
 
-all: setup layouts netlists reports signoff-primitives pending
+all: setup layouts netlists reports signoff-primitives table pending
 
 setup: $(VENV)/.installed
 
@@ -34,6 +34,10 @@ reports: setup
 
 signoff-primitives: layouts netlists
 	signoff run signoff/primitives.toml
+
+table:
+	@echo "== specification table of the primitives (signoff run signoff/primitives.toml)"
+	@cat build/signoff/primitives/spec/table.md
 
 pending:
 	@echo "== signoff/pending (open items)"

@@ -1,0 +1,32 @@
+# Review table
+
+Each finding of the plan's design review (design review of the Orctile plan, findings DR1 to DR12) and each case
+of the second review, with the test, bench or run that covers it by name, or "open" where its part is not built
+yet. Open parts stand in signoff/pending.
+
+## Design review
+
+| id | finding | covered by | state |
+|---|---|---|---|
+| DR1 | trim steps need sub-units of C_u/8 | tests/test_sizing.py: test_cs_units_of_trim_codes (9.5 and 10.375 units at codes 0 and 7), test_every_trim_step_is_1_25_percent_of_nominal, test_trim_code_outside_0_to_7_raises; docs/sizing.md trim table | sizing covered; the trim sub-array's layout check and the C_S fault are open (cap_array and sc_integrator not built) |
+| DR2 | rows with samples are judged at tt only | signoff/primitives.toml: every row without samples runs at tt, slow_hot and fast_cold (the report lists all three, docs/primitives.md) | open for the integrator (signoff/integrator.toml not written) |
+| DR3 | loop bench has no DC operating point | loop bench with its vout_op window and a test with an op point outside it | open (opamp_miller not built) |
+| DR4 | PM reading wraps at +-180 deg | measure/loop.py tests incl. a three-pole loop at -20 deg; the Miller fault | open |
+| DR5 | the C_S fault can't be planted in sizing | fault patch on group counts and cells/sc_integrator.spice together | open |
+| DR6 | capacitor mismatch comes from the kit's mismatch libraries | lf report's spread of gain_untrimmed over 30 samples | open |
+| DR7 | CI budget on 2 cores | docs/budget.md (make test on 8 cores and under taskset -c 0,1) | covered for what is built; the integrator's budgets are open |
+| DR8 | supply figure sign | supply bench test on a known resistor | open |
+| DR9 | SFDR band included DC | measure/fft.py test: tone + DC + -70 dB third harmonic gives 70 dB | open |
+| DR10 | noise plan missed kT/C and repeatability | noise bench static-case match and report | open |
+| DR11 | the pole defined two ways | tests/test_sizing.py: test_f3db_of_chosen_units_is_24_88_khz, test_f3db_of_ideal_ratio_is_25_21_khz, test_f3db_matches_numeric_solve (scipy brentq on the magnitude), test_unit_counts_are_4_10_11 | covered |
+| DR12 | trim search has no end-of-range behaviour | trim test with a gain curve that never enters the window | open (design/trim.py not built) |
+
+Note on DR11: the -3 dB frequency of 4/10/11 units is 24881.6 Hz (cos wT = 157/165), which the plan writes as
+24.87 kHz by truncation; the sizing report and its test give 24.88 kHz, the same value rounded.
+
+## Second review (cases found by reading the plan)
+
+| case | what held | shortest run | state |
+|---|---|---|---|
+| 1: no load on VOUT | A two-pole loop that just passes 55 deg has its output pole at 1.43 times the crossover; with that pole moved down 5 or 6 times by a heavier load the crossover falls to 0.56 or 0.51 times and the phase margin to 27 or 25 deg, so the case holds for the plan. | `python benches/study/second_review.py` at commit 6d25d71, case1 lines | not built yet: the rule stands in signoff/pending (integrator:spec:vout_load, integrator:spec:phase_margin): VOUT load range 0 to 5 pF; the lf, sine and loop benches run at both ends and print the worst figure |
+| 2: fit bench reads an exact z-domain integrator as the s model | The ideal integrator (a = 11/15, unity DC gain) held for one 2 us period reads 0.7025 at -45.8 deg at 25 kHz; the z model b z/(z-a) gives 0.7054 at -36.8 deg and the s model 0.7071 at -45.0 deg: 0.011 from s against 0.11 from z, so follows_s would be true. Multiplying the z model by the hold, sinc(fT) with a T/2 delay, leaves under 1e-5 (printed as 0.00000). With the reference's one-period delay, b/(z-a), the hold moves the z model by the same 0.11. | `python benches/study/second_review.py` at commit 6d25d71, case2 lines; tests/test_hold.py: test_held_integrator_follows_z_times_hold_not_z | not built yet: orctile/measure/hold.py gives the hold response and the held waveform's phasor; the fit bench must multiply its z model by hold_response before fitting and scoring (signoff/pending: integrator:spec:fit_f3db) |
