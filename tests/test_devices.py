@@ -77,15 +77,20 @@ def test_mos_spice_matches_parameters():
 @pytest.mark.parametrize("args,what", [
     (("xmos", 1.0, 0.45, 1), "neither"),
     (("nmos", 1.0, 0.45, 0), "fingers"),
-    (("nmos", 0.25, 0.45, 1), "finger width"),      # below the kit's 0.30 um
-    (("nmos", 10.5, 0.45, 1), "finger width"),      # above the kit's 10 um
-    (("nmos", 1.0, 0.40, 1), "length"),             # below the HV NMOS 0.45 um
+    (("nmos", 0.295, 0.45, 1), "finger width"),     # one grid step below the kit's 0.30 um
+    (("nmos", 10.005, 0.45, 1), "finger width"),    # one grid step above the kit's 10 um
+    (("nmos", 1.0, 0.445, 1), "length"),            # one grid step below the HV NMOS 0.45 um
     (("pmos", 1.0, 0.395, 1), "length"),            # below the HV PMOS 0.40 um
     (("nmos", 1.003, 0.45, 1), "grid"),
 ])
 def test_mos_refuses_what_the_kit_does_not_allow(args, what):
     with pytest.raises(ValueError, match=what):
         Mos(*args)
+
+
+@pytest.mark.parametrize("args", [("nmos", 0.30, 0.45, 1), ("nmos", 10.0, 0.45, 1), ("pmos", 0.30, 0.40, 1)])
+def test_mos_at_the_kit_limits_is_drawn(args):
+    assert Mos(*args).cell(new_layout()).bbox().width() > 0
 
 
 def test_tgate_gds_has_one_nmos_and_one_pmos_of_the_sizes(tmp_path):
