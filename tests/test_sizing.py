@@ -13,8 +13,6 @@ from scipy.optimize import brentq
 
 from orctile.design import sizing
 from orctile.design.sizing import (
-    MIM_AREA_FF_UM2,
-    MIM_PERIM_FF_UM,
     SizingError,
     check_charge_equation,
     check_pole_ratio,
@@ -143,7 +141,8 @@ def test_unit_at_range_ends_passes(cu_ff):
 
 def test_mim_side_of_100_ff_gives_100_ff():
     s = mim_side_um(100)
-    assert s * s * MIM_AREA_FF_UM2 + 4 * s * MIM_PERIM_FF_UM == pytest.approx(100, abs=0.5)
+    # hand calculation with the kit's typical cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of perimeter
+    assert s * s * 1.5 + 4 * s * 0.04 == pytest.approx(100, abs=0.5)
 
 
 def test_report_first_line_names_the_command():

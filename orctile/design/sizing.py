@@ -14,6 +14,9 @@ from typing import NamedTuple
 
 import sympy as sp
 
+from orctile.devices.mim import MimUnit, cmim_model
+from orctile.tech import tech
+
 COMMAND = "python -m orctile.design.sizing"
 FS_HZ = 500e3  # clock frequency, architecture section 5
 POLE_HZ = 25e3  # integrator pole, reference section "Analysis of the SC Integrator"
@@ -30,9 +33,6 @@ CS_WHOLE_UNITS = 9  # C_S = 9 units + 4 fixed sub-units + trim bits (architectur
 CS_FIXED_SUBUNITS = 4
 TRIM_CODES = range(8)  # TRIM[2:0], bits of 1, 2 and 4 sub-units
 TRIM_NOMINAL = 4  # code 4 gives C_S = 10 units
-MIM_AREA_FF_UM2 = 1.5  # kit's cap_cmim area density (PCell parameter cmim_caspec 1.5m F/m^2)
-MIM_PERIM_FF_UM = 0.04  # kit's cap_cmim perimeter term (cmim_cpspec 40p F/m)
-GRID_UM = 0.005  # layout grid
 T_K = 300.0  # temperature for kT/C
 K_BOLTZMANN = 1.380649e-23  # J/K
 SWITCH_CJ_FF = 2.0  # estimate: drain junction of one static minimum-size HV switch
@@ -173,14 +173,13 @@ def check_unit_ff(cu_ff: float) -> float:
 
 
 def mim_side_um(c_ff: float) -> float:
-    """Side s of a square cap_cmim: area term s^2 plus perimeter term 4 s, rounded to the layout grid."""
-    s = (-4 * MIM_PERIM_FF_UM + math.sqrt((4 * MIM_PERIM_FF_UM) ** 2 + 4 * MIM_AREA_FF_UM2 * c_ff)) / (
-        2 * MIM_AREA_FF_UM2)
-    return round(round(s / GRID_UM) * GRID_UM, 3)
+    """Side of the square cap_cmim unit nearest to c_ff on the layout grid (orctile.devices.mim)."""
+    return MimUnit.for_ff(c_ff).w
 
 
 def mim_ff(side_um: float) -> float:
-    return MIM_AREA_FF_UM2 * side_um**2 + MIM_PERIM_FF_UM * 4 * side_um
+    """Model capacitance of a square cap_cmim of this side (the kit's typical capacitor section)."""
+    return cmim_model().c_ff(side_um, side_um)
 
 
 def trim_junction_shift(K: float, cu_ff: float = CU_FF, cj_ff: float = SWITCH_CJ_FF) -> tuple[float, float]:
@@ -201,6 +200,7 @@ def report(cu_ff: float = CU_FF) -> str:
     sub_ff = cu_ff / SUBUNITS_PER_UNIT
     cs_ff = n.n_s * cu_ff
     side, sub_side = mim_side_um(cu_ff), mim_side_um(sub_ff)
+    mim = cmim_model()
     k76 = 10 ** (76 / 20)
     cp_ff, shift = trim_junction_shift(k76, cu_ff)
     lines = [
@@ -262,8 +262,9 @@ def report(cu_ff: float = CU_FF) -> str:
         "## Unit capacitor",
         "",
         f"C_u = {cu_ff:g} fF (parameter, inside 80..150 fF). MIM density of the kit's cap_cmim: "
-        f"{MIM_AREA_FF_UM2} fF/um^2 plus {MIM_PERIM_FF_UM} fF/um of perimeter; square side solved from "
-        f"{MIM_AREA_FF_UM2} s^2 + {4 * MIM_PERIM_FF_UM:g} s = C and rounded to the {GRID_UM * 1e3:g} nm grid.",
+        f"{mim.area_ff_um2:g} fF/um^2 plus {mim.perimeter_ff_um:g} fF/um of perimeter, read from the kit's "
+        f"cap_cmim model; square side solved from {mim.area_ff_um2:g} s^2 + {4 * mim.perimeter_ff_um:g} s = C "
+        f"and taken to the {tech().grid * 1e3:g} nm grid point nearest in capacitance.",
         "",
         "| capacitor | C_ff | side_um | C at that side, fF | kT/C at 300 K, uVrms |",
         "|---|---|---|---|---|",

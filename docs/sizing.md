@@ -48,7 +48,7 @@ H(1) = K C_S / (C_S + (K+1) C_F); pole (K+1) C_I / (C_S + (K+1)(C_F+C_I)); the c
 
 ## Unit capacitor
 
-C_u = 100 fF (parameter, inside 80..150 fF). MIM density of the kit's cap_cmim: 1.5 fF/um^2 plus 0.04 fF/um of perimeter; square side solved from 1.5 s^2 + 0.16 s = C and rounded to the 5 nm grid.
+C_u = 100 fF (parameter, inside 80..150 fF). MIM density of the kit's cap_cmim: 1.5 fF/um^2 plus 0.04 fF/um of perimeter, read from the kit's cap_cmim model; square side solved from 1.5 s^2 + 0.16 s = C and taken to the 5 nm grid point nearest in capacitance.
 
 | capacitor | C_ff | side_um | C at that side, fF | kT/C at 300 K, uVrms |
 |---|---|---|---|---|
