@@ -1,8 +1,9 @@
 """Via arrays between neighbouring metals: Via1 to Via4 and TopVia1.
 
 Every number is read through tech() by its name in "SG13G2 Open Source Layout Rules", sections 5.17
-Metal(n=2-5), 5.19 Via1, 5.20 Via(n=2-4) and 5.21 TopVia1. The cuts are drawn here; the metal boxes
-below and above are the caller's, who keeps them at least via_enclosure(via) around the box it passes.
+Metal(n=2-5), 5.19 Via1, 5.20 Via(n=2-4) and 5.21 TopVia1. The cuts are drawn here, each at least
+via_enclosure(via) inside the box the caller passes; the metals below and above are the caller's and must
+cover that box.
 """
 from __future__ import annotations
 
