@@ -36,6 +36,18 @@ def rect(cell: kdb.Cell, name: str, x1: float, y1: float, x2: float, y2: float,
     return box
 
 
+def round_um(x: float) -> float:
+    """A computed length in um rounded to 0.1 nm, so sums of rule values compare and print cleanly."""
+    return round(x, 4)
+
+
+def label_box(cell: kdb.Cell, metal: str, text: str, box: tuple[float, float, float, float]) -> None:
+    """A port label at the centre of a metal box (x1, y1, x2, y2 in um), on the grid point below it."""
+    t = tech()
+    x1, y1, x2, y2 = box
+    label(cell, metal, text, t.snap((x1 + x2) / 2, up=False), t.snap((y1 + y2) / 2, up=False))
+
+
 def label(cell: kdb.Cell, metal: str, text: str, x: float, y: float) -> None:
     """A port label as text on the metal's text purpose (found by LVS in the top cell)."""
     cell.shapes(layer_index(cell.layout(), metal, "text")).insert(kdb.Text(text, dbu(x), dbu(y)))

@@ -16,7 +16,7 @@ from functools import lru_cache
 import klayout.db as kdb
 
 from orctile import spice
-from orctile.devices.draw import dbu, label, rect
+from orctile.devices.draw import dbu, label, label_box, rect
 from orctile.devices.via import cut_boxes, via_array, via_enclosure
 from orctile.tech import KitError, kit_root, tech
 
@@ -194,8 +194,7 @@ class MimUnit:
         rect(cell, "Metal5", *boxes["MINUS"])
         rect(cell, "TopMetal1", *boxes["PLUS"])
         via_array(cell, "TopVia1", *self._vmim_box(), layer="Vmim")
-        x1, y1, x2, y2 = boxes["PLUS"]
-        label(cell, "TopMetal1", "PLUS", t.snap((x1 + x2) / 2, up=False), t.snap((y1 + y2) / 2, up=False))
+        label_box(cell, "TopMetal1", "PLUS", boxes["PLUS"])
         # MINUS on the Metal5 ring outside the MIM, where the bottom plate is bare
         label(cell, "Metal5", "MINUS", t.snap(-t.rule("MIM.c") / 2, up=False), t.snap(self.l / 2, up=False))
         return cell

@@ -13,16 +13,13 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from orctile import spice
-from orctile.devices.draw import cut_positions, label, new_layout, rect
+from orctile.devices.draw import cut_positions, label_box, new_layout, rect
+from orctile.devices.draw import round_um as _r
 from orctile.devices.tap import tap
 from orctile.tech import tech
 
 KINDS = ("nmos", "pmos")
 STRAP_UM = 0.28  # height of the source and drain straps; below 0.3 um so M1.e (wide-metal space) never applies
-
-
-def _r(x: float) -> float:
-    return round(x, 4)
 
 
 @dataclass
@@ -131,9 +128,8 @@ class Mos:
         layout = layout or new_layout()
         cell = layout.create_cell(self.name)
         pins = self.draw(cell)
-        t = tech()
-        for port, (x1, y1, x2, y2) in pins.items():
-            label(cell, "Metal1", port, t.snap((x1 + x2) / 2, up=False), t.snap((y1 + y2) / 2, up=False))
+        for port, box in pins.items():
+            label_box(cell, "Metal1", port, box)
         return cell
 
     def spice(self) -> str:

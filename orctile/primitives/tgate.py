@@ -12,13 +12,10 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from orctile import spice
-from orctile.devices.draw import dbu, label, new_layout, rect
+from orctile.devices.draw import dbu, label_box, new_layout, rect
+from orctile.devices.draw import round_um as _r
 from orctile.devices.mos import Mos
 from orctile.tech import tech
-
-
-def _r(x: float) -> float:
-    return round(x, 4)
 
 
 @dataclass
@@ -62,18 +59,16 @@ class Tgate:
         rect(cell, "Metal1", *b)
         # one ThickGateOx over both devices, so that the gap holds no TGO.e (space) violation
         tgo = layout.layer(*t.layer("ThickGateOx"))
-        box = mn.dbbox_per_layer(tgo) + kdb.DBox(dx, 0, dx, 0)
-        right = mp.dbbox_per_layer(tgo)
-        rect(cell, "ThickGateOx", box.left, box.bottom, _r(dx - right.left), box.top)
+        left, right = mn.dbbox_per_layer(tgo), mp.dbbox_per_layer(tgo)
+        rect(cell, "ThickGateOx", left.left, left.bottom, _r(dx - right.left), left.top)
         return {"A": a, "B": b, "C": pn["G"], "CB": pp["G"], "VSS": pn["B"], "VDD": pp["B"]}
 
     def cell(self, layout: kdb.Layout | None = None) -> kdb.Cell:
         """A standalone cell with ports A B C CB VDD VSS labelled on Metal1."""
         layout = layout or new_layout()
         cell = layout.create_cell(self.name)
-        t = tech()
-        for port, (x1, y1, x2, y2) in self.draw(cell).items():
-            label(cell, "Metal1", port, t.snap((x1 + x2) / 2, up=False), t.snap((y1 + y2) / 2, up=False))
+        for port, box in self.draw(cell).items():
+            label_box(cell, "Metal1", port, box)
         return cell
 
     def spice(self) -> str:
