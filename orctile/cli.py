@@ -11,9 +11,11 @@ import sys
 import time
 from pathlib import Path
 
+from orctile.design import sizing
 from orctile.devices.draw import new_layout
 from orctile.devices.mim import MimUnit
 from orctile.devices.mos import Mos
+from orctile.primitives.cap_array import CapArray, CapArrayPair
 from orctile.primitives.tgate import Tgate
 
 # The cells signed off by signoff/primitives.toml, with the parameters the integrator uses.
@@ -21,7 +23,11 @@ CELLS = {
     "nmos_hv": lambda: Mos("nmos", 4.0, 0.45, 4, "nmos_hv"),  # a few fingers: 4 x 1 um
     "pmos_hv": lambda: Mos("pmos", 8.0, 0.40, 4, "pmos_hv"),  # 4 x 2 um
     "cmim_unit": lambda: MimUnit.for_ff(100.0),  # the integrator's unit C_u (architecture section 5.2)
-    "tgate": lambda: Tgate(10.0, 20.0, 0.45, 0.40, 2.5, "tgate"),  # the integrator's switch; sizing in docs/tgate.md
+    "tgate": lambda: Tgate(10.0, 20.0, 0.45, 0.40, 2.5, "tgate"),  # the integrator's switch; docs/primitives.md
+    # the integrator's capacitors: unit array (C_S whole units, C_F, C_I, C_C) and trim sub-array of C_u/8
+    "cap_array": lambda: CapArrayPair(CapArray(sizing.array_groups(), sizing.CU_FF, "cap_array_main"),
+                                      CapArray(sizing.trim_groups(), sizing.CU_FF / sizing.SUBUNITS_PER_UNIT,
+                                               "cap_array_trim"), "cap_array"),
 }
 
 

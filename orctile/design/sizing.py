@@ -37,6 +37,10 @@ T_K = 300.0  # temperature for kT/C
 K_BOLTZMANN = 1.380649e-23  # J/K
 SWITCH_CJ_FF = 2.0  # estimate: drain junction of one static minimum-size HV switch
 K_DB_POINTS = (60, 70, 76, 80)  # op-amp gains for the finite-K table; 76 dB is the op-amp target (5.4)
+# C_P, the summing node's parasitic, is an estimate until the op-amp is extracted (architecture 5.1):
+# op-amp input gate about 70 fF, three switch junctions about 45 fF, wiring about 50 fF (sizing report)
+CP_ESTIMATE_FF = 200.0
+TRIM_GROUPS = {"CSF": CS_FIXED_SUBUNITS, "CT0": 1, "CT1": 2, "CT2": 4}  # sub-units: fixed group, TRIM[0..2]
 
 
 class SizingError(ValueError):
@@ -180,6 +184,29 @@ def mim_side_um(c_ff: float) -> float:
 def mim_ff(side_um: float) -> float:
     """Model capacitance of a square cap_cmim of this side (the kit's typical capacitor section)."""
     return cmim_model().c_ff(side_um, side_um)
+
+
+def cc_units(cp_ff: float = CP_ESTIMATE_FF, cu_ff: float = CU_FF) -> int:
+    """C_C = C_S + C_I + C_P in whole units (reference, "Analysis of the SC Integrator"; architecture 5)."""
+    n = choose_unit_counts()
+    if cp_ff < 0:
+        raise SizingError(f"C_P of {cp_ff} fF is negative")
+    return n.n_s + n.n_i + round(cp_ff / cu_ff)
+
+
+def array_groups(cp_ff: float = CP_ESTIMATE_FF) -> dict[str, int]:
+    """Unit counts of the integrator's main array, in port order: C_S's whole units, C_F, C_I, C_C."""
+    n = choose_unit_counts()
+    if n.n_s != CS_WHOLE_UNITS + (CS_FIXED_SUBUNITS + TRIM_NOMINAL) / SUBUNITS_PER_UNIT:
+        raise SizingError(f"n_S = {n.n_s} is not 9 units + the trim's nominal sub-units")
+    return {"CS": CS_WHOLE_UNITS, "CF": n.n_f, "CI": n.n_i, "CC": cc_units(cp_ff)}
+
+
+def trim_groups() -> dict[str, int]:
+    """Sub-unit counts of the trim sub-array: C_S's fixed group and TRIM[0], TRIM[1], TRIM[2]."""
+    if [TRIM_GROUPS[f"CT{b}"] for b in range(3)] != [1, 2, 4]:
+        raise SizingError("trim bits are not binary 1, 2, 4 sub-units")
+    return dict(TRIM_GROUPS)
 
 
 def trim_junction_shift(K: float, cu_ff: float = CU_FF, cj_ff: float = SWITCH_CJ_FF) -> tuple[float, float]:

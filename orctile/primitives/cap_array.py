@@ -1,0 +1,407 @@
+"""Common-centroid array of identical cap_cmim units with a ring of dummies (architecture section 4.2).
+
+Placement: the units of each named group are spread over a grid by an algorithm (common_centroid): cells are
+paired by point symmetry about the array's centre, a group's odd unit takes the centre cell or shares a
+symmetric pair with another odd unit, and the pairs, taken ring by ring from the centre outwards, are dealt to
+the groups in proportion to their counts. A complete ring of dummy units (both plates on the fixed node DUM)
+surrounds the grid; cells the groups leave free are dummies too.
+
+Wiring: each unit has a channel on its left. Its top plate (TopMetal1) leaves the MIM in a tab and comes down
+through TopVia1, Metal5 and Via4 to a Metal4 stub; its bottom plate (Metal5) comes down through Via4 at its left
+margin to a second Metal4 stub. Each stub runs left to its net's vertical Metal3 trunk in the channel, and each
+trunk runs down to its net's Metal2 bus under the array, where the ports are labelled. No wire lies over or
+under a unit's plate except that unit's own, so no group's wire crosses another group's plate. Every channel
+has the same track for the same net, so all units see the same surroundings.
+
+The top plate is the high-impedance side (the integrator's summing-node side) and the bottom plate, which
+carries the Metal5 parasitic, the driven side. Ports: <GROUP>_TOP, <GROUP>_BOT for each group, and DUM.
+Every number is a rule of "SG13G2 Open Source Layout Rules" read through orctile.tech.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from orctile import spice
+from orctile.devices.draw import dbu, label_box, new_layout, rect
+from orctile.devices.draw import round_um as _r
+from orctile.devices.mim import MimUnit
+from orctile.devices.via import cut_boxes, via_array, via_rules
+from orctile.tech import tech
+
+DUMMY = "DUM"  # the fixed node of every dummy unit's two plates
+SPARE = "_spare"  # placement name of free cells (drawn as dummies)
+CENTROID_TARGET_PITCH = 0.25  # the placement's own bound on a group's centroid offset, in unit pitches
+CENTROID_CHECK_PITCH = 0.5  # the bound a drawn array must meet (architecture 4.2; the layout check's default)
+
+Grid = list[list[str]]  # grid[row][col], row 0 at the bottom
+
+
+class PlacementError(ValueError):
+    """A placement that does not fit its grid or misses the centroid bound."""
+
+
+# ---------------------------------------------------------------------------------------------------- placement
+
+def _check_counts(counts: dict[str, int]) -> None:
+    if not counts:
+        raise PlacementError("no groups to place")
+    for name, n in counts.items():
+        if not isinstance(n, int) or n < 1:
+            raise PlacementError(f"group {name} has {n!r} units; each group needs a whole number of at least 1")
+        if name in (DUMMY, SPARE):
+            raise PlacementError(f"group name {name} is reserved for dummies")
+
+
+def common_centroid(counts: dict[str, int], rows: int, cols: int) -> Grid:
+    """Place the groups' units on a rows x cols grid about a common centroid; free cells are SPARE.
+
+    Cells are paired by point symmetry (r, c) <-> (rows-1-r, cols-1-c). Each group fills whole pairs; the odd
+    units take the centre cell (when rows and cols are both odd; the group with the fewest units gets it, as
+    its centroid would move most) and share the pairs nearest the centre, two odd units to a pair, fewest
+    units nearest. The other pairs, ordered ring by ring from the centre (then by angle), are dealt to the
+    groups by largest remainder, so each group takes its share of every ring.
+    """
+    _check_counts(counts)
+    total = sum(counts.values())
+    if rows < 1 or cols < 1 or total > rows * cols:
+        raise PlacementError(f"{total} units do not fit a {rows} x {cols} grid")
+    need = dict(counts)
+    if rows * cols > total:
+        need[SPARE] = rows * cols - total
+    yc, xc = (rows - 1) / 2, (cols - 1) / 2
+    centre = (rows // 2, cols // 2) if rows % 2 and cols % 2 else None
+
+    def key(rc):
+        dy, dx = rc[0] - yc, rc[1] - xc
+        return (dx * dx + dy * dy, math.atan2(dy, dx), rc)
+
+    # one representative of each symmetric pair: the upper half plane, and the right half of the middle row
+    reps = sorted(((r, c) for r in range(rows) for c in range(cols)
+                   if (r - yc > 0) or (r - yc == 0 and c - xc > 0)), key=key)
+    grid: Grid = [["" for _ in range(cols)] for _ in range(rows)]
+
+    def put(rc, name):
+        r, c = rc
+        grid[r][c] = name
+
+    def mirror(rc):
+        return (rows - 1 - rc[0], cols - 1 - rc[1])
+
+    odd = sorted((g for g, n in need.items() if n % 2), key=lambda g: (g == SPARE, need[g], g))
+    if centre is not None:
+        if not odd:
+            raise PlacementError("internal: an odd grid with no odd group")  # parity makes this impossible
+        put(centre, odd.pop(0))
+    if len(odd) % 2:
+        raise PlacementError("internal: odd units left without a partner")  # parity makes this impossible
+    pairs = list(reps)
+    while odd:
+        rc = pairs.pop(0)
+        put(rc, odd.pop(0))
+        put(mirror(rc), odd.pop(0))
+    left = {g: n // 2 for g, n in need.items()}
+    n_pairs = len(pairs)
+    if sum(left.values()) != n_pairs:
+        raise PlacementError("internal: pairs and counts disagree")
+    dealt = {g: 0 for g in left}
+    order = list(left)  # deterministic tie break: the caller's group order, spares last
+    for i, rc in enumerate(pairs, start=1):
+        g = max((g for g in order if dealt[g] < left[g]),
+                key=lambda g: (i * left[g] / n_pairs - dealt[g], left[g], -order.index(g)))
+        dealt[g] += 1
+        put(rc, g)
+        put(mirror(rc), g)
+    return grid
+
+
+def centroid_offsets(grid: Grid) -> dict[str, tuple[float, float]]:
+    """Each group's centroid minus the grid's centre, (dx, dy) in unit pitches; dummies and spares left out."""
+    rows, cols = len(grid), len(grid[0]) if grid else 0
+    if rows == 0 or cols == 0 or any(len(row) != cols for row in grid):
+        raise PlacementError("the grid is empty or not rectangular")
+    yc, xc = (rows - 1) / 2, (cols - 1) / 2
+    sums: dict[str, list[float]] = {}
+    for r, row in enumerate(grid):
+        for c, name in enumerate(row):
+            if name in (DUMMY, SPARE):
+                continue
+            s = sums.setdefault(name, [0.0, 0.0, 0])
+            s[0] += c - xc
+            s[1] += r - yc
+            s[2] += 1
+    return {g: (s[0] / s[2], s[1] / s[2]) for g, s in sums.items()}
+
+
+def check_centroids(grid: Grid, tol_pitch: float = CENTROID_CHECK_PITCH) -> dict[str, float]:
+    """Largest of |dx|, |dy| per group; raises PlacementError when any group's exceeds tol_pitch."""
+    worst = {g: max(abs(dx), abs(dy)) for g, (dx, dy) in centroid_offsets(grid).items()}
+    bad = {g: v for g, v in worst.items() if v > tol_pitch + 1e-12}
+    if bad:
+        text = ", ".join(f"{g} {v:.3f}" for g, v in sorted(bad.items()))
+        raise PlacementError(f"centroid off the array's centre by more than {tol_pitch} pitch: {text}")
+    return worst
+
+
+def choose_grid(counts: dict[str, int], aspect: float = 1.0,
+                tol_pitch: float = CENTROID_TARGET_PITCH) -> tuple[int, int]:
+    """(rows, cols) of the inner grid whose common_centroid placement meets tol_pitch with the fewest cells once
+    the dummy ring is added; among equals, the most nearly square array for cells `aspect` times as wide as
+    they are tall, then the fewer rows."""
+    _check_counts(counts)
+    total = sum(counts.values())
+    options = []
+    for rows in range(1, total + 1):
+        cols = -(-total // rows)
+        options.append(((rows + 2) * (cols + 2), abs(math.log((cols + 2) * aspect / (rows + 2))), rows, cols))
+    for _, _, rows, cols in sorted(options):
+        try:
+            check_centroids(common_centroid(counts, rows, cols), tol_pitch)
+        except PlacementError:
+            continue
+        return rows, cols
+    raise PlacementError(f"no grid places {counts} within {tol_pitch} pitch")
+
+
+def with_dummy_ring(grid: Grid) -> Grid:
+    """The grid inside a complete ring of DUMMY cells, spares turned into dummies."""
+    cols = len(grid[0])
+    inner = [[DUMMY] + [DUMMY if x == SPARE else x for x in row] + [DUMMY] for row in grid]
+    return [[DUMMY] * (cols + 2)] + inner + [[DUMMY] * (cols + 2)]
+
+
+def ring_is_complete(grid: Grid) -> bool:
+    """True when every cell of the outermost ring is a dummy."""
+    if not grid or not grid[0]:
+        return False
+    rows, cols = len(grid), len(grid[0])
+    edge = [grid[0][c] for c in range(cols)] + [grid[rows - 1][c] for c in range(cols)]
+    edge += [grid[r][0] for r in range(rows)] + [grid[r][cols - 1] for r in range(rows)]
+    return all(x == DUMMY for x in edge)
+
+
+# ---------------------------------------------------------------------------------------------------- geometry
+
+@dataclass
+class _Slot:
+    """One unit's slot: a channel on the left, then the unit; lengths in um from the slot's lower left corner.
+
+    The channel holds `tracks` vertical trunk positions: the bottom-plate nets of the unit on its left, then
+    DUM, then the top-plate nets of the unit on its right (track_of gives the order)."""
+    unit: MimUnit
+    tracks: int
+    wire: float = field(init=False)
+    pitch: float = field(init=False)
+
+    def __post_init__(self):
+        t = tech()
+        v = via_rules("Via3")  # Via2, Via3 and Via4 share the Vn rules
+        # a wire holds one via cut with its largest enclosure (Vn.a + 2 x Vn.c1/Mn.c1), at least Mn.a wide
+        self.wire = t.snap(max(t.rule("Mn.a"), v.size_um + 2 * v.enclosure_um))
+        self.pitch = _r(self.wire + t.rule("Mn.b"))  # Mn.b: Metal(n) space below the wide-metal width
+        b = self.unit.plate_boxes()
+        self.c = t.rule("MIM.c")  # Metal5 plate beyond the MIM
+        plus = b["PLUS"]
+        half = _r(self.wire / 2)
+        self.y_top = t.snap((plus[1] + plus[3]) / 2, up=False)  # top-plate stub, MIM coordinates
+        # bottom-plate stub lower, so that it never lines up with the next unit's top stub across the channel
+        self.y_bot = t.snap(max(-self.c + half, self.y_top - self.wire - t.rule("Mn.b") - self.wire), up=False)
+        tv = via_rules("TopVia1")
+        self.pad = t.snap(max(t.rule("TM1.a"), tv.size_um + 2 * t.rule("TV1.d")))  # TopMetal1 pad and tab
+        self.island = _r(tv.size_um + 2 * t.rule("TV1.c"))  # Metal5 under the TopVia1 cut
+        # channel from the slot's left edge: Mn.b, the trunks, Mn.b, the Metal5 island, Mn.b, the plate
+        self.trunk0 = t.rule("Mn.b")
+        self.tracks_end = _r(self.trunk0 + (self.tracks - 1) * self.pitch + self.wire)
+        self.x_island = t.snap(self.tracks_end + t.rule("Mn.b"))  # island's left edge
+        self.channel = t.snap(self.x_island + self.island + t.rule("Mn.b"))
+        self.x_mim = _r(self.channel + self.c)
+        self.width = _r(self.channel + self.unit.w + 2 * self.c)
+        # rows: Metal5 plates Mn.b apart; TopMetal1 (plate and pad) TM1.b apart; MIMs MIM.b apart
+        tm_lo = min(plus[1], self.y_top - self.pad / 2)
+        tm_hi = max(plus[3], self.y_top + self.pad / 2)
+        self.height = t.snap(max(self.unit.l + 2 * self.c + t.rule("Mn.b"), tm_hi - tm_lo + t.rule("TM1.b"),
+                                 self.unit.l + t.rule("MIM.b")))
+        self.y_mim = t.snap((self.height - self.unit.l) / 2, up=False)
+        x_pad = _r(self.x_island + self.island / 2 - self.pad / 2)
+        # TM1.b to the left neighbour's top plate, MIM.e to its MIM (the neighbour's plate ends at x = 0)
+        if x_pad + self.c < max(t.rule("TM1.b"), t.rule("MIM.e")):
+            raise ValueError("channel too narrow for the TopMetal1 pad")
+
+    def trunk_x(self, k: int) -> float:
+        return _r(self.trunk0 + k * self.pitch)
+
+    def draw(self, cell: kdb.Cell, unit_cell: kdb.Cell, x0: float, y0: float,
+             top_track: int, bot_track: int) -> tuple[float, float]:
+        """Place the unit at slot (x0, y0): its top stub to top_track of this slot's channel, its bottom stub to
+        bot_track of the next slot's channel. Returns the stubs' centre heights (top, bottom); trunks and buses
+        are the caller's."""
+        t = tech()
+        xm, ym = _r(x0 + self.x_mim), _r(y0 + self.y_mim)
+        cell.insert(kdb.CellInstArray(unit_cell.cell_index(), kdb.Trans(dbu(xm), dbu(ym))))
+        plus = self.unit.plate_boxes()["PLUS"]
+        half, hp = _r(self.wire / 2), _r(self.pad / 2)
+        yt, yb = _r(ym + self.y_top), _r(ym + self.y_bot)
+        # top plate: TopMetal1 tab and pad, TopVia1 onto a Metal5 island, Via4 down to Metal4, stub left
+        xi = _r(x0 + self.x_island)
+        xc = _r(xi + self.island / 2)
+        pad = (_r(xc - hp), _r(yt - hp), _r(xc + hp), _r(yt + hp))
+        rect(cell, "TopMetal1", pad[0], pad[1], _r(xm + plus[0] + self.pad), pad[3])
+        via_array(cell, "TopVia1", *pad)
+        isl = (xi, _r(yt - self.island / 2), _r(xi + self.island), _r(yt + self.island / 2))
+        rect(cell, "Metal5", *isl)
+        via_array(cell, "Via4", *isl)
+        rect(cell, "Metal4", *isl)
+        xt = _r(x0 + self.trunk_x(top_track))
+        rect(cell, "Metal4", xt, _r(yt - half), _r(isl[0] + self.wire), _r(yt + half))
+        via_array(cell, "Via3", xt, _r(yt - half), _r(xt + self.wire), _r(yt + half))
+        # bottom plate: Via4 in the plate's right margin, Metal4 stub right into the next channel
+        xv = t.snap(xm + self.unit.w + self.c / 2 - half, up=False)
+        via_array(cell, "Via4", xv, _r(yb - half), _r(xv + self.wire), _r(yb + half))
+        xb = _r(x0 + self.width + self.trunk_x(bot_track))
+        rect(cell, "Metal4", xv, _r(yb - half), _r(xb + self.wire), _r(yb + half))
+        via_array(cell, "Via3", xb, _r(yb - half), _r(xb + self.wire), _r(yb + half))
+        return yt, yb
+
+
+@dataclass
+class CapArray:
+    """Unit array: groups (name -> unit count, in port order) of unit_ff cap_cmim units, common-centroid, in a
+    dummy ring. grid (rows, cols) of the inner array, or None to choose it (choose_grid)."""
+
+    groups: dict[str, int]
+    unit_ff: float = 100.0
+    name: str = "cap_array"
+    grid: tuple[int, int] | None = None
+
+    def __post_init__(self):
+        _check_counts(self.groups)
+        self.unit = MimUnit.for_ff(self.unit_ff, f"{self.name}_unit")
+        self.slot = _Slot(self.unit, 2 * len(self.groups) + 1)
+        if self.grid is None:
+            self.grid = choose_grid(self.groups, self.slot.width / self.slot.height)
+        self.placement = with_dummy_ring(common_centroid(self.groups, *self.grid))
+        check_centroids(self.placement)
+
+    def track_of(self, net: str) -> int:
+        """Track in every channel: bottom-plate nets (from the unit on the left), DUM, top-plate nets (from the
+        unit on the right), so the fixed node lies between the driven and the high-impedance side."""
+        order = [f"{g}_BOT" for g in self.groups] + [DUMMY] + [f"{g}_TOP" for g in self.groups]
+        return order.index(net)
+
+    @property
+    def ports(self) -> list[str]:
+        return [p for g in self.groups for p in (f"{g}_TOP", f"{g}_BOT")] + [DUMMY]
+
+    def _nets_of(self, name: str) -> tuple[str, str]:
+        return (DUMMY, DUMMY) if name == DUMMY else (f"{name}_TOP", f"{name}_BOT")
+
+    def draw(self, cell: kdb.Cell) -> dict[str, tuple[float, float, float, float]]:
+        """Draw the array into `cell` (the first column's channel at x = 0, the first row at y = 0); bottom-plate
+        buses and DUM's below the array, top-plate buses above. Returns each port's Metal2 bus box."""
+        s = self.slot
+        t = tech()
+        layout = cell.layout()
+        unit_cell = layout.cell(self.unit.name) or self.unit.cell(layout)
+        rows, cols = len(self.placement), len(self.placement[0])
+        half = _r(s.wire / 2)
+        # stub heights per (channel, net): a unit's top stub is in its own column's channel, its bottom stub
+        # in the next one's (channel `cols` lies right of the last column)
+        reach: dict[tuple[int, str], list[float]] = {}
+        for r, row in enumerate(self.placement):
+            for c, name in enumerate(row):
+                top, bot = self._nets_of(name)
+                yt, yb = s.draw(cell, unit_cell, _r(c * s.width), _r(r * s.height),
+                                self.track_of(top), self.track_of(bot))
+                reach.setdefault((c, top), []).append(yt)
+                reach.setdefault((c + 1, bot), []).append(yb)
+        width = _r(cols * s.width + s.tracks_end + t.rule("Mn.b"))
+        gap = t.rule("Mn.b")
+        y_top_row = _r(rows * s.height)
+        below = [DUMMY] + [f"{g}_BOT" for g in self.groups]  # DUM nearest the array
+        above = [f"{g}_TOP" for g in self.groups]
+        bus_y = {n: _r(-gap - s.wire - k * s.pitch) for k, n in enumerate(below)}  # lower edges
+        bus_y.update({n: _r(y_top_row + gap + k * s.pitch) for k, n in enumerate(above)})
+        buses = {}
+        for n, y in bus_y.items():
+            buses[n] = (0.0, y, width, _r(y + s.wire))
+            rect(cell, "Metal2", *buses[n])
+        for (c, n), ys in sorted(reach.items()):
+            x = _r(c * s.width + s.trunk_x(self.track_of(n)))
+            y = bus_y[n]
+            lo, hi = (_r(min(ys) - half), _r(y + s.wire)) if n in above else (y, _r(max(ys) + half))
+            rect(cell, "Metal3", x, lo, _r(x + s.wire), hi)
+            via_array(cell, "Via2", x, y, _r(x + s.wire), _r(y + s.wire))
+        return buses
+
+    def cell(self, layout: kdb.Layout | None = None) -> kdb.Cell:
+        """A standalone cell with every port labelled on its Metal2 bus, at the bus's left end."""
+        layout = layout or new_layout()
+        cell = layout.create_cell(self.name)
+        for port, box in self.draw(cell).items():
+            label_box(cell, "Metal2", port, (box[0], box[1], _r(box[0] + 2 * (box[3] - box[1])), box[3]))
+        return cell
+
+    def units(self) -> dict[str, int]:
+        """Drawn units per group name, DUMMY included, counted from the placement."""
+        out: dict[str, int] = {}
+        for row in self.placement:
+            for name in row:
+                out[name] = out.get(name, 0) + 1
+        return out
+
+    def devices(self, dummy: str = f"X{DUMMY}") -> list[str]:
+        """SPICE lines of the subcircuit: one cap_cmim line per group with m units (top plate first), and one
+        for the dummies, whose plates are both on DUM."""
+        n = self.units()
+        size = f"w={spice.um(self.unit.w)} l={spice.um(self.unit.l)}"
+        out = [f"XC{g} {g}_TOP {g}_BOT cap_cmim {size} m={n[g]}" for g in self.groups]
+        return out + [f"{dummy} {DUMMY} {DUMMY} cap_cmim {size} m={n[DUMMY]}"]
+
+    def spice(self) -> str:
+        return spice.render("cap_array", name=self.name, ports=self.ports, lines=self.devices())
+
+
+@dataclass
+class CapArrayPair:
+    """Two CapArrays side by side in one cell, sharing the dummy node: the integrator's unit array and its trim
+    sub-array (architecture section 5.3). Ports: the main array's, then the trim array's, then DUM."""
+
+    main: CapArray
+    trim: CapArray
+    name: str = "cap_array"
+
+    def __post_init__(self):
+        clash = set(self.main.groups) & set(self.trim.groups)
+        if clash:
+            raise ValueError(f"groups {sorted(clash)} are in both arrays")
+
+    @property
+    def ports(self) -> list[str]:
+        return [p for p in self.main.ports + self.trim.ports if p != DUMMY] + [DUMMY]
+
+    def cell(self, layout: kdb.Layout | None = None) -> kdb.Cell:
+        layout = layout or new_layout()
+        cell = layout.create_cell(self.name)
+        a = layout.create_cell(self.main.name)
+        b = layout.create_cell(self.trim.name)
+        bus_a = self.main.draw(a)
+        bus_b = self.trim.draw(b)
+        t = tech()
+        # the trim array to the right, one unit channel clear of the main array's last plate; buses aligned
+        dx = t.snap(bus_a[DUMMY][2] + self.main.slot.channel)
+        cell.insert(kdb.CellInstArray(a.cell_index(), kdb.Trans()))
+        cell.insert(kdb.CellInstArray(b.cell_index(), kdb.Trans(dbu(dx), 0)))
+        d = bus_a[DUMMY]
+        rect(cell, "Metal2", d[2] - self.main.slot.wire, d[1], dx + self.main.slot.wire, d[3])  # join DUM
+        boxes = dict(bus_a)
+        boxes.update({k: (_r(x1 + dx), y1, _r(x2 + dx), y2) for k, (x1, y1, x2, y2) in bus_b.items() if k != DUMMY})
+        for port in self.ports:
+            x1, y1, x2, y2 = boxes[port]
+            label_box(cell, "Metal2", port, (x1, y1, _r(x1 + 2 * (y2 - y1)), y2))
+        return cell
+
+    def spice(self) -> str:
+        lines = self.main.devices(f"X{DUMMY}1") + self.trim.devices(f"X{DUMMY}2")
+        return spice.render("cap_array", name=self.name, ports=self.ports, lines=lines)
