@@ -15,7 +15,6 @@ from orctile.design import sizing
 from orctile.devices.draw import new_layout
 from orctile.devices.mim import MimUnit
 from orctile.devices.mos import Mos
-from orctile.primitives.cap_array import CapArray, CapArrayPair
 from orctile.primitives.tgate import Tgate
 
 # The cells signed off by signoff/primitives.toml, with the parameters the integrator uses.
@@ -25,9 +24,7 @@ CELLS = {
     "cmim_unit": lambda: MimUnit.for_ff(100.0),  # the integrator's unit C_u (architecture section 5.2)
     "tgate": lambda: Tgate(10.0, 20.0, 0.45, 0.40, 2.5, "tgate"),  # the integrator's switch; docs/primitives.md
     # the integrator's capacitors: unit array (C_S whole units, C_F, C_I, C_C) and trim sub-array of C_u/8
-    "cap_array": lambda: CapArrayPair(CapArray(sizing.array_groups(), sizing.CU_FF, "cap_array_main"),
-                                      CapArray(sizing.trim_groups(), sizing.CU_FF / sizing.SUBUNITS_PER_UNIT,
-                                               "cap_array_trim"), "cap_array"),
+    "cap_array": sizing.integrator_arrays,
 }
 
 

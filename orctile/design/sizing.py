@@ -14,7 +14,9 @@ from typing import NamedTuple
 
 import sympy as sp
 
+from orctile.devices.draw import new_layout
 from orctile.devices.mim import MimUnit, cmim_model
+from orctile.primitives.cap_array import CapArray, CapArrayPair
 from orctile.tech import tech
 
 COMMAND = "python -m orctile.design.sizing"
@@ -36,6 +38,7 @@ TRIM_NOMINAL = 4  # code 4 gives C_S = 10 units
 T_K = 300.0  # temperature for kT/C
 K_BOLTZMANN = 1.380649e-23  # J/K
 SWITCH_CJ_FF = 2.0  # estimate: drain junction of one static minimum-size HV switch
+UNIT_CHOICES_FF = (80.0, 100.0, 120.0, 150.0)  # units compared in the report's unit choice table
 K_DB_POINTS = (60, 70, 76, 80)  # op-amp gains for the finite-K table; 76 dB is the op-amp target (5.4)
 # C_P, the summing node's parasitic, is an estimate until the op-amp is extracted (architecture 5.1):
 # op-amp input gate about 70 fF, three switch junctions about 45 fF, wiring about 50 fF (sizing report)
@@ -209,6 +212,19 @@ def trim_groups() -> dict[str, int]:
     return dict(TRIM_GROUPS)
 
 
+def integrator_arrays(cu_ff: float = CU_FF, cp_ff: float = CP_ESTIMATE_FF) -> CapArrayPair:
+    """The integrator's capacitor cell: the unit array and the trim sub-array of C_u/8 (architecture 4.2, 5.3)."""
+    return CapArrayPair(CapArray(array_groups(cp_ff), cu_ff, "cap_array_main"),
+                        CapArray(trim_groups(), cu_ff / SUBUNITS_PER_UNIT, "cap_array_trim"), "cap_array")
+
+
+def array_area_um2(cu_ff: float) -> float:
+    """Drawn area (bounding box, um^2) of the integrator's capacitor cell at unit cu_ff."""
+    layout = new_layout()
+    box = integrator_arrays(cu_ff).cell(layout).dbbox()
+    return box.width() * box.height()
+
+
 def trim_junction_shift(K: float, cu_ff: float = CU_FF, cj_ff: float = SWITCH_CJ_FF) -> tuple[float, float]:
     """Worst case: all three trim plates on V2, each with two switch drains. Returns (C_P fF, gain shift)."""
     cp_ff = 3 * 2 * cj_ff
@@ -299,8 +315,40 @@ def report(cu_ff: float = CU_FF) -> str:
         f"| sub-unit C_u/8 | {sub_ff:g} | {sub_side:.3f} | {mim_ff(sub_side):.2f} | {ktc_uvrms(sub_ff):.1f} |",
         f"| C_S = {n.n_s} C_u | {cs_ff:g} | | | {ktc_uvrms(cs_ff):.1f} |",
         "",
-        f"A larger unit lowers kT/C as 1/sqrt(C) and grows area as C; {cu_ff:g} fF keeps the sub-unit at "
-        f"{sub_ff:g} fF, above the {SUBUNIT_MIN_FF:g} fF floor.",
+        "### Choice of C_u",
+        "",
+        "kT/C of C_S (10 units) is the sampled noise on the input branch; the area is the drawn bounding box of "
+        "the integrator's whole capacitor cell (unit array, trim sub-array, dummy rings, channels and buses) "
+        "from orctile.primitives.cap_array at that unit.",
+        "",
+        "| C_u, fF | sub-unit, fF | sub-unit side, um | kT/C of C_S, uVrms | kT/C of a sub-unit, uVrms | "
+        "array area, um^2 |",
+        "|---|---|---|---|---|---|",
+    ]
+    areas = {cu: array_area_um2(cu) for cu in UNIT_CHOICES_FF}
+    for cu in UNIT_CHOICES_FF:
+        su = cu / SUBUNITS_PER_UNIT
+        lines.append(f"| {cu:g} | {su:g} | {mim_side_um(su):.3f} | {ktc_uvrms(n.n_s * cu):.1f} | "
+                     f"{ktc_uvrms(su):.0f} | {areas[cu]:.0f} |")
+    lo, hi = min(UNIT_CHOICES_FF), max(UNIT_CHOICES_FF)
+    lines += [
+        "",
+        f"C_u = {cu_ff:g} fF. The {SUBUNIT_MIN_FF:g} fF floor of a sub-unit makes {lo:g} fF the smallest unit, "
+        "where the sub-unit sits on the floor and its plate edge, which does not shrink with it, weighs most "
+        f"against its area. {hi:g} fF lowers the kT/C of C_S by {1 - ktc_uvrms(hi) / ktc_uvrms(cu_ff):.0%} "
+        f"against {cu_ff:g} fF for {areas[hi] / areas[cu_ff] - 1:.0%} more area (the channels and buses do not "
+        f"grow with the unit). {cu_ff:g} fF keeps the sub-unit {sub_ff / SUBUNIT_MIN_FF - 1:.0%} above the floor. "
+        "Whether the output noise meets its row is the noise bench's to show (not built yet).",
+        "",
+        "## Compensation capacitor C_C",
+        "",
+        "C_C = C_S + C_I + C_P on the op-amp's non-inverting input (reference, \"Analysis of the SC Integrator\"). "
+        f"C_P is an estimate of {CP_ESTIMATE_FF:g} fF until the op-amp and the integrator are extracted: op-amp "
+        "input gate about 70 fF, three switch junctions about 45 fF, summing-node wiring about 50 fF, and the "
+        "top-plate channels of the array (its extraction). "
+        f"C_C = {n.n_s} + {n.n_i} + {round(CP_ESTIMATE_FF / cu_ff)} = {cc_units()} units. "
+        "The main array's groups: " + ", ".join(f"{g} {k}" for g, k in array_groups().items()) +
+        " units; the trim sub-array's: " + ", ".join(f"{g} {k}" for g, k in trim_groups().items()) + " sub-units.",
         "",
         "## Trim LSB error budget",
         "",

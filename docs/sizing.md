@@ -56,7 +56,22 @@ C_u = 100 fF (parameter, inside 80..150 fF). MIM density of the kit's cap_cmim: 
 | sub-unit C_u/8 | 12.5 | 2.835 | 12.51 | 575.6 |
 | C_S = 10 C_u | 1000 | | | 64.4 |
 
-A larger unit lowers kT/C as 1/sqrt(C) and grows area as C; 100 fF keeps the sub-unit at 12.5 fF, above the 10 fF floor.
+### Choice of C_u
+
+kT/C of C_S (10 units) is the sampled noise on the input branch; the area is the drawn bounding box of the integrator's whole capacitor cell (unit array, trim sub-array, dummy rings, channels and buses) from orctile.primitives.cap_array at that unit.
+
+| C_u, fF | sub-unit, fF | sub-unit side, um | kT/C of C_S, uVrms | kT/C of a sub-unit, uVrms | array area, um^2 |
+|---|---|---|---|---|---|
+| 80 | 10 | 2.530 | 72.0 | 644 | 15989 |
+| 100 | 12.5 | 2.835 | 64.4 | 576 | 18291 |
+| 120 | 15 | 3.110 | 58.8 | 525 | 20647 |
+| 150 | 18.75 | 3.485 | 52.5 | 470 | 23559 |
+
+C_u = 100 fF. The 10 fF floor of a sub-unit makes 80 fF the smallest unit, where the sub-unit sits on the floor and its plate edge, which does not shrink with it, weighs most against its area. 150 fF lowers the kT/C of C_S by 18% against 100 fF for 29% more area (the channels and buses do not grow with the unit). 100 fF keeps the sub-unit 25% above the floor. Whether the output noise meets its row is the noise bench's to show (not built yet).
+
+## Compensation capacitor C_C
+
+C_C = C_S + C_I + C_P on the op-amp's non-inverting input (reference, "Analysis of the SC Integrator"). C_P is an estimate of 200 fF until the op-amp and the integrator are extracted: op-amp input gate about 70 fF, three switch junctions about 45 fF, summing-node wiring about 50 fF, and the top-plate channels of the array (its extraction). C_C = 10 + 11 + 2 = 23 units. The main array's groups: CS 9, CF 4, CI 11, CC 23 units; the trim sub-array's: CSF 4, CT0 1, CT1 2, CT2 4 sub-units.
 
 ## Trim LSB error budget
 
