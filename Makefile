@@ -8,7 +8,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup layouts netlists reports test pytest signoff-primitives table pending clean
+.PHONY: all setup layouts netlists reports test pytest signoff-primitives table pending clean pictures
 
 all: setup layouts netlists reports signoff-primitives table pending
 
@@ -31,6 +31,11 @@ netlists: setup
 # generated reports (committed; line 1 names the command)
 reports: setup
 	$(PY) -m orctile.design.sizing
+
+# pictures of cell layouts for the docs (committed PNG, kit layer colours): docs/pictures/CELL.png
+PICTURES ?= cap_array
+pictures: layouts
+	$(PY) -m orctile.views.picture $(PICTURES) --gds build/gds --out docs/pictures
 
 signoff-primitives: layouts netlists
 	signoff run signoff/primitives.toml
