@@ -25,18 +25,16 @@ UNIT_RANGE_FF = (80.0, 150.0)  # architecture section 5.2
 MODEL_DIR = "libs.tech/ngspice/models"
 CORNER_LIB = "cornerCAP.lib"  # the kit's capacitor corners: .LIB sections that set cap_carea
 CAP_CORNER = "cap_typ"  # typical section of the corner library
-SPICE_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-                "f": 1e-15, "a": 1e-18}
 
 Box = tuple[float, float, float, float]
 
 
 def _spice_number(text: str) -> float:
-    """'40E-18' -> 4e-17, '1.5m' -> 1.5e-3 (SPICE scale suffixes)."""
-    m = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
-    if not m:
-        raise KitError(f"'{text}' is not a SPICE number")
-    return float(m.group(1)) * SPICE_SUFFIX.get(m.group(2) or "", 1.0)
+    """'40E-18' -> 4e-17, '1.5m' -> 1.5e-3; a kit value that is not a number raises KitError."""
+    try:
+        return spice.number(text)
+    except ValueError as err:
+        raise KitError(str(err)) from None
 
 
 def _spice_product(text: str, params: dict) -> float:
