@@ -19,13 +19,14 @@ Magic and Netgen, and **`signoff`**, the project's sign-off command, a tool the 
 Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the open
 list, signoff/pending, which CI prints.
 
-Other targets: `make layouts`, `make netlists`, `make reports` (docs/sizing.md), `make signoff-primitives`,
-`make pending`.
+Other targets: `make layouts`, `make netlists`, `make reports` (docs/sizing.md), `make pictures` (docs/pictures),
+`make signoff-primitives`, `make pending`.
 
 ## Layout of the repository
 
 - `orctile/`: `tech.py` (layers and rule values read from the kit at run time), `devices/` (MOS, MIM unit, taps,
-  vias), `primitives/` (tgate), `design/` (sizing), `cli.py` (`python -m orctile layouts|netlists|list`).
+  vias), `primitives/` (tgate, cap_array), `design/` (sizing), `measure/` (hold, caparray bench), `views/`
+  (pictures), `cli.py` (`python -m orctile layouts|netlists|list`).
 - `netlists/`: generated subcircuits of the cells (first line names the generator).
 - `benches/`: ngspice decks run by signoff. `signoff/`: configurations, limits, the open list.
 - `tests/`: pytest. `docs/`: sizing report, review table, budget.

@@ -8,7 +8,7 @@ yet. Open parts stand in signoff/pending.
 
 | id | finding | covered by | state |
 |---|---|---|---|
-| DR1 | trim steps need sub-units of C_u/8 | tests/test_sizing.py: test_cs_units_of_trim_codes (9.5 and 10.375 units at codes 0 and 7), test_every_trim_step_is_1_25_percent_of_nominal, test_trim_code_outside_0_to_7_raises; docs/sizing.md trim table | sizing covered; the trim sub-array's layout check and the C_S fault are open (cap_array and sc_integrator not built) |
+| DR1 | trim steps need sub-units of C_u/8 | tests/test_sizing.py: test_cs_units_of_trim_codes (9.5 and 10.375 units at codes 0 and 7), test_every_trim_step_is_1_25_percent_of_nominal, test_trim_code_outside_0_to_7_raises; docs/sizing.md trim table; tests/test_cap_array.py: test_integrator_counts_come_from_sizing (trim sub-array of 12.5 fF sub-units, groups 4, 1, 2, 4, its own complete dummy ring), test_dummy_ring_is_complete_for_odd_and_even_sizes, test_every_group_centroid_within_half_a_pitch; signoff/primitives.toml rows cap_array_trim_step_min, cap_array_trim_step_max, cap_array_trim_monotonic on the extracted cap_array at every corner (1.271 to 1.294 % a step, monotonic; `signoff run signoff/primitives.toml` at commit 0163893, docs/primitives.md) | sizing, the trim sub-array and its extracted steps covered; the layout check of the trim sub-array (make layout-check, not built yet) and the C_S fault (sc_integrator not built) are open |
 | DR2 | rows with samples are judged at tt only | signoff/primitives.toml: every row without samples runs at tt, slow_hot and fast_cold (the report lists all three, docs/primitives.md) | open for the integrator (signoff/integrator.toml not written) |
 | DR3 | loop bench has no DC operating point | loop bench with its vout_op window and a test with an op point outside it | open (opamp_miller not built) |
 | DR4 | PM reading wraps at +-180 deg | measure/loop.py tests incl. a three-pole loop at -20 deg; the Miller fault | open |
@@ -18,7 +18,7 @@ yet. Open parts stand in signoff/pending.
 | DR8 | supply figure sign | supply bench test on a known resistor | open |
 | DR9 | SFDR band included DC | measure/fft.py test: tone + DC + -70 dB third harmonic gives 70 dB | open |
 | DR10 | noise plan missed kT/C and repeatability | noise bench static-case match and report | open |
-| DR11 | the pole defined two ways | tests/test_sizing.py: test_f3db_of_chosen_units_is_24_88_khz, test_f3db_of_ideal_ratio_is_25_21_khz, test_f3db_matches_numeric_solve (scipy brentq on the magnitude), test_unit_counts_are_4_10_11 | covered |
+| DR11 | the pole defined two ways | tests/test_sizing.py: test_f3db_of_chosen_units_is_24_88_khz, test_f3db_of_ideal_ratio_is_25_21_khz, test_f3db_matches_numeric_solve (scipy brentq on the magnitude), test_unit_counts_are_4_10_11; the caparray bench holds the drawn array to the same counts (C_S/C_F = 10/4 and C_I/C_S = 11/10 at code 4, each within 0.35 % at every corner, docs/primitives.md) | covered |
 | DR12 | trim search has no end-of-range behaviour | trim test with a gain curve that never enters the window | open (design/trim.py not built) |
 
 Note on DR11: the -3 dB frequency of 4/10/11 units is 24881.6 Hz (cos wT = 157/165), which the plan writes as
