@@ -1,15 +1,15 @@
-"""Capacitor array (orctile.primitives.cap_array): common-centroid placement, the dummy ring, the drawn GDS and the
-SPICE subcircuit, for the integrator's unit array and trim sub-array (architecture sections 4.2 and 5.3)."""
+"""Capacitor array (orctile.primitives.cap_array) and its placement (orctile.primitives.placement): common
+centroid, the dummy ring, the drawn GDS and the SPICE subcircuit, for the integrator's unit array and trim
+sub-array (architecture sections 4.2 and 5.3)."""
 import klayout.db as kdb
 import pytest
 
 from orctile import cli
 from orctile.design import sizing
 from orctile.devices.draw import new_layout
-from orctile.primitives.cap_array import (
+from orctile.primitives.placement import (
     DUMMY,
     SPARE,
-    CapArray,
     PlacementError,
     centroid_offsets,
     check_centroids,
