@@ -211,7 +211,7 @@ class CapArray:
         return out + [f"{dummy} {DUMMY} {DUMMY} cap_cmim {size} m={n[DUMMY]}"]
 
     def spice(self) -> str:
-        return spice.render("cap_array", name=self.name, ports=self.ports, lines=self.devices())
+        return spice.render("subckt", module=__name__, name=self.name, ports=self.ports, lines=self.devices())
 
 
 @dataclass
@@ -255,4 +255,4 @@ class CapArrayPair:
 
     def spice(self) -> str:
         lines = self.main.devices(f"X{DUMMY}1") + self.trim.devices(f"X{DUMMY}2")
-        return spice.render("cap_array", name=self.name, ports=self.ports, lines=lines)
+        return spice.render("subckt", module=__name__, name=self.name, ports=self.ports, lines=lines)
