@@ -8,7 +8,7 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup layouts netlists reports test pytest signoff-primitives table pending clean pictures
+.PHONY: all setup layouts netlists reports test pytest signoff-primitives table pending clean pictures layout-check
 
 all: setup layouts netlists reports signoff-primitives table pending
 
@@ -36,6 +36,11 @@ reports: setup
 PICTURES ?= cap_array
 pictures: layouts
 	$(PY) -m orctile.views.picture $(PICTURES) --gds build/gds --out docs/pictures
+
+# the project's own layout check (guard rings, dummy rings, common centroids) on every cell of
+# signoff/layout_rules.toml; exits non-zero on any failure (architecture section 7)
+layout-check: layouts
+	$(PY) -m orctile.checks.layout_check --rules signoff/layout_rules.toml --gds build/gds
 
 signoff-primitives: layouts netlists
 	signoff run signoff/primitives.toml
