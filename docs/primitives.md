@@ -131,3 +131,101 @@ for, 0.23 % of C_S, which is most of
 the C_S/C_F and C_I/C_S errors and of the trim step's 1.27 to 1.29 % against 1.25 %. The error grows at fast_cold,
 where the MIM is 10 % smaller (cap_bcs) and the wiring is not. The trim corrects the gain error it makes; the rows
 hold with a third of their width to spare at the worst corner.
+
+## Matched devices
+
+The op-amp's PMOS input pair and its bias mirror (architecture section 5.4), each measured by a deck on the extracted
+netlist, and each given a mismatch row over 30 samples whose bar is argued from Pelgrom's law with the kit's own
+mismatch parameters.
+
+| cell | drawn | bench |
+|---|---|---|
+| diff_pair | `DiffPair("pmos", 3.0, 1.0, 4, 1, True)`: 24/1 um a side, 8 fingers of 3 um, common centroid, dummies at the row ends, ntap ring | `benches/diff_pair_offset.sp` |
+| current_mirror | `CurrentMirror("nmos", 2.0, 2.0, (1, 2, 4), 1, True)`: IN 2, OUT1 4, OUT2 8 fingers of 2/2 um, common centroid, dummies at the row ends | `benches/mirror_ratio.sp` |
+
+**diff_pair_offset.** An ideal 20 uA tail from VDD into S (10 uA a side, the op-amp's plan), B at VDD, both drains
+held at 1.0 V through 0 V sense sources, gates at VDD/2 (VREF) +- vid/2. One DC sweep of vid over +-25 mV in 0.05 mV
+steps; vos_mv is V(G1) - V(G2) where I(D1) = I(D2) (a meas); outside the sweep the meas fails and the run is void.
+The tail keeps 0.52 V (slow_hot), 0.60 V (tt) and 0.73 V (fast_cold) across it (an op point of the deck on the
+schematic netlist under each corner's HV MOS models, run with ngspice alone). The deck also prints gm_id_per_v,
+one side's gm/I_D at balance from the slope of I(D1) - I(D2) over vos +- 1 mV.
+
+**mirror_ratio.** 10 uA into the diode IN from an ideal source (IBIAS); E sources copy V(IN) onto OUT1 and OUT2
+through 0 V sense sources, so all drains sit at one voltage. err_outk_pct = I_OUTk / (N_k I_IN) - 1 in % with
+N = 2 and 4; err_pct is the larger magnitude; gm_id_per_v is the diode's (dI/I)/dV(IN) for 10 to 10.1 uA.
+
+### Pelgrom prediction from the kit's mismatch model
+
+The kit's ngspice HV MOS mismatch models (the `mos_*_mismatch` sections of its HV MOS corner library, which signoff
+loads for rows with samples) give each instance `delvto = agauss(0, A/sqrt(m W L))` and
+`factuo = agauss(1, B/sqrt(m W L))` with W and L in um and sigma 1, and draw W and L with an absolute sigma of 3 nm
+each: HV PMOS A = 4.5 mV um, B = 0.4 % um; HV NMOS A = 7 mV um, B = 0.5 % um. These are one device's sigmas, so a
+pair's A_VT (the sigma of the difference) is sqrt(2) times A. The extracted netlists hold one instance per finger
+(w = 3 um or 2 um, ng 1), so VT and factuo average to the Pelgrom value of the whole device, while the 3 nm of W and
+L, which do not scale with area, average over the fingers only: 3 nm / L / sqrt(fingers).
+
+| term | diff_pair (24/1 um a side, 8 fingers) | current_mirror OUT2 against IN (32 and 8 um2; 8 and 2 fingers of 2/2 um) |
+|---|---|---|
+| sigma(dVT) | sqrt(2) x 4.5 / sqrt(24) = 1.299 mV | 7 x sqrt(1/8 + 1/32) = 2.767 mV |
+| sigma(d beta/beta), factuo | sqrt(2) x 0.4 / sqrt(24) = 0.115 % | 0.5 x sqrt(1/8 + 1/32) = 0.198 % |
+| sigma(d beta/beta), dL | sqrt(2) x 0.3 % / sqrt(8) = 0.150 % | 0.15 % x sqrt(1/2 + 1/8) = 0.119 % |
+| sigma(d beta/beta), dW | sqrt(2) x 0.1 % / sqrt(8) = 0.050 % | 0.15 % x sqrt(1/2 + 1/8) = 0.119 % |
+| gm/Id at 10 uA, tt (printed by the deck) | 10.36 /V | 6.02 /V |
+| combined | sigma(Vos) = sqrt(dVT^2 + (d beta/beta / (gm/Id))^2) = sqrt(1.299^2 + 0.189^2) = 1.313 mV | sigma(err) = sqrt((gm/Id dVT)^2 + (d beta/beta)^2) = sqrt(1.666^2 + 0.259^2) = 1.686 % |
+| prediction of the row's statistic | 3 sigma = 3.94 mV | sigma = 1.69 % |
+
+**Bars.** A sigma estimated from n = 30 samples has a relative standard error of 1/sqrt(2 (n - 1)) = 13 %, and the
+estimate of 3 sigma the same 13 %. signoff's `3sigma` statistic is taken about the mean and judges two values,
+mean - 3 s and mean + 3 s, so the signed offset row has both a min and a max, and its figure also carries the sample
+mean (standard error sigma/sqrt(30) = 0.24 mV). diff_pair_offset: +-5.2 mV = 3.94 mV x (1 + 2 x 0.13) + 0.2 mV for
+the mean, rounded up; for samples drawn from the predicted sigma, |mean| + 3 s lies under 5.18 mV in 97.5 % of sets
+of 30 (a numpy draw of 200000 sets). mirror_ratio_mc: 2.2 % = 1.686 % x (1 + 2 x 0.13) = 2.13 %, rounded up (97.5 %
+of sets of 30 give s under 2.12 %). A row over its bar says the cell matches worse than the kit's Pelgrom figures allow
+at two standard errors. The systematic rows: diff_pair_offset_sys at most 0.1 mV (1/13 of the random sigma, adding
+under 0.3 % to it; what a 10 Ohm source-side or a 0.1 % width imbalance at 10 uA gives); mirror_ratio at most 1 %
+(the bar the table had; one finger of eight missing from OUT2 reads -12.5 %). Both read the layout's asymmetry as
+the extraction sees it; signoff's extraction here is capacitance only (pex note: wire resistance only where
+parasitics = "rc"), so at DC the symmetric cells read a numerical zero, about 1e-9, and the benches list these
+figures under `as_printed`.
+
+### Figures
+
+From `signoff run signoff/primitives.toml` at commit befdc20, with uncommitted changes in the tree (these two benches,
+their rows in signoff/primitives.toml, this section, tests/test_matched_benches.py, and an untracked tests/faults/
+that no row of this run uses). drc, lvs and pex passed; the spec check read
+18 of 20 items, the two failing items being the pending rows primitives:spec:diff_pair_offset and
+primitives:spec:mirror_ratio, under which nothing fails now. Mean and s are over the 30 samples' run logs.
+
+| row | bar | figure | tt | slow_hot | fast_cold | prediction |
+|---|---|---|---|---|---|---|
+| diff_pair_offset | -5.2..+5.2 mV | mean +- 3 s of vos_mv, 30 samples, tt | -3.886 / +3.401 (mean -0.243, s 1.214, 3 s 3.643) | | | 3 sigma 3.94 |
+| diff_pair_offset_sys | at most 0.1 mV | \|vos\| with no mismatch | 5.4e-10 | 3.6e-10 | 7.2e-10 | 0 |
+| mirror_ratio | at most 1 % | largest \|error\| of OUT1, OUT2 | 1.7e-10 | 2.1e-10 | 1.2e-10 | 0 |
+| mirror_ratio_mc | at most 2.2 % | s of err_out2_pct, 30 samples, tt | 1.160 (mean +0.144) | | | 1.686 |
+| (no row) | | gm_id_per_v of the pair / of the mirror's diode | 10.36 / 6.02 | 8.39 / 4.80 | 12.14 / 7.04 | |
+
+The pair's 3 s is 7 % under the prediction (half a standard error). The mirror's s of 1.16 % is 31 % under it, 2.4
+standard errors; with 300 samples (`signoff sim signoff/primitives.toml mirror_ratio --corner tt --samples 300`, same
+commit and tree) it reads 1.566 % (-7 %, 1.8 standard errors of 4.1 %), and the pair 1.271 mV (-3 %) by the same
+command for diff_pair_offset. Over those 300 runs the covariance of err_out1_pct and err_out2_pct (the reference IN is
+common to both) splits the current error into IN 1.43 %, OUT1 1.20 % and OUT2 0.65 %, against 1.49, 1.05 and 0.74 %
+from the model at gm/Id 6.02 /V: the area scaling holds within the sampling error, and the 30-sample set of OUT2 is a
+low draw. The OUT1 error (16 um2 against 8) reads s 1.75 % over the 30 samples against 1.85 % predicted; it has no
+row of its own.
+
+### Cross-checks (tests/test_matched_benches.py)
+
+pytest runs each deck with ngspice (one thread) on the generated schematic netlists under the kit's typical HV MOS
+models, in under 3 s:
+- a copy of diff_pair with a source in series with one side's gates: +2 mV on side 1 reads vos -2.000 mV,
+  +2 mV on side 2 reads +2.000, -3 mV on side 1 reads +3.000 (hand calculation: equal currents need equal gates);
+  0.101 and 0.099 mV read either side of the 0.1 mV bar; 40 mV (outside the sweep) and a netlist without the cell
+  print no number;
+- side 1 made 4 % wider reads +3.655 mV against ln(1.04)/(gm/Id) = 3.787 mV from the unchanged pair's printed gm/Id
+  (second simulation of the beta term; the test allows 10 %);
+- current_mirror of plain devices of known size: OUT1 and OUT2 of m = 1 and 5, 3 and 7, 2 and 2 devices against one
+  in IN read -50/+25, +50/+75 and 0/-50 % with the worst picked in each order; OUT1 4 um in two fingers and OUT2 one
+  8 um finger against one 2 um finger read 0.000 % and +0.050 %; 0.404 and 0.396 uA beside OUT2 read 1.01 and 0.99 %;
+- OUT2's gates 1 mV above V(IN) read +0.597 % against gm/Id x 1 mV = 0.602 % from the unchanged mirror (second
+  simulation of the factor in the prediction); the generated netlist reads no error with N = 2, 4 taken from the
+  generator's ratios.
