@@ -1,9 +1,11 @@
 # Primitives: cells, sizes and signed-off figures
 
-Figures below come from `signoff run signoff/primitives.toml -v` at commit 6d25d71 (drc, lvs and pex of every
-cell; spec rows on the extracted netlists at tt 3.3 V 27 C, slow_hot ss 3.0 V 125 C, fast_cold ff 3.6 V -40 C).
-The verdict of that run was SIGNOFF OPEN: every failing item is a row of a primitive not built yet
-(cap_array_ratio, diff_pair_offset, mirror_ratio), each in signoff/pending.
+Figures in the first sections come from `signoff run signoff/primitives.toml -v` at commit 6d25d71 (drc, lvs and
+pex of every cell; spec rows on the extracted netlists at tt 3.3 V 27 C, slow_hot ss 3.0 V 125 C, fast_cold ff
+3.6 V -40 C); the verdict of that run was SIGNOFF OPEN, its failing rows those of primitives not built then. The
+capacitor array and the matched devices name their own runs below. Since commit 6660020 (with the rc extraction of
+the matched rows, next commit) the run ends in SIGNOFF PASS: every cell passes drc, lvs and pex, every row is met
+at every corner and sample, and the planted dropped-guard-ring fault is caught by the layout check.
 
 ## Cells
 
@@ -184,24 +186,23 @@ of sets of 30 give s under 2.12 %). A row over its bar says the cell matches wor
 at two standard errors. The systematic rows: diff_pair_offset_sys at most 0.1 mV (1/13 of the random sigma, adding
 under 0.3 % to it; what a 10 Ohm source-side or a 0.1 % width imbalance at 10 uA gives); mirror_ratio at most 1 %
 (the bar the table had; one finger of eight missing from OUT2 reads -12.5 %). Both read the layout's asymmetry as
-the extraction sees it; signoff's extraction here is capacitance only (pex note: wire resistance only where
-parasitics = "rc"), so at DC the symmetric cells read a numerical zero, about 1e-9, and the benches list these
-figures under `as_printed`.
+the extraction sees it. diff_pair and current_mirror are extracted with wire resistance (`parasitics = "rc"` in
+signoff/primitives.toml), so these rows see the straps' resistance; with capacitance only they read a numerical
+zero at DC (about 1e-9, the first run of this section, at commit befdc20).
 
 ### Figures
 
-From `signoff run signoff/primitives.toml` at commit befdc20, with uncommitted changes in the tree (these two benches,
-their rows in signoff/primitives.toml, this section, tests/test_matched_benches.py, and an untracked tests/faults/
-that no row of this run uses). drc, lvs and pex passed; the spec check read
-18 of 20 items, the two failing items being the pending rows primitives:spec:diff_pair_offset and
-primitives:spec:mirror_ratio, under which nothing fails now. Mean and s are over the 30 samples' run logs.
+From `signoff run signoff/primitives.toml -v` at commit 6660020 with `parasitics = "rc"` for diff_pair and
+current_mirror and no `as_printed` on these benches (the change committed right after it): SIGNOFF PASS, every row
+met. Mean and s are over the 30 samples' run logs of the first run, at commit befdc20 (capacitance only), whose
+random figures differ from the rc run's by under 0.5 %.
 
 | row | bar | figure | tt | slow_hot | fast_cold | prediction |
 |---|---|---|---|---|---|---|
-| diff_pair_offset | -5.2..+5.2 mV | mean +- 3 s of vos_mv, 30 samples, tt | -3.886 / +3.401 (mean -0.243, s 1.214, 3 s 3.643) | | | 3 sigma 3.94 |
-| diff_pair_offset_sys | at most 0.1 mV | \|vos\| with no mismatch | 5.4e-10 | 3.6e-10 | 7.2e-10 | 0 |
-| mirror_ratio | at most 1 % | largest \|error\| of OUT1, OUT2 | 1.7e-10 | 2.1e-10 | 1.2e-10 | 0 |
-| mirror_ratio_mc | at most 2.2 % | s of err_out2_pct, 30 samples, tt | 1.160 (mean +0.144) | | | 1.686 |
+| diff_pair_offset | -5.2..+5.2 mV | mean +- 3 s of vos_mv, 30 samples, tt | -3.898 / +3.388 (first run: mean -0.243, s 1.214, 3 s 3.643) | | | 3 sigma 3.94 |
+| diff_pair_offset_sys | at most 0.1 mV | \|vos\| with no mismatch | 0.0124 | 0.0128 | 0.0121 | 0 |
+| mirror_ratio | at most 1 % | largest \|error\| of OUT1, OUT2 | 0.044 | 0.036 | 0.051 | 0 |
+| mirror_ratio_mc | at most 2.2 % | s of err_out2_pct, 30 samples, tt | 1.161 (first run: 1.160, mean +0.144) | | | 1.686 |
 | (no row) | | gm_id_per_v of the pair / of the mirror's diode | 10.36 / 6.02 | 8.39 / 4.80 | 12.14 / 7.04 | |
 
 The pair's 3 s is 7 % under the prediction (half a standard error). The mirror's s of 1.16 % is 31 % under it, 2.4
