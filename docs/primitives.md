@@ -3,8 +3,7 @@
 Figures in the first sections come from `signoff run signoff/primitives.toml -v` at commit 6d25d71 (drc, lvs and
 pex of every cell; spec rows on the extracted netlists at tt 3.3 V 27 C, slow_hot ss 3.0 V 125 C, fast_cold ff
 3.6 V -40 C); the verdict of that run was SIGNOFF OPEN, its failing rows those of primitives not built then. The
-capacitor array and the matched devices name their own runs below. Since commit 6660020 (with the rc extraction of
-the matched rows, next commit) the run ends in SIGNOFF PASS: every cell passes drc, lvs and pex, every row is met
+capacitor array and the matched devices name their own runs below. At commit 124a5cf the run ends in SIGNOFF PASS: every cell passes drc, lvs and pex, every row is met
 at every corner and sample, and the planted dropped-guard-ring fault is caught by the layout check.
 
 ## Cells
@@ -192,9 +191,8 @@ zero at DC (about 1e-9, the first run of this section, at commit befdc20).
 
 ### Figures
 
-From `signoff run signoff/primitives.toml -v` at commit 6660020 with `parasitics = "rc"` for diff_pair and
-current_mirror and no `as_printed` on these benches (the change committed right after it): SIGNOFF PASS, every row
-met. Mean and s are over the 30 samples' run logs of the first run, at commit befdc20 (capacitance only), whose
+From `signoff run signoff/primitives.toml -v` at commit 124a5cf (`parasitics = "rc"` for diff_pair and
+current_mirror, no `as_printed` on these benches): SIGNOFF PASS, every row met. Mean and s are over the 30 samples' run logs of the first run, at commit befdc20 (capacitance only), whose
 random figures differ from the rc run's by under 0.5 %.
 
 | row | bar | figure | tt | slow_hot | fast_cold | prediction |
