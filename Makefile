@@ -1,6 +1,6 @@
 # Orctile: every flow step is a target (architecture sections 3 and 10).
 #   make         main job: set-up, layouts, netlists, reports, signoff on everything built so far
-#   make test    the tests: pytest, then the same signoff runs
+#   make test    the tests: pytest, the layout check, then the same signoff runs
 # Needs PDK_ROOT (the folder holding ihp-sg13g2) and the signoff command on PATH.
 
 PYTHON3 ?= python3
@@ -10,7 +10,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup layouts netlists reports test pytest signoff-primitives table pending clean pictures layout-check
 
-all: setup layouts netlists reports signoff-primitives table pending
+all: setup layouts netlists reports layout-check signoff-primitives table pending
 
 setup: $(VENV)/.installed
 
@@ -56,7 +56,7 @@ pending:
 pytest: setup layouts
 	$(PY) -m pytest -q
 
-test: pytest signoff-primitives
+test: pytest layout-check signoff-primitives
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ specification (signoff/*.limits.toml) over corners and mismatch, on extracted ne
 Two commands do all set-up (a virtual environment in `.venv`, `pip install -e .[dev]`):
 
     make         # main job: layouts (build/gds), netlists, reports, then signoff on everything built so far
-    make test    # the tests: pytest, then the same signoff runs
+    make test    # the tests: pytest, the layout check, then the same signoff runs
 
 Needs: Python 3.11 (`python3`), `PDK_ROOT` naming the folder that holds `ihp-sg13g2`, and on PATH ngspice, KLayout,
 Magic and Netgen, and **`signoff`**, the project's sign-off command, a tool the project needs and does not contain.
@@ -20,12 +20,14 @@ Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that ever
 list, signoff/pending, which CI prints.
 
 Other targets: `make layouts`, `make netlists`, `make reports` (docs/sizing.md), `make pictures` (docs/pictures),
-`make signoff-primitives`, `make pending`.
+`make layout-check` (the project's own check of guard rings, dummy rings and common centroids against
+signoff/layout_rules.toml), `make signoff-primitives`, `make pending`.
 
 ## Layout of the repository
 
 - `orctile/`: `tech.py` (layers and rule values read from the kit at run time), `devices/` (MOS, MIM unit, taps,
-  vias), `primitives/` (tgate, cap_array), `design/` (sizing), `measure/` (hold, caparray bench), `views/`
+  vias, rows of matched fingers), `primitives/` (tgate, cap_array, diff_pair, current_mirror, guard_ring,
+  placement), `checks/` (layout check), `design/` (sizing), `measure/` (hold, caparray bench), `views/`
   (pictures), `cli.py` (`python -m orctile layouts|netlists|list`).
 - `netlists/`: generated subcircuits of the cells (first line names the generator).
 - `benches/`: ngspice decks run by signoff. `signoff/`: configurations, limits, the open list.

@@ -30,3 +30,10 @@ Note on DR11: the -3 dB frequency of 4/10/11 units is 24881.6 Hz (cos wT = 157/1
 |---|---|---|---|
 | 1: no load on VOUT | A two-pole loop that just passes 55 deg has its output pole at 1.43 times the crossover; with that pole moved down 5 or 6 times by a heavier load the crossover falls to 0.56 or 0.51 times and the phase margin to 27 or 25 deg, so the case holds for the plan. | `python benches/study/second_review.py` at commit 6d25d71, case1 lines | not built yet: the rule stands in signoff/pending (integrator:spec:vout_load, integrator:spec:phase_margin): VOUT load range 0 to 5 pF; the lf, sine and loop benches run at both ends and print the worst figure |
 | 2: fit bench reads an exact z-domain integrator as the s model | The ideal integrator (a = 11/15, unity DC gain) held for one 2 us period reads 0.7025 at -45.8 deg at 25 kHz; the z model b z/(z-a) gives 0.7054 at -36.8 deg and the s model 0.7071 at -45.0 deg: 0.011 from s against 0.11 from z, so follows_s would be true. Multiplying the z model by the hold, sinc(fT) with a T/2 delay, leaves under 1e-5 (printed as 0.00000). With the reference's one-period delay, b/(z-a), the hold moves the z model by the same 0.11. | `python benches/study/second_review.py` at commit 6d25d71, case2 lines; tests/test_hold.py: test_held_integrator_follows_z_times_hold_not_z | not built yet: orctile/measure/hold.py gives the hold response and the held waveform's phasor; the fit bench must multiply its z model by hold_response before fitting and scoring (signoff/pending: integrator:spec:fit_f3db) |
+
+## Planted faults (architecture section 7)
+
+| fault | patch | caught by | run | state |
+|---|---|---|---|---|
+| dropped guard ring | tests/faults/drop_guard_ring.patch: diff_pair's generator drawn without its ring (a tie at each row end instead, so drc and lvs stay clean) | `make layout-check` prints "diff_pair guard_ring fail (... PMOS gates in no closed ntap ring ...)" and exits non-zero | `signoff run signoff/primitives.toml` at commit 124a5cf: faults 1 of 1 caught | covered on diff_pair; opamp_miller joins the list when its layout lands |
+| C_S one unit short, Miller capacitor removed, shorted switch, cut metal spacing | | | | open (sc_integrator and opamp_miller not built; signoff/pending) |
