@@ -1,0 +1,218 @@
+"""The grid router (orctile.route.router) and via stacks (orctile.route.via_stack): nets of two and more pins, a net
+walled in, wrong-way and via costs, the route report against a hand count, and the stacks' enclosures against the
+kit's rule values."""
+import klayout.db as kdb
+import pytest
+
+from orctile.devices.draw import new_layout, rect
+from orctile.devices.via import via_rules
+from orctile.primitives.diff_pair import DiffPair
+from orctile.route.router import Pin, RouteError, Router, pins_of
+from orctile.route.via_stack import METALS, ViaStack, cuts_for_current, dc_current_limit, landing, min_area
+from orctile.tech import tech
+
+
+def cell_with(*shapes):
+    layout = new_layout()
+    top = layout.create_cell("t")
+    for layer, box in shapes:
+        rect(top, layer, *box)
+    return layout, top
+
+
+def region_of(shapes, layer):
+    r = kdb.Region()
+    for lay, b in shapes:
+        if lay == layer:
+            r.insert(kdb.Box(*(round(v * 1000) for v in b)))
+    return r.merged()
+
+
+def test_two_pin_net_in_a_straight_line_has_no_via_and_its_length():
+    # pins on Metal2 on one horizontal line, 12 um apart: a straight Metal2 run, no via
+    a, b = (0.0, 0.0, 0.6, 0.29), (12.0, 0.0, 12.6, 0.29)
+    _, top = cell_with(("Metal2", a), ("Metal2", b))
+    r = Router(top, [Pin("N", "a", "Metal2", a), Pin("N", "b", "Metal2", b)], area=(-3, -3, 16, 3))
+    route = r.route()["N"]
+    assert route.vias == {} and route.layers == {"Metal2"}
+    # hand count: the nodes nearest each pin's centre lie on the grid; the run between them plus two connectors
+    assert 10.8 <= route.length_um <= 12.6
+
+
+def test_multi_pin_net_joins_every_pin():
+    boxes = [(0.0, 0.0, 0.6, 0.29), (10.0, 8.0, 10.6, 8.29), (20.0, 0.0, 20.6, 0.29), (10.0, -8.0, 10.6, -7.71)]
+    _, top = cell_with(*[("Metal2", b) for b in boxes])
+    r = Router(top, [Pin("N", f"p{i}", "Metal2", b) for i, b in enumerate(boxes)])
+    route = r.route()["N"]
+    union = kdb.Region()
+    for lay, b in route.shapes:
+        union.insert(kdb.Box(*(round(v * 1000) for v in b)))
+    for b in boxes:
+        union.insert(kdb.Box(*(round(v * 1000) for v in b)))
+    assert union.merged().count() == 1  # one piece: every pin reached
+
+
+def test_two_nets_cross_without_touching():
+    h1, h2 = (0.0, 5.0, 0.6, 5.29), (20.0, 5.0, 20.6, 5.29)
+    v1, v2 = (10.0, -5.0, 10.29, -4.4), (10.0, 15.0, 10.29, 15.6)
+    _, top = cell_with(("Metal2", h1), ("Metal2", h2), ("Metal3", v1), ("Metal3", v2))
+    pins = [Pin("H", "h1", "Metal2", h1), Pin("H", "h2", "Metal2", h2), Pin("V", "v1", "Metal3", v1),
+            Pin("V", "v2", "Metal3", v2)]
+    routes = Router(top, pins).route()
+    for layer in ("Metal2", "Metal3", "Metal4"):
+        a, b = region_of(routes["H"].shapes, layer), region_of(routes["V"].shapes, layer)
+        assert (a & b).is_empty() and a.interacting(b).is_empty(), layer
+
+
+def test_net_walled_in_on_every_side_raises_naming_it():
+    inner = (0.0, 0.0, 0.6, 0.29)
+    # a closed box of wide shapes round the pin on every routing layer
+    walls = []
+    for layer in ("Metal2", "Metal3", "Metal4"):
+        walls += [(layer, (-4, -4, 4, -3)), (layer, (-4, 3, 4, 4)), (layer, (-4, -4, -3, 4)), (layer, (3, -4, 4, 4))]
+    _, top = cell_with(("Metal2", inner), ("Metal2", (20.0, 0.0, 20.6, 0.29)), *walls)
+    pins = [Pin("N", "inside", "Metal2", inner), Pin("N", "outside", "Metal2", (20.0, 0.0, 20.6, 0.29))]
+    with pytest.raises(RouteError, match="net N: pin.*left apart"):
+        Router(top, pins, max_passes=2).route()
+    assert top.layout().layer(*tech().layer("Metal2")) is not None
+
+
+def test_failed_route_draws_nothing():
+    inner = (0.0, 0.0, 0.6, 0.29)
+    walls = [(layer, box) for layer in ("Metal2", "Metal3", "Metal4")
+             for box in ((-4, -4, 4, -3), (-4, 3, 4, 4), (-4, -4, -3, 4), (3, -4, 4, 4))]
+    layout, top = cell_with(("Metal2", inner), ("Metal2", (20.0, 0.0, 20.6, 0.29)), *walls)
+    before = sum(1 for _ in top.each_shape(layout.layer(*tech().layer("Metal2"))))
+    with pytest.raises(RouteError):
+        Router(top, [Pin("N", "a", "Metal2", inner), Pin("N", "b", "Metal2", (20.0, 0.0, 20.6, 0.29))]).route()
+    assert sum(1 for _ in top.each_shape(layout.layer(*tech().layer("Metal2")))) == before
+
+
+@pytest.mark.parametrize("wrong_way, vias", [(4.0, 2), (1.0, 0)])
+def test_wrong_way_cost_moves_a_vertical_run_to_metal3(wrong_way, vias):
+    a, b = (0.0, 0.0, 0.6, 0.29), (0.0, 12.0, 0.6, 12.29)
+    _, top = cell_with(("Metal2", a), ("Metal2", b))
+    route = Router(top, [Pin("N", "a", "Metal2", a), Pin("N", "b", "Metal2", b)], wrong_way=wrong_way,
+                   area=(-3, -3, 4, 15)).route()["N"]
+    assert sum(route.vias.values()) == vias
+    assert ("Metal3" in route.layers) == (vias > 0)
+
+
+@pytest.mark.parametrize("via_cost, uses_metal3", [(1.0, True), (100.0, False)])
+def test_via_cost_decides_between_a_via_pair_and_the_wrong_way(via_cost, uses_metal3):
+    a, b = (0.0, 0.0, 0.6, 0.29), (0.0, 12.0, 0.6, 12.29)
+    _, top = cell_with(("Metal2", a), ("Metal2", b))
+    route = Router(top, [Pin("N", "a", "Metal2", a), Pin("N", "b", "Metal2", b)], via_cost_um=via_cost,
+                   area=(-3, -3, 4, 15)).route()["N"]
+    assert ("Metal3" in route.layers) == uses_metal3
+
+
+def test_report_totals_equal_the_nets_sums():
+    h1, h2 = (0.0, 5.0, 0.6, 5.29), (20.0, 5.0, 20.6, 5.29)
+    v1, v2 = (10.0, -5.0, 10.29, -4.4), (10.0, 15.0, 10.29, 15.6)
+    _, top = cell_with(("Metal2", h1), ("Metal2", h2), ("Metal3", v1), ("Metal3", v2))
+    r = Router(top, [Pin("H", "h1", "Metal2", h1), Pin("H", "h2", "Metal2", h2), Pin("V", "v1", "Metal3", v1),
+                     Pin("V", "v2", "Metal3", v2)])
+    routes = r.route()
+    total = [line for line in r.report().splitlines() if line.startswith("| total")][0].split("|")
+    assert float(total[2]) == pytest.approx(sum(x.length_um for x in routes.values()), abs=0.01)
+    assert int(total[3]) == sum(sum(x.vias.values()) for x in routes.values())
+
+
+def test_report_counts_a_hand_drawn_case():
+    # a Metal2 pin on the grid node (0, 0) and a Metal3 pin on the node (6, 6), p the pitch: one L of 6 p + 6 p
+    # on the grid (the connectors have no length) and one Via2 at its corner
+    probe = new_layout()
+    p = Router(probe.create_cell("probe"), [Pin("N", "a", "Metal2", (0, 0, 1, 1)),
+                                            Pin("N", "b", "Metal2", (2, 2, 3, 3))]).pitch
+    a = (-0.145, -0.145, 0.145, 0.145)
+    b = (6 * p - 0.145, 6 * p - 0.145, 6 * p + 0.145, 6 * p + 0.145)
+    _, top = cell_with(("Metal2", a), ("Metal3", b))
+    route = Router(top, [Pin("N", "a", "Metal2", a), Pin("N", "b", "Metal3", b)], area=(0, 0, 12 * p, 12 * p),
+                   margin_um=0).route()["N"]
+    assert route.vias == {"Via2": 1}
+    assert route.length_um == pytest.approx(12 * p, abs=1e-6)
+
+
+def test_a_pin_on_metal1_is_reached_through_via1():
+    m1, m2 = (0.0, 0.0, 2.0, 0.28), (10.0, 0.0, 10.6, 0.29)
+    _, top = cell_with(("Metal1", m1), ("Metal2", m2))
+    route = Router(top, [Pin("N", "a", "Metal1", m1), Pin("N", "b", "Metal2", m2)]).route()["N"]
+    assert route.vias.get("Via1") == 1
+
+
+def test_mim_blocks_other_nets_under_it():
+    # a MIM between two pins of net N: N goes round it, not under it
+    a, b = (0.0, 0.0, 0.6, 0.29), (30.0, 0.0, 30.6, 0.29)
+    mim = (10.0, -6.0, 20.0, 6.0)
+    _, top = cell_with(("Metal2", a), ("Metal2", b), ("MIM", mim))
+    route = Router(top, [Pin("N", "a", "Metal2", a), Pin("N", "b", "Metal2", b)]).route()["N"]
+    under = kdb.Region(kdb.Box(*(round(v * 1000) for v in mim)))
+    for layer in ("Metal2", "Metal3", "Metal4"):
+        assert (region_of(route.shapes, layer) & under).is_empty()
+
+
+def test_pins_of_a_placed_pair_come_from_its_labels():
+    layout = new_layout()
+    top = layout.create_cell("top")
+    pair = DiffPair(name="dp")
+    child = pair.cell(layout)
+    inst = top.insert(kdb.CellInstArray(child.cell_index(), kdb.Trans(10000, 20000)))
+    pins = pins_of(top, inst, {"D1": "out1", "G1": "inp", "B": "vdd"}, "xp")
+    by = {p.name: p for p in pins}
+    assert set(by) == {"xp.D1", "xp.G1", "xp.B"}
+    assert by["xp.D1"].layer == "Metal2" and by["xp.B"].layer == "Metal1"
+    d1 = pair.row.pins["D1"]
+    assert by["xp.D1"].box[0] == pytest.approx(d1[0] + 10.0) and by["xp.D1"].box[1] == pytest.approx(d1[1] + 20.0)
+    with pytest.raises(ValueError, match="no label for port"):
+        pins_of(top, inst, {"NOPE": "x"}, "xp")
+
+
+# ----------------------------------------------------------------------------------------------- via stacks
+
+ENCLOSURE = {"Via1": ("V1.c", "V1.c1"), "Via2": ("Vn.c", "Vn.c1"), "Via3": ("Vn.c", "Vn.c1"),
+             "Via4": ("Vn.c", "Vn.c1"), "TopVia1": ("TV1.c", "TV1.d")}
+
+
+@pytest.mark.parametrize("bottom, top", [("Metal1", "Metal2"), ("Metal1", "Metal4"), ("Metal2", "TopMetal1"),
+                                         ("Metal4", "Metal5")])
+def test_stack_draws_every_level_with_the_kits_enclosures(bottom, top):
+    t = tech()
+    stack = ViaStack(bottom, top, 3.0, 3.0)
+    shapes = stack.shapes()
+    levels = stack.levels
+    assert [lv[0] for lv in levels] == list(METALS[METALS.index(bottom):METALS.index(top)])
+    for below, via, above in levels:
+        cuts = shapes[via]
+        assert cuts
+        size = via_rules(via).size_um
+        assert all(abs((c[2] - c[0]) - size) < 1e-9 and abs((c[3] - c[1]) - size) < 1e-9 for c in cuts)
+        enc = max(t.rule(r) for r in ENCLOSURE[via])  # the larger of the plain and end-of-line enclosure
+        for metal in (below, above):
+            pads = shapes[metal]
+            for c in cuts:
+                assert any(p[0] <= c[0] - enc + 1e-9 and p[1] <= c[1] - enc + 1e-9 and p[2] >= c[2] + enc - 1e-9
+                           and p[3] >= c[3] + enc - 1e-9 for p in pads), (metal, via)
+            for p in pads:
+                assert (p[2] - p[0]) * (p[3] - p[1]) >= min_area(metal) - 1e-9
+
+
+def test_stack_for_a_current_holds_enough_cuts():
+    per_cut_ma = dc_current_limit("Via1") * via_rules("Via1").size_um ** 2
+    n = cuts_for_current("Via1", 5 * per_cut_ma + 1e-6)
+    assert n == 6
+    assert ViaStack("Metal1", "Metal2", 0, 0, current_ma=5 * per_cut_ma + 1e-6).vias()["Via1"] >= 6
+    assert cuts_for_current("Via1", 5 * per_cut_ma) == 5  # just at the limit of 5 cuts
+
+
+@pytest.mark.parametrize("bottom, top", [("Metal3", "Metal2"), ("Metal2", "Metal2"), ("Poly", "Metal2")])
+def test_stack_with_layers_out_of_order_raises(bottom, top):
+    with pytest.raises(ValueError):
+        ViaStack(bottom, top, 0, 0)
+
+
+def test_landing_meets_minimum_width_and_area():
+    box = landing("Metal3", (0.0, 0.0, 0.2, 0.2))
+    assert (box[2] - box[0]) * (box[3] - box[1]) >= min_area("Metal3")
+    tm = landing("TopMetal1", (0.0, 0.0, 0.5, 0.5))
+    assert tm[2] - tm[0] >= tech().rule("TM1.a") - 1e-9
