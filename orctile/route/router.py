@@ -85,12 +85,18 @@ def pins_of(cell: kdb.Cell, inst: kdb.Instance, nets: dict[str, str], name: str)
             under = None
             if ml is not None:
                 for it in child.begin_shapes_rec(ml).each():
-                    box = it.shape().dbbox().transformed(it.dtrans())
-                    if box.contains(point) and it.shape().is_box():
-                        under = box
+                    sh = it.shape()
+                    if not sh.dbbox().transformed(it.dtrans()).contains(point):
+                        continue
+                    # the rectangle of the shape under the label (a ring or an L gives the piece it sits on)
+                    region = kdb.Region(sh.polygon.transformed(it.trans())) if not sh.is_box() else None
+                    pieces = ([sh.dbbox().transformed(it.dtrans())] if region is None else
+                              [kdb.DBox(q.bbox()) * layout.dbu for q in
+                               region.decompose_trapezoids_to_region(TRAPEZOIDS).each()])
+                    hit = [b for b in pieces if b.contains(point)]
+                    if hit:
+                        under = max(hit, key=lambda b: b.area())
                         break
-                    if box.contains(point) and under is None:
-                        under = box
             if under is None:
                 raise ValueError(f"{name}.{port}: label on {metal} over no {metal} shape")
             b = under.transformed(trans)
@@ -124,7 +130,7 @@ class Router:
                  area: Box | None = None, greed: float = 1.5):
         t = tech()
         self.cell, self.pins = cell, list(pins)
-        self.space = t.rule("Mn.b")
+        self.space = t.rule("Mn.e")  # Mn.e: the space of lines wider than Mn.e_w / 2 over a run, the router's wires
         v = via_rules("Via2")
         self.wire = t.snap(max(t.rule("Mn.a"), v.size_um + 2 * v.enclosure_um))  # holds a cut where it must
         self.pad = t.snap(max(self.wire, math.sqrt(t.rule("Mn.d"))))  # square landing at the minimum area
@@ -440,14 +446,14 @@ class Router:
         nid = self.net_id[net]
         width = self.widths.get(net, self.wire)
         pins = self.nets[net]
+        if len(pins) < 2:
+            return NetRoute(net)  # a port reached from outside: nothing to join here
         access = {p.name: self._access(p, nid, width, owner) for p in pins}
         empty = [name for name, a in access.items() if not a]
         if empty:
             self._failure = (net, empty, [p.name for p in pins if p.name not in empty])
             return None
         route = NetRoute(net)
-        if len(pins) < 2:
-            raise RouteError(f"net {net} has one pin ({pins[0].name}); nothing to route")
         blocked = self._blocked(owner, nid, width)
         first = min(pins, key=lambda p: len(access[p.name]))
         tree: dict[int, float] = {self._node(a): a.cost for a in access[first.name]}
@@ -475,6 +481,7 @@ class Router:
             joined.append(tgt.name)
             left.remove(tgt)
         self._geometry(route, paths, used, width)
+        self._merge_cuts(route)
         self._close_notches(route, pins)
         for layer, box in route.shapes:
             if layer in LAYERS:
@@ -520,6 +527,33 @@ class Router:
                      abs(min(b[2] - b[0], b[3] - b[1]) - width) < 1e-6]
             route.length_um += sum(max(b[2] - b[0], b[3] - b[1]) - width for b in wires)
         route.length_um = _r(route.length_um)
+
+    def _merge_cuts(self, route: NetRoute) -> None:
+        """Where two cuts of one net on one via layer come closer than the via's space (a connector's via beside a
+        path's), keep the first and bridge the second's position to it on both metals."""
+        names = ["Metal1", *LAYERS, "Metal5", "TopMetal1"]
+        kept: list[tuple[str, Box]] = []
+        out: list[tuple[str, Box]] = []
+        for layer, box in route.shapes:
+            if layer not in VIA_ABOVE.values():
+                out.append((layer, box))
+                continue
+            r = via_rules(layer)
+            near = next((k for lay, k in kept if lay == layer and
+                         max(abs(k[0] - box[0]), abs(k[1] - box[1])) < r.size_um + r.space_um - 1e-9), None)
+            if near is None:
+                kept.append((layer, box))
+                out.append((layer, box))
+                continue
+            route.vias[layer] -= 1
+            below = [m for m, v in VIA_ABOVE.items() if v == layer][0]
+            above = names[names.index(below) + 1]
+            a = ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+            b = ((near[0] + near[2]) / 2, (near[1] + near[3]) / 2)
+            for metal in (below, above):
+                out.append((metal, self._wire_box(a, (b[0], a[1]), self.pad)))
+                out.append((metal, self._wire_box((b[0], a[1]), b, self.pad)))
+        route.shapes[:] = out
 
     def _close_notches(self, route: NetRoute, pins: list[Pin]) -> None:
         """Fill the notches narrower than the minimum space that pads, wires, connectors and pins of one net leave

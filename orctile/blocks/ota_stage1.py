@@ -1,0 +1,79 @@
+"""ota_stage1: the op-amp's first stage, placed by code and routed by orctile.route.router (architecture 4.8, 5.4).
+
+IBIAS (a current into the block) is taken by the NMOS diode of the bias mirror, whose output draws the same
+current from the PMOS diode PB; PB biases the PMOS tail, which feeds the PMOS pair's common source TAIL. The pair's
+drains load into the NMOS mirror: D1 into its diode, the output OUT1 at D2. Each group is a primitive in its own
+guard ring: from the top, the PMOS bias mirror (tail), the PMOS pair, the NMOS load mirror, and the NMOS bias
+mirror beside it; the router joins them with the ports labelled on the pins. The LVS reference is the hand-written
+cells/ota_stage1.spice.
+Ports: INP INN OUT1 IBIAS VDD VSS (INP the non-inverting input of this stage: it is on D1's side).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from orctile.devices.draw import dbu, label_box, new_layout
+from orctile.devices.draw import round_um as _r
+from orctile.primitives.current_mirror import CurrentMirror
+from orctile.primitives.diff_pair import DiffPair
+from orctile.route.router import Router, pins_of
+from orctile.tech import tech
+
+PORTS = ["INP", "INN", "OUT1", "IBIAS", "VDD", "VSS"]
+GAP_UM = 6.0  # routing room between the blocks' rings
+
+
+@dataclass
+class OtaStage1:
+    """The sizes of each group as the primitives take them (see the module note)."""
+
+    pair: DiffPair = field(default_factory=lambda: DiffPair("pmos", 3.0, 1.0, 4, 1, True, "ota1_pair"))
+    load: CurrentMirror = field(default_factory=lambda: CurrentMirror("nmos", 2.0, 2.0, (2, 2), 1, True,
+                                                                      "ota1_load"))
+    tail: CurrentMirror = field(default_factory=lambda: CurrentMirror("pmos", 2.0, 1.0, (1, 2), 1, True,
+                                                                      "ota1_tail"))
+    bias: CurrentMirror = field(default_factory=lambda: CurrentMirror("nmos", 2.0, 2.0, (1, 1), 1, True,
+                                                                      "ota1_bias"))
+    name: str = "ota_stage1"
+
+    # each instance's ports -> nets of the stage
+    @property
+    def connections(self) -> dict[str, dict[str, str]]:
+        return {
+            "xpair": {"G1": "INP", "G2": "INN", "D1": "D1", "D2": "OUT1", "S": "TAIL", "B": "VDD"},
+            "xload": {"IN": "D1", "OUT1": "OUT1", "S": "VSS", "B": "VSS"},
+            "xtail": {"IN": "PB", "OUT1": "TAIL", "S": "VDD", "B": "VDD"},
+            "xbias": {"IN": "IBIAS", "OUT1": "PB", "S": "VSS", "B": "VSS"},
+        }
+
+    def cell(self, layout: kdb.Layout | None = None) -> kdb.Cell:
+        layout = layout or new_layout()
+        top = layout.create_cell(self.name)
+        t = tech()
+        cells = {k: gen.cell(layout) for k, gen in (("xtail", self.tail), ("xpair", self.pair),
+                                                    ("xload", self.load), ("xbias", self.bias))}
+        boxes = {k: c.dbbox() for k, c in cells.items()}
+        # a column from the top: tail, pair, load; the bias mirror right of the load; left edges aligned
+        place = {}
+        y = 0.0
+        for k in ("xtail", "xpair", "xload"):
+            b = boxes[k]
+            place[k] = (t.snap(-b.left), t.snap(y - b.top))
+            y = _r(y - b.height() - GAP_UM)
+        b, lb = boxes["xbias"], boxes["xload"]
+        place["xbias"] = (t.snap(lb.width() + GAP_UM - b.left), t.snap(place["xload"][1] + lb.top - b.top))
+        insts = {}
+        for k, (dx, dy) in place.items():
+            insts[k] = top.insert(kdb.CellInstArray(cells[k].cell_index(), kdb.Trans(dbu(dx), dbu(dy))))
+        pins = []
+        for k, inst in insts.items():
+            pins += pins_of(top, inst, self.connections[k], k)
+        self.router = Router(top, pins)
+        self.routes = self.router.route()
+        # ports labelled on one pin of their net each, in the top cell
+        for port in PORTS:
+            p = next(p for p in pins if p.net == port)
+            label_box(top, p.layer, port, p.box)
+        return top
