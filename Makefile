@@ -8,9 +8,10 @@ VENV    := .venv
 PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup layouts netlists reports test pytest signoff-primitives table pending clean pictures layout-check
+.PHONY: all setup layouts netlists reports test pytest signoff-primitives table pending clean pictures layout-check \
+        tables signoff-integrator mc plots
 
-all: setup layouts netlists reports layout-check signoff-primitives table pending
+all: setup layouts netlists reports layout-check signoff-primitives signoff-integrator table pending
 
 setup: $(VENV)/.installed
 
@@ -45,6 +46,26 @@ layout-check: layouts
 signoff-primitives: layouts netlists
 	signoff run signoff/primitives.toml
 
+# gm/Id tables of the HV MOS at the integrator's corners for the op-amp's sizing (committed CSV, line 1 names it)
+tables: setup
+	$(PY) -m orctile.design.gmid
+
+# the integrator (op-amp on its schematic until its layout exists); the stamp names the commit the run saw
+signoff-integrator: layouts netlists
+	@mkdir -p build/signoff
+	@echo "signoff run signoff/integrator.toml at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status \
+	--porcelain)" || echo ' (the tree had uncommitted changes)')" > build/signoff/integrator.stamp
+	signoff run signoff/integrator.toml
+
+# the op-amp's rows with MC mismatch samples at each of their corners (signoff sim; logs in build/signoff/mc)
+MC ?= 300
+mc: layouts netlists
+	signoff sim signoff/integrator.toml opamp_ac loop --samples $(MC) --out build/signoff/mc
+
+# docs/opamp.md and the op-amp's Bode plots (docs/pictures/opamp_*.png) from the last integrator signoff run
+plots: signoff-integrator
+	$(PY) -m orctile.design.opamp --signoff build/signoff/integrator --plots docs/pictures
+
 table:
 	@echo "== specification table of the primitives (signoff run signoff/primitives.toml)"
 	@cat build/signoff/primitives/spec/table.md
@@ -56,7 +77,7 @@ pending:
 pytest: setup layouts
 	$(PY) -m pytest -q
 
-test: pytest layout-check signoff-primitives
+test: pytest layout-check signoff-primitives signoff-integrator
 
 clean:
 	rm -rf build

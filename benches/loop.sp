@@ -1,0 +1,70 @@
+loop: Tian's probe at opamp_miller's output in the integrator's two phase networks, VOUT loads 0 and 5 pF
+* Architecture section 6 (loop bench); design review DR3, LR1, LR2, SR1. The probe, the four cases and the files follow
+* the convention of orctile.measure.loop (its docstring), the post script that prints the margins.
+* Networks ("Switched Capacitor Integrator Design and Simulations", section "Analysis of the SC Integrator"; unit
+* counts of docs/sizing.md), built from the cap_array and tgate cells:
+*   int (phi-bar): C_S (CS + CSF + CT2, 10 units at trim code 4) from V2 = VREF through two on tgates (XS1, XS2) to the
+*     summing node; C_F (through XS5) and C_I across the op-amp; C_C on INP.
+*   hold (phi): C_I alone across the op-amp (LR1); C_F from the summing node to VREF through XS6 (its reset); C_S off
+*     the summing node (XS2 off), its plates on VREF and V1 = VREF through XS3 and XS4.
+* Trim bits 0 and 1 (CT0, CT1) are 0 at code 4: top plate with C_S, bottom plate on VREF. Dummies (DUM) on VSS.
+* DC path (DR3, LR2): bench-only resistors of 100 MOhm from the output to the summing node and from INP to VREF, never
+* an inductor; with C_F + C_I = 1.5 pF the first puts a zero near 1 kHz, over three decades under the crossover, and
+* junction leakage of the switches through it moves the output by tens of mV at 125 C at most (window VREF +-0.1 V).
+* Lines between "network begin" and "network end" are the feedback network and the VOUT load; tests copy them.
+.param hold=0 cl_pf=0
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ibias vdd ibias 10u
+Vref vref 0 {vdd/2}
+* switch drives: phi-bar switches (gate phib, complement phibn) on in int, phi switches (phi, phin) on in hold
+Vphib phib 0 {hold ? 0 : vdd}
+Vphibn phibn 0 {hold ? vdd : 0}
+Vphi phi 0 {hold ? vdd : 0}
+Vphin phin 0 {hold ? 0 : vdd}
+Xop inp sum x vdd vss ibias opamp_miller
+Vprobe x y DC 0 AC 0
+Iprobe 0 x DC 0 AC 0
+* network begin
+Vv1 v1 vref 0
+Vv2 v2 vref 0
+XS1 v2 cs_bot phib phibn vdd vss tgate
+XS4 v1 cs_bot phi phin vdd vss tgate
+XS2 cs_top sum phib phibn vdd vss tgate
+XS3 cs_top vref phi phin vdd vss tgate
+XS5 cf_bot y phib phibn vdd vss tgate
+XS6 cf_bot vref phi phin vdd vss tgate
+Xcap cs_top cs_bot sum cf_bot sum y inp vref cs_top cs_bot cs_top vref cs_top vref cs_top cs_bot vss cap_array
+Rdc y sum 100meg
+Rinp inp vref 100meg
+Cload y 0 {cl_pf*1p}
+* network end
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach hold 0 1
+  foreach load 0 5
+    alterparam hold = $hold
+    alterparam cl_pf = $load
+    reset
+    if $hold = 1
+      set phase = hold
+    else
+      set phase = int
+    end
+    set case = {$phase}_{$load}p
+    op
+    print v(x) v(vref) v(vdd) > loop_{$case}_op.txt
+    alter @vprobe[acmag] = 1
+    alter @iprobe[acmag] = 0
+    ac dec 20 1 10G
+    wrdata loop_{$case}_vinj.txt v(x) v(y) i(vprobe)
+    alter @vprobe[acmag] = 0
+    alter @iprobe[acmag] = 1
+    ac dec 20 1 10G
+    wrdata loop_{$case}_iinj.txt v(x) v(y) i(vprobe)
+  end
+end
+.endc
+.end

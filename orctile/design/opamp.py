@@ -1,0 +1,883 @@
+"""Sizing of the integrator's two-stage Miller op-amp opamp_miller (architecture section 5.4), and its report.
+
+    python -m orctile.design.opamp [--signoff DIR] [--plots DIR]      writes docs/opamp.md
+
+Topology (cells/opamp_miller.spice, written by hand from these sizes): IBIAS (10 uA) into the NMOS diode M8; M9
+feeds the PMOS diode M10, which biases the tail M5 and the second stage's load M7; PMOS pair M1 (INN) and M2 (INP),
+bulk on the tail; NMOS mirror load M3 (diode), M4; NMOS common-source second stage M6; Miller capacitor CC of cap_cmim
+units in series with MZ, an NMOS in triode (gate on VDD) as the nulling resistor.
+
+Sizing, from the gm/Id tables of orctile.design.gmid (make tables) and the two-stage relations:
+- lengths from the kit notes' study (NMOS load and second stage 2 um, pair 1 um, PMOS sources 0.5 um);
+- each mirror's unit (two fingers) from its gm/Id target at tt and the unit current; M6 takes the mirror's current
+  density, M7 the PMOS sources', so (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5 and the systematic offset is nil;
+- the nulling resistor's width from a triode estimate R = 1 / (KP W/L (VDD - V(D2) - Vth)) at RZ_GM6 / gm6;
+- the second-stage current ratio, the pair's units and the Miller capacitor's units by a search: the least current,
+  then the fewest pair units (at least PAIR_MIN_AREA_UM2 a side), then the fewest capacitor units, whose predicted
+  phase margin is at least PM_TARGET_DEG + PM_MARGIN_DEG in both phases' networks at VOUT loads 0 and 5 pF at every
+  corner, and whose predicted settling (a one-pole loop at the predicted crossover) is within SETTLE_US /
+  SETTLE_MARGIN.
+Predictions per corner: DC gain gm1/(gds2 + gds4) x gm6/(gds6 + gds7); GBW = gm1/(2 pi Cc); second pole
+gm6 Cc / (2 pi (C1 C2 + Cc (C1 + C2))); zero 1/(2 pi Cc (Rz - 1/gm6)); pole of Rz with C1; the mirror's pole and its
+zero at twice it; the loop T = beta A(f) of each network, its crossover and margin.
+
+The report sets these beside ngspice runs of the schematic at each corner with the kit's plain (no mismatch) models:
+the operating point of every device, the opamp_ac and loop benches themselves (benches/, with netlists/ for the
+tgate and cap_array cells and orctile.measure.loop as the loop's post script), and a settling run of the loop bench's
+integrating network; with --signoff it adds the figures of a signoff run (30 mismatch samples at each corner).
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import textwrap
+import time
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+from orctile import spice
+from orctile.design import gmid, sizing
+from orctile.tech import KIT, kit_root
+
+COMMAND = "python -m orctile.design.opamp"
+ROOT = Path(__file__).resolve().parents[2]
+SCHEMATIC = ROOT / "cells" / "opamp_miller.spice"
+REPORT = ROOT / "docs" / "opamp.md"
+WORKDIR = ROOT / "build" / "opamp_design"  # decks and logs of the report's runs (never committed)
+CELL = "opamp_miller"
+
+# --- targets (architecture section 5.4, issue 9)
+IBIAS_UA = 10.0  # into the block from the chip's reference (architecture section 5)
+PM_TARGET_DEG = 60.0  # both phases' networks, VOUT loads 0 and 5 pF
+PM_MARGIN_DEG = 8.0  # held over the target by the predictions: the model read 4 deg high at fast_cold, 5 pF, hold
+SETTLE_US = 0.5  # 0.5 V output step to 0.05 % in that network
+SETTLE_TOL = 0.0005
+SETTLE_MARGIN = 1.6  # for slewing and the second pole, which the one-pole estimate leaves out (docs/opamp.md)
+IDD_MAX_UA = 200.0  # op-amp with its bias branch
+LOADS_PF = (0.0, 5.0)  # VOUT load range (architecture section 5, second review case 1)
+
+# --- design choices
+L_LOAD_UM = 2.0  # NMOS mirror load and second stage: 85 dB at 2 um, 66 dB at 0.5 um, PM 69 deg at 4 um (kit notes)
+L_PAIR_UM = 1.0  # PMOS pair (kit notes' study, and the diff_pair cell)
+L_SRC_UM = 0.5  # PMOS current sources (kit notes' study)
+L_BIAS_UM = 2.0  # NMOS bias mirror, as the load
+L_Z_UM = 2.0  # nulling resistor
+TAIL_RATIO = 2  # tail = 2 IBIAS: 10 uA a side, as the pair was planned (docs/primitives.md)
+GMID_LOAD = 9.0  # /V at tt: NMOS mirror and M6; M6's Cgs (node D2) against its Vdsat at the low swing end
+GMID_SRC = 11.5  # /V at tt: PMOS sources; Vdsat about 0.15 V for M7 at the high swing end
+GMID_BIAS = 8.5  # /V at tt: NMOS bias mirror
+PAIR_W_FINGER_UM = 5.0  # pair finger; units a side by the search
+FINGER_STEP_UM = 0.5  # finger widths rounded to this (on the 5 nm grid)
+RZ_KP_VOV_V = 0.8  # overdrive of the table point that gives MZ's KP (square law holds there at L 2 um)
+RZ_GM6 = 1.5  # Rz = 1.5/gm6: a left half-plane zero above the crossover; 1/gm6 puts it at infinity, less in the right
+STAGE2_RATIOS = (4, 6, 8, 10, 12)  # M7 = ratio x M10, M6 = ratio x M3 (in units)
+PAIR_UNITS = range(1, 9)  # units of two fingers a side
+PAIR_MIN_AREA_UM2 = 24.0  # a side: the planned pair's area, whose 3-sigma offset is 3.9 mV (docs/primitives.md)
+CC_UNITS = range(8, 41)  # Miller capacitor in integrator units C_u (docs/sizing.md)
+CP_FF = sizing.CP_ESTIMATE_FF  # summing node's parasitic, the sizing report's estimate (op-amp gate included)
+
+
+class DesignError(RuntimeError):
+    """No size meets the targets, or the schematic does not hold the sizes."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str  # nmos, pmos
+    d: str
+    g: str
+    s: str
+    b: str
+    w_finger_um: float
+    l_um: float
+    fingers: int
+    current_ua: float  # nominal drain current (0 for the triode MZ)
+
+    @property
+    def w_um(self) -> float:
+        return round(self.w_finger_um * self.fingers, 4)
+
+
+@dataclass(frozen=True)
+class Design:
+    devices: tuple[Device, ...]
+    cc_units: int
+    stage2_ratio: int
+    pair_units: int
+
+    def __getitem__(self, name: str) -> Device:
+        return next(d for d in self.devices if d.name == name)
+
+    @property
+    def cc_f(self) -> float:
+        return self.cc_units * sizing.CU_FF * 1e-15
+
+    @property
+    def idd_ua(self) -> float:
+        """Nominal supply current: IBIAS, the M10 branch, the tail and the second stage."""
+        return IBIAS_UA * (1 + 1 + TAIL_RATIO + self.stage2_ratio)
+
+
+def finger_um(w_unit_um: float) -> float:
+    """Finger of a two-finger unit of total width w_unit_um, rounded to FINGER_STEP_UM."""
+    return max(FINGER_STEP_UM, round(w_unit_um / 2 / FINGER_STEP_UM) * FINGER_STEP_UM)
+
+
+def unit_finger(table: dict, kind: str, l_um: float, gm_id: float, unit_ua: float = IBIAS_UA) -> float:
+    """Finger width of a two-finger unit carrying unit_ua at gm/Id = gm_id at tt."""
+    density = gmid.curve(table, "tt", kind, l_um).at_gm_id(gm_id)["id_per_w"]
+    return finger_um(unit_ua / density)
+
+
+def rz_ohm(table: dict, corner: gmid.Corner, w_um: float, v_d2: float) -> float:
+    """Triode estimate of MZ (gate on VDD, source near V(D2), Vds near 0): R = 1/(KP W/L (VDD - V(D2) - Vth)), KP from
+    the table's square law, 2 Id / (W/L (Vgs - Vth)^2), at the point nearest Vgs - Vth = RZ_KP_VOV_V; Vth with the
+    bulk at the source (body effect left out)."""
+    c = gmid.curve(table, corner.name, "nmos", L_Z_UM)
+    k = int(np.argmin(np.abs(c.vgs_v - c.vth_v - RZ_KP_VOV_V)))
+    vov = c.vgs_v[k] - c.vth_v[k]
+    kp = 2 * c.id_per_w[k] * 1e-6 * L_Z_UM / vov ** 2  # A/V^2 per (W/L)
+    return 1.0 / (kp * w_um / L_Z_UM * (corner.vdd - v_d2 - c.vth_v[k]))
+
+
+def build(table: dict, stage2_ratio: int, pair_units: int, cc_units: int, w_z_um: float) -> Design:
+    """The devices for one choice of the searched sizes; the other sizes from the gm/Id targets."""
+    n_f = unit_finger(table, "nmos", L_LOAD_UM, GMID_LOAD)
+    p_f = unit_finger(table, "pmos", L_SRC_UM, GMID_SRC)
+    b_f = unit_finger(table, "nmos", L_BIAS_UM, GMID_BIAS)
+    i, k = IBIAS_UA, stage2_ratio
+    devs = (
+        Device("M8", "nmos", "IBIAS", "IBIAS", "VSS", "VSS", b_f, L_BIAS_UM, 2, i),
+        Device("M9", "nmos", "PB", "IBIAS", "VSS", "VSS", b_f, L_BIAS_UM, 2, i),
+        Device("M10", "pmos", "PB", "PB", "VDD", "VDD", p_f, L_SRC_UM, 2, i),
+        Device("M5", "pmos", "TAIL", "PB", "VDD", "VDD", p_f, L_SRC_UM, 2 * TAIL_RATIO, TAIL_RATIO * i),
+        Device("M7", "pmos", "OUT", "PB", "VDD", "VDD", p_f, L_SRC_UM, 2 * k, k * i),
+        Device("M1", "pmos", "D1", "INN", "TAIL", "TAIL", PAIR_W_FINGER_UM, L_PAIR_UM, 2 * pair_units,
+               TAIL_RATIO * i / 2),
+        Device("M2", "pmos", "D2", "INP", "TAIL", "TAIL", PAIR_W_FINGER_UM, L_PAIR_UM, 2 * pair_units,
+               TAIL_RATIO * i / 2),
+        # the load's unit carries half the tail, so M6 at the same density has k x IBIAS / (TAIL_RATIO/2 x IBIAS) units
+        Device("M3", "nmos", "D1", "D1", "VSS", "VSS", n_f, L_LOAD_UM, 2, TAIL_RATIO * i / 2),
+        Device("M4", "nmos", "D2", "D1", "VSS", "VSS", n_f, L_LOAD_UM, 2, TAIL_RATIO * i / 2),
+        Device("M6", "nmos", "OUT", "D2", "VSS", "VSS", n_f, L_LOAD_UM, 2 * k * 2 // TAIL_RATIO, k * i),
+        Device("MZ", "nmos", "D2", "VDD", "CZ", "VSS", w_z_um, L_Z_UM, 1, 0.0),
+    )
+    return Design(devs, cc_units, stage2_ratio, pair_units)
+
+
+# ------------------------------------------------------------------------------------------------- predictions
+
+@dataclass(frozen=True)
+class Networks:
+    """Feedback factor and the capacitance the network puts on the output, per phase (F), from the unit counts."""
+    beta: dict[str, float]
+    c_fb_f: dict[str, float]
+
+
+def networks(c_in_f: float) -> Networks:
+    """int (phi-bar): C_F + C_I across, C_S + C_P + the op-amp's input on the summing node; hold (phi): C_I across,
+    C_F + C_P + the input (architecture section 5, design review LR1). C_P is the sizing report's estimate, which
+    already holds about 70 fF of op-amp gate; c_in_f is the rest of the input's capacitance."""
+    n = sizing.choose_unit_counts()
+    cu = sizing.CU_FF * 1e-15
+    cs, cf, ci, cp = n.n_s * cu, n.n_f * cu, n.n_i * cu, CP_FF * 1e-15 + c_in_f
+    fb = {"int": cf + ci, "hold": ci}
+    rest = {"int": cs + cp, "hold": cf + cp}
+    return Networks({p: fb[p] / (fb[p] + rest[p]) for p in fb},
+                    {p: fb[p] * rest[p] / (fb[p] + rest[p]) for p in fb})
+
+
+def device_point(table: dict, corner: str, dev: Device) -> dict[str, float]:
+    """The table's values for a device at its nominal current density at a corner, with gm and gds in S."""
+    pt = gmid.curve(table, corner, dev.kind, dev.l_um).at_density(dev.current_ua / dev.w_um)
+    pt["gm"] = pt["gm_id"] * dev.current_ua * 1e-6
+    pt["gds"] = pt["gm"] / pt["gm_gds"]
+    return pt
+
+
+@dataclass
+class Prediction:
+    corner: str
+    points: dict[str, dict[str, float]]
+    vds: dict[str, float]
+    dc_gain_db: float
+    gbw_hz: float
+    p2_hz: dict[str, float] = field(default_factory=dict)  # per case 'int_0p' ...
+    pm_deg: dict[str, float] = field(default_factory=dict)
+    fc_hz: dict[str, float] = field(default_factory=dict)
+    settle_us: dict[str, float] = field(default_factory=dict)
+    rz_ohm: float = 0.0
+    zero_hz: float = 0.0
+    p3_hz: float = 0.0
+    mirror_hz: float = 0.0
+    c_in_f: float = 0.0
+
+
+def case_name(phase: str, load_pf: float) -> str:
+    return f"{phase}_{load_pf:g}p"
+
+
+def predict(design: Design, table: dict, corner: gmid.Corner) -> Prediction:
+    """Small-signal figures of the design at a corner from the tables and the two-stage relations."""
+    pts = {d.name: device_point(table, corner.name, d) for d in design.devices if d.current_ua > 0}
+    dev = {d.name: d for d in design.devices}
+    vref = corner.vdd / 2
+    # node voltages at mid-rail: D1 = D2 = Vgs3, TAIL = VREF + |Vgs1|, PB = VDD - |Vgs10|, OUT = VREF
+    v = {"D1": pts["M3"]["vgs_v"], "TAIL": vref + pts["M1"]["vgs_v"], "PB": corner.vdd - pts["M10"]["vgs_v"],
+         "IBIAS": pts["M8"]["vgs_v"], "OUT": vref, "VDD": corner.vdd, "VSS": 0.0}
+    v["D2"] = v["D1"]
+    vds = {d.name: abs(v[d.d] - v[d.s]) for d in design.devices if d.name in pts}
+    gm = {k: p["gm"] for k, p in pts.items()}
+    gds = {k: p["gds"] for k, p in pts.items()}
+    a1 = gm["M1"] / (gds["M2"] + gds["M4"])
+    a2 = gm["M6"] / (gds["M6"] + gds["M7"])
+    a0 = a1 * a2
+    cc = design.cc_f
+    gbw = gm["M1"] / (2 * math.pi * cc)
+    cg = {k: p["cgg_per_w"] * dev[k].w_um * 1e-15 for k, p in pts.items()}
+    cj = {k: p["cjd_per_w"] * dev[k].w_um * 1e-15 for k, p in pts.items()}
+    c1 = cg["M6"] + cj["M4"] + cj["M2"]
+    c_out_dev = cj["M6"] + cj["M7"]
+    rz = rz_ohm(table, corner, dev["MZ"].w_um, v["D2"])
+    zero = 1 / (2 * math.pi * cc * (rz - 1 / gm["M6"]))  # negative when Rz < 1/gm6: a right half-plane zero
+    p3 = 1 / (2 * math.pi * rz * c1)
+    mirror = gm["M3"] / (2 * math.pi * (cg["M3"] + cg["M4"] + cj["M3"] + cj["M1"]))
+    c_in = cg["M1"]
+    nets = networks(max(0.0, c_in - 70e-15))  # the sizing estimate's C_P holds 70 fF of gate (docs/sizing.md)
+    pr = Prediction(corner.name, pts, vds, 20 * math.log10(a0), gbw, rz_ohm=rz, zero_hz=zero, p3_hz=p3,
+                    mirror_hz=mirror, c_in_f=c_in)
+    f = np.logspace(0, 10, 2001)
+    for phase in ("int", "hold"):
+        for load in LOADS_PF:
+            c2 = load * 1e-12 + nets.c_fb_f[phase] + c_out_dev
+            p2 = gm["M6"] * cc / (2 * math.pi * (c1 * c2 + cc * (c1 + c2)))
+            p1 = gbw / a0
+            s = 1j * f
+            a = (a0 * (1 + s / zero) * (1 + s / (2 * mirror))
+                 / ((1 + s / p1) * (1 + s / p2) * (1 + s / p3) * (1 + s / mirror)))
+            t = nets.beta[phase] * a
+            k = int(np.flatnonzero(np.abs(t) < 1)[0])
+            phase_deg = np.degrees(np.unwrap(np.angle(t)))
+            name = case_name(phase, load)
+            pr.p2_hz[name] = p2
+            pr.fc_hz[name] = float(f[k])
+            pr.pm_deg[name] = float(180 + phase_deg[k])
+            pr.settle_us[name] = math.log(1 / SETTLE_TOL) / (2 * math.pi * f[k]) * 1e6
+    return pr
+
+
+def meets(preds: list[Prediction]) -> bool:
+    return all(min(p.pm_deg.values()) >= PM_TARGET_DEG + PM_MARGIN_DEG
+               and max(p.settle_us.values()) <= SETTLE_US / SETTLE_MARGIN for p in preds)
+
+
+def size(table: dict | None = None, corner_list: list[gmid.Corner] | None = None) -> Design:
+    """The search of the module docstring: least current, then fewest pair units, then fewest Cc units."""
+    table = table if table is not None else gmid.read_table()
+    corner_list = corner_list or gmid.corners()
+    tt = next(c for c in corner_list if c.name == "tt")
+    for ratio in STAGE2_RATIOS:
+        if IBIAS_UA * (2 + TAIL_RATIO + ratio) > IDD_MAX_UA:
+            break
+        for units in PAIR_UNITS:
+            if 2 * units * PAIR_W_FINGER_UM * L_PAIR_UM < PAIR_MIN_AREA_UM2:
+                continue
+            for cc in CC_UNITS:
+                trial = build(table, ratio, units, cc, 1.0)
+                # MZ's width for Rz = RZ_GM6/gm6 at tt, V(D2) = Vgs3 (the triode estimate), rounded to the step
+                pts = device_point(table, "tt", trial["M6"]), device_point(table, "tt", trial["M3"])
+                rz = RZ_GM6 / pts[0]["gm"]
+                w_z = rz_ohm(table, tt, 1.0, pts[1]["vgs_v"]) / rz
+                design = build(table, ratio, units, cc, max(FINGER_STEP_UM, round(w_z / FINGER_STEP_UM)
+                                                            * FINGER_STEP_UM))
+                if meets([predict(design, table, c) for c in corner_list]):
+                    return design
+    raise DesignError("no second-stage ratio, pair size and Miller capacitor meet the predicted margin and settling")
+
+
+# ------------------------------------------------------------------------------------------------- the schematic
+
+def read_schematic(text: str) -> tuple[dict[str, Device], int]:
+    """Devices and the Miller capacitor's unit count of the opamp_miller subcircuit in a SPICE text; any other
+    element, a missing size, an ideal element or a second capacitor raises DesignError."""
+    lines = [l.split() for l in text.splitlines() if l.strip() and not l.lstrip().startswith("*")]
+    try:
+        start = next(i for i, t in enumerate(lines) if t[0].lower() == ".subckt" and t[1] == CELL)
+        end = next(i for i, t in enumerate(lines) if i > start and t[0].lower() == ".ends")
+    except StopIteration:
+        raise DesignError(f"no {CELL} subcircuit in the schematic") from None
+    ports = lines[start][2:]
+    if ports != ["INP", "INN", "OUT", "VDD", "VSS", "IBIAS"]:
+        raise DesignError(f"{CELL} ports {' '.join(ports)}, not INP INN OUT VDD VSS IBIAS")
+    devices, cc = {}, None
+    for t in lines[start + 1:end]:
+        params = dict(p.split("=", 1) for p in t if "=" in p)
+        head = [p for p in t if "=" not in p]
+        if t[0][0].upper() != "X" or len(head) < 4:
+            raise DesignError(f"'{' '.join(t)}' is not a kit device instance (no ideal element in {CELL})")
+        model = head[-1]
+        try:
+            if model == "cap_cmim":
+                if cc is not None:
+                    raise DesignError("a second cap_cmim in the schematic")
+                cc = int(params.get("m", "1"))
+                if any(abs(spice.number(params[k]) - 8.11e-6) > 1e-12 for k in ("w", "l")):
+                    raise DesignError(f"Miller capacitor unit {params['w']} x {params['l']}, not the 8.11 um C_u")
+                continue
+            if model not in ("sg13_hv_nmos", "sg13_hv_pmos") or len(head) != 6:
+                raise DesignError(f"'{' '.join(t)}': only sg13_hv_nmos, sg13_hv_pmos and cap_cmim belong in {CELL}")
+            ng, w = int(params["ng"]), spice.number(params["w"]) * 1e6
+            devices[head[0][1:]] = Device(head[0][1:], model[-4:], *head[1:5], round(w / ng, 4),
+                                          round(spice.number(params["l"]) * 1e6, 4), ng, 0.0)
+        except (KeyError, ValueError) as err:
+            raise DesignError(f"'{' '.join(t)}': missing or unreadable size ({err})") from None
+    if cc is None:
+        raise DesignError("no Miller capacitor (cap_cmim) in the schematic")
+    return devices, cc
+
+
+def check_schematic(design: Design, path: Path = SCHEMATIC) -> None:
+    """The hand-written schematic holds every device of the design with its nets and sizes, and nothing else."""
+    if not path.is_file():
+        raise DesignError(f"schematic {path} is missing")
+    devices, cc = read_schematic(path.read_text())
+    faults = []
+    want = {d.name: replace(d, current_ua=0.0) for d in design.devices}
+    for name in sorted(set(want) | set(devices)):
+        if name not in devices:
+            faults.append(f"{name} is missing")
+        elif name not in want:
+            faults.append(f"{name} is not in the design")
+        elif devices[name] != want[name]:
+            faults.append(f"{name}: schematic {devices[name]}, design {want[name]}")
+    if cc != design.cc_units:
+        faults.append(f"Miller capacitor {cc} units, design {design.cc_units}")
+    if faults:
+        raise DesignError(f"{path.name} differs from the sizing: " + "; ".join(faults))
+
+
+# ------------------------------------------------------------------------------------------------- decks
+
+BENCHES = ROOT / "benches"
+INCLUDES = (SCHEMATIC, ROOT / "netlists" / "tgate.spice", ROOT / "netlists" / "cap_array.spice")
+GLOBAL_NODES = {"0", "vref", "vdd", "vss", "phib", "phibn", "phi", "phin"}  # loop.sp's nodes outside its network
+NETWORK_BEGIN, NETWORK_END = "* network begin", "* network end"
+STEP_IN_V = 0.75  # on V2: 0.75 V x C_S / (C_F + C_I) = 0.5 V at the output
+STEP_AT_NS = 100.0
+SETTLE_WINDOW_US = 2.0  # after the step; the error's last value is its static part (finite gain), left out
+TRAN_MAX_STEP_NS = 2.0  # within 1 ns of the settling times at 1 ns, in half the run time
+OPEN_SWEEP_START_HZ = 100  # the broken loop's L (1 GH) feeds back under about 10 Hz
+DEVICE_OPVARS = ("ids", "gm", "gds", "vds", "vdss")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+NGSPICE_TIMEOUT_S = 120
+MAX_JOBS = 4  # ngspice processes at once, one thread each
+
+
+def header(corner: gmid.Corner, includes: tuple[Path, ...] = INCLUDES) -> list[str]:
+    """What signoff puts before a deck at a corner, with the plain (no mismatch) HV MOS and MIM models; the cells
+    from the schematic and netlists/."""
+    return [gmid.model_lib(corner.process), gmid.model_lib(corner.cap, lib_name="cornerCAP.lib", prefix="cap"),
+            f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"] + [f'.include "{p}"' for p in includes]
+
+
+def bench_deck(bench: str, corner: gmid.Corner) -> str:
+    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+    return "\n".join([lines[0], *header(corner), *lines[1:]]) + "\n"
+
+
+def split_network(text: str) -> tuple[list[str], list[str], list[str]]:
+    """(lines before, the network's lines, lines after) of loop.sp; raises DesignError without both markers."""
+    lines = text.splitlines()
+    try:
+        a, b = lines.index(NETWORK_BEGIN), lines.index(NETWORK_END)
+    except ValueError:
+        raise DesignError(f"loop deck has no '{NETWORK_BEGIN}' ... '{NETWORK_END}' block") from None
+    return lines[:a], lines[a + 1:b], lines[b + 1:]
+
+
+def copy_network(block: list[str], suffix: str, node_map: dict[str, str] | None = None) -> list[str]:
+    """A copy of the network's lines: element names and their own nodes take `suffix`, nodes of node_map are
+    renamed, global nodes stay. Elements are X (nodes up to the subcircuit name), V, R, C, E (two nodes)."""
+    node_map = node_map or {}
+    out = []
+    for line in block:
+        t = line.split()
+        if not t or t[0].startswith("*"):
+            continue
+        n_nodes = len(t) - 2 if t[0][0].upper() == "X" else 2
+        if t[0][0].upper() not in "XVRCE":
+            raise DesignError(f"network line '{line}' is not an X, V, R, C or E element")
+        nodes = [node_map.get(n, n if n.lower() in GLOBAL_NODES else n + suffix) for n in t[1:1 + n_nodes]]
+        out.append(" ".join([t[0] + suffix, *nodes, *t[1 + n_nodes:]]))
+    return out
+
+
+def _body(bench: str) -> tuple[list[str], list[str], list[str]]:
+    before, block, after = split_network((BENCHES / f"{bench}.sp").read_text())
+    return before, block, after[:next(i for i, l in enumerate(after) if l.strip().lower() == ".control")]
+
+
+def settle_deck(corner: gmid.Corner, includes: tuple[Path, ...] = INCLUDES) -> str:
+    """The loop bench's integrating network, no probe, a step of STEP_IN_V on V2 (C_S's reference side), beside a
+    copy of the network around an ideal op-amp (gain 1e6); the settling error is the difference of the two outputs
+    less its last value; prints settle_<load>_<sign>_us: the last time after the step that the error exceeds
+    SETTLE_TOL x 0.5 V."""
+    before, block, _ = _body("loop")
+    step = (f"Vv2 v2 vref pwl(0 0 {STEP_AT_NS:g}n 0 {STEP_AT_NS + 1:g}n {{vstep}})")
+    block = [step if l.startswith("Vv2 ") else l for l in block]
+    body = [l for l in before[1:] if not l.startswith("Iprobe ")]
+    lines = [f"settling of the loop bench's integrating network, written by {COMMAND}", *header(corner, includes), *body,
+             ".param vstep=0", *block, *copy_network(block, "_i"), "Eideal y_i 0 inp_i sum_i 1e6",
+             ".control", "set num_threads=1"]
+    tol_v = SETTLE_TOL * 0.5
+    for load in LOADS_PF:
+        for sign, name in ((1, "down"), (-1, "up")):
+            case = f"settle_{load:g}p_{name}_us"
+            lines += [f"alterparam cl_pf = {load:g}", f"alterparam vstep = {sign * STEP_IN_V:g}", "reset",
+                      f"tran 0.5n {STEP_AT_NS / 1e3 + SETTLE_WINDOW_US:g}u 0 {TRAN_MAX_STEP_NS:g}n",
+                      "let e = v(y) - v(y_i)", "let err = abs(e - e[length(e) - 1])",
+                      f"meas tran t_last when err={tol_v:g} fall=last",
+                      f"let {case} = (t_last - {STEP_AT_NS:g}n) * 1e6", f'echo "{case} = $&{case}"']
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def open_deck(corner: gmid.Corner) -> str:
+    """The loop bench opened at the probe: Y driven (AC 1) through 1 F, its DC from X through 1 GH; X loaded by a
+    copy of the network whose Y is X and whose summing node drives nothing. Writes loop_CASE_open.txt (frequency,
+    v(x), v(y)) for the four cases; T = -v(x)/v(y)."""
+    before, block, _ = _body("loop")
+    body = [l for l in before[1:] if not l.startswith(("Iprobe ", "Vprobe "))]
+    lines = [f"loop bench opened at the probe, written by {COMMAND}", *header(corner), *body,
+             "Lbreak x y 1G", "Cdrive y ydrive 1", "Vdrive ydrive vref dc 0 ac 1", *block,
+             *copy_network(block, "_c", {"y": "x"}), ".control", "set num_threads=1", "set wr_singlescale",
+             "set wr_vecnames"]
+    for hold, phase in ((0, "int"), (1, "hold")):
+        for load in LOADS_PF:
+            lines += [f"alterparam hold = {hold}", f"alterparam cl_pf = {load:g}", "reset",
+                      f"ac dec 20 {OPEN_SWEEP_START_HZ} 10G",
+                      f"wrdata loop_{case_name(phase, load)}_open.txt v(x) v(y)"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def op_deck(design: Design, corner: gmid.Corner) -> str:
+    """The opamp_ac bench's circuit at mid-rail: each device's operating point from the PSP103 values."""
+    lines = (BENCHES / "opamp_ac.sp").read_text().splitlines()
+    body = lines[1:next(i for i, l in enumerate(lines) if l.strip().lower() == ".control")]
+    out = [f"operating point of {CELL}, written by {COMMAND}", *header(corner, (SCHEMATIC,)), *body,
+           ".control", "set num_threads=1", "op"]
+    for d in design.devices:
+        for var in DEVICE_OPVARS:
+            vec = f"{d.name.lower()}_{var}"
+            out += [f"let {vec} = @n.xdut.x{d.name.lower()}.nsg13_hv_{d.kind}[{var}]", f'echo "{vec} = $&{vec}"']
+    return "\n".join(out + [".endc", ".end", ""])
+
+
+def bode_deck(corner: gmid.Corner) -> str:
+    """The opamp_ac bench with its first AC sweep written to bode.txt: v(out), v(inp), v(inn)."""
+    out = []
+    for line in bench_deck("opamp_ac", corner).splitlines():
+        out.append(line)
+        if line.startswith("ac dec"):
+            out += ["set wr_singlescale", "set wr_vecnames", "wrdata bode.txt v(out) v(inp) v(inn)"]
+    return "\n".join(out) + "\n"
+
+
+def margins_open(folder: Path) -> dict[str, float]:
+    """Phase margin of each case of an open_deck run, T = -v(x)/v(y), by orctile.measure.loop's margin()."""
+    from orctile.measure import loop
+    out = {}
+    for case in loop.CASES:
+        path = folder / f"loop_{case}_open.txt"
+        try:
+            data = np.loadtxt(path, skiprows=1, ndmin=2)
+            t = -(data[:, 1] + 1j * data[:, 2]) / (data[:, 3] + 1j * data[:, 4])
+            out[case] = loop.margin(data[:, 0], t)[0]
+        except (OSError, ValueError, IndexError, loop.BenchError) as err:
+            raise DesignError(f"{path}: {err}") from None
+    return out
+
+
+# ------------------------------------------------------------------------------------------------- runs
+
+@dataclass
+class Job:
+    corner: str
+    name: str
+    deck: str
+    folder: Path = Path()
+    log: str = ""
+    figures: dict[str, float] = field(default_factory=dict)
+
+
+def figures_of(log: str) -> dict[str, float]:
+    out = {}
+    for name, text in FIGURE.findall(log):
+        try:
+            out[name] = float(text)
+        except ValueError:
+            raise DesignError(f"ngspice printed {name} = {text}, not a number") from None
+    return out
+
+
+def run_jobs(jobs: list[Job], workdir: Path = WORKDIR) -> None:
+    """Each job's deck in its own folder, ngspice -b with one thread, at most MAX_JOBS at once. A failed run, an
+    error line or a time-out raises DesignError."""
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise DesignError("ngspice is not on PATH")
+    spiceinit = kit_root() / "libs.tech/ngspice/.spiceinit"  # the kit's OSDI models (PSP103)
+    env = dict(os.environ, PDK=KIT)
+    pending, running = list(jobs), []
+    while pending or running:
+        while pending and len(running) < MAX_JOBS:
+            job = pending.pop(0)
+            job.folder = workdir / job.corner / job.name
+            if job.folder.exists():
+                shutil.rmtree(job.folder)
+            job.folder.mkdir(parents=True)
+            shutil.copy(spiceinit, job.folder / ".spiceinit")
+            (job.folder / "run.sp").write_text(job.deck)
+            running.append((job, time.monotonic(), subprocess.Popen(
+                [ngspice, "-b", "run.sp"], cwd=job.folder, env=env, text=True, stdout=subprocess.PIPE,
+                stderr=subprocess.STDOUT)))
+        job, t0, proc = running.pop(0)
+        try:
+            job.log, _ = proc.communicate(timeout=max(1.0, NGSPICE_TIMEOUT_S - (time.monotonic() - t0)))
+        except subprocess.TimeoutExpired:
+            proc.kill()
+            raise DesignError(f"ngspice took over {NGSPICE_TIMEOUT_S} s on {job.folder / 'run.sp'}") from None
+        (job.folder / "run.log").write_text(job.log)
+        bad = [l for l in job.log.splitlines() if re.match(r"\s*error", l, re.I)]
+        if proc.returncode != 0 or bad:
+            raise DesignError(f"ngspice failed on {job.folder / 'run.sp'}: {' | '.join(bad[:3])}")
+        job.figures = figures_of(job.log)
+
+
+@dataclass
+class Simulated:
+    corner: str
+    op: dict[str, dict[str, float]]
+    ac: dict[str, float]
+    loop: dict[str, float]
+    settle: dict[str, float]
+    open_pm: dict[str, float] | None = None
+
+
+def simulate(design: Design, corner_list: list[gmid.Corner], workdir: Path = WORKDIR) -> dict[str, Simulated]:
+    """The schematic at each corner: operating point, opamp_ac, loop (with its post script), settling; the broken
+    loop at tt."""
+    from orctile.measure import loop
+    check_schematic(design)
+    jobs = []
+    for c in corner_list:
+        jobs += [Job(c.name, "op", op_deck(design, c)), Job(c.name, "opamp_ac", bench_deck("opamp_ac", c)),
+                 Job(c.name, "loop", bench_deck("loop", c)), Job(c.name, "settle", settle_deck(c))]
+        if c.name == "tt":
+            jobs += [Job(c.name, "loop_open", open_deck(c)), Job(c.name, "bode", bode_deck(c))]
+    run_jobs(jobs, workdir)
+    out = {}
+    for c in corner_list:
+        got = {j.name: j for j in jobs if j.corner == c.name}
+        op = {d.name: {v: got["op"].figures[f"{d.name.lower()}_{v}"] for v in DEVICE_OPVARS} for d in design.devices}
+        try:
+            loop_fig = loop.measure(got["loop"].folder)
+        except loop.BenchError as err:
+            raise DesignError(f"loop bench at {c.name}: {err}") from None
+        settle = {k: v for k, v in got["settle"].figures.items() if k.startswith("settle_")}
+        if len(settle) != 2 * len(LOADS_PF):
+            raise DesignError(f"settling run at {c.name} printed {sorted(settle)}")
+        out[c.name] = Simulated(c.name, op, got["opamp_ac"].figures, loop_fig, settle,
+                                margins_open(got["loop_open"].folder) if "loop_open" in got else None)
+    return out
+
+
+# ------------------------------------------------------------------------------------------------- report
+
+PHASE_WORDS = {"int": "integrating (phi-bar)", "hold": "holding (phi)"}
+
+
+def git_stamp() -> str:
+    """'commit abc1234' and whether the tree had uncommitted changes, from git in the project's root."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True, text=True,
+                               check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as err:
+        raise DesignError(f"git can't name the commit: {err}") from None
+    return f"commit {head}" + (" (the tree had uncommitted changes)" if dirty else " (clean tree)")
+
+
+def primitives_of(design: Design) -> list[tuple[str, str]]:
+    """How the layout draws each group of devices with the project's primitives (architecture section 5.4)."""
+    d = design
+    units = lambda name: d[name].fingers // 2
+    return [
+        ("M1, M2", f'`DiffPair("pmos", {d["M1"].w_finger_um:g}, {d["M1"].l_um:g}, {d.pair_units})`: '
+                   f'{d["M1"].w_um:g}/{d["M1"].l_um:g} um a side; the diff_pair cell of orctile.cli is '
+                   '`DiffPair("pmos", 3.0, 1.0, 4)`, 24/1 um a side'),
+        ("M10, M5, M7", f'`CurrentMirror("pmos", {d["M10"].w_finger_um:g}, {d["M10"].l_um:g}, '
+                        f'(1, {units("M5")}, {units("M7")}))`: IN = PB, OUT1 = TAIL, OUT2 = OUT'),
+        ("M8, M9", f'`CurrentMirror("nmos", {d["M8"].w_finger_um:g}, {d["M8"].l_um:g}, (1, 1))`: IN = IBIAS, '
+                   'OUT1 = PB'),
+        ("M3, M4", f'`CurrentMirror("nmos", {d["M3"].w_finger_um:g}, {d["M3"].l_um:g}, (1, 1))`: IN = D1, '
+                   'OUT1 = D2'),
+        ("M6", f'{units("M6")} units of two {d["M6"].w_finger_um:g}/{d["M6"].l_um:g} um fingers (gate D2), '
+               'the mirror unit of M3 and M4'),
+        ("MZ", f'one {d["MZ"].w_um:g}/{d["MZ"].l_um:g} um finger, gate on VDD'),
+        ("CC", f"{d.cc_units} cap_cmim units of the integrator's C_u (8.11 um, 100 fF), top plate on CZ"),
+    ]
+
+
+def _f(x: float | None, fmt: str = ".1f") -> str:
+    return "" if x is None else format(x, fmt)
+
+
+SIGNOFF_FIGURES = (  # (bench, figure, worst = min or max, format)
+    ("opamp_ac", "dc_gain_db", min, ".2f"), ("opamp_ac", "gain_swing_db", min, ".2f"),
+    ("opamp_ac", "gbw_mhz", min, ".2f"), ("loop", "pm_int_0p_deg", min, ".2f"), ("loop", "pm_int_5p_deg", min, ".2f"),
+    ("loop", "pm_hold_0p_deg", min, ".2f"), ("loop", "pm_hold_5p_deg", min, ".2f"), ("loop", "ugf_mhz", min, ".2f"),
+    ("opamp_ac", "idd_ua", max, ".1f"), ("loop", "vout_op_dev_mv", lambda xs: max(xs, key=abs), ".1f"))
+OP_AMP_ROWS = ("opamp_dc_gain", "phase_margin", "gain_swing", "pm_hold")
+STAMP = "integrator.stamp"  # written by `make signoff-integrator` beside the run's folder: command and commit
+
+
+def read_signoff(folder: Path, names: list[str]) -> tuple[dict, str, list[str]]:
+    """Per (figure, corner) the (sample, value) pairs of a signoff run's samples, from each run folder's run.log and
+    post.log under spec/<bench>/<corner>_sample_<n>/; the stamp of the run; the op-amp rows' items from
+    report.json. A missing folder, stamp, log or figure raises DesignError."""
+    import json
+
+    stamp_path, report_path = folder.parent / STAMP, folder / "report.json"
+    for path in (stamp_path, report_path):
+        if not path.is_file():
+            raise DesignError(f"{path} is missing: run `make signoff-integrator` first")
+    if stamp_path.stat().st_mtime > report_path.stat().st_mtime:
+        raise DesignError(f"{stamp_path} is newer than {report_path}: the run it names did not finish")
+    data: dict = {}
+    for bench in sorted({b for b, *_ in SIGNOFF_FIGURES}):
+        for n in names:
+            runs = sorted((folder / "spec" / bench).glob(f"{n}_sample_*"), key=lambda p: int(p.name.split("_")[-1]))
+            if not runs:
+                raise DesignError(f"no samples of {bench} at {n} under {folder / 'spec' / bench}")
+            for run in runs:
+                text = "".join((run / f).read_text() for f in ("run.log", "post.log") if (run / f).is_file())
+                got = figures_of(text)
+                for b, fig, *_ in SIGNOFF_FIGURES:
+                    if b != bench:
+                        continue
+                    if fig not in got:
+                        raise DesignError(f"{run}: no figure {fig}")
+                    data.setdefault((fig, n), []).append((int(run.name.split("_")[-1]), got[fig]))
+    report_json = json.loads(report_path.read_text())
+    items = [f"{it['name']}: {it['status']}, {it['text']}" for it in report_json["checks"]["spec"]["items"]
+             if it["name"].split("/")[0] in OP_AMP_ROWS]
+    return data, stamp_path.read_text().strip() + f"; verdict {report_json['verdict']}", items
+
+
+def signoff_section(folder: Path, names: list[str]) -> list[str]:
+    data, stamp, items = read_signoff(folder, names)
+    count = {n: len(data[("dc_gain_db", n)]) for n in names}
+    L = ["", "## Signoff run: mismatch samples at each corner", "",
+         f"`{stamp}`. Each cell is the worst of the corner's samples ({', '.join(f'{n} {count[n]}' for n in names)}"
+         ") with its sample number, then the mean; figures read from each sample's run.log and post.log under "
+         f"{folder.relative_to(ROOT)}/spec/. The benches run on the schematic of opamp_miller and the extracted "
+         "tgate and cap_array cells, with the kit's mismatch models.", "",
+         "| figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+    for bench, fig, worst, fmt in SIGNOFF_FIGURES:
+        cells = []
+        for n in names:
+            pairs = data[(fig, n)]
+            value = worst([v for _, v in pairs])
+            sample = next(k for k, v in pairs if v == value)
+            cells.append(f"{value:{fmt}} (sample {sample}); mean {sum(v for _, v in pairs) / len(pairs):{fmt}}")
+        L.append(f"| {bench}.{fig} | " + " | ".join(cells) + " |")
+    L += ["", "The op-amp's rows in that run (report.json):", ""] + [f"- {i}" for i in items]
+    return L
+
+
+def report(design: Design, table: dict, corner_list: list[gmid.Corner], sims: dict[str, Simulated],
+           signoff: Path | None = None) -> str:
+    stamp = git_stamp()
+    names = [c.name for c in corner_list]
+    preds = {c.name: predict(design, table, c) for c in corner_list}
+    L = [f"<!-- generated by `{COMMAND}`; do not edit -->", "# Op-amp opamp_miller: sizing and schematic figures", "",
+         "Two-stage Miller op-amp of the integrator (architecture section 5.4; design review DR3, DR4, SR1, LR1 to "
+         "LR5). Sizes from orctile.design.opamp on the gm/Id tables of orctile.design.gmid (`make tables`); "
+         "schematic cells/opamp_miller.spice, written by hand from them and compared with them by the same module. "
+         f"The predicted and simulated columns come from `{COMMAND}` at {stamp}: ngspice on the schematic with the "
+         "kit's plain corner models (no mismatch), the opamp_ac and loop benches themselves, netlists/ for tgate "
+         "and cap_array.", "",
+         "Targets (above the specification's 70 dB and 55 deg): DC gain at least 76 dB mid-rail and 60 dB at VREF "
+         "+-1.25 V, phase margin at least 60 deg in both phases' networks at VOUT loads 0 and 5 pF, at most 200 uA "
+         "with the bias branch, a 0.5 V output step settling to 0.05 % within 0.5 us.", "",
+         "## Sizes", "",
+         f"Search result: second-stage ratio {design.stage2_ratio} (M7 = {design.stage2_ratio} x M10, "
+         f"{design.stage2_ratio * IBIAS_UA:g} uA), pair {design.pair_units} units a side, Miller capacitor "
+         f"{design.cc_units} C_u; lower ratios met the predicted margin and settling with no pair size and "
+         f"capacitor of the grid (module docstring). MZ for Rz = {RZ_GM6:g}/gm6 at tt by the triode estimate.", "",
+         "| device | kind | nets D G S B | W/L, um | fingers x width, um | I_D, uA |", "|---|---|---|---|---|---|"]
+    for d in design.devices:
+        L.append(f"| {d.name} | {d.kind} | {d.d} {d.g} {d.s} {d.b} | {d.w_um:g}/{d.l_um:g} | {d.fingers} x "
+                 f"{d.w_finger_um:g} | {d.current_ua:g} |")
+    L += [f"| CC | cap_cmim | CZ OUT | 8.11 x 8.11 | m = {design.cc_units} | {design.cc_f * 1e12:.1f} pF |", "",
+          "Drawn with the project's primitives (the layout is the next op-amp issue):", "",
+          "| devices | primitive |", "|---|---|"]
+    L += [f"| {a} | {b} |" for a, b in primitives_of(design)]
+    L += ["", "## Devices at each corner (mid-rail, OUT = INN = VREF)", "",
+          "gm/Id in /V and Vds - Vdsat in V (Vdsat is PSP103's vdss), predicted from the tables (each device at its "
+          "nominal current density; node voltages from the tables' Vgs) / simulated (operating point of the "
+          "opamp_ac bench's circuit). MZ is in triode: its row gives Rz in kOhm, predicted by the triode estimate / "
+          "simulated as 1/gds.", "",
+          "| device | " + " | ".join(f"{n} gm/Id | {n} Vds-Vdsat" for n in names) + " |",
+          "|---|" + "---|---|" * len(names)]
+    for d in design.devices:
+        cells = []
+        for n in names:
+            op = sims[n].op[d.name]
+            if d.name == "MZ":
+                cells += [f"Rz {preds[n].rz_ohm / 1e3:.2f} / {1 / op['gds'] / 1e3:.2f} kOhm", ""]
+                continue
+            pt = preds[n].points[d.name]
+            gm_id_sim = op["gm"] / abs(op["ids"])
+            cells += [f"{pt['gm_id']:.1f} / {gm_id_sim:.1f}",
+                      f"{preds[n].vds[d.name] - pt['vdsat_v']:.2f} / {abs(op['vds']) - op['vdss']:.2f}"]
+        L.append(f"| {d.name} | " + " | ".join(cells) + " |")
+    L += ["", "## Figures: predicted / simulated", "",
+          "Predictions: DC gain gm1/(gds2 + gds4) x gm6/(gds6 + gds7); GBW gm1/(2 pi Cc); the loop T = beta A(f) "
+          "with the second pole, the Rz zero and pole and the mirror's pole and zero (module docstring), beta and "
+          "the network's load from the unit counts of docs/sizing.md with C_P 200 fF plus the pair's gate over "
+          "70 fF; settling ln(2000)/(2 pi f_c). Simulated: opamp_ac (gbw with no load), loop (orctile.measure."
+          "loop), and the settling run: the loop bench's integrating network with a 0.75 V step on V2 (0.5 V at the "
+          "output), against a copy around an ideal op-amp, the error's static part left out; the worse of the two "
+          "step directions at each load (tests/test_opamp_loop.py: with a one-pole amplifier in place of the op-amp "
+          "it reads ln(2000)/(2 pi f_c) of the loop bench's crossover within 5 %).", "",
+          "| figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+
+    def row(label: str, pred, sim, fmt: str = ".1f") -> None:
+        L.append(f"| {label} | " + " | ".join(
+            (f"{_f(pred(n), fmt)} / " if pred else "") + _f(sim(n), fmt) for n in names) + " |")
+
+    row("DC gain mid-rail, dB", lambda n: preds[n].dc_gain_db, lambda n: sims[n].ac["dc_gain_db"])
+    row("gain at VREF - 1.25 V, dB (simulated)", None, lambda n: sims[n].ac["gain_lo_db"])
+    row("gain at VREF + 1.25 V, dB (simulated)", None, lambda n: sims[n].ac["gain_hi_db"])
+    L.append("| output levels at the swing ends, V (simulated) | " + " | ".join(
+        f"{sims[n].ac['vout_lo_v']:.3f}, {sims[n].ac['vout_hi_v']:.3f}" for n in names) + " |")
+    row("GBW, MHz", lambda n: preds[n].gbw_hz / 1e6, lambda n: sims[n].ac["gbw_mhz"], ".2f")
+    for phase in ("int", "hold"):
+        for load in LOADS_PF:
+            c = case_name(phase, load)
+            row(f"phase margin, {PHASE_WORDS[phase]}, {load:g} pF, deg", lambda n, c=c: preds[n].pm_deg[c],
+                lambda n, c=c: sims[n].loop[f"pm_{c}_deg"])
+    row("loop crossover of pm_deg's case, MHz", lambda n: preds[n].fc_hz[min(
+        ("int_0p", "int_5p"), key=lambda c: sims[n].loop[f"pm_{c}_deg"])] / 1e6, lambda n: sims[n].loop["ugf_mhz"],
+        ".2f")
+    for load in LOADS_PF:
+        row(f"settling to 0.05 %, integrating network, {load:g} pF, us",
+            lambda n, load=load: preds[n].settle_us[case_name("int", load)],
+            lambda n, load=load: max(v for k, v in sims[n].settle.items() if k.startswith(f"settle_{load:g}p_")),
+            ".3f")
+    row("supply current with IBIAS, uA", lambda n: design.idd_ua, lambda n: sims[n].ac["idd_ua"], ".1f")
+    row("loop vout_op - VREF, mV (simulated)", None, lambda n: sims[n].loop["vout_op_dev_mv"], ".2f")
+    tt = sims.get("tt")
+    if tt and tt.open_pm:
+        L += ["", "## Cross-check of the loop probe (tt)", "",
+              "The loop bench opened at the probe (`open_deck`): Y driven through 1 F with its DC from X through "
+              "1 GH, X loaded by a copy of the network whose summing node drives nothing; T = -v(X)/v(Y), margin by "
+              "orctile.measure.loop's margin(). tests/test_opamp_loop.py holds the two within 2 deg.", "",
+              "| case | Tian's probe, deg | broken loop, deg | difference, deg |", "|---|---|---|---|"]
+        for case, pm in tt.open_pm.items():
+            probe = tt.loop[f"pm_{case}_deg"]
+            L.append(f"| {case} | {probe:.2f} | {pm:.2f} | {probe - pm:+.2f} |")
+    if signoff:
+        L += signoff_section(signoff, names)
+    return "\n".join(L) + "\n"
+
+
+# ------------------------------------------------------------------------------------------------- plots
+
+PLOTS = ("opamp_open_loop.png", "opamp_loop_gain.png")
+
+
+def plot(out_dir: Path, caption: str, workdir: Path = WORKDIR) -> list[Path]:
+    """Bode plots at tt from the report's runs: the open-loop gain of the opamp_ac bench, and the loop gain T of
+    the loop bench's four cases (Tian's probe, orctile.measure.loop). PNG files in out_dir, captioned."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from orctile.measure import loop
+
+    bode = np.loadtxt(workdir / "tt" / "bode" / "bode.txt", skiprows=1)
+    a = (bode[:, 1] + 1j * bode[:, 2]) / ((bode[:, 3] + 1j * bode[:, 4]) - (bode[:, 5] + 1j * bode[:, 6]))
+    curves = {"open": [("opamp_ac, no load", bode[:, 0], a, np.degrees(np.unwrap(np.angle(a))))], "loop": []}
+    for case in loop.CASES:
+        f, t = loop.case_loop_gain(workdir / "tt" / "loop", case)
+        phase, load = case.split("_")
+        curves["loop"].append((f"{PHASE_WORDS[phase]}, {load[:-1]} pF", f, t, loop.continuous_phase_deg(t)))
+    titles = {"open": "opamp_miller open-loop gain v(OUT)/(v(INP) - v(INN)), tt",
+              "loop": "loop gain T at the op-amp output (Tian's probe), tt"}
+    out_dir.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for (key, sets), name in zip(curves.items(), PLOTS):
+        fig, (ax_m, ax_p) = plt.subplots(2, 1, figsize=(8, 6.5), sharex=True)
+        for label, f, h, ph in sets:
+            ax_m.semilogx(f, 20 * np.log10(np.abs(h)), label=label)
+            ax_p.semilogx(f, ph, label=label)
+        ax_m.axhline(0, color="grey", lw=0.8)
+        ax_p.axhline(-180, color="grey", lw=0.8)
+        ax_m.set_ylabel("magnitude, dB")
+        ax_p.set_ylabel("phase, deg")
+        ax_p.set_xlabel("frequency, Hz")
+        ax_m.set_title(titles[key])
+        ax_m.legend(fontsize=8)
+        for ax in (ax_m, ax_p):
+            ax.grid(True, which="both", lw=0.3)
+        fig.text(0.01, 0.005, textwrap.fill(caption, 150), fontsize=7)
+        fig.tight_layout(rect=(0, 0.05, 1, 1))
+        path = out_dir / name
+        fig.savefig(path, dpi=110)
+        plt.close(fig)
+        paths.append(path)
+    return paths
+
+
+def main(argv: list[str] | None = None) -> int:
+    p = argparse.ArgumentParser(prog=COMMAND)
+    p.add_argument("--signoff", type=Path, help="a signoff run's folder (build/signoff/integrator) to report")
+    p.add_argument("--plots", type=Path, help="folder for the Bode plots (docs/pictures)")
+    p.add_argument("--out", type=Path, default=REPORT)
+    args = p.parse_args(argv)
+    try:
+        table = gmid.read_table()
+        corner_list = gmid.corners()
+        design = size(table, corner_list)
+        sims = simulate(design, corner_list)
+        text = report(design, table, corner_list, sims, args.signoff.resolve() if args.signoff else None)
+        if args.plots:
+            caption = f"made by `{' '.join([COMMAND, *(sys.argv[1:] if argv is None else argv)])}` at {git_stamp()}"
+            paths = plot(args.plots, caption)
+            text += "\n## Bode plots at tt\n\n" + "".join(
+                f"![{p.stem}]({os.path.relpath(p.resolve(), args.out.resolve().parent)})\n\n" for p in paths)
+            text += (f"*Above: the opamp_ac bench's open-loop gain (no load); below: the loop bench's loop gain in "
+                     f"both phases at 0 and 5 pF; from this report's runs at tt, {caption}.*\n")
+            for path in paths:
+                print(path)
+        args.out.write_text(text)
+    except (DesignError, gmid.TableError) as err:
+        print(f"opamp: {err}", file=sys.stderr)
+        return 1
+    print(args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
