@@ -28,8 +28,8 @@ CELLS = {
     "tgate": lambda: Tgate(10.0, 20.0, 0.45, 0.40, 2.5, "tgate"),  # the integrator's switch; docs/primitives.md
     # the integrator's capacitors: unit array (C_S whole units, C_F, C_I, C_C) and trim sub-array of C_u/8
     "cap_array": sizing.integrator_arrays,
-    # the op-amp's PMOS input pair as planned: 24/1 um a side in four units of two 3 um fingers, common centroid
-    "diff_pair": lambda: DiffPair("pmos", 3.0, 1.0, 4, 1, True, "diff_pair"),
+    # the op-amp's PMOS input pair (docs/opamp.md): 30/1 um a side in three units of two 5 um fingers, common centroid
+    "diff_pair": lambda: DiffPair("pmos", 5.0, 1.0, 3, 1, True, "diff_pair"),
     # an NMOS mirror 1:2:4 of units of two 2/2 um fingers (L 2 um for output resistance, kit notes)
     "current_mirror": lambda: CurrentMirror("nmos", 2.0, 2.0, (1, 2, 4), 1, True, "current_mirror"),
     # an HV NMOS in a ptap ring and an HV PMOS in an ntap ring

@@ -90,12 +90,14 @@ def test_pair_offset_each_side_of_the_systematic_bar(tmp_path, shift_mv):
 
 def test_pair_offset_from_a_wider_side_matches_its_gm_over_id(tmp_path):
     """Second simulation: side 1 made 4 % wider carries 4 % more current at equal gates, so balance needs side 1's
-    gate raised (PMOS) by ln(1.04) / (gm/Id), gm/Id from the unchanged pair: about +3.8 mV, the beta term of the
+    gate raised (PMOS) by ln(1.04) / (gm/Id), gm/Id from the unchanged pair: about +3.5 mV, the beta term of the
     Pelgrom prediction (docs/primitives.md, section Matched devices). It read 3.5 % under that at tt; the band of
     10 % still tells a factor of 2 or a swapped sign."""
     text = netlist("diff_pair")
-    wide = re.sub(r"^(X\w* D1 G1 S B sg13_hv_pmos w=)24u", r"\g<1>24.96u", text, flags=re.M)
-    assert wide != text, "side 1's device (D1 G1 S B, w=24u) is not in the netlist"
+    w1 = re.search(r"^X\w* D1 G1 S B sg13_hv_pmos w=([0-9.]+)u", text, flags=re.M)
+    assert w1, "side 1's device (D1 G1 S B) is not in the netlist"
+    wide = text.replace(f"D1 G1 S B sg13_hv_pmos w={w1.group(1)}u",
+                        f"D1 G1 S B sg13_hv_pmos w={float(w1.group(1)) * 1.04:.4f}u")
     (tmp_path / "base").mkdir()
     base, _ = run_deck(tmp_path / "base", "diff_pair_offset", text)
     f, _ = run_deck(tmp_path, "diff_pair_offset", wide)

@@ -141,7 +141,7 @@ mismatch parameters.
 
 | cell | drawn | bench |
 |---|---|---|
-| diff_pair | `DiffPair("pmos", 3.0, 1.0, 4, 1, True)`: 24/1 um a side, 8 fingers of 3 um, common centroid, dummies at the row ends, ntap ring | `benches/diff_pair_offset.sp` |
+| diff_pair | `DiffPair("pmos", 5.0, 1.0, 3, 1, True)`: the op-amp's pair (docs/opamp.md), 30/1 um a side, 6 fingers of 5 um, common centroid, dummies at the row ends, ntap ring | `benches/diff_pair_offset.sp` |
 | current_mirror | `CurrentMirror("nmos", 2.0, 2.0, (1, 2, 4), 1, True)`: IN 2, OUT1 4, OUT2 8 fingers of 2/2 um, common centroid, dummies at the row ends | `benches/mirror_ratio.sp` |
 
 **diff_pair_offset.** An ideal 20 uA tail from VDD into S (10 uA a side, the op-amp's plan), B at VDD, both drains
@@ -162,25 +162,26 @@ loads for rows with samples) give each instance `delvto = agauss(0, A/sqrt(m W L
 `factuo = agauss(1, B/sqrt(m W L))` with W and L in um and sigma 1, and draw W and L with an absolute sigma of 3 nm
 each: HV PMOS A = 4.5 mV um, B = 0.4 % um; HV NMOS A = 7 mV um, B = 0.5 % um. These are one device's sigmas, so a
 pair's A_VT (the sigma of the difference) is sqrt(2) times A. The extracted netlists hold one instance per finger
-(w = 3 um or 2 um, ng 1), so VT and factuo average to the Pelgrom value of the whole device, while the 3 nm of W and
+(w = 5 um or 2 um, ng 1), so VT and factuo average to the Pelgrom value of the whole device, while the 3 nm of W and
 L, which do not scale with area, average over the fingers only: 3 nm / L / sqrt(fingers).
 
-| term | diff_pair (24/1 um a side, 8 fingers) | current_mirror OUT2 against IN (32 and 8 um2; 8 and 2 fingers of 2/2 um) |
+| term | diff_pair (30/1 um a side, 6 fingers) | current_mirror OUT2 against IN (32 and 8 um2; 8 and 2 fingers of 2/2 um) |
 |---|---|---|
-| sigma(dVT) | sqrt(2) x 4.5 / sqrt(24) = 1.299 mV | 7 x sqrt(1/8 + 1/32) = 2.767 mV |
-| sigma(d beta/beta), factuo | sqrt(2) x 0.4 / sqrt(24) = 0.115 % | 0.5 x sqrt(1/8 + 1/32) = 0.198 % |
-| sigma(d beta/beta), dL | sqrt(2) x 0.3 % / sqrt(8) = 0.150 % | 0.15 % x sqrt(1/2 + 1/8) = 0.119 % |
-| sigma(d beta/beta), dW | sqrt(2) x 0.1 % / sqrt(8) = 0.050 % | 0.15 % x sqrt(1/2 + 1/8) = 0.119 % |
-| gm/Id at 10 uA, tt (printed by the deck) | 10.36 /V | 6.02 /V |
-| combined | sigma(Vos) = sqrt(dVT^2 + (d beta/beta / (gm/Id))^2) = sqrt(1.299^2 + 0.189^2) = 1.313 mV | sigma(err) = sqrt((gm/Id dVT)^2 + (d beta/beta)^2) = sqrt(1.666^2 + 0.259^2) = 1.686 % |
-| prediction of the row's statistic | 3 sigma = 3.94 mV | sigma = 1.69 % |
+| sigma(dVT) | sqrt(2) x 4.5 / sqrt(30) = 1.162 mV | 7 x sqrt(1/8 + 1/32) = 2.767 mV |
+| sigma(d beta/beta), factuo | sqrt(2) x 0.4 / sqrt(30) = 0.103 % | 0.5 x sqrt(1/8 + 1/32) = 0.198 % |
+| sigma(d beta/beta), dL | sqrt(2) x 0.3 % / sqrt(6) = 0.173 % | 0.15 % x sqrt(1/2 + 1/8) = 0.119 % |
+| sigma(d beta/beta), dW | sqrt(2) x 0.06 % / sqrt(6) = 0.035 % | 0.15 % x sqrt(1/2 + 1/8) = 0.119 % |
+| gm/Id at 10 uA, tt (printed by the deck) | 11.21 /V | 6.02 /V |
+| combined | sigma(Vos) = sqrt(dVT^2 + (d beta/beta / (gm/Id))^2) = sqrt(1.162^2 + 0.182^2) = 1.176 mV | sigma(err) = sqrt((gm/Id dVT)^2 + (d beta/beta)^2) = sqrt(1.666^2 + 0.259^2) = 1.686 % |
+| prediction of the row's statistic | 3 sigma = 3.53 mV | sigma = 1.69 % |
 
 **Bars.** A sigma estimated from n = 30 samples has a relative standard error of 1/sqrt(2 (n - 1)) = 13 %, and the
 estimate of 3 sigma the same 13 %. signoff's `3sigma` statistic is taken about the mean and judges two values,
 mean - 3 s and mean + 3 s, so the signed offset row has both a min and a max, and its figure also carries the sample
-mean (standard error sigma/sqrt(30) = 0.24 mV). diff_pair_offset: +-5.2 mV = 3.94 mV x (1 + 2 x 0.13) + 0.2 mV for
-the mean, rounded up; for samples drawn from the predicted sigma, |mean| + 3 s lies under 5.18 mV in 97.5 % of sets
-of 30 (a numpy draw of 200000 sets). mirror_ratio_mc: 2.2 % = 1.686 % x (1 + 2 x 0.13) = 2.13 %, rounded up (97.5 %
+mean (standard error sigma/sqrt(30) = 0.21 mV). diff_pair_offset: +-4.7 mV = 3.53 mV x (1 + 2 x 0.13) + 0.2 mV for
+the mean, rounded up; for samples drawn from the predicted sigma, |mean| + 3 s lies under 4.64 mV in 97.5 % of sets
+of 30 (a numpy draw of 200000 sets, seed 1). (The pair was first drawn 24/1 um a side, 8 fingers of 3 um, with a
+bar of +-5.2 mV by the same reasoning; it follows the op-amp's design since commit 4ae193b.) mirror_ratio_mc: 2.2 % = 1.686 % x (1 + 2 x 0.13) = 2.13 %, rounded up (97.5 %
 of sets of 30 give s under 2.12 %). A row over its bar says the cell matches worse than the kit's Pelgrom figures allow
 at two standard errors. The systematic rows: diff_pair_offset_sys at most 0.1 mV (1/13 of the random sigma, adding
 under 0.3 % to it; what a 10 Ohm source-side or a 0.1 % width imbalance at 10 uA gives); mirror_ratio at most 1 %
@@ -191,22 +192,24 @@ zero at DC (about 1e-9, the first run of this section, at commit befdc20).
 
 ### Figures
 
-From `signoff run signoff/primitives.toml -v` at commit 124a5cf (`parasitics = "rc"` for diff_pair and
-current_mirror, no `as_printed` on these benches): SIGNOFF PASS, every row met. Mean and s are over the 30 samples' run logs of the first run, at commit befdc20 (capacitance only), whose
-random figures differ from the rc run's by under 0.5 %.
+The mirror's rows from `signoff run signoff/primitives.toml -v` at commit 124a5cf (`parasitics = "rc"` for diff_pair
+and current_mirror, no `as_printed` on these benches), its mean and s over the 30 samples' run logs of the first run,
+at commit befdc20 (capacitance only), whose random figures differ from the rc run's by under 0.5 %. The pair's rows
+and gm/Id from the same command at commit PAIRCOMMIT, the pair drawn 30/1 um a side (mean and s over its 30 samples'
+run logs). Both runs: SIGNOFF PASS, every row met.
 
 | row | bar | figure | tt | slow_hot | fast_cold | prediction |
 |---|---|---|---|---|---|---|
-| diff_pair_offset | -5.2..+5.2 mV | mean +- 3 s of vos_mv, 30 samples, tt | -3.898 / +3.388 (first run: mean -0.243, s 1.214, 3 s 3.643) | | | 3 sigma 3.94 |
-| diff_pair_offset_sys | at most 0.1 mV | \|vos\| with no mismatch | 0.0124 | 0.0128 | 0.0121 | 0 |
+| diff_pair_offset | -4.7..+4.7 mV | mean +- 3 s of vos_mv, 30 samples, tt | -3.687 / +3.138 (mean -0.274, s 1.138, 3 s 3.413) | | | 3 sigma 3.53 |
+| diff_pair_offset_sys | at most 0.1 mV | \|vos\| with no mismatch | 0.0201 | 0.0207 | 0.0196 | 0 |
 | mirror_ratio | at most 1 % | largest \|error\| of OUT1, OUT2 | 0.044 | 0.036 | 0.051 | 0 |
 | mirror_ratio_mc | at most 2.2 % | s of err_out2_pct, 30 samples, tt | 1.161 (first run: 1.160, mean +0.144) | | | 1.686 |
-| (no row) | | gm_id_per_v of the pair / of the mirror's diode | 10.36 / 6.02 | 8.39 / 4.80 | 12.14 / 7.04 | |
+| (no row) | | gm_id_per_v of the pair / of the mirror's diode | 11.21 / 6.02 | 9.07 / 4.80 | 13.16 / 7.04 | |
 
-The pair's 3 s is 7 % under the prediction (half a standard error). The mirror's s of 1.16 % is 31 % under it, 2.4
+The pair's 3 s is 3 % under the prediction (a quarter of a standard error). The mirror's s of 1.16 % is 31 % under it, 2.4
 standard errors; with 300 samples (`signoff sim signoff/primitives.toml mirror_ratio --corner tt --samples 300`, same
-commit and tree) it reads 1.566 % (-7 %, 1.8 standard errors of 4.1 %), and the pair 1.271 mV (-3 %) by the same
-command for diff_pair_offset. Over those 300 runs the covariance of err_out1_pct and err_out2_pct (the reference IN is
+commit and tree) it reads 1.566 % (-7 %, 1.8 standard errors of 4.1 %), and the pair as first drawn (24/1 um) 1.271 mV (-3 %)
+by the same command for diff_pair_offset. Over those 300 runs the covariance of err_out1_pct and err_out2_pct (the reference IN is
 common to both) splits the current error into IN 1.43 %, OUT1 1.20 % and OUT2 0.65 %, against 1.49, 1.05 and 0.74 %
 from the model at gm/Id 6.02 /V: the area scaling holds within the sampling error, and the 30-sample set of OUT2 is a
 low draw. The OUT1 error (16 um2 against 8) reads s 1.75 % over the 30 samples against 1.85 % predicted; it has no
