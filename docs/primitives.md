@@ -195,7 +195,7 @@ zero at DC (about 1e-9, the first run of this section, at commit befdc20).
 The mirror's rows from `signoff run signoff/primitives.toml -v` at commit 124a5cf (`parasitics = "rc"` for diff_pair
 and current_mirror, no `as_printed` on these benches), its mean and s over the 30 samples' run logs of the first run,
 at commit befdc20 (capacitance only), whose random figures differ from the rc run's by under 0.5 %. The pair's rows
-and gm/Id from the same command at commit PAIRCOMMIT, the pair drawn 30/1 um a side (mean and s over its 30 samples'
+and gm/Id from the same command at commit d05afa7 (the docs edited after it), the pair drawn 30/1 um a side (mean and s over its 30 samples'
 run logs). Both runs: SIGNOFF PASS, every row met.
 
 | row | bar | figure | tt | slow_hot | fast_cold | prediction |
