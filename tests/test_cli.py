@@ -18,7 +18,7 @@ def test_layouts_writes_every_cell(tmp_path):
         assert [c.name for c in layout.top_cells()] == [name]
 
 
-@pytest.mark.parametrize("name", list(cli.CELLS))
+@pytest.mark.parametrize("name", [n for n in cli.CELLS if hasattr(cli.CELLS[n](), "spice")])
 def test_committed_netlist_is_current(name):
     committed = (ROOT / "netlists" / f"{name}.spice").read_text()
     assert committed == cli.CELLS[name]().spice()

@@ -1,12 +1,13 @@
 """ota_stage1: the op-amp's first stage, placed by code and routed by orctile.route.router (architecture 4.8, 5.4).
 
-IBIAS (a current into the block) is taken by the NMOS diode of the bias mirror, whose output draws the same
-current from the PMOS diode PB; PB biases the PMOS tail, which feeds the PMOS pair's common source TAIL. The pair's
-drains load into the NMOS mirror: D1 into its diode, the output OUT1 at D2. Each group is a primitive in its own
-guard ring: from the top, the PMOS bias mirror (tail), the PMOS pair, the NMOS load mirror, and the NMOS bias
-mirror beside it; the router joins them with the ports labelled on the pins. The LVS reference is the hand-written
-cells/ota_stage1.spice.
-Ports: INP INN OUT1 IBIAS VDD VSS (INP the non-inverting input of this stage: it is on D1's side).
+The sizes and nets of opamp_miller's first stage (docs/opamp.md): IBIAS (a current into the block) is taken by the
+NMOS diode M8, whose mirror M9 draws the same current from the PMOS diode M10 (PB); PB biases the PMOS tail M5
+(1:2), which feeds the PMOS pair M1 (INN, drain D1) and M2 (INP, drain OUT1) with its bulk on the tail; the pair
+loads into the NMOS mirror M3 (diode, D1) and M4 (OUT1). OUT1 falls as INP rises (the op-amp's second stage
+inverts it again). Each group is a primitive in its own guard ring: from the top, the PMOS mirror (M10, M5), the
+pair (its ring on TAIL), the NMOS load mirror, and the NMOS bias mirror beside it; the router joins them and the
+ports are labelled on their pins. The LVS reference is the hand-written cells/ota_stage1.spice.
+Ports: INP INN OUT1 IBIAS VDD VSS.
 """
 from __future__ import annotations
 
@@ -29,12 +30,13 @@ GAP_UM = 6.0  # routing room between the blocks' rings
 class OtaStage1:
     """The sizes of each group as the primitives take them (see the module note)."""
 
-    pair: DiffPair = field(default_factory=lambda: DiffPair("pmos", 3.0, 1.0, 4, 1, True, "ota1_pair"))
-    load: CurrentMirror = field(default_factory=lambda: CurrentMirror("nmos", 2.0, 2.0, (2, 2), 1, True,
+    # sizes of orctile.design.opamp (tests/test_ota_stage1.py holds them to it)
+    pair: DiffPair = field(default_factory=lambda: DiffPair("pmos", 5.0, 1.0, 3, 1, True, "ota1_pair"))
+    load: CurrentMirror = field(default_factory=lambda: CurrentMirror("nmos", 5.5, 2.0, (1, 1), 1, True,
                                                                       "ota1_load"))
-    tail: CurrentMirror = field(default_factory=lambda: CurrentMirror("pmos", 2.0, 1.0, (1, 2), 1, True,
+    tail: CurrentMirror = field(default_factory=lambda: CurrentMirror("pmos", 8.0, 0.5, (1, 2), 1, True,
                                                                       "ota1_tail"))
-    bias: CurrentMirror = field(default_factory=lambda: CurrentMirror("nmos", 2.0, 2.0, (1, 1), 1, True,
+    bias: CurrentMirror = field(default_factory=lambda: CurrentMirror("nmos", 5.0, 2.0, (1, 1), 1, True,
                                                                       "ota1_bias"))
     name: str = "ota_stage1"
 
@@ -42,7 +44,7 @@ class OtaStage1:
     @property
     def connections(self) -> dict[str, dict[str, str]]:
         return {
-            "xpair": {"G1": "INP", "G2": "INN", "D1": "D1", "D2": "OUT1", "S": "TAIL", "B": "VDD"},
+            "xpair": {"G1": "INN", "G2": "INP", "D1": "D1", "D2": "OUT1", "S": "TAIL", "B": "TAIL"},
             "xload": {"IN": "D1", "OUT1": "OUT1", "S": "VSS", "B": "VSS"},
             "xtail": {"IN": "PB", "OUT1": "TAIL", "S": "VDD", "B": "VDD"},
             "xbias": {"IN": "IBIAS", "OUT1": "PB", "S": "VSS", "B": "VSS"},

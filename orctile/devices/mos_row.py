@@ -190,6 +190,8 @@ class MosRow:
                     rect(cell, "Metal1", xt, y, _r(xt + strap), _r(y + strap))
             if n not in pins:
                 pins[n] = (lo, y, ends[n], _r(y + strap))
-        pins[self.bulk + "@body"] = body["B"]
+        # the bulk's pin: the ring's Metal1, or without a ring the Metal2 strap that joins the two ties (a tie's
+        # Metal1 is too narrow to land a via on)
+        pins[self.bulk + "@body"] = body["B"] if self.guard_ring else pins[self.bulk]
         self.pins = pins
         return pins

@@ -25,7 +25,8 @@ def label_pins(cell: kdb.Cell, row: MosRow, pins: dict, ports: list[str]) -> Non
     """Label each port on its Metal2 strap (at the strap's left end), the bulk on its ring or tie (Metal1)."""
     for port in ports:
         if port == row.bulk:
-            label_box(cell, "Metal1", port, pins[port + "@body"])
+            box = pins[port + "@body"]
+            label_box(cell, "Metal2" if box == pins.get(port) else "Metal1", port, box)
         else:
             x1, y1, x2, y2 = pins[port]
             label_box(cell, "Metal2", port, (x1, y1, round(x1 + 2 * (y2 - y1), 4), y2))
