@@ -231,3 +231,50 @@ models, in under 3 s:
 - OUT2's gates 1 mV above V(IN) read +0.597 % against gm/Id x 1 mV = 0.602 % from the unchanged mirror (second
   simulation of the factor in the prediction); the generated netlist reads no error with N = 2, 4 taken from the
   generator's ratios.
+
+## Router and ota_stage1
+
+`orctile.route.router` routes on a grid of one pitch over Metal2 (horizontal), Metal3 (vertical) and Metal4
+(horizontal), Metal1 for pin access: pitch 0.62 um, a 0.38 um square landing (one cut, the minimum area Mn.d) plus
+Mn.e (0.24 um, the space of lines wider than Mn.e_w / 2 over a run; M2.e fired on the first ota_stage1 at Mn.b
+spacing, commit 492dec2). Pins are the labelled metal shapes of placed cells; access points reach them through a
+short connector (a wire, or a via inside the pin with the kit's enclosures). Each net's metal is closed by half the
+minimum space before it is drawn, which fills the notches that pads, wires and pins leave (M2.b fired on the first
+synthetic case). Costs: 1 per um on a layer's direction, 4 the wrong way, 3 um a via; A* weighted 1.5. Rip-up: at
+most 3 passes, the failed nets first; a net left unrouted raises RouteError and nothing is drawn. Via stacks
+(`orctile.route.via_stack`) join any two metals from Metal1 to TopMetal1, sized from a current where one is given at
+the kit's DCCURRENTDENSITY of the via layer (technology LEF), read per square micron of cut.
+
+`ota_stage1` is opamp_miller's first stage (docs/opamp.md): the PMOS mirror M10:M5 (1:2, 8/0.5 um fingers), the pair
+M1/M2 (diff_pair of 30/1 um a side, its ring and bulk on TAIL), the NMOS load mirror M3/M4 (5.5/2 um fingers) and the
+NMOS bias mirror M8/M9 (5/2 um fingers), each in its ring, placed in a column by code and routed; its LVS reference
+is the hand-written cells/ota_stage1.spice. From `signoff run signoff/primitives.toml -v` at commit c6cac8c: drc, lvs
+(8 devices, 6 ports) and pex pass (area 1750 um2, wiring 95 fF); `make layout-check` passes on it (rings round all
+34 gates, the pair's sides 0.333 finger pitch from its centre).
+
+| row | bar | tt | slow_hot | fast_cold |
+|---|---|---|---|---|
+| ota_stage1_gain: gain at 1 Hz into 1 pF, OUT1 at VREF, dB | at least 40 | 46.61 | 45.68 | 47.25 |
+| ota_stage1_ugf: unity-gain frequency into 1 pF, MHz | at least 10 | 17.86 | 14.00 | 21.77 |
+
+Hand calculation of the unity-gain frequency at tt: gm1 / (2 pi C) with gm/Id 11.21 /V (the pair's bench, same
+model and current) and 10 uA a side: 112 uS / (2 pi 1 pF) = 17.84 MHz against 17.86 MHz simulated. The bars come from
+the op-amp's needs (signoff/primitives.toml comments).
+
+Route report of ota_stage1 (`python -c` on `OtaStage1().cell(...)`, then `router.report()`, at commit c6cac8c; one
+pass; the nets of one pin are ports reached from outside):
+
+| net | length_um | vias | layers |
+|---|---|---|---|
+| D1 | 8.92 | Via2 2 | Metal3 |
+| OUT1 | 15.87 | Via2 2 | Metal3 |
+| PB | 57.87 | Via2 2, Via3 2 | Metal3, Metal4 |
+| TAIL | 17.64 | Via1 1, Via2 3 | Metal2, Metal3 |
+| VDD | 1.09 | Via1 1, Via2 1 | Metal2, Metal3 |
+| VSS | 25.70 | Via1 2, Via2 4 | Metal2, Metal3 |
+| total | 127.09 | 20 | |
+
+Speed and a synthetic case: `python benches/route/synthetic.py` (30 nets of 2 to 4 Metal2 pins and 40 blockages over
+300 um x 300 um, seed 1) routes 88 pins in one pass in 2.2 s (9243 um, 103 vias; docs/budget.md), and its GDS passes
+signoff's drc (`signoff run` on a one-cell configuration of build/route/route_synthetic.gds, at commit c6cac8c).
+Seeds 2, 3 and 4 route in one pass each in 2.1 to 2.5 s (before the Mn.e change, commit 3d4fa96).
