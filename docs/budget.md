@@ -13,7 +13,7 @@ Each figure is one run; the set-up (virtual environment and pip install) is coun
 
 | routing ota_stage1 (placement and route) | `OtaStage1().cell(...)` at commit c6cac8c | 1 | 0.40 s | layouts < 60 s |
 | router, synthetic 30 nets over 300 x 300 um | `python benches/route/synthetic.py` at commit c6cac8c | 1 | 2.2 s (2.2 s under `taskset -c 0,1`) | |
-| integrator spec (op-amp on its schematic, 90 opamp_ac and 90 loop runs) | `signoff run signoff/integrator.toml` at commit 4ae193b (the op-amp's helper run) | 8 | 31 to 40 s wall, 3.6 core-min | 60 core-min for the whole spec |
+| integrator spec (op-amp on its schematic, 90 opamp_ac and 90 loop runs) | `signoff run signoff/integrator.toml` at commit 4ae193b, in a copy of the tree whose signoff/pending held only rows under which something failed | 8 | 31 to 40 s wall, 3.6 core-min | 60 core-min for the whole spec |
 | the same on two cores | `taskset -c 0,1 signoff run signoff/integrator.toml` | 2 | 2 min 5 s wall, 3.8 core-min | |
 | op-amp rows, 300 samples a corner | `make mc MC=300` at commit 4ae193b | 8 | 5 min 22 s wall, 36.7 core-min | |
 
