@@ -9,7 +9,7 @@ PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup layouts netlists reports test pytest signoff-primitives table pending clean pictures layout-check \
-        tables signoff-integrator mc plots
+        tables signoff-integrator mc plots clock-plot
 
 all: setup layouts netlists reports layout-check signoff-primitives signoff-integrator table pending
 
@@ -65,6 +65,18 @@ mc: layouts netlists
 # docs/opamp.md and the op-amp's Bode plots (docs/pictures/opamp_*.png) from the last integrator signoff run
 plots: signoff-integrator
 	$(PY) -m orctile.design.opamp --signoff build/signoff/integrator --plots docs/pictures
+
+# the clock bench at tt on the extracted clockgen: its waveforms (docs/pictures/clock_tt.png, for docs/clockgen.md) and
+# the excerpt of the same run that tests/test_clock.py cross-checks (tests/cases/clock/clock_tt.txt); the caption
+# names the command and the commit
+CLOCK_CONFIG ?= signoff/integrator.toml
+CLOCK_RUN := build/signoff/clock-plot
+CLOCK_CAPTION = make clock-plot: signoff sim $(CLOCK_CONFIG) clock --corner tt, at commit $$(git rev-parse --short \
+  HEAD)$$(test -z "$$(git status --porcelain)" || echo ' with uncommitted changes')
+clock-plot: layouts netlists
+	signoff sim $(CLOCK_CONFIG) clock --corner tt --out $(CLOCK_RUN)
+	$(PY) -m orctile.measure.clock $(CLOCK_RUN)/spec/clock/tt --plot docs/pictures/clock_tt.png \
+	  --fixture tests/cases/clock/clock_tt.txt --caption "$(CLOCK_CAPTION)"
 
 table:
 	@echo "== specification table of the primitives (signoff run signoff/primitives.toml)"

@@ -19,6 +19,8 @@ from orctile.devices.mos import Mos
 from orctile.primitives.current_mirror import CurrentMirror
 from orctile.primitives.diff_pair import DiffPair
 from orctile.primitives.guard_ring import GuardRingCell
+from orctile.primitives.logic import Inverter, Nand2, Nor2
+from orctile.blocks.clockgen import ClockGen
 from orctile.primitives.tgate import Tgate
 
 # The cells signed off by signoff/primitives.toml, with the parameters the integrator uses.
@@ -37,6 +39,12 @@ CELLS = {
     "guard_ring": lambda: GuardRingCell(2.0, 0.45, 2, "guard_ring"),
     # the op-amp's first stage, placed and routed (the LVS reference is the hand-written cells/ota_stage1.spice)
     "ota_stage1": OtaStage1,
+    # the clock generator's gates at drive 1: NMOS fingers 1/0.45 um, PMOS fingers 2/0.40 um (docs/clockgen.md)
+    "inv_x1": lambda: Inverter(1.0, 2.0, 0.45, 0.40, 1, "inv_x1"),
+    "nand2_x1": lambda: Nand2(1.0, 2.0, 0.45, 0.40, 1, "nand2_x1"),
+    "nor2_x1": lambda: Nor2(1.0, 2.0, 0.45, 0.40, 1, "nor2_x1"),
+    # phi, phi-prime and phi-bar with complements from CLK (signed off by signoff/integrator.toml)
+    "clockgen": ClockGen,
 }
 
 

@@ -253,12 +253,15 @@ def test_row_end_dummies(tmp_path):
 
 def test_committed_rules_pass_on_the_generated_cells(tmp_path):
     rules = layout_check.load_rules(layout_check.RULES)
-    assert set(rules) == {"cap_array", "diff_pair", "current_mirror", "guard_ring"}
+    assert {"cap_array", "diff_pair", "current_mirror", "guard_ring"} <= set(rules)
     for name in rules:
         write_gen(cli.CELLS[name](), tmp_path)
     buf = io.StringIO()
     assert layout_check.run(layout_check.RULES, tmp_path, out=buf) == 0, buf.getvalue()
-    assert buf.getvalue().count(" pass ") == 10
+    # one line per cell and requirement: guard_ring, mim_dummy_ring, row_end_dummies and each centroid table
+    lines = sum(("guard_ring" in r) + ("mim_dummy_ring" in r) + ("row_end_dummies" in r) + len(r.get("centroid", []))
+                for r in rules.values())
+    assert buf.getvalue().count(" pass ") == lines
 
 
 # ------------------------------------------------------------------------------------ missing and garbled input

@@ -69,6 +69,7 @@ def pins_of(cell: kdb.Cell, inst: kdb.Instance, nets: dict[str, str], name: str)
     with no label, or a label over no metal, raises ValueError."""
     t = tech()
     layout = cell.layout()
+    layout.update()  # a freshly built child's bounding boxes, which KLayout asserts on before it reads instances
     child = inst.cell
     trans = inst.dcplx_trans
     found: dict[str, Pin] = {}
