@@ -623,8 +623,7 @@ def primitives_of(design: Design) -> list[tuple[str, str]]:
     units = lambda name: d[name].fingers // 2
     return [
         ("M1, M2", f'`DiffPair("pmos", {d["M1"].w_finger_um:g}, {d["M1"].l_um:g}, {d.pair_units})`: '
-                   f'{d["M1"].w_um:g}/{d["M1"].l_um:g} um a side; the diff_pair cell of orctile.cli is '
-                   '`DiffPair("pmos", 3.0, 1.0, 4)`, 24/1 um a side'),
+                   f'{d["M1"].w_um:g}/{d["M1"].l_um:g} um a side, as the diff_pair cell of orctile.cli'),
         ("M10, M5, M7", f'`CurrentMirror("pmos", {d["M10"].w_finger_um:g}, {d["M10"].l_um:g}, '
                         f'(1, {units("M5")}, {units("M7")}))`: IN = PB, OUT1 = TAIL, OUT2 = OUT'),
         ("M8, M9", f'`CurrentMirror("nmos", {d["M8"].w_finger_um:g}, {d["M8"].l_um:g}, (1, 1))`: IN = IBIAS, '

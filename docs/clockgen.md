@@ -72,9 +72,10 @@ phi's opening and at its closing edge), early_ns (phi-prime's window closing bef
 of those gaps) and each phase's shortest on-time. It fails, printing no figure, on a missing or garbled file and on
 windows that do not follow the bench's CLK (a missing edge).
 
-On the extracted clockgen and tgate at each corner (Magic's extraction through signoff; the configuration holds the
-tgate and clockgen cells and the clock blocks given for signoff/integrator.toml: `signoff run` and
-`signoff sim ... clock` at commit 4453273 with this change uncommitted):
+On the extracted clockgen and tgate at each corner (Magic's extraction through signoff): first measured in a scratch
+configuration with the clock blocks at commit 4453273 with this change uncommitted, then in `signoff run
+signoff/integrator.toml` at commit 2d74126, whose rows read the same least gap (9.71 ns), early (6.03 ns) and largest
+gap (36.76 ns), all met:
 
 | figure | bar | tt | slow_hot | fast_cold |
 |---|---|---|---|---|
@@ -108,9 +109,8 @@ nonoverlap_ns negative) and missing edges, which fail.
 
 Waveforms at tt on the extracted netlist: one period, then phi-bar's closing and phi-prime's and phi's opening, then
 their closing and phi-bar's opening; dotted lines at 10 % and 90 % of VDD, each switch's on-window shaded. Made by
-`make clock-plot CLOCK_CONFIG=<configuration>` (`signoff sim` of the clock bench at tt, then `python -m
-orctile.measure.clock ... --plot`); the caption on the picture names the configuration and the commit (4453273 with
-this change uncommitted). Once signoff/integrator.toml holds the clock bench, plain `make clock-plot` runs it there.
+`make clock-plot` (`signoff sim signoff/integrator.toml clock --corner tt`, then `python -m orctile.measure.clock
+... --plot`); the caption on the picture names the configuration and the commit (2d74126).
 
 ## Logic cells
 
