@@ -37,7 +37,7 @@ Note on DR11: the -3 dB frequency of 4/10/11 units is 24881.6 Hz (cos wT = 157/1
 |---|---|---|---|
 | LR1 | phase margin judged only in the easier network | benches/loop.sp: the holding network (C_I alone across the op-amp, C_F from the summing node to VREF, C_S off) at 0 and 5 pF in the same run; own row pm_hold (loop.pm_hold_deg at least 55 deg, 30 samples at each corner) in signoff/integrator.toml; the sizing holds 60 deg on the worse phase and load (orctile.design.opamp, docs/opamp.md: 64.9 deg nominal at fast_cold, holding, 5 pF); `signoff run signoff/integrator.toml` at commit 492dec2 with uncommitted changes (docs/opamp.md names the run): pm_hold worst 67.27 deg, pm_deg worst 70.09 deg; the holding phase reads 1.8 to 2.8 deg under the integrating phase at 5 pF | covered on the op-amp's schematic; the extracted op-amp is open (no layout yet) |
 | LR2 | the loop bench's large L resonates with C_F + C_I | benches/loop.sp closes DC with 100 MOhm resistors, no inductor; orctile.measure.loop's resonance handling (tests/test_loop.py, a resonance in band); tests/test_opamp_loop.py: test_probe_margin_within_2_deg_of_the_broken_loop (the four cases agree within 0.1 deg at tt, docs/opamp.md) | covered |
-| LR3 | clock gaps taken on the true phases only | benches/clock.sp with orctile.measure.clock: each switch's on-window is its phase above 10 % VDD joined with its complement below 90 % VDD, gaps taken between windows at both edges; tests/test_clock.py: test_only_the_complements_overlap_fails_the_non_overlap (true phases 11.2 ns apart, windows overlapping by 10.8 ns: nonoverlap_ns negative, at either edge), test_window_takes_the_earlier_opening_and_later_closing_in_both_orders, gaps just past each bar, missing edges that fail, and test_tt_fixture_gaps_agree_with_ngspice_meas (ngspice's meas on an excerpt of the tt run); rows clock_nonoverlap, clock_early and clock_max_gap on the extracted clockgen at every corner (a scratch configuration with the clock blocks given for signoff/integrator.toml, at commit 4453273 with uncommitted changes; docs/clockgen.md): least gap 9.71 ns and early 6.03 ns at fast_cold, largest gap 36.76 ns at slow_hot | covered on clockgen with the bench's tgate loads; open until signoff/integrator.toml holds the clock bench, and the wiring to the switches until the integrator's top is extracted |
+| LR3 | clock gaps taken on the true phases only | benches/clock.sp with orctile.measure.clock: each switch's on-window is its phase above 10 % VDD joined with its complement below 90 % VDD, gaps taken between windows at both edges; tests/test_clock.py: test_only_the_complements_overlap_fails_the_non_overlap (true phases 11.2 ns apart, windows overlapping by 10.8 ns: nonoverlap_ns negative, at either edge), test_window_takes_the_earlier_opening_and_later_closing_in_both_orders, gaps just past each bar, missing edges that fail, and test_tt_fixture_gaps_agree_with_ngspice_meas (ngspice's meas on an excerpt of the tt run); rows clock_nonoverlap, clock_early and clock_max_gap on the extracted clockgen at every corner (a scratch configuration with the clock blocks given for signoff/integrator.toml, at commit 4453273 with uncommitted changes; docs/clockgen.md): least gap 9.71 ns and early 6.03 ns at fast_cold, largest gap 36.76 ns at slow_hot | covered on clockgen with the bench's tgate loads: `signoff run signoff/integrator.toml` at commit 2d74126 reads the same three figures, all met; the wiring to the switches is open until the integrator's top is extracted |
 | LR4 | swing gain measured with the input pair cut off | benches/opamp_ac.sp: both inputs at VREF, Vshift in series with Lfb moves the output to VREF -+1.25 V; tests/test_opamp_ac.py: one-pole amplifiers read their gain and GBW within 1 %, the output levels A0/(1 + A0)(VREF -+ 1.25 V), and the lower swing gain in both orders; own row gain_swing (at least 60 dB, 30 samples at each corner): `signoff run signoff/integrator.toml` at commit 492dec2 with uncommitted changes (docs/opamp.md names the run): worst 65.05 dB at slow_hot | covered on the schematic |
 | LR5 | the Miller fault could read as a void run | benches/loop.sp sweeps to 10 GHz; orctile.measure.loop fails a loop still above unity at the sweep's end (tests/test_loop.py); tests/test_opamp_loop.py: the schematic without CC crosses unity at 18 MHz and reads -1.8 deg (pm_deg), printed, exit 0 | the loop side covered; the [[fault]] miller_removed (build = "make layouts") is open until the op-amp's layout exists |
 
