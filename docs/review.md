@@ -45,5 +45,12 @@ Note on DR11: the -3 dB frequency of 4/10/11 units is 24881.6 Hz (cos wT = 157/1
 
 | fault | patch | caught by | run | state |
 |---|---|---|---|---|
-| dropped guard ring | tests/faults/drop_guard_ring.patch: diff_pair's generator drawn without its ring (a tie at each row end instead, so drc and lvs stay clean) | `make layout-check` prints "diff_pair guard_ring fail (... PMOS gates in no closed ntap ring ...)" and exits non-zero | `signoff run signoff/primitives.toml` at commit 124a5cf: faults 1 of 1 caught | covered on diff_pair; opamp_miller joins the list when its layout lands |
+| dropped guard ring | tests/faults/drop_guard_ring.patch: the pair generator draws its row without the ring (a tie at each row end instead, so drc and lvs stay clean), in the diff_pair cell and in ota_stage1's pair | `make layout-check` prints "diff_pair guard_ring fail (... PMOS gates in no closed ntap ring ...)" and the same for ota_stage1, and exits non-zero | `signoff run signoff/primitives.toml` at commit 2d74126 in a clean clone (.ci/run): faults 1 of 1 caught; the patched copy's diff_pair and ota_stage1 pass drc and lvs (a one-cell configuration at commit c6cac8c) | covered on diff_pair and ota_stage1; opamp_miller joins the list when its layout lands |
 | C_S one unit short, Miller capacitor removed, shorted switch, cut metal spacing | | | | open (sc_integrator and opamp_miller not built; signoff/pending) |
+
+## Layout tools (no finding; the runs that stand for them)
+
+| tool | covered by |
+|---|---|
+| orctile.route.router and via_stack | tests/test_router.py (two- and multi-pin nets, a net walled in that raises, wrong-way and via costs, the report against a hand count, enclosures against the kit's rules); signoff's drc on the synthetic 30-net case and drc, lvs and pex on ota_stage1 and clockgen (docs/primitives.md, docs/clockgen.md) |
+| orctile.checks.layout_check | tests/test_layout_check.py; `make layout-check` in `make test`; the dropped-guard-ring fault |
