@@ -34,7 +34,7 @@ reports: setup
 	$(PY) -m orctile.design.sizing
 
 # pictures of cell layouts for the docs (committed PNG, kit layer colours): docs/pictures/CELL.png
-PICTURES ?= cap_array
+PICTURES ?= cap_array opamp_miller
 pictures: layouts
 	$(PY) -m orctile.views.picture $(PICTURES) --gds build/gds --out docs/pictures
 

@@ -11,6 +11,7 @@ import sys
 import time
 from pathlib import Path
 
+from orctile.blocks.opamp_miller import OpampMiller
 from orctile.blocks.ota_stage1 import OtaStage1
 from orctile.design import sizing
 from orctile.devices.draw import new_layout
@@ -39,6 +40,8 @@ CELLS = {
     "guard_ring": lambda: GuardRingCell(2.0, 0.45, 2, "guard_ring"),
     # the op-amp's first stage, placed and routed (the LVS reference is the hand-written cells/ota_stage1.spice)
     "ota_stage1": OtaStage1,
+    # the integrator's op-amp, placed and routed (the LVS reference is the hand-written cells/opamp_miller.spice)
+    "opamp_miller": OpampMiller,
     # the clock generator's gates at drive 1: NMOS fingers 1/0.45 um, PMOS fingers 2/0.40 um (docs/clockgen.md)
     "inv_x1": lambda: Inverter(1.0, 2.0, 0.45, 0.40, 1, "inv_x1"),
     "nand2_x1": lambda: Nand2(1.0, 2.0, 0.45, 0.40, 1, "nand2_x1"),

@@ -30,13 +30,24 @@ def region_of(shapes, layer):
 
 def test_two_pin_net_in_a_straight_line_has_no_via_and_its_length():
     # pins on Metal2 on one horizontal line, 12 um apart: a straight Metal2 run, no via
-    a, b = (0.0, 0.0, 0.6, 0.29), (12.0, 0.0, 12.6, 0.29)
+    a, b = (0.0, 0.0, 0.6, 0.4), (12.0, 0.0, 12.6, 0.4)
     _, top = cell_with(("Metal2", a), ("Metal2", b))
     r = Router(top, [Pin("N", "a", "Metal2", a), Pin("N", "b", "Metal2", b)], area=(-3, -3, 16, 3))
     route = r.route()["N"]
     assert route.vias == {} and route.layers == {"Metal2"}
     # hand count: the nodes nearest each pin's centre lie on the grid; the run between them plus two connectors
     assert 10.8 <= route.length_um <= 12.6
+
+
+def test_a_narrow_strap_is_reached_by_a_via_not_widened():
+    # a 0.29 um Metal2 strap (under Mn.e_w): the router lands a Via2 inside it and draws no Metal2 over it
+    a, b = (0.0, 0.0, 6.0, 0.29), (20.0, 0.0, 26.0, 0.29)
+    _, top = cell_with(("Metal2", a), ("Metal2", b))
+    route = Router(top, [Pin("N", "a", "Metal2", a), Pin("N", "b", "Metal2", b)]).route()["N"]
+    assert route.vias.get("Via2", 0) >= 2
+    m2 = region_of(route.shapes, "Metal2")
+    for pin in (a, b):
+        assert (m2 & kdb.Region(kdb.Box(*(round(v * 1000) for v in pin)).enlarged(300, 300))).is_empty()
 
 
 def test_multi_pin_net_joins_every_pin():
@@ -90,7 +101,7 @@ def test_failed_route_draws_nothing():
 
 @pytest.mark.parametrize("wrong_way, vias", [(4.0, 2), (1.0, 0)])
 def test_wrong_way_cost_moves_a_vertical_run_to_metal3(wrong_way, vias):
-    a, b = (0.0, 0.0, 0.6, 0.29), (0.0, 12.0, 0.6, 12.29)
+    a, b = (0.0, 0.0, 0.6, 0.4), (0.0, 12.0, 0.6, 12.4)
     _, top = cell_with(("Metal2", a), ("Metal2", b))
     route = Router(top, [Pin("N", "a", "Metal2", a), Pin("N", "b", "Metal2", b)], wrong_way=wrong_way,
                    area=(-3, -3, 4, 15)).route()["N"]
@@ -100,7 +111,7 @@ def test_wrong_way_cost_moves_a_vertical_run_to_metal3(wrong_way, vias):
 
 @pytest.mark.parametrize("via_cost, uses_metal3", [(1.0, True), (100.0, False)])
 def test_via_cost_decides_between_a_via_pair_and_the_wrong_way(via_cost, uses_metal3):
-    a, b = (0.0, 0.0, 0.6, 0.29), (0.0, 12.0, 0.6, 12.29)
+    a, b = (0.0, 0.0, 0.6, 0.4), (0.0, 12.0, 0.6, 12.4)
     _, top = cell_with(("Metal2", a), ("Metal2", b))
     route = Router(top, [Pin("N", "a", "Metal2", a), Pin("N", "b", "Metal2", b)], via_cost_um=via_cost,
                    area=(-3, -3, 4, 15)).route()["N"]
@@ -121,17 +132,18 @@ def test_report_totals_equal_the_nets_sums():
 
 def test_report_counts_a_hand_drawn_case():
     # a Metal2 pin on the grid node (0, 0) and a Metal3 pin on the node (6, 6), p the pitch: one L of 6 p + 6 p
-    # on the grid (the connectors have no length) and one Via2 at its corner
+    # between the pins' centres and one Via2 at its corner; the wire may land up to a pin's half width (0.2 um)
+    # short of each centre, where a connector meets the pin's edge
     probe = new_layout()
     p = Router(probe.create_cell("probe"), [Pin("N", "a", "Metal2", (0, 0, 1, 1)),
                                             Pin("N", "b", "Metal2", (2, 2, 3, 3))]).pitch
-    a = (-0.145, -0.145, 0.145, 0.145)
-    b = (6 * p - 0.145, 6 * p - 0.145, 6 * p + 0.145, 6 * p + 0.145)
+    a = (-0.2, -0.2, 0.2, 0.2)  # pins at least Mn.e_w wide, which the router may reach on their own layer
+    b = (6 * p - 0.2, 6 * p - 0.2, 6 * p + 0.2, 6 * p + 0.2)
     _, top = cell_with(("Metal2", a), ("Metal3", b))
     route = Router(top, [Pin("N", "a", "Metal2", a), Pin("N", "b", "Metal3", b)], area=(0, 0, 12 * p, 12 * p),
                    margin_um=0).route()["N"]
     assert route.vias == {"Via2": 1}
-    assert route.length_um == pytest.approx(12 * p, abs=1e-6)
+    assert 12 * p - 2 * 0.2 - 1e-6 <= route.length_um <= 12 * p + 1e-6
 
 
 def test_a_pin_on_metal1_is_reached_through_via1():

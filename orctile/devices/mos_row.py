@@ -179,6 +179,8 @@ class MosRow:
                      _r(max(y2 + e1, wf + nw)))
         x_b = tie_at[0]
         pins: dict[str, Box] = {}
+        self.gate_straps: dict[str, Box] = {}  # each gate net's strap above the row
+        self.diff_straps: dict[str, Box] = {}  # each diffusion net's strap below the row
         for n, y in list(y_gate.items()) + list(y_diff.items()):
             lo = x_b if n == self.bulk else x_lo
             if n == self.bulk and len(tie_at) > 1:
@@ -188,8 +190,10 @@ class MosRow:
                 for xt in tie_at:
                     via_array(cell, "Via1", xt, y, _r(xt + strap), _r(y + strap))
                     rect(cell, "Metal1", xt, y, _r(xt + strap), _r(y + strap))
+            box = (lo, y, ends[n], _r(y + strap))
+            (self.gate_straps if n in y_gate and y == y_gate[n] else self.diff_straps)[n] = box
             if n not in pins:
-                pins[n] = (lo, y, ends[n], _r(y + strap))
+                pins[n] = box
         # the bulk's pin: the ring's Metal1, or without a ring the Metal2 strap that joins the two ties (a tie's
         # Metal1 is too narrow to land a via on)
         pins[self.bulk + "@body"] = body["B"] if self.guard_ring else pins[self.bulk]

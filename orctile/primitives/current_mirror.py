@@ -30,6 +30,7 @@ class CurrentMirror:
     dummies: int = 1
     guard_ring: bool = True
     name: str = "current_mirror"
+    drain_order: tuple[str, ...] | None = None  # drain straps below the row, nearest first (default IN, OUT1, ...)
 
     def __post_init__(self):
         if len(self.ratios) < 2 or any(not isinstance(n, int) or n < 1 for n in self.ratios) or self.dummies < 0:
@@ -46,7 +47,8 @@ class CurrentMirror:
         diffs += ["S"] * (self.dummies + 1)
         self.row = MosRow(self.kind, self.w_finger_um, self.l_um, gates, diffs,
                           gate_order=["IN"] + (["B"] if self.dummies else []),
-                          diff_order=["S", "IN"] + self.outputs, bulk="B", guard_ring=self.guard_ring)
+                          diff_order=["S"] + list(self.drain_order or ["IN"] + self.outputs), bulk="B",
+                          guard_ring=self.guard_ring)
 
     @property
     def ports(self) -> list[str]:

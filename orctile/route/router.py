@@ -216,11 +216,15 @@ class Router:
             shapes = self._shapes(layer)
             pins = [p for p in self.pins if p.layer == layer]
             tagged = []
+            narrow = tech().rule("Mn.e_w")
             for b in shapes:
                 who = FOREIGN
                 for p in pins:
                     pb = kdb.DBox(*p.box)
-                    if b.overlaps(pb) or b.touches(pb):
+                    wide = min(p.box[2] - p.box[0], p.box[3] - p.box[1]) >= narrow - 1e-9 or layer == "Metal1"
+                    # a pin narrower than Mn.e_w stays closed to its own net's wires on its layer (a pad on it would
+                    # widen it, and its neighbours at Mn.b would break Mn.e); its net reaches it by a via
+                    if wide and (b.overlaps(pb) or b.touches(pb)):
                         who = self.net_id[p.net] if who in (FOREIGN, self.net_id[p.net]) else FOREIGN
                 tagged.append((b, who))
                 if layer != "Metal1":
@@ -325,9 +329,12 @@ class Router:
         names = ["Metal1", *LAYERS, "Metal5", "TopMetal1"]
         x1, y1, x2, y2 = pin.box
         if layer == pin.layer:
-            # a wire from the node to the nearest point of the pin's centre line, straight or with one bend
-            h = width / 2
+            # a wire from the node to the nearest point of the pin's centre line, straight or with one bend; not on
+            # a pin narrower than Mn.e_w, which the pad would widen so that its neighbours at Mn.b break Mn.e
             t = tech()
+            if min(x2 - x1, y2 - y1) < t.rule("Mn.e_w") - 1e-9 and layer != "Metal1":
+                return None
+            h = width / 2
             cx = min(max(x, x1 + h), x2 - h) if x2 - x1 >= width else (x1 + x2) / 2
             cy = min(max(y, y1 + h), y2 - h) if y2 - y1 >= width else (y1 + y2) / 2
             c = (t.snap(cx, up=False), t.snap(cy, up=False))

@@ -17,4 +17,7 @@ Each figure is one run; the set-up (virtual environment and pip install) is coun
 | the same on two cores | `taskset -c 0,1 signoff run signoff/integrator.toml` | 2 | 2 min 5 s wall, 3.8 core-min | |
 | op-amp rows, 300 samples a corner | `make mc MC=300` at commit 4ae193b | 8 | 5 min 22 s wall, 36.7 core-min | |
 
+| CI tests on two cores | `taskset -c 0,1 make test` in the clean clone of commit acd5f35 (449 tests, layout check, primitives and integrator signoff) | 2 | 4 min 58 s wall | whole CI < 100 min on 2 |
+| CI from a clean clone, with set-up | `HOME=$(mktemp -d) bash .ci/run` at commit acd5f35 | 8 | 3 min 8 s wall | whole CI < 45 min on 8 |
+
 Not measured yet: the integrator's spec, fault and MC runs (their parts are not built; signoff/pending).
