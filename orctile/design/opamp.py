@@ -683,13 +683,77 @@ def read_signoff(folder: Path, names: list[str]) -> tuple[dict, str, list[str]]:
     return data, stamp_path.read_text().strip() + f"; verdict {report_json['verdict']}", items
 
 
+LAYOUT_NETS = ("d2", "d1", "INP", "INN", "OUT", "cz", "tail")  # nets of the extracted op-amp in the layout table
+FAULT_FIGURES = ("pm_int_0p_deg", "pm_int_5p_deg", "pm_hold_0p_deg", "pm_hold_5p_deg")
+
+
+def extracted(folder: Path) -> Path | None:
+    """The run's extracted netlist of opamp_miller, or None when the run judged its schematic."""
+    path = folder / "netlists" / f"{CELL}.spice"
+    return path if path.is_file() and "extracted by" in path.read_text().splitlines()[0] else None
+
+
+def netlist_of(folder: Path) -> str:
+    return "the extracted opamp_miller (Magic, through signoff)" if extracted(folder) else "the schematic of opamp_miller"
+
+
+def layout_section(folder: Path, names: list[str]) -> list[str]:
+    """Area and wiring from report.json, each net's extracted wiring capacitance (the sum of the netlist's C elements
+    on it), and the Miller fault's margins per corner and case from its run's post.log files."""
+    import json
+
+    path = extracted(folder)
+    if path is None:
+        return []
+    figures = json.loads((folder / "report.json").read_text())["figures"]
+    caps = {n: 0.0 for n in LAYOUT_NETS}
+    for line in path.read_text().splitlines():
+        parts = line.split()
+        if parts and parts[0].upper().startswith("C") and len(parts) == 4:
+            for n in LAYOUT_NETS:
+                if n in parts[1:3]:
+                    caps[n] += float(parts[3]) * 1e15
+    L = ["", "## Layout (orctile.blocks.opamp_miller)", "",
+         f"Area {figures[f'{CELL}.area_um2']:.0f} um2, wiring {figures[f'{CELL}.wiring_fF']:.0f} fF (report.json of "
+         "the run above). Extracted wiring capacitance of each net, the sum of the C elements on it in the run's "
+         f"netlist ({path.relative_to(ROOT)}; d2 is the first stage's output, cz the node between MZ and CC):", "",
+         "| net | " + " | ".join(LAYOUT_NETS) + " |", "|---|" + "---|" * len(LAYOUT_NETS),
+         "| fF | " + " | ".join(f"{caps[n]:.1f}" for n in LAYOUT_NETS) + " |", "",
+         "![opamp_miller layout](pictures/opamp_miller.png)", "",
+         "*opamp_miller in the kit's layer colours, made by `make pictures`. The column from the top: the PMOS "
+         "mirror M10:M5:M7, the pair, the NMOS load mirror upside down, the second stage M6; right of it the bias "
+         "mirror and MZ; the Miller capacitor's units in their dummy ring on the right.*"]
+    runs = sorted((folder / "faults" / "miller_removed" / "run" / "spec" / "loop").glob("*_sample_*"))
+    if runs:
+        vals: dict = {}
+        for run in runs:
+            corner = run.name.rsplit("_sample_", 1)[0]
+            got = figures_of((run / "post.log").read_text() if (run / "post.log").is_file() else "")
+            for fig in FAULT_FIGURES:
+                if fig not in got:
+                    raise DesignError(f"{run}: no figure {fig} in the Miller fault's run")
+                vals.setdefault((fig, corner), []).append(got[fig])
+        top = max(max(v) for v in vals.values())
+        verdict = (f"every one under the 55 deg of phase_margin (the greatest {top:.1f} deg)" if top < 55 else
+                   f"NOT every one under the 55 deg of phase_margin: the greatest is {top:.1f} deg")
+        L += ["", "### The Miller fault (tests/faults/miller_removed.patch, design review LR5)", "",
+              "The same run planted the fault in a copy (CC removed from the layout and the schematic together) and "
+              f"ran the loop bench on the samples of each corner; the margins it read, least to greatest, in deg, "
+              f"{verdict}:", "",
+              "| case | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+        for fig in FAULT_FIGURES:
+            L.append(f"| {fig} | " + " | ".join(
+                f"{min(vals[(fig, n)]):.1f} to {max(vals[(fig, n)]):.1f}" for n in names) + " |")
+    return L
+
+
 def signoff_section(folder: Path, names: list[str]) -> list[str]:
     data, stamp, items = read_signoff(folder, names)
     count = {n: len(data[("dc_gain_db", n)]) for n in names}
     L = ["", "## Signoff run: mismatch samples at each corner", "",
          f"`{stamp}`. Each cell is the worst of the corner's samples ({', '.join(f'{n} {count[n]}' for n in names)}"
          ") with its sample number, then the mean; figures read from each sample's run.log and post.log under "
-         f"{folder.relative_to(ROOT)}/spec/. The benches run on the schematic of opamp_miller and the extracted "
+         f"{folder.relative_to(ROOT)}/spec/. The benches run on {netlist_of(folder)} and the extracted "
          "tgate and cap_array cells, with the kit's mismatch models.", "",
          "| figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     for bench, fig, worst, fmt in SIGNOFF_FIGURES:
@@ -701,7 +765,7 @@ def signoff_section(folder: Path, names: list[str]) -> list[str]:
             cells.append(f"{value:{fmt}} (sample {sample}); mean {sum(v for _, v in pairs) / len(pairs):{fmt}}")
         L.append(f"| {bench}.{fig} | " + " | ".join(cells) + " |")
     L += ["", "The op-amp's rows in that run (report.json):", ""] + [f"- {i}" for i in items]
-    return L
+    return L + layout_section(folder, names)
 
 
 def report(design: Design, table: dict, corner_list: list[gmid.Corner], sims: dict[str, Simulated],
