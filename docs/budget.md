@@ -20,4 +20,6 @@ Each figure is one run; the set-up (virtual environment and pip install) is coun
 | CI tests on two cores | `taskset -c 0,1 make test` in the clean clone of commit acd5f35 (449 tests, layout check, primitives and integrator signoff) | 2 | 4 min 58 s wall | whole CI < 100 min on 2 |
 | CI from a clean clone, with set-up | `HOME=$(mktemp -d) bash .ci/run` at commit acd5f35 | 8 | 3 min 8 s wall | whole CI < 45 min on 8 |
 
+| integrator spec with the extracted op-amp and the Miller fault (90 opamp_ac, 90 loop, 90 fault loop runs, clock at 3 corners) | `signoff run signoff/integrator.toml -v` at commit 2020068 | 8 | 5 min 28 s wall, 17.6 core-min (user + sys) | spec 60 core-min, faults 20 core-min |
+
 Not measured yet: the integrator's spec, fault and MC runs (their parts are not built; signoff/pending).

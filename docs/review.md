@@ -39,14 +39,15 @@ Note on DR11: the -3 dB frequency of 4/10/11 units is 24881.6 Hz (cos wT = 157/1
 | LR2 | the loop bench's large L resonates with C_F + C_I | benches/loop.sp closes DC with 100 MOhm resistors, no inductor; orctile.measure.loop's resonance handling (tests/test_loop.py, a resonance in band); tests/test_opamp_loop.py: test_probe_margin_within_2_deg_of_the_broken_loop (the four cases agree within 0.1 deg at tt, docs/opamp.md) | covered |
 | LR3 | clock gaps taken on the true phases only | benches/clock.sp with orctile.measure.clock: each switch's on-window is its phase above 10 % VDD joined with its complement below 90 % VDD, gaps taken between windows at both edges; tests/test_clock.py: test_only_the_complements_overlap_fails_the_non_overlap (true phases 11.2 ns apart, windows overlapping by 10.8 ns: nonoverlap_ns negative, at either edge), test_window_takes_the_earlier_opening_and_later_closing_in_both_orders, gaps just past each bar, missing edges that fail, and test_tt_fixture_gaps_agree_with_ngspice_meas (ngspice's meas on an excerpt of the tt run); rows clock_nonoverlap, clock_early and clock_max_gap on the extracted clockgen at every corner (a scratch configuration with the clock blocks given for signoff/integrator.toml, at commit 4453273 with uncommitted changes; docs/clockgen.md): least gap 9.71 ns and early 6.03 ns at fast_cold, largest gap 36.76 ns at slow_hot | covered on clockgen with the bench's tgate loads: `signoff run signoff/integrator.toml` at commit 2d74126 reads the same three figures, all met; the wiring to the switches is open until the integrator's top is extracted |
 | LR4 | swing gain measured with the input pair cut off | benches/opamp_ac.sp: both inputs at VREF, Vshift in series with Lfb moves the output to VREF -+1.25 V; tests/test_opamp_ac.py: one-pole amplifiers read their gain and GBW within 1 %, the output levels A0/(1 + A0)(VREF -+ 1.25 V), and the lower swing gain in both orders; own row gain_swing (at least 60 dB, 30 samples at each corner): `signoff run signoff/integrator.toml` at commit 492dec2 with uncommitted changes (docs/opamp.md names the run): worst 65.05 dB at slow_hot | covered on the schematic |
-| LR5 | the Miller fault could read as a void run | benches/loop.sp sweeps to 10 GHz; orctile.measure.loop fails a loop still above unity at the sweep's end (tests/test_loop.py); tests/test_opamp_loop.py: the schematic without CC crosses unity at 18 MHz and reads -1.8 deg (pm_deg), printed, exit 0 | the loop side covered; the [[fault]] miller_removed (build = "make layouts") is open until the op-amp's layout exists |
+| LR5 | the Miller fault could read as a void run | benches/loop.sp sweeps to 10 GHz; orctile.measure.loop fails a loop still above unity at the sweep's end (tests/test_loop.py); tests/faults/miller_removed.patch removes CC from the layout and the schematic together ([[fault]] miller_removed, build = "make layouts", fails = "spec:phase_margin"); `signoff run signoff/integrator.toml -v` at commit 2020068 with the docs uncommitted: caught, every one of the 90 loop runs a measured margin from -10.1 to +2.2 deg (docs/opamp.md, section The Miller fault), none void | covered |
 
 ## Planted faults (architecture section 7)
 
 | fault | patch | caught by | run | state |
 |---|---|---|---|---|
-| dropped guard ring | tests/faults/drop_guard_ring.patch: the pair generator draws its row without the ring (a tie at each row end instead, so drc and lvs stay clean), in the diff_pair cell and in ota_stage1's pair | `make layout-check` prints "diff_pair guard_ring fail (... PMOS gates in no closed ntap ring ...)" and the same for ota_stage1, and exits non-zero | `signoff run signoff/primitives.toml` at commit 2d74126 in a clean clone (.ci/run): faults 1 of 1 caught; the patched copy's diff_pair and ota_stage1 pass drc and lvs (a one-cell configuration at commit c6cac8c) | covered on diff_pair and ota_stage1; opamp_miller joins the list when its layout lands |
-| C_S one unit short, Miller capacitor removed, shorted switch, cut metal spacing | | | | open (sc_integrator and opamp_miller not built; signoff/pending) |
+| dropped guard ring | tests/faults/drop_guard_ring.patch: the pair generator draws its row without the ring (a tie at each row end instead, so drc and lvs stay clean), in the diff_pair cell and in ota_stage1's pair | `make layout-check` prints "diff_pair guard_ring fail (... PMOS gates in no closed ntap ring ...)" and the same for ota_stage1, and exits non-zero | `signoff run signoff/primitives.toml` at commit 2d74126 in a clean clone (.ci/run): faults 1 of 1 caught; the patched copy's diff_pair and ota_stage1 pass drc and lvs (a one-cell configuration at commit c6cac8c) | covered on diff_pair, ota_stage1 and opamp_miller (its pair; `make layout-check` at commit 2020068 fails all three on the patched copy's generator) |
+| Miller capacitor removed | tests/faults/miller_removed.patch | the loop bench: phase_margin reads -10.1 to +2.2 deg | `signoff run signoff/integrator.toml -v` at commit 2020068: faults, miller_removed caught | covered |
+| C_S one unit short, shorted switch, cut metal spacing | | | | open (sc_integrator not built; signoff/pending) |
 
 ## Layout tools (no finding; the runs that stand for them)
 
