@@ -10,8 +10,8 @@ yet. Open parts stand in signoff/pending.
 |---|---|---|---|
 | DR1 | trim steps need sub-units of C_u/8 | tests/test_sizing.py: test_cs_units_of_trim_codes (9.5 and 10.375 units at codes 0 and 7), test_every_trim_step_is_1_25_percent_of_nominal, test_trim_code_outside_0_to_7_raises; docs/sizing.md trim table; tests/test_cap_array.py: test_integrator_counts_come_from_sizing (trim sub-array of 12.5 fF sub-units, groups 4, 1, 2, 4, its own complete dummy ring), test_dummy_ring_is_complete_for_odd_and_even_sizes, test_every_group_centroid_within_half_a_pitch; signoff/primitives.toml rows cap_array_trim_step_min, cap_array_trim_step_max, cap_array_trim_monotonic on the extracted cap_array at every corner (1.271 to 1.294 % a step, monotonic; `signoff run signoff/primitives.toml` at commit 0163893, docs/primitives.md) | sizing, the trim sub-array and its extracted steps covered; the layout check of the trim sub-array (make layout-check, not built yet) and the C_S fault (sc_integrator not built) are open |
 | DR2 | rows with samples are judged at tt only | signoff/primitives.toml: every row without samples runs at tt, slow_hot and fast_cold (the report lists all three, docs/primitives.md) | open for the integrator (signoff/integrator.toml not written) |
-| DR3 | loop bench has no DC operating point | benches/loop.sp: bench-only 100 MOhm resistors from the output to the summing node and from INP to VREF; orctile.measure.loop fails a case whose vout_op lies outside VREF +-0.1 V (tests/test_loop.py); tests/test_opamp_loop.py: test_loop_without_its_dc_path_fails (the real bench with that resistor moved to VDD rails and fails); `signoff run signoff/integrator.toml` at commit 492dec2 with uncommitted changes (docs/opamp.md names the run): vout_op within the window at every corner and sample (worst -25.4 mV at slow_hot, switch leakage through the 100 MOhm) | covered on the op-amp's schematic with the extracted cap_array and tgate; the extracted opamp_miller and the top's wiring capacitors are open (no layout yet) |
-| DR4 | PM reading wraps at +-180 deg | orctile.measure.loop: continuous phase from DC, first unity crossing, negative margins printed (tests/test_loop.py, incl. a three-pole loop at -20 deg); tests/test_opamp_loop.py: test_loop_without_the_miller_capacitor_reads_a_negative_margin (the schematic without CC reads pm_deg -1.8 and pm_hold_deg -4.6 deg at tt, exit 0) | covered on the schematic; the Miller fault ([[fault]] with build = "make layouts") is open until the op-amp's layout exists (signoff/pending) |
+| DR3 | loop bench has no DC operating point | benches/loop.sp: bench-only 100 MOhm resistors from the output to the summing node and from INP to VREF; orctile.measure.loop fails a case whose vout_op lies outside VREF +-0.1 V (tests/test_loop.py); tests/test_opamp_loop.py: test_loop_without_its_dc_path_fails (the real bench with that resistor moved to VDD rails and fails); `signoff run signoff/integrator.toml` at commit 492dec2 with uncommitted changes (docs/opamp.md names the run): vout_op within the window at every corner and sample (worst -25.4 mV at slow_hot, switch leakage through the 100 MOhm) | covered with the extracted opamp_miller, cap_array and tgate (`signoff run signoff/integrator.toml -v` at commit 2020068: vout_op within 24.2 mV of VREF over 90 samples, docs/opamp.md); the top's wiring capacitors are open (sc_integrator not built) |
+| DR4 | PM reading wraps at +-180 deg | orctile.measure.loop: continuous phase from DC, first unity crossing, negative margins printed (tests/test_loop.py, incl. a three-pole loop at -20 deg); tests/test_opamp_loop.py: test_loop_without_the_miller_capacitor_reads_a_negative_margin (the schematic without CC reads pm_deg -1.8 and pm_hold_deg -4.6 deg at tt, exit 0) | covered on the extracted op-amp; the Miller fault reads -10.1 to +2.2 deg, printed (`signoff run signoff/integrator.toml -v` at commit 2020068) |
 | DR5 | the C_S fault can't be planted in sizing | fault patch on group counts and cells/sc_integrator.spice together | open |
 | DR6 | capacitor mismatch comes from the kit's mismatch libraries | lf report's spread of gain_untrimmed over 30 samples | open |
 | DR7 | CI budget on 2 cores | docs/budget.md (make test on 8 cores and under taskset -c 0,1) | covered for what is built; the integrator's budgets are open |
@@ -35,10 +35,10 @@ Note on DR11: the -3 dB frequency of 4/10/11 units is 24881.6 Hz (cos wT = 157/1
 
 | id | finding | covered by | state |
 |---|---|---|---|
-| LR1 | phase margin judged only in the easier network | benches/loop.sp: the holding network (C_I alone across the op-amp, C_F from the summing node to VREF, C_S off) at 0 and 5 pF in the same run; own row pm_hold (loop.pm_hold_deg at least 55 deg, 30 samples at each corner) in signoff/integrator.toml; the sizing holds 60 deg on the worse phase and load (orctile.design.opamp, docs/opamp.md: 64.9 deg nominal at fast_cold, holding, 5 pF); `signoff run signoff/integrator.toml` at commit 492dec2 with uncommitted changes (docs/opamp.md names the run): pm_hold worst 67.27 deg, pm_deg worst 70.09 deg; the holding phase reads 1.8 to 2.8 deg under the integrating phase at 5 pF | covered on the op-amp's schematic; the extracted op-amp is open (no layout yet) |
+| LR1 | phase margin judged only in the easier network | benches/loop.sp: the holding network (C_I alone across the op-amp, C_F from the summing node to VREF, C_S off) at 0 and 5 pF in the same run; own row pm_hold (loop.pm_hold_deg at least 55 deg, 30 samples at each corner) in signoff/integrator.toml; the sizing holds 60 deg on the worse phase and load (orctile.design.opamp, docs/opamp.md: 64.9 deg nominal at fast_cold, holding, 5 pF); `signoff run signoff/integrator.toml` at commit 492dec2 with uncommitted changes (docs/opamp.md names the run): pm_hold worst 67.27 deg, pm_deg worst 70.09 deg; the holding phase reads 1.8 to 2.8 deg under the integrating phase at 5 pF | covered on the extracted op-amp (`signoff run signoff/integrator.toml -v` at commit 2020068: pm_hold worst 66.5 deg, phase_margin worst 69.4 deg, fast_cold, 5 pF) |
 | LR2 | the loop bench's large L resonates with C_F + C_I | benches/loop.sp closes DC with 100 MOhm resistors, no inductor; orctile.measure.loop's resonance handling (tests/test_loop.py, a resonance in band); tests/test_opamp_loop.py: test_probe_margin_within_2_deg_of_the_broken_loop (the four cases agree within 0.1 deg at tt, docs/opamp.md) | covered |
 | LR3 | clock gaps taken on the true phases only | benches/clock.sp with orctile.measure.clock: each switch's on-window is its phase above 10 % VDD joined with its complement below 90 % VDD, gaps taken between windows at both edges; tests/test_clock.py: test_only_the_complements_overlap_fails_the_non_overlap (true phases 11.2 ns apart, windows overlapping by 10.8 ns: nonoverlap_ns negative, at either edge), test_window_takes_the_earlier_opening_and_later_closing_in_both_orders, gaps just past each bar, missing edges that fail, and test_tt_fixture_gaps_agree_with_ngspice_meas (ngspice's meas on an excerpt of the tt run); rows clock_nonoverlap, clock_early and clock_max_gap on the extracted clockgen at every corner (a scratch configuration with the clock blocks given for signoff/integrator.toml, at commit 4453273 with uncommitted changes; docs/clockgen.md): least gap 9.71 ns and early 6.03 ns at fast_cold, largest gap 36.76 ns at slow_hot | covered on clockgen with the bench's tgate loads: `signoff run signoff/integrator.toml` at commit 2d74126 reads the same three figures, all met; the wiring to the switches is open until the integrator's top is extracted |
-| LR4 | swing gain measured with the input pair cut off | benches/opamp_ac.sp: both inputs at VREF, Vshift in series with Lfb moves the output to VREF -+1.25 V; tests/test_opamp_ac.py: one-pole amplifiers read their gain and GBW within 1 %, the output levels A0/(1 + A0)(VREF -+ 1.25 V), and the lower swing gain in both orders; own row gain_swing (at least 60 dB, 30 samples at each corner): `signoff run signoff/integrator.toml` at commit 492dec2 with uncommitted changes (docs/opamp.md names the run): worst 65.05 dB at slow_hot | covered on the schematic |
+| LR4 | swing gain measured with the input pair cut off | benches/opamp_ac.sp: both inputs at VREF, Vshift in series with Lfb moves the output to VREF -+1.25 V; tests/test_opamp_ac.py: one-pole amplifiers read their gain and GBW within 1 %, the output levels A0/(1 + A0)(VREF -+ 1.25 V), and the lower swing gain in both orders; own row gain_swing (at least 60 dB, 30 samples at each corner): `signoff run signoff/integrator.toml` at commit 492dec2 with uncommitted changes (docs/opamp.md names the run): worst 65.05 dB at slow_hot | covered on the extracted op-amp (`signoff run signoff/integrator.toml -v` at commit 2020068: gain_swing worst 65.13 dB at slow_hot) |
 | LR5 | the Miller fault could read as a void run | benches/loop.sp sweeps to 10 GHz; orctile.measure.loop fails a loop still above unity at the sweep's end (tests/test_loop.py); tests/faults/miller_removed.patch removes CC from the layout and the schematic together ([[fault]] miller_removed, build = "make layouts", fails = "spec:phase_margin"); `signoff run signoff/integrator.toml -v` at commit 2020068 with the docs uncommitted: caught, every one of the 90 loop runs a measured margin from -10.1 to +2.2 deg (docs/opamp.md, section The Miller fault), none void | covered |
 
 ## Planted faults (architecture section 7)
