@@ -21,14 +21,16 @@ list, signoff/pending, which CI prints.
 
 Other targets: `make layouts`, `make netlists`, `make reports` (docs/sizing.md), `make pictures` (docs/pictures),
 `make layout-check` (the project's own check of guard rings, dummy rings and common centroids against
-signoff/layout_rules.toml), `make signoff-primitives`, `make pending`.
+signoff/layout_rules.toml), `make signoff-primitives`, `make signoff-integrator`, `make tables` (gm/Id tables), `make plots` (docs/opamp.md),
+`make clock-plot`, `make mc MC=300` (the op-amp's rows with more samples), `make pending`.
 
 ## Layout of the repository
 
 - `orctile/`: `tech.py` (layers and rule values read from the kit at run time), `devices/` (MOS, MIM unit, taps,
   vias, rows of matched fingers), `primitives/` (tgate, cap_array, diff_pair, current_mirror, guard_ring,
   placement), `checks/` (layout check), `design/` (sizing), `measure/` (hold, caparray bench), `views/`
-  (pictures), `cli.py` (`python -m orctile layouts|netlists|list`).
+  (pictures), `route/` (router, via stacks), `blocks/` (ota_stage1, opamp_miller, clockgen), `cli.py` (`python -m orctile layouts|netlists|list`).
+- `cells/`: hand-written schematics of the blocks (their LVS references).
 - `netlists/`: generated subcircuits of the cells (first line names the generator).
 - `benches/`: ngspice decks run by signoff. `signoff/`: configurations, limits, the open list.
 - `tests/`: pytest. `docs/`: sizing report, review table, budget.
