@@ -697,6 +697,16 @@ def netlist_of(folder: Path) -> str:
     return "the extracted opamp_miller (Magic, through signoff)" if extracted(folder) else "the schematic of opamp_miller"
 
 
+def route_report() -> str:
+    """The op-amp layout's route report: the drains' links and the router's nets."""
+    from orctile.blocks.opamp_miller import OpampMiller
+    from orctile.devices.draw import new_layout
+
+    gen = OpampMiller()
+    gen.cell(new_layout())
+    return gen.report()
+
+
 def layout_section(folder: Path, names: list[str]) -> list[str]:
     """Area and wiring from report.json, each net's extracted wiring capacitance (the sum of the netlist's C elements
     on it), and the Miller fault's margins per corner and case from its run's post.log files."""
@@ -719,6 +729,8 @@ def layout_section(folder: Path, names: list[str]) -> list[str]:
          f"netlist ({path.relative_to(ROOT)}; d2 is the first stage's output, cz the node between MZ and CC):", "",
          "| net | " + " | ".join(LAYOUT_NETS) + " |", "|---|" + "---|" * len(LAYOUT_NETS),
          "| fF | " + " | ".join(f"{caps[n]:.1f}" for n in LAYOUT_NETS) + " |", "",
+         "The route: the first stage's two drains joined to the load by the block, alike, then the router's nets "
+         "(orctile.blocks.opamp_miller's report of the layout as built now):", "", route_report(), "",
          "![opamp_miller layout](pictures/opamp_miller.png)", "",
          "*opamp_miller in the kit's layer colours, made by `make pictures`. The column from the top: the PMOS "
          "mirror M10:M5:M7, the pair, the NMOS load mirror upside down, the second stage M6; right of it the bias "
