@@ -1,4 +1,4 @@
-* clockgen: phi, phi-prime and phi-bar with complements from CLK, written by hand (the LVS reference of
+* clockgen: phi, phi-prime and phi-bar with complements from CLK, written in SPICE, not generated (the LVS reference of
 * orctile.blocks.clockgen's layout; architecture section 5.5, design review LR3).
 * NP = NOR(CLKB, PHIBAR) starts phi once CLK is high and phi-bar is off; NB = NOR(CLK, PHI) starts phi-bar once
 * CLK is low and phi is off. Each runs through four long-channel inverters (L 5 um: the non-overlap delay) to a

@@ -1,4 +1,4 @@
-* ota_stage1: the op-amp's first stage, written by hand (the LVS reference of orctile.blocks.ota_stage1's layout)
+* ota_stage1: the op-amp's first stage, written in SPICE, not generated (the LVS reference of orctile.blocks.ota_stage1's layout)
 * Sizes and names of opamp_miller's first stage (docs/opamp.md): IBIAS into the NMOS diode M8; M9 draws the same
 * current from the PMOS diode M10 (PB); PB biases the tail M5 (1:2) feeding the PMOS pair's common source TAIL,
 * the pair's bulk on the tail; the pair loads into the NMOS mirror M3 (diode, D1), M4 (OUT1). The drawn rows' dummy

@@ -178,7 +178,7 @@ def centroid_rules(groups, tol, by="top", cell="arr"):
     return f'[[{cell}.centroid]]\nname = "c"\nby = "{by}"\ngroups = [{names}]\ntolerance_pitch = {tol}\n'
 
 
-# A 2 x 3 inner grid in its ring: A in the left column (centroid 1 pitch left of the centre, by hand: columns 1
+# A 2 x 3 inner grid in its ring: A in the left column (centroid 1 pitch left of the centre, a hand calculation: columns 1
 # against the centre 2 of columns 0..4), B in the other two (2.5 against 2: 0.5 pitch right); rows centred.
 AB = [".....", ".ABB.", ".ABB.", "....."]
 

@@ -28,7 +28,7 @@ def poles_loop(f: np.ndarray, t0: float, poles_hz: list[float]) -> np.ndarray:
 
 
 def loop_with_margin(pm_deg: float, n_poles: int, f: np.ndarray = F, ugf_hz: float = UGF_HZ) -> np.ndarray:
-    """T0 / ((1 + s/p1)(1 + s/p)^(n-1)), p1 = 100 Hz, with p and T0 solved by hand so that |T| = 1 at ugf_hz and
+    """T0 / ((1 + s/p1)(1 + s/p)^(n-1)), p1 = 100 Hz, with p and T0 solved in a hand calculation so that |T| = 1 at ugf_hz and
     180 + phase(T) = pm_deg there."""
     rest_deg = (180 - pm_deg - math.degrees(math.atan(ugf_hz / P1_HZ))) / (n_poles - 1)
     p = ugf_hz / math.tan(math.radians(rest_deg))

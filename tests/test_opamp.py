@@ -121,7 +121,7 @@ def csv_point(corner: str, kind: str, l_um: float, density: float) -> dict[str, 
 
 
 def test_gbw_is_gm1_over_2_pi_cc_by_hand(design, table):
-    """GBW = gm1/(2 pi Cc): gm1 from the CSV by hand (10 uA in 30 um at tt), Cc = units x 100 fF."""
+    """GBW = gm1/(2 pi Cc): gm1 from the CSV in a hand calculation (10 uA in 30 um at tt), Cc = units x 100 fF."""
     tt = next(c for c in gmid.corners() if c.name == "tt")
     m1 = design["M1"]
     assert (m1.current_ua, m1.w_um) == (10.0, 30.0)
@@ -133,7 +133,7 @@ def test_gbw_is_gm1_over_2_pi_cc_by_hand(design, table):
 
 
 def test_dc_gain_is_the_two_stages_product_by_hand(design, table):
-    """A0 = gm1/(gds2 + gds4) x gm6/(gds6 + gds7), each gds = gm/(gm/gds) from the CSV by hand at slow_hot."""
+    """A0 = gm1/(gds2 + gds4) x gm6/(gds6 + gds7), each gds = gm/(gm/gds) from the CSV in a hand calculation at slow_hot."""
     corner = next(c for c in gmid.corners() if c.name == "slow_hot")
     gm, gds = {}, {}
     for name in ("M2", "M4", "M6", "M7"):

@@ -19,14 +19,14 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from orctile.devices.draw import dbu, label_box, new_layout, rect
+from orctile.devices.draw import new_layout, rect
 from orctile.devices.draw import round_um as _r
 from orctile.devices.via import via_array
 from orctile.primitives.cap_array import CapArray
 from orctile.primitives.current_mirror import CurrentMirror
 from orctile.primitives.diff_pair import DiffPair
 from orctile.primitives.transistor import Transistor
-from orctile.route.router import Router, pins_of
+from orctile.route.router import route_block
 from orctile.tech import tech
 
 PORTS = ["INP", "INN", "OUT", "VDD", "VSS", "IBIAS"]
@@ -96,14 +96,8 @@ class OpampMiller:
         place["xcc"] = kdb.DCplxTrans(1, 0, False, t.snap(cx0 - box["xcc"].left), t.snap(-box["xcc"].top))
         insts = {k: top.insert(kdb.DCellInstArray(cells[k].cell_index(), place[k])) for k in gens}
         self.links = self._drain_links(top, insts)
-        pins = []
-        for k, inst in insts.items():
-            pins += pins_of(top, inst, self.connections[k], k)
-        self.router = Router(top, pins)
-        self.routes = self.router.route()
-        for port in PORTS:
-            p = next(p for p in pins if p.net == port)
-            label_box(top, p.layer, port, p.box)
+        self.router = route_block(top, insts, self.connections, PORTS)
+        self.routes = self.router.routes
         return top
 
     def _drain_links(self, top: kdb.Cell, insts: dict) -> dict[str, dict]:

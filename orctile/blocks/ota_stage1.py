@@ -15,11 +15,11 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from orctile.devices.draw import dbu, label_box, new_layout
+from orctile.devices.draw import dbu, new_layout
 from orctile.devices.draw import round_um as _r
 from orctile.primitives.current_mirror import CurrentMirror
 from orctile.primitives.diff_pair import DiffPair
-from orctile.route.router import Router, pins_of
+from orctile.route.router import route_block
 from orctile.tech import tech
 
 PORTS = ["INP", "INN", "OUT1", "IBIAS", "VDD", "VSS"]
@@ -69,13 +69,6 @@ class OtaStage1:
         insts = {}
         for k, (dx, dy) in place.items():
             insts[k] = top.insert(kdb.CellInstArray(cells[k].cell_index(), kdb.Trans(dbu(dx), dbu(dy))))
-        pins = []
-        for k, inst in insts.items():
-            pins += pins_of(top, inst, self.connections[k], k)
-        self.router = Router(top, pins)
-        self.routes = self.router.route()
-        # ports labelled on one pin of their net each, in the top cell
-        for port in PORTS:
-            p = next(p for p in pins if p.net == port)
-            label_box(top, p.layer, port, p.box)
+        self.router = route_block(top, insts, self.connections, PORTS)
+        self.routes = self.router.routes
         return top

@@ -25,7 +25,7 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 import numpy as np
 
-from orctile.devices.draw import rect
+from orctile.devices.draw import label_box, rect
 from orctile.devices.draw import round_um as _r
 from orctile.devices.via import via_rules
 from orctile.route.via_stack import VIA_ABOVE, ViaStack
@@ -649,3 +649,21 @@ class Router:
             total_v += nv
         lines.append(f"| total | {total_l:.2f} | {total_v} | |")
         return "\n".join(lines)
+
+
+def route_block(top: kdb.Cell, insts: dict[str, kdb.Instance], connections: dict[str, dict[str, str]],
+                ports: list[str], **options) -> Router:
+    """Route a block of placed instances: the pins of each instance (its ports mapped to the block's nets by
+    connections[name]), then each of the block's ports labelled in the top cell on one pin of its net. Returns the
+    router (its routes and report)."""
+    pins = []
+    for name, inst in insts.items():
+        pins += pins_of(top, inst, connections[name], name)
+    router = Router(top, pins, **options)
+    router.route()
+    for port in ports:
+        pin = next((p for p in pins if p.net == port), None)
+        if pin is None:
+            raise RouteError(f"port {port} is on no instance's pin")
+        label_box(top, pin.layer, port, pin.box)
+    return router

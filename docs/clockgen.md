@@ -11,7 +11,7 @@ A tgate of phi takes C = PHI, CB = PHIB.
 
 ## Circuit
 
-Generator orctile/blocks/clockgen.py; LVS reference cells/clockgen.spice (written by hand).
+Generator orctile/blocks/clockgen.py; LVS reference cells/clockgen.spice (written in SPICE, not generated).
 
 - A cross-coupled NOR pair: NP = NOR(CLKB, PHIBAR) rises once CLK is high and the phi-bar switches are off;
   NB = NOR(CLK, PHI) once CLK is low and the phi switches are off.
