@@ -22,4 +22,7 @@ Each figure is one run; the set-up (virtual environment and pip install) is coun
 
 | integrator spec with the extracted op-amp and the Miller fault (90 opamp_ac, 90 loop, 90 fault loop runs, clock at 3 corners) | `signoff run signoff/integrator.toml -v` at commit 2020068 | 8 | 5 min 28 s wall, 17.6 core-min (user + sys) | spec 60 core-min, faults 20 core-min |
 
-Not measured yet: the integrator's spec, fault and MC runs (their parts are not built; signoff/pending).
+| CI tests on two cores, op-amp extracted and its fault | `taskset -c 0,1 make test` in the clean clone of commit 0bcd30f (454 tests, layout check, both signoff runs) | 2 | 14 min 0 s wall (18.4 min user) | whole CI < 100 min on 2 |
+| CI from a clean clone, with set-up | `HOME=$(mktemp -d) bash .ci/run` at commit 0bcd30f | 8 | 7 min 31 s wall | whole CI < 45 min on 8 |
+
+Not measured yet: the integrator's lf, sine, fit, supply, psrr and noise benches and the C_S, switch and spacing faults (their parts are not built; signoff/pending).
