@@ -3,19 +3,17 @@ copies of them with a known fault) under the kit's typical HV MOS models: each p
 calculation or a second simulation, cases each side of the rows' bars, the worst output picked in both orders, and
 inputs that must not give a figure."""
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from orctile.cli import CELLS
-from orctile.tech import KIT, kit_root
+from orctile.tech import kit_root
+
+import bench_deck
 
 ROOT = Path(__file__).resolve().parents[1]
-NGSPICE_TIMEOUT_S = 60
 FIGURE = re.compile(r"^(\w+) = (.*)$", re.M)
 
 
@@ -24,21 +22,8 @@ def run_deck(tmp_path: Path, bench: str, netlist: str, process: str = "mos_tt", 
     as its cells; ngspice -b (one thread, set in the deck) in tmp_path. Returns (figures, log); a figure printed
     with no number reads None."""
     models = kit_root() / "libs.tech/ngspice"
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     header = [f".lib {models / 'models/cornerMOShv.lib'} {process}", f".temp {temp}", f".param vdd={vdd}"]
-    (tmp_path / "run.sp").write_text("\n".join([deck[0], *header, netlist, *deck[1:]]) + "\n")
-    shutil.copy(models / ".spiceinit", tmp_path / ".spiceinit")  # loads the kit's OSDI models (PSP103)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=dict(os.environ, PDK=KIT),
-                         capture_output=True, text=True, timeout=NGSPICE_TIMEOUT_S)
-    log = run.stdout + run.stderr
-    figures = {}
-    for name, text in FIGURE.findall(log):
-        assert name not in figures, f"{name} printed twice"
-        try:
-            figures[name] = float(text)
-        except ValueError:
-            figures[name] = None
-    return figures, log
+    return bench_deck.run_deck(tmp_path, bench, header, netlist, FIGURE)
 
 
 def netlist(cell: str) -> str:

@@ -3,43 +3,28 @@ opamp_miller must read its known DC gain and GBW within 1 %, the output levels V
 both orders, and a known supply current with its sign; a deck with no op-amp prints no figure. Then the bench on the
 schematic at tt, against the sizing's prediction."""
 import math
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from orctile.design import gmid, opamp
-from orctile.tech import KIT, kit_root
+from orctile.tech import kit_root
+
+import bench_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 VDD = 3.3
-NGSPICE_TIMEOUT_S = 60
 
 
 def run_bench(tmp_path: Path, cells: str, bench: str = "opamp_ac", vdd: float = VDD) -> tuple[dict, str]:
     """The bench deck with the kit's typical HV MOS and MIM models, .param vdd and `cells` in place of signoff's
     header and netlist; returns (figures printed once each as 'name = number', log)."""
     models = kit_root() / "libs.tech/ngspice/models"
-    deck = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
     header = [f".lib {models / 'cornerMOShv.lib'} mos_tt", f".lib {models / 'cornerCAP.lib'} cap_typ", ".temp 27",
               f".param vdd={vdd}"]
-    (tmp_path / "run.sp").write_text("\n".join([deck[0], *header, cells, *deck[1:]]) + "\n")
-    shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=dict(os.environ, PDK=KIT),
-                         capture_output=True, text=True, timeout=NGSPICE_TIMEOUT_S)
-    log = run.stdout + run.stderr
-    figures = {}
-    for name, text in FIGURE.findall(log):
-        assert name not in figures, f"{name} printed twice"
-        try:
-            figures[name] = float(text)
-        except ValueError:
-            figures[name] = None
-    return figures, log
+    return bench_deck.run_deck(tmp_path, bench, header, cells, FIGURE)
 
 
 def one_pole(gm: float, r: float, c: float, slope: float = 0.0, r_supply: float = 33e3) -> str:
