@@ -13,7 +13,6 @@ from orctile.tech import kit_root
 
 import bench_deck
 
-ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 VDD = 3.3
 
