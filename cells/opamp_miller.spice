@@ -20,6 +20,6 @@ XM3 D1 D1 VSS VSS sg13_hv_nmos w=11u l=2u ng=2 m=1
 XM4 D2 D1 VSS VSS sg13_hv_nmos w=11u l=2u ng=2 m=1
 XM6 OUT D2 VSS VSS sg13_hv_nmos w=110u l=2u ng=20 m=1
 * compensation: nulling resistor (triode) and Miller capacitor
-XMZ D2 VDD CZ VSS sg13_hv_nmos w=6u l=2u ng=1 m=1
+XMZ D2 VDD CZ VSS sg13_hv_nmos w=3u l=2u ng=1 m=1
 XCC CZ OUT cap_cmim w=8.11u l=8.11u m=19
 .ends opamp_miller

@@ -148,7 +148,9 @@ def test_dc_gain_is_the_two_stages_product_by_hand(design, table):
 
 
 def test_second_pole_and_feedback_by_hand(design, table):
-    """int network: beta = (4 + 11)/(4 + 11 + 10 + C_P + C_in extra) units; p2 = gm6 Cc/(2 pi (C1 C2 + Cc (C1 +
+    """int network: beta = (4 + 11)/(4 + 11 + 10 + C_P + C_in extra) units; hold network: C_I alone across, C_F off
+    the summing node with both plates on VREF (design review IR2), beta = 11/(11 + C_P + C_in extra), about 0.84
+    against the 0.64 of a C_F left on the summing node; p2 = gm6 Cc/(2 pi (C1 C2 + Cc (C1 +
     C2))) with C1 the gate of M6 and the drains on D2, C2 the 5 pF load, the network's series capacitance and the
     drains on OUT; the hand figure leaves the junctions out, so it lies a few % above."""
     tt = next(c for c in gmid.corners() if c.name == "tt")
@@ -159,7 +161,8 @@ def test_second_pole_and_feedback_by_hand(design, table):
     beta = 15 * cu / (15 * cu + rest)
     nets = opamp.networks(c_in_extra)
     assert nets.beta["int"] == pytest.approx(beta, rel=1e-9)
-    assert nets.beta["hold"] == pytest.approx(11 * cu / (11 * cu + 4 * cu + 200e-15 + c_in_extra), rel=1e-9)
+    assert nets.beta["hold"] == pytest.approx(11 * cu / (11 * cu + 200e-15 + c_in_extra), rel=1e-9)
+    assert nets.beta["hold"] != pytest.approx(11 * cu / (11 * cu + 4 * cu + 200e-15 + c_in_extra), rel=1e-3)
     m6 = design["M6"]
     p = csv_point("tt", "nmos", m6.l_um, m6.current_ua / m6.w_um)
     gm6 = p["gm_id_per_v"] * m6.current_ua * 1e-6

@@ -67,3 +67,44 @@ def test_every_port_is_labelled_in_the_top_cell(built):
     for metal in ("Metal1", "Metal2", "Metal3"):
         texts |= {s.text_string for s in top.shapes(layout.layer(*tech().layer(metal, "text"))).each()}
     assert texts == set(PORTS)
+
+
+def _links_with_straps(pair_d1: tuple, load_in: tuple):
+    """_drain_links on straps given in um (identity placement), D2 and OUT1 wide enough for the D2 link; the D1 link
+    at x = -LINK_OFFSET_UM is as wide as the pair's D1 strap is high."""
+    from types import SimpleNamespace
+
+    import klayout.db as kdb
+
+    wide = (-10.0, -0.5, 10.0, 0.0)
+    gen = SimpleNamespace(pair=SimpleNamespace(row=SimpleNamespace(diff_straps={"D1": pair_d1, "D2": wide})),
+                          load=SimpleNamespace(row=SimpleNamespace(diff_straps={"IN": load_in,
+                                                                                "OUT1": (-10.0, -4.5, 10.0, -4.0)})))
+    layout = new_layout()
+    top = layout.create_cell("links")
+    insts = {k: SimpleNamespace(dcplx_trans=kdb.DCplxTrans()) for k in ("xpair", "xload")}
+    return OpampMiller._drain_links(gen, top, insts)
+
+
+def test_drain_link_within_both_straps_is_drawn():
+    links = _links_with_straps((-10.0, -1.5, 10.0, -1.0), (-10.0, -3.5, 10.0, -3.0))
+    assert links["D1"]["length_um"] == pytest.approx(2.0) and links["D1"]["vias"] == {"Via2": 2}
+
+
+@pytest.mark.parametrize("which", ["pair", "load"])
+def test_strap_that_ends_short_of_the_link_on_its_right_raises(which):
+    """The D1 link spans x = -2.25 to -1.75 um; a strap ending at -1.9 um leaves its right edge hanging."""
+    short = (-10.0, -1.5, -1.9, -1.0) if which == "pair" else (-10.0, -3.5, -1.9, -3.0)
+    full = (-10.0, -1.5, 10.0, -1.0) if which == "load" else (-10.0, -3.5, 10.0, -3.0)
+    straps = (short, full) if which == "pair" else (full, short)
+    with pytest.raises(ValueError, match="D1 strap"):
+        _links_with_straps(*straps)
+
+
+@pytest.mark.parametrize("which", ["pair", "load"])
+def test_strap_that_starts_past_the_link_on_its_left_raises(which):
+    short = (-2.1, -1.5, 10.0, -1.0) if which == "pair" else (-2.1, -3.5, 10.0, -3.0)
+    full = (-10.0, -1.5, 10.0, -1.0) if which == "load" else (-10.0, -3.5, 10.0, -3.0)
+    straps = (short, full) if which == "pair" else (full, short)
+    with pytest.raises(ValueError, match="D1 strap"):
+        _links_with_straps(*straps)

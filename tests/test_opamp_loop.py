@@ -103,3 +103,41 @@ def test_settling_time_of_a_one_pole_loop_follows_its_crossover(tmp_path):
             got = jobs[1].figures[f"settle_{load}_{sign}_us"]
             assert got == pytest.approx(want_us, rel=0.05), (load, sign, got, want_us)
             assert got != pytest.approx(2 * want_us, rel=0.05)
+
+
+CAP_PORTS = ("CS_TOP CS_BOT CF_TOP CF_BOT CI_TOP CI_BOT CC_TOP CC_BOT CSF_TOP CSF_BOT CT0_TOP CT0_BOT CT1_TOP CT1_BOT "
+             "CT2_TOP CT2_BOT DUM").split()
+PHASE_GATE = {"int": "phib", "hold": "phi"}  # a tgate is on in a network when its NMOS gate is that source
+
+
+def plates_in_phase(text: str, phase: str) -> dict[str, set[str]]:
+    """For C_F's and C_I's plates in loop.sp's network: the nets each plate reaches directly or through a tgate that
+    is on in that phase."""
+    _, block, _ = opamp.split_network(text)
+    cap = next(l.split() for l in block if l.startswith("Xcap "))
+    assert cap[-1] == "cap_array" and len(cap) == len(CAP_PORTS) + 2
+    pins = dict(zip(CAP_PORTS, cap[1:-1]))
+    on = [l.split()[1:3] for l in block if l.startswith("XS") and l.split()[3] == PHASE_GATE[phase]]
+    out = {}
+    for port in ("CF_TOP", "CF_BOT", "CI_TOP", "CI_BOT"):
+        net = pins[port]
+        out[port] = {net} if net in ("sum", "y", "vref") else {b if a == net else a for a, b in on if net in (a, b)}
+    return out
+
+
+def test_hold_network_takes_both_plates_of_c_f_to_vref():
+    """IR2: in phi (hold) C_F is off the summing node with both plates on VREF; in phi-bar (int) it lies across the
+    op-amp, top plate to the summing node, bottom plate to the output; C_I is always across."""
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    hold, integ = plates_in_phase(text, "hold"), plates_in_phase(text, "int")
+    assert hold["CF_TOP"] == {"vref"} and hold["CF_BOT"] == {"vref"}, hold
+    assert integ["CF_TOP"] == {"sum"} and integ["CF_BOT"] == {"y"}, integ
+    assert hold["CI_TOP"] == integ["CI_TOP"] == {"sum"} and hold["CI_BOT"] == integ["CI_BOT"] == {"y"}
+
+
+def test_hold_network_with_c_f_on_the_summing_node_is_refused():
+    """The one-plate network (C_F's top plate fixed on the summing node) reads sum in the hold network."""
+    text = (ROOT / "benches" / "loop.sp").read_text()
+    old = re.sub(r"^Xcap cs_top cs_bot cf_top ", "Xcap cs_top cs_bot sum ", text, flags=re.M)
+    assert old != text
+    assert plates_in_phase(old, "hold")["CF_TOP"] == {"sum"}

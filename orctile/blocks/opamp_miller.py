@@ -45,7 +45,7 @@ class OpampMiller:
                                                                       ("OUT1", "IN")))
     bias: CurrentMirror = field(default_factory=lambda: CurrentMirror("nmos", 5.0, 2.0, (1, 1), 1, True, "opm_bias"))
     stage2: Transistor = field(default_factory=lambda: Transistor("nmos", 5.5, 2.0, 20, 1, True, "opm_m6"))
-    nulling: Transistor = field(default_factory=lambda: Transistor("nmos", 6.0, 2.0, 1, 0, True, "opm_mz"))
+    nulling: Transistor = field(default_factory=lambda: Transistor("nmos", 3.0, 2.0, 1, 0, True, "opm_mz"))
     miller: CapArray = field(default_factory=lambda: CapArray({"CC": 19}, 100.0, "opm_cc"))
     name: str = "opamp_miller"
 
@@ -87,8 +87,8 @@ class OpampMiller:
         col_right = max(box[k].width() / 2 for k in ("xsources", "xpair", "xload", "xm6"))
         x = _r(col_right + GAP_UM)
         ly = place["xload"].disp.y
-        place["xbias"] = kdb.DCplxTrans(1, 0, False, t.snap(x - box["xbias"].left),
-                                        t.snap(ly - box["xload"].top - (box["xbias"].top - box["xbias"].top)))
+        # the bias mirror's origin on the load's lower edge (the load is mirrored, so that edge is ly - its box top)
+        place["xbias"] = kdb.DCplxTrans(1, 0, False, t.snap(x - box["xbias"].left), t.snap(ly - box["xload"].top))
         bx = x + box["xbias"].width() + GAP_UM
         place["xmz"] = kdb.DCplxTrans(1, 0, False, t.snap(bx - box["xmz"].left),
                                       t.snap(place["xm6"].disp.y + box["xm6"].top - box["xmz"].top))
@@ -105,19 +105,19 @@ class OpampMiller:
         Via2 at each end; returns each link's length and vias (for the route report)."""
         t = tech()
 
-        def strap(key: str, gen, net: str) -> tuple:
+        def placed_strap(key: str, gen, net: str) -> tuple:
             b = kdb.DBox(*gen.row.diff_straps[net]).transformed(insts[key].dcplx_trans)
             return (_r(b.left), _r(b.bottom), _r(b.right), _r(b.top))
 
-        pair = {n: strap("xpair", self.pair, n) for n in ("D1", "D2")}
-        load = {n: strap("xload", self.load, n) for n in ("IN", "OUT1")}
+        pair = {n: placed_strap("xpair", self.pair, n) for n in ("D1", "D2")}
+        load = {n: placed_strap("xload", self.load, n) for n in ("IN", "OUT1")}
         out = {}
         for net, (a, b), x in (("D1", ("D1", "IN"), -LINK_OFFSET_UM), ("D2", ("D2", "OUT1"), LINK_OFFSET_UM)):
             pa, pb = pair[a], load[b]
             w = _r(pa[3] - pa[1])
             x1 = t.snap(x - w / 2, up=False)
-            for strap in (pa, pb):
-                if not strap[0] <= x1 and _r(x1 + w) <= strap[2]:
+            for strap in (pa, pb):  # the link's whole width lies on each strap
+                if not (strap[0] <= x1 and _r(x1 + w) <= strap[2]):
                     raise ValueError(f"the {net} strap {strap} does not reach the link at x = {x} um")
             rect(top, "Metal3", x1, pb[1], _r(x1 + w), pa[3])
             for bx in (pa, pb):

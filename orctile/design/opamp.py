@@ -11,12 +11,20 @@ Sizing, from the gm/Id tables of orctile.design.gmid (make tables) and the two-s
 - lengths from the kit notes' study (NMOS load and second stage 2 um, pair 1 um, PMOS sources 0.5 um);
 - each mirror's unit (two fingers) from its gm/Id target at tt and the unit current; M6 takes the mirror's current
   density, M7 the PMOS sources', so (W/L)6/(W/L)4 = 2 (W/L)7/(W/L)5 and the systematic offset is nil;
-- the nulling resistor's width from a triode estimate R = 1 / (KP W/L (VDD - V(D2) - Vth)) at RZ_GM6 / gm6;
-- the second-stage current ratio, the pair's units and the Miller capacitor's units by a search: the least current,
-  then the fewest pair units (at least PAIR_MIN_AREA_UM2 a side), then the fewest capacitor units, whose predicted
-  phase margin is at least PM_TARGET_DEG + PM_MARGIN_DEG in both phases' networks at VOUT loads 0 and 5 pF at every
-  corner, and whose predicted settling (a one-pole loop at the predicted crossover) is within SETTLE_US /
-  SETTLE_MARGIN.
+- the second-stage current ratio, the pair's units and the Miller capacitor's units are those of the drawn op-amp
+  (DRAWN), found by the first sizing's search (the least current, then the fewest pair units of at least
+  PAIR_MIN_AREA_UM2 a side, then the fewest capacitor units) when the loop bench's holding network still kept C_F on
+  the summing node;
+- the nulling resistor: the least Rz = k/gm6 of RZ_GM6_STEPS whose predicted phase margin is at least PM_TARGET_DEG +
+  PM_MARGIN_DEG in both phases' networks at VOUT loads 0 and 5 pF at every corner, and whose predicted settling (a
+  one-pole loop at the predicted crossover) is within SETTLE_US / SETTLE_MARGIN; MZ's width from a triode estimate
+  R = 1 / (KP W/L (VDD - V(D2) - Vth)) at that Rz.
+The op-amp was compensated again when the holding network took C_F off the summing node (design review IR2): its
+feedback rose from about 0.62 to 0.85, and at fast_cold with 5 pF the schematic read 59.3 deg against the 60 deg
+target with Rz = 1.5/gm6 (MZ 6 um). Only Rz moved: the integrating network, which sets the crossover and settling,
+did not change. The search over current and Rz together picked a 40 uA second stage with MZ 1 um, which the
+prediction passed and the schematic did not (a 0.5 V step settled in 0.53 us at slow_hot, over SETTLE_US; scratch
+ngspice runs of the schematic at this change, not committed), so the drawn devices and capacitor are kept.
 Predictions per corner: DC gain gm1/(gds2 + gds4) x gm6/(gds6 + gds7); GBW = gm1/(2 pi Cc); second pole
 gm6 Cc / (2 pi (C1 C2 + Cc (C1 + C2))); zero 1/(2 pi Cc (Rz - 1/gm6)); pole of Rz with C1; the mirror's pole and its
 zero at twice it; the loop T = beta A(f) of each network, its crossover and margin.
@@ -77,11 +85,11 @@ GMID_BIAS = 8.5  # /V at tt: NMOS bias mirror
 PAIR_W_FINGER_UM = 5.0  # pair finger; units a side by the search
 FINGER_STEP_UM = 0.5  # finger widths rounded to this (on the 5 nm grid)
 RZ_KP_VOV_V = 0.8  # overdrive of the table point that gives MZ's KP (square law holds there at L 2 um)
-RZ_GM6 = 1.5  # Rz = 1.5/gm6: a left half-plane zero above the crossover; 1/gm6 puts it at infinity, less in the right
-STAGE2_RATIOS = (4, 6, 8, 10, 12)  # M7 = ratio x M10, M6 = ratio x M3 (in units)
-PAIR_UNITS = range(1, 9)  # units of two fingers a side
+# Rz = k/gm6, least first: 1/gm6 puts the zero at infinity (less, in the right half-plane); a larger k brings the left
+# half-plane zero down toward the second pole, which the 5 pF load and the holding network's feedback set
+RZ_GM6_STEPS = (1.5, 2.0, 2.5, 3.0, 3.5, 4.0)
+DRAWN = (10, 3, 19)  # second-stage ratio (M7 = 10 x M10), pair units a side, Miller capacitor units: the drawn op-amp
 PAIR_MIN_AREA_UM2 = 24.0  # a side: the planned pair's area, whose 3-sigma offset is 3.9 mV (docs/primitives.md)
-CC_UNITS = range(8, 41)  # Miller capacitor in integrator units C_u (docs/sizing.md)
 CP_FF = sizing.CP_ESTIMATE_FF  # summing node's parasitic, the sizing report's estimate (op-amp gate included)
 
 
@@ -113,6 +121,7 @@ class Design:
     cc_units: int
     stage2_ratio: int
     pair_units: int
+    rz_gm6: float = 0.0  # the nulling resistor's target, Rz x gm6 at tt
 
     def __getitem__(self, name: str) -> Device:
         return next(d for d in self.devices if d.name == name)
@@ -185,13 +194,14 @@ class Networks:
 
 def networks(c_in_f: float) -> Networks:
     """int (phi-bar): C_F + C_I across, C_S + C_P + the op-amp's input on the summing node; hold (phi): C_I across,
-    C_F + C_P + the input (architecture section 5, design review LR1). C_P is the sizing report's estimate, which
-    already holds about 70 fF of op-amp gate; c_in_f is the rest of the input's capacitance."""
+    C_P + the input, with C_F off the summing node, both its plates on VREF (architecture section 5, design review
+    LR1, IR2). C_P is the sizing report's estimate, which already holds about 70 fF of op-amp gate; c_in_f is the
+    rest of the input's capacitance."""
     n = sizing.choose_unit_counts()
     cu = sizing.CU_FF * 1e-15
     cs, cf, ci, cp = n.n_s * cu, n.n_f * cu, n.n_i * cu, CP_FF * 1e-15 + c_in_f
     fb = {"int": cf + ci, "hold": ci}
-    rest = {"int": cs + cp, "hold": cf + cp}
+    rest = {"int": cs + cp, "hold": cp}
     return Networks({p: fb[p] / (fb[p] + rest[p]) for p in fb},
                     {p: fb[p] * rest[p] / (fb[p] + rest[p]) for p in fb})
 
@@ -280,28 +290,29 @@ def meets(preds: list[Prediction]) -> bool:
                and max(p.settle_us.values()) <= SETTLE_US / SETTLE_MARGIN for p in preds)
 
 
+def compensated(table: dict, tt: gmid.Corner, ratio: int, units: int, cc: int, k: float) -> Design:
+    """The devices with MZ's width for Rz = k/gm6 at tt, V(D2) = Vgs3 (the triode estimate), rounded to the step."""
+    trial = build(table, ratio, units, cc, 1.0)
+    pts = device_point(table, "tt", trial["M6"]), device_point(table, "tt", trial["M3"])
+    w_z = rz_ohm(table, tt, 1.0, pts[1]["vgs_v"]) / (k / pts[0]["gm"])
+    design = build(table, ratio, units, cc, max(FINGER_STEP_UM, round(w_z / FINGER_STEP_UM) * FINGER_STEP_UM))
+    return replace(design, rz_gm6=k)
+
+
 def size(table: dict | None = None, corner_list: list[gmid.Corner] | None = None) -> Design:
-    """The search of the module docstring: least current, then fewest pair units, then fewest Cc units."""
+    """The drawn devices and Miller capacitor (DRAWN) with the least Rz of RZ_GM6_STEPS that meets the predicted
+    margin and settling (module docstring)."""
     table = table if table is not None else gmid.read_table()
     corner_list = corner_list or gmid.corners()
     tt = next(c for c in corner_list if c.name == "tt")
-    for ratio in STAGE2_RATIOS:
-        if IBIAS_UA * (2 + TAIL_RATIO + ratio) > IDD_MAX_UA:
-            break
-        for units in PAIR_UNITS:
-            if 2 * units * PAIR_W_FINGER_UM * L_PAIR_UM < PAIR_MIN_AREA_UM2:
-                continue
-            for cc in CC_UNITS:
-                trial = build(table, ratio, units, cc, 1.0)
-                # MZ's width for Rz = RZ_GM6/gm6 at tt, V(D2) = Vgs3 (the triode estimate), rounded to the step
-                pts = device_point(table, "tt", trial["M6"]), device_point(table, "tt", trial["M3"])
-                rz = RZ_GM6 / pts[0]["gm"]
-                w_z = rz_ohm(table, tt, 1.0, pts[1]["vgs_v"]) / rz
-                design = build(table, ratio, units, cc, max(FINGER_STEP_UM, round(w_z / FINGER_STEP_UM)
-                                                            * FINGER_STEP_UM))
-                if meets([predict(design, table, c) for c in corner_list]):
-                    return design
-    raise DesignError("no second-stage ratio, pair size and Miller capacitor meet the predicted margin and settling")
+    ratio, units, cc = DRAWN
+    if IBIAS_UA * (2 + TAIL_RATIO + ratio) > IDD_MAX_UA or 2 * units * PAIR_W_FINGER_UM * L_PAIR_UM < PAIR_MIN_AREA_UM2:
+        raise DesignError(f"the drawn sizes {DRAWN} exceed the current budget or fall under the pair's area")
+    for k in RZ_GM6_STEPS:
+        design = compensated(table, tt, ratio, units, cc, k)
+        if meets([predict(design, table, c) for c in corner_list]):
+            return design
+    raise DesignError(f"no nulling resistor of {RZ_GM6_STEPS} x 1/gm6 meets the predicted margin and settling")
 
 
 # ------------------------------------------------------------------------------------------------- the schematic
@@ -796,10 +807,13 @@ def report(design: Design, table: dict, corner_list: list[gmid.Corner], sims: di
          "+-1.25 V, phase margin at least 60 deg in both phases' networks at VOUT loads 0 and 5 pF, at most 200 uA "
          "with the bias branch, a 0.5 V output step settling to 0.05 % within 0.5 us.", "",
          "## Sizes", "",
-         f"Search result: second-stage ratio {design.stage2_ratio} (M7 = {design.stage2_ratio} x M10, "
+         f"Second-stage ratio {design.stage2_ratio} (M7 = {design.stage2_ratio} x M10, "
          f"{design.stage2_ratio * IBIAS_UA:g} uA), pair {design.pair_units} units a side, Miller capacitor "
-         f"{design.cc_units} C_u; lower ratios met the predicted margin and settling with no pair size and "
-         f"capacitor of the grid (module docstring). MZ for Rz = {RZ_GM6:g}/gm6 at tt by the triode estimate.", "",
+         f"{design.cc_units} C_u, from the first sizing's search (the least current, then the fewest pair units, then "
+         f"the fewest capacitor units). MZ for Rz = {design.rz_gm6:g}/gm6 at tt by the triode estimate: the least step "
+         f"of {', '.join(f'{k:g}' for k in RZ_GM6_STEPS)} x 1/gm6 that meets the predicted margin and settling. The "
+         "op-amp was compensated again, Rz alone, when the holding network took C_F off the summing node (design "
+         "review IR2; module docstring).", "",
          "| device | kind | nets D G S B | W/L, um | fingers x width, um | I_D, uA |", "|---|---|---|---|---|---|"]
     for d in design.devices:
         L.append(f"| {d.name} | {d.kind} | {d.d} {d.g} {d.s} {d.b} | {d.w_um:g}/{d.l_um:g} | {d.fingers} x "
