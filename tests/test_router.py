@@ -8,8 +8,10 @@ from orctile.devices.draw import new_layout, rect
 from orctile.devices.via import via_rules
 from orctile.primitives.diff_pair import DiffPair
 from orctile.route.router import Pin, RouteError, Router, pins_of
-from orctile.route.via_stack import METALS, ViaStack, cuts_for_current, dc_current_limit, landing, min_area
-from orctile.tech import tech
+from orctile.route import via_stack
+from orctile.route.via_stack import (METALS, ViaStack, cuts_for_current, dc_current_limit, landing,
+                                     lef_dc_current_limit, min_area)
+from orctile.tech import KitError, tech
 
 
 def cell_with(*shapes):
@@ -209,12 +211,107 @@ def test_stack_draws_every_level_with_the_kits_enclosures(bottom, top):
                 assert (p[2] - p[0]) * (p[3] - p[1]) >= min_area(metal) - 1e-9
 
 
-def test_stack_for_a_current_holds_enough_cuts():
-    per_cut_ma = dc_current_limit("Via1") * via_rules("Via1").size_um ** 2
-    n = cuts_for_current("Via1", 5 * per_cut_ma + 1e-6)
-    assert n == 6
-    assert ViaStack("Metal1", "Metal2", 0, 0, current_ma=5 * per_cut_ma + 1e-6).vias()["Via1"] >= 6
-    assert cuts_for_current("Via1", 5 * per_cut_ma) == 5  # just at the limit of 5 cuts
+# Per-cut limits of "IHP SG13G2 Open Source Process Specification" section 2.15 (mA/Via), written out from its table
+PER_CUT_MA = {"Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+
+
+@pytest.mark.parametrize("via, per_cut_ma", PER_CUT_MA.items())
+def test_kit_via_limit_is_the_process_specifications_per_cut_value(via, per_cut_ma):
+    assert dc_current_limit(via) == pytest.approx(per_cut_ma)
+
+
+def test_one_milliamp_through_via1_needs_three_cuts():
+    """Hand calculation at one point."""
+    # 1 mA / 0.4 mA per cut = 2.5, so 3 cuts; the per-um2 reading (0.4 x 0.19 x 0.19 = 0.01444 mA) would give 70
+    assert cuts_for_current("Via1", 1.0) == 3
+    assert ViaStack("Metal1", "Metal2", 0, 0, current_ma=1.0).vias()["Via1"] >= 3
+    # 3 mA / 1.4 mA per TopVia1 cut = 2.14, so 3 cuts
+    assert cuts_for_current("TopVia1", 3.0) == 3
+
+
+@pytest.mark.parametrize("via, per_cut_ma", PER_CUT_MA.items())
+def test_a_current_just_past_what_n_cuts_carry_needs_one_more(via, per_cut_ma):
+    assert cuts_for_current(via, 5 * per_cut_ma) == 5  # at the limit of 5 cuts
+    assert cuts_for_current(via, 5 * per_cut_ma + 1e-6) == 6  # 1 nA past it
+    assert cuts_for_current(via, 0.0) == 1
+
+
+def test_twice_what_two_via1_cuts_carry_is_not_carried_by_two():
+    assert cuts_for_current("Via1", 0.8) == 2
+    assert cuts_for_current("Via1", 2 * 0.8) == 4
+    # a box drawn for two cuts grows to the four that 1.6 mA needs
+    r = via_rules("Via1")
+    two_cut_w, one_cut_h = 2 * r.size_um + r.space_um + 2 * r.enclosure_um, r.size_um + 2 * r.enclosure_um
+    stack = ViaStack("Metal1", "Metal2", 0, 0, w=two_cut_w, h=one_cut_h, current_ma=1.6)
+    assert stack.vias()["Via1"] >= 4
+    assert ViaStack("Metal1", "Metal2", 0, 0, w=two_cut_w, h=one_cut_h).vias()["Via1"] == 2
+
+
+def test_stack_for_a_current_holds_enough_cuts_at_every_level():
+    stack = ViaStack("Metal1", "TopMetal1", 0, 0, current_ma=3.0)
+    counts = stack.vias()
+    for via in ("Via1", "Via2", "Via3", "Via4"):
+        assert counts[via] >= 8  # 3 / 0.4 = 7.5
+    assert counts["TopVia1"] >= 3  # 3 / 1.4 = 2.14
+
+
+@pytest.mark.parametrize("via, current_ma", [("Metal1", 1.0), ("Cont", 1.0), ("Via1", -0.1), ("Via1", float("nan")),
+                                             ("Via1", float("inf"))])
+def test_current_for_a_non_via_or_a_bad_current_raises(via, current_ma):
+    with pytest.raises(ValueError):
+        cuts_for_current(via, current_ma)
+
+
+def lef_with(via1_lines):
+    return "LAYER Via1\n  TYPE CUT ;\n" + via1_lines + "\nEND Via1\n\nLAYER Metal2\n  TYPE ROUTING ;\nEND Metal2\n"
+
+
+def test_lef_limit_reads_a_plain_value_and_skips_comments():
+    assert lef_dc_current_limit(lef_with("  DCCURRENTDENSITY AVERAGE 0.4 ; # mA per cut"), "Via1") == 0.4
+    assert lef_dc_current_limit(lef_with("  DCCURRENTDENSITY AVERAGE 1.4e0 ;"), "Via1") == 1.4
+
+
+@pytest.mark.parametrize("via1_lines", [
+    "  RESISTANCE 20 ;",  # no statement
+    "  # DCCURRENTDENSITY AVERAGE 0.4 ;",  # commented out
+    "  DCCURRENTDENSITY AVERAGE 0.4.4 ;",
+    "  DCCURRENTDENSITY AVERAGE ;",
+    "  DCCURRENTDENSITY AVERAGE 0.4",  # no ';' before END
+    "  DCCURRENTDENSITY AVERAGE 0.4\n  SPACING 0.22 ;",  # no ';', runs into the next statement
+    "  DCCURRENTDENSITY AVERAGE CUTAREA 0.01 0.04 ;\n  TABLEENTRIES 0.5 0.4 ;",  # a table, not one value
+    "  DCCURRENTDENSITY AVERAGE 0 ;",
+    "  DCCURRENTDENSITY AVERAGE -0.4 ;",
+    "  DCCURRENTDENSITY PEAK 0.4 ;",
+    "  DCCURRENTDENSITY AVERAGE 0.4 ;\n  DCCURRENTDENSITY AVERAGE 0.8 ;",  # given twice
+])
+def test_garbled_lef_limit_raises(via1_lines):
+    with pytest.raises(KitError):
+        lef_dc_current_limit(lef_with(via1_lines), "Via1")
+
+
+def test_missing_layer_raises():
+    with pytest.raises(KitError):
+        lef_dc_current_limit(lef_with("  DCCURRENTDENSITY AVERAGE 0.4 ;"), "Via2")
+    with pytest.raises(KitError):
+        dc_current_limit("Via9")
+
+
+@pytest.fixture
+def fresh_limits():
+    dc_current_limit.cache_clear()
+    yield
+    dc_current_limit.cache_clear()
+
+
+def test_missing_or_garbled_kit_lef_raises(tmp_path, monkeypatch, fresh_limits):
+    monkeypatch.setattr(via_stack, "kit_root", lambda: tmp_path)
+    with pytest.raises(KitError):
+        cuts_for_current("Via1", 1.0)  # no technology LEF in the kit
+    lef = tmp_path / via_stack.TECH_LEF
+    lef.parent.mkdir(parents=True)
+    lef.write_text(lef_with("  DCCURRENTDENSITY AVERAGE 0,4 ;"))
+    with pytest.raises(KitError):
+        cuts_for_current("Via1", 1.0)
 
 
 @pytest.mark.parametrize("bottom, top", [("Metal3", "Metal2"), ("Metal2", "Metal2"), ("Poly", "Metal2")])

@@ -4,8 +4,27 @@ A stack at a point draws, at every level between the two metals, the via's cut a
 a box holding the array with the largest enclosure of the cut ("SG13G2 Open Source Layout Rules", 5.16 to 5.22,
 through orctile.devices.via), grown where needed to the metal's minimum width and area (M1.a/M1.d, Mn.a/Mn.d,
 TM1.a). The array's size comes from the wire width, or from a current: the cuts a current needs at the kit's
-average DC current limit of the via layer, read from the kit's technology LEF (DCCURRENTDENSITY AVERAGE), taken
-per square micron of cut (the conservative reading of a cut layer's value).
+average DC current limit of the via layer, read from the kit's technology LEF (DCCURRENTDENSITY AVERAGE).
+
+The unit of a via layer's current limit is mA per cut. What each source says:
+- "IHP SG13G2 Open Source Process Specification" (Rev. 1.2), section 2.15 "Maximum Current Densities (11 years
+  @105 C)": Via1 to Via4 (JMAXVIA1..JMAXVIA4) 0.4 mA/Via, TopVia1 (JMAXTVIA1) 1.4 mA/Via, TopVia2
+  10 mA/Via, Contact 0.3 mA/Cnt; metals in mA/um of width (Metal1 1 for w > 0.36 um, Metal2 to Metal5 2 for
+  w > 0.3 um, TopMetal1 15), with a fixed 0.36 mA (Metal1) or 0.6 mA (Metal2 to Metal5) for narrower lines.
+  Attachment A, A.v: the values come from electromigration measurements, under 0.01 % failures in 11 years
+  of operation at 105 C.
+- "SG13G2 Open Source Layout Rules" (Rev. 0.4) has no current-density section; it lists that Process
+  Specification as reference document [RD 1] (section 1.3). Its V1.a, Vn.a and TV1.a fix the cut size (min. and
+  max. width), so a limit per cut is all a via layer needs.
+- The kit's technology LEF writes DCCURRENTDENSITY AVERAGE 0.4 on Via1 to Via4, 1.4 on TopVia1 and 10 on TopVia2,
+  with no unit on any cut layer (Metal4's line carries the comment "mA/um"): the Process Specification's
+  per-via numbers, one for one, as its metal values (1, 2, 15, 16) are the specification's mA/um.
+- "LEF/DEF 5.8 Language Reference", LEF Syntax, Layer (Cut), DCCURRENTDENSITY: the value is the DC current "a via
+  cut of a certain area can handle", in mA/um2 of cut; CUTAREA lists cut areas in um2 and TABLEENTRIES the
+  density for each, interpolated linearly.
+So the kit's LEF puts the per-via limit under a keyword that LEF defines per um2 of cut. Read as LEF defines it,
+a 0.19 um Via1 cut would carry 0.4 x 0.0361 = 0.0144 mA, about 28 times under the foundry's 0.4 mA; the foundry's
+document sets the limit, so the LEF number is taken as mA per cut (0.4 mA per Via1 cut at 105 C).
 """
 from __future__ import annotations
 
@@ -45,29 +64,49 @@ def min_space(metal: str) -> float:
     return tech().rule({"Metal1": "M1.b", "TopMetal1": "TM1.b"}.get(metal, "Mn.b"))
 
 
+_NUMBER = r"[0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?"
+
+
+def lef_dc_current_limit(lef_text: str, layer: str, source: str = "technology LEF") -> float:
+    """The single value of DCCURRENTDENSITY AVERAGE in `layer`'s block of a LEF text; KitError if the layer or the
+    statement is missing, given twice, not one positive number (a CUTAREA table included), or lacks its ';'."""
+    m = re.search(rf"^\s*LAYER\s+{re.escape(layer)}\s*$(.*?)^\s*END\s+{re.escape(layer)}\s*$", lef_text,
+                  re.M | re.S)
+    if not m:
+        raise KitError(f"layer {layer} is not in the kit's {source}")
+    body = re.sub(r"#[^\n]*", "", m.group(1))  # LEF comments run from '#' to the end of the line
+    found = re.findall(r"\bDCCURRENTDENSITY\b([^;]*)(;?)", body)
+    if not found:
+        raise KitError(f"layer {layer} of the kit's {source} has no DCCURRENTDENSITY AVERAGE")
+    if len(found) > 1:
+        raise KitError(f"layer {layer} of the kit's {source} gives DCCURRENTDENSITY {len(found)} times")
+    text, semicolon = found[0]
+    v = re.fullmatch(rf"\s*AVERAGE\s+({_NUMBER})\s*", text)
+    if not semicolon or not v or float(v.group(1)) <= 0:
+        shown = " ".join(["DCCURRENTDENSITY", *text.split()]) + semicolon
+        raise KitError(f"layer {layer} of the kit's {source}: '{shown}' is not one positive value")
+    return float(v.group(1))
+
+
 @lru_cache(maxsize=None)
 def dc_current_limit(layer: str) -> float:
-    """DCCURRENTDENSITY AVERAGE of a layer in the kit's technology LEF: mA per um of width for a metal, mA per
-    um2 of cut for a via (see the module note)."""
+    """DCCURRENTDENSITY AVERAGE of a layer in the kit's technology LEF: mA per um of width for a metal, mA per cut
+    for a via (the Process Specification's per-via limit; LEF itself defines a cut layer's value per um2, see the
+    module note)."""
     path = kit_root() / TECH_LEF
     if not path.is_file():
         raise KitError(f"kit file {path} is missing")
-    m = re.search(rf"^LAYER\s+{re.escape(layer)}\s*$(.*?)^END\s+{re.escape(layer)}\s*$", path.read_text(),
-                  re.M | re.S)
-    if not m:
-        raise KitError(f"layer {layer} is not in the kit's {path.name}")
-    d = re.search(r"DCCURRENTDENSITY\s+AVERAGE\s+([0-9.eE+-]+)\s*;", m.group(1))
-    if not d:
-        raise KitError(f"layer {layer} of the kit's {path.name} has no DCCURRENTDENSITY AVERAGE")
-    return float(d.group(1))
+    return lef_dc_current_limit(path.read_text(), layer, path.name)
 
 
 def cuts_for_current(via: str, current_ma: float) -> int:
-    """Fewest cuts of `via` that carry current_ma at the kit's limit (at least 1)."""
-    if current_ma < 0:
-        raise ValueError(f"current {current_ma} mA is negative")
-    per_cut = dc_current_limit(via) * via_rules(via).size_um ** 2
-    return max(1, math.ceil(current_ma / per_cut - 1e-9))
+    """Fewest cuts of `via` that carry current_ma at the kit's limit of mA per cut (at least 1)."""
+    if via not in VIA_ABOVE.values():
+        raise ValueError(f"{via} is not one of {', '.join(VIA_ABOVE.values())}")
+    if not math.isfinite(current_ma) or current_ma < 0:
+        raise ValueError(f"current {current_ma} mA is negative or not a number")
+    per_cut_ma = dc_current_limit(via)  # Process Specification 2.15: mA/Via (module note)
+    return max(1, math.ceil(current_ma / per_cut_ma - 1e-9))
 
 
 def landing(metal: str, box: Box) -> Box:
