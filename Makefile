@@ -64,7 +64,7 @@ mc: layouts netlists
 
 # docs/opamp.md and the op-amp's Bode plots (docs/pictures/opamp_*.png) from the last integrator signoff run
 plots: signoff-integrator
-	$(PY) -m orctile.design.opamp --signoff build/signoff/integrator --plots docs/pictures
+	$(PY) -m orctile.views.opamp_report --signoff build/signoff/integrator --plots docs/pictures
 
 # the clock bench at tt on the extracted clockgen: its waveforms (docs/pictures/clock_tt.png, for docs/clockgen.md) and
 # the excerpt of the same run that tests/test_clock.py cross-checks (tests/cases/clock/clock_tt.txt); the caption

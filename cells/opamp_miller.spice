@@ -1,5 +1,5 @@
 * opamp_miller: the integrator's two-stage Miller op-amp, written in SPICE, not generated (architecture section 5.4); LVS reference of the layout
-* Sizes from `python -m orctile.design.opamp` (docs/opamp.md). IBIAS takes 10 uA into the NMOS diode M8; M9 feeds the
+* Sizes from orctile.design.opamp (docs/opamp.md). IBIAS takes 10 uA into the NMOS diode M8; M9 feeds the
 * PMOS diode M10, which biases the tail M5 (20 uA) and the second stage's load M7 (100 uA). PMOS input pair M1 (INN)
 * and M2 (INP) with its bulk on the tail; NMOS mirror load M3 (diode) and M4; NMOS common-source second stage M6.
 * Miller capacitor CC (19 cap_cmim units of the integrator's 100 fF, top plate on CZ) in series with the nulling

@@ -8,11 +8,11 @@ import pytest
 from orctile import cli
 from orctile.checks import layout_check
 from orctile.devices.draw import dbu, label_box, new_layout, rect
-from orctile.devices.mos_row import MosRow
+from orctile.devices.guard_ring import GuardRing
+from orctile.devices.mos_row import MosRow, label_pins
 from orctile.primitives.cap_array import CapArray
 from orctile.primitives.current_mirror import CurrentMirror
-from orctile.primitives.diff_pair import DiffPair, label_pins
-from orctile.primitives.guard_ring import GuardRing
+from orctile.primitives.diff_pair import DiffPair
 from orctile.tech import tech
 
 D = "DUM"

@@ -4,10 +4,11 @@ import klayout.db as kdb
 import pytest
 
 from orctile.devices.draw import new_layout
+from orctile.devices.guard_ring import GuardRing
 from orctile.devices.mos_row import MosRow
 from orctile.primitives.current_mirror import CurrentMirror
 from orctile.primitives.diff_pair import DiffPair
-from orctile.primitives.guard_ring import GuardRing, GuardRingCell
+from orctile.primitives.guard_ring import GuardRingCell
 from orctile.primitives.placement import centroid_offsets
 from orctile.tech import tech
 

@@ -1,6 +1,7 @@
-"""orctile.design.gmid (the gm/Id tables) and orctile.design.opamp (the op-amp's sizing and its schematic): the table
-against the kit notes' sweep and a fresh run, the reader on missing and garbled files, the two-stage relations against
-hand calculations from the CSV's own rows, and cells/opamp_miller.spice against the sizes."""
+"""orctile.design.gmid (the gm/Id tables), orctile.design.opamp (the op-amp's sizing and its schematic) and the deck
+and signoff readers of its report (orctile.views.opamp_report): the table against the kit notes' sweep and a fresh
+run, the reader on missing and garbled files, the two-stage relations against hand calculations from the CSV's own
+rows, and cells/opamp_miller.spice against the sizes."""
 import csv
 import math
 import re
@@ -13,6 +14,7 @@ from orctile.design import gmid, opamp
 from orctile.devices.mos import Mos
 from orctile.primitives.current_mirror import CurrentMirror
 from orctile.primitives.diff_pair import DiffPair
+from orctile.views import opamp_report
 
 ROOT = Path(__file__).resolve().parents[1]
 REL = 0.03  # hand calculation against the code: a few %, so that a factor of 2 (or 1/2) fails
@@ -242,17 +244,17 @@ def test_schematic_has_only_kit_devices_and_no_ideal_element():
 
 def test_network_copy_renames_own_nodes_and_keeps_globals():
     block = ["XS1 v2 cs_bot phib phibn vdd vss tgate", "Rdc y sum 100meg", "Cload y 0 {cl_pf*1p}"]
-    assert opamp.copy_network(block, "_c", {"y": "x"}) == [
+    assert opamp_report.copy_network(block, "_c", {"y": "x"}) == [
         "XS1_c v2_c cs_bot_c phib phibn vdd vss tgate", "Rdc_c x sum_c 100meg", "Cload_c x 0 {cl_pf*1p}"]
     with pytest.raises(opamp.DesignError):
-        opamp.copy_network(["Lbig y sum 1G"], "_c")
+        opamp_report.copy_network(["Lbig y sum 1G"], "_c")
 
 
 def test_loop_deck_without_its_network_markers_raises():
     with pytest.raises(opamp.DesignError, match="network begin"):
-        opamp.split_network("title\nVdd vdd 0 3.3\n.end\n")
+        opamp_report.split_network("title\nVdd vdd 0 3.3\n.end\n")
 
 
 def test_signoff_report_without_a_run_raises(tmp_path):
     with pytest.raises(opamp.DesignError, match="missing"):
-        opamp.read_signoff(tmp_path / "integrator", ["tt"])
+        opamp_report.read_signoff(tmp_path / "integrator", ["tt"])

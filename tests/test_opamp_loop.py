@@ -10,6 +10,7 @@ import pytest
 
 from orctile.design import gmid, opamp
 from orctile.measure import loop
+from orctile.views import opamp_report
 
 ROOT = Path(__file__).resolve().parents[1]
 TT = next(c for c in gmid.corners() if c.name == "tt")
@@ -20,14 +21,15 @@ def loop_deck(schematic: Path = opamp.SCHEMATIC, edit=None) -> str:
     lines = (ROOT / "benches" / "loop.sp").read_text()
     lines = (edit(lines) if edit else lines).splitlines()
     includes = (schematic, ROOT / "netlists" / "tgate.spice", ROOT / "netlists" / "cap_array.spice")
-    return "\n".join([lines[0], *opamp.header(TT, includes), *lines[1:]]) + "\n"
+    return "\n".join([lines[0], *opamp_report.header(TT, includes), *lines[1:]]) + "\n"
 
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     work = tmp_path_factory.mktemp("loop")
-    jobs = [opamp.Job("tt", "loop", loop_deck()), opamp.Job("tt", "loop_open", opamp.open_deck(TT))]
-    opamp.run_jobs(jobs, work)
+    jobs = [opamp_report.Job("tt", "loop", loop_deck()),
+            opamp_report.Job("tt", "loop_open", opamp_report.open_deck(TT))]
+    opamp_report.run_jobs(jobs, work)
     return {j.name: j for j in jobs}
 
 
@@ -35,7 +37,7 @@ def test_probe_margin_within_2_deg_of_the_broken_loop(runs):
     """Second simulation: the same network opened at the probe, Y driven, X loaded by a copy of the network;
     T = -v(X)/v(Y). Each of the four cases agrees within 2 deg; 4 deg apart would fail."""
     probe = loop.measure(runs["loop"].folder)
-    opened = opamp.margins_open(runs["loop_open"].folder)
+    opened = opamp_report.margins_open(runs["loop_open"].folder)
     for case in loop.CASES:
         diff = probe[f"pm_{case}_deg"] - opened[case]
         assert abs(diff) <= 2.0, (case, probe[f"pm_{case}_deg"], opened[case])
@@ -58,8 +60,8 @@ def test_loop_without_the_miller_capacitor_reads_a_negative_margin(tmp_path):
     cut = re.sub(r"^XCC .*\n", "", text, flags=re.M)
     assert cut != text
     (tmp_path / "opamp_miller.spice").write_text(cut)
-    job = opamp.Job("tt", "loop", loop_deck(tmp_path / "opamp_miller.spice"))
-    opamp.run_jobs([job], tmp_path)
+    job = opamp_report.Job("tt", "loop", loop_deck(tmp_path / "opamp_miller.spice"))
+    opamp_report.run_jobs([job], tmp_path)
     f = loop.measure(job.folder)
     assert f["pm_deg"] < 0 and f["pm_hold_deg"] < 0, f
     assert loop.main([str(job.folder)]) == 0
@@ -70,9 +72,10 @@ def test_loop_without_its_dc_path_fails(tmp_path):
     node, no DC feedback holds the output at VREF; it rails, leaves the +-0.1 V window, and the post script fails
     the run. (With the resistor only removed, ngspice's op put the floating summing node, and so the output, within
     15 mV of VREF at tt: a margin read there would still be void, which the bench's resistor prevents.)"""
-    job = opamp.Job("tt", "loop", loop_deck(edit=lambda t: t.replace("Rdc y sum 100meg", "Rdc vdd sum 100meg")))
+    edit = lambda t: t.replace("Rdc y sum 100meg", "Rdc vdd sum 100meg")
+    job = opamp_report.Job("tt", "loop", loop_deck(edit=edit))
     assert "Rdc vdd sum 100meg" in job.deck
-    opamp.run_jobs([job], tmp_path)
+    opamp_report.run_jobs([job], tmp_path)
     with pytest.raises(loop.BenchError, match="window|VREF"):
         loop.measure(job.folder)
 
@@ -94,8 +97,9 @@ def test_settling_time_of_a_one_pole_loop_follows_its_crossover(tmp_path):
     model = tmp_path / "one_pole.spice"
     model.write_text(ONE_POLE)
     includes = (model, ROOT / "netlists" / "tgate.spice", ROOT / "netlists" / "cap_array.spice")
-    jobs = [opamp.Job("tt", "loop", loop_deck(model)), opamp.Job("tt", "settle", opamp.settle_deck(TT, includes))]
-    opamp.run_jobs(jobs, tmp_path)
+    jobs = [opamp_report.Job("tt", "loop", loop_deck(model)),
+            opamp_report.Job("tt", "settle", opamp_report.settle_deck(TT, includes))]
+    opamp_report.run_jobs(jobs, tmp_path)
     for load in ("0p", "5p"):
         fc = loop.margin(*loop.case_loop_gain(jobs[0].folder, f"int_{load}"))[1]
         want_us = math.log(2000) / (2 * math.pi * fc) * 1e6
@@ -113,7 +117,7 @@ PHASE_GATE = {"int": "phib", "hold": "phi"}  # a tgate is on in a network when i
 def plates_in_phase(text: str, phase: str) -> dict[str, set[str]]:
     """For C_F's and C_I's plates in loop.sp's network: the nets each plate reaches directly or through a tgate that
     is on in that phase."""
-    _, block, _ = opamp.split_network(text)
+    _, block, _ = opamp_report.split_network(text)
     cap = next(l.split() for l in block if l.startswith("Xcap "))
     assert cap[-1] == "cap_array" and len(cap) == len(CAP_PORTS) + 2
     pins = dict(zip(CAP_PORTS, cap[1:-1]))

@@ -5,7 +5,7 @@ finger's poly head, a Metal1 stub up to the gate net's Metal2 strap above the ro
 downwards: a Metal1 column over the contacts down to the diffusion net's Metal2 strap below the row, Via1. Every
 strap spans the whole row, so straps of matched nets have the same length and as many vias per finger. A net that
 is both a gate and a diffusion net (a diode) has its two straps joined by Metal3 at the row's right end. The bulk
-is a guard ring round the row (orctile.primitives.guard_ring) or a tie strip at its left; fingers whose gate is
+is a guard ring round the row (orctile.devices.guard_ring) or a tie strip at its left; fingers whose gate is
 the bulk net (dummies) reach it through their strap. Every number is a rule of "SG13G2 Open Source Layout Rules"
 read through orctile.tech; the device limits are the PCell library's, checked by orctile.devices.mos.Mos.
 """
@@ -15,12 +15,12 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from orctile.devices.draw import cut_positions, rect
+from orctile.devices.draw import cut_positions, label_box, rect
 from orctile.devices.draw import round_um as _r
+from orctile.devices.guard_ring import GuardRing
 from orctile.devices.mos import Mos
 from orctile.devices.tap import tap
 from orctile.devices.via import via_array, via_rules
-from orctile.primitives.guard_ring import GuardRing
 from orctile.tech import tech
 
 Box = tuple[float, float, float, float]
@@ -199,3 +199,15 @@ class MosRow:
         pins[self.bulk + "@body"] = body["B"] if self.guard_ring else pins[self.bulk]
         self.pins = pins
         return pins
+
+
+def label_pins(cell: kdb.Cell, row: MosRow, pins: dict, ports: list[str]) -> None:
+    """Label each port of a drawn row on its Metal2 strap (at the strap's left end), the bulk on its ring or tie
+    (Metal1)."""
+    for port in ports:
+        if port == row.bulk:
+            box = pins[port + "@body"]
+            label_box(cell, "Metal2" if box == pins.get(port) else "Metal1", port, box)
+        else:
+            x1, y1, x2, y2 = pins[port]
+            label_box(cell, "Metal2", port, (x1, y1, round(x1 + 2 * (y2 - y1), 4), y2))

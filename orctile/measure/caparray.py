@@ -4,9 +4,10 @@
     python -m orctile.measure.caparray     (signoff sets SIGNOFF_NETLIST, SIGNOFF_HEADER, SIGNOFF_DIR)
 
 Reads the flat cap_array subcircuit in $SIGNOFF_NETLIST (cap_cmim instances, C and R elements), checks each group's
-cap_cmim count and size against the drawn cell (orctile.cli.CELLS), then measures each group's top-to-bottom
-transcapacitance with ngspice at 1 MHz under $SIGNOFF_HEADER, in $SIGNOFF_DIR: every port held by a 0 V source, one
-group's BOT driven with AC 1 V, C = Im(I_TOP)/(2 pi f), so that wiring from either plate to other nets is left out.
+cap_cmim count and size against the drawn cell (orctile.design.sizing.integrator_arrays, the generator that
+orctile.cli draws as cap_array), then measures each group's top-to-bottom transcapacitance with ngspice at 1 MHz
+under $SIGNOFF_HEADER, in $SIGNOFF_DIR: every port held by a 0 V source, one group's BOT driven with AC 1 V,
+C = Im(I_TOP)/(2 pi f), so that wiring from either plate to other nets is left out.
 Prints `name = number` lines: c_<group>_ff, the C_S(4)/C_F and C_I/C_S(4) errors against the drawn ratios, and the
 trim steps C_S(k) - C_S(k-1) in % of C_S(4). Any fault in the input or the run exits 1 with a message.
 """
@@ -22,7 +23,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from orctile import spice
-from orctile.design.sizing import SUBUNITS_PER_UNIT, TRIM_CODES, TRIM_NOMINAL
+from orctile.design.sizing import SUBUNITS_PER_UNIT, TRIM_CODES, TRIM_NOMINAL, integrator_arrays
 from orctile.primitives.cap_array import DUMMY
 from orctile.tech import KIT, KitError, tech
 
@@ -61,10 +62,8 @@ class Drawn:
 
 
 def drawn_cell() -> Drawn:
-    """Counts and unit sizes of the integrator's cap_array, from its generator."""
-    from orctile.cli import CELLS  # the generator with the integrator's parameters
-
-    gen = CELLS[CELL]()
+    """Counts and unit sizes of the integrator's cap_array, from its generator (the cell orctile.cli draws)."""
+    gen = integrator_arrays()
     groups: dict[str, tuple[int, Size]] = {}
     dummies: dict[Size, int] = {}
     for array in (gen.main, gen.trim):

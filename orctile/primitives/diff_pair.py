@@ -14,22 +14,11 @@ from dataclasses import dataclass
 import klayout.db as kdb
 
 from orctile import spice
-from orctile.devices.draw import label_box, new_layout
-from orctile.devices.mos_row import MosRow
+from orctile.devices.draw import new_layout
+from orctile.devices.mos_row import MosRow, label_pins
 from orctile.primitives.placement import check_centroids, common_centroid
 
 PORTS = ["D1", "D2", "G1", "G2", "S", "B"]
-
-
-def label_pins(cell: kdb.Cell, row: MosRow, pins: dict, ports: list[str]) -> None:
-    """Label each port on its Metal2 strap (at the strap's left end), the bulk on its ring or tie (Metal1)."""
-    for port in ports:
-        if port == row.bulk:
-            box = pins[port + "@body"]
-            label_box(cell, "Metal2" if box == pins.get(port) else "Metal1", port, box)
-        else:
-            x1, y1, x2, y2 = pins[port]
-            label_box(cell, "Metal2", port, (x1, y1, round(x1 + 2 * (y2 - y1), 4), y2))
 
 
 @dataclass

@@ -12,8 +12,7 @@ import klayout.db as kdb
 
 from orctile import spice
 from orctile.devices.draw import new_layout
-from orctile.devices.mos_row import MosRow
-from orctile.primitives.diff_pair import label_pins
+from orctile.devices.mos_row import MosRow, label_pins
 
 PORTS = ["D", "G", "S", "B"]
 
