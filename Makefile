@@ -9,7 +9,7 @@ PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup layouts netlists reports test pytest signoff-primitives table pending clean pictures layout-check \
-        tables signoff-integrator mc plots clock-plot
+        tables signoff-integrator mc plots clock-plot opamp-nominal
 
 all: setup layouts netlists reports layout-check signoff-primitives signoff-integrator table pending
 
@@ -62,9 +62,19 @@ MC ?= 300
 mc: layouts netlists
 	signoff sim signoff/integrator.toml opamp_ac loop --samples $(MC) --out build/signoff/mc
 
-# docs/opamp.md and the op-amp's Bode plots (docs/pictures/opamp_*.png) from the last integrator signoff run
-plots: signoff-integrator
-	$(PY) -m orctile.views.opamp_report --signoff build/signoff/integrator --plots docs/pictures
+# the op-amp's benches at each corner on the extracted cells, no mismatch (docs/opamp.md's extracted column); the stamp
+# names the commit the run saw
+opamp-nominal: layouts netlists
+	@mkdir -p build/signoff
+	@echo "signoff sim signoff/integrator.toml opamp_ac loop --samples 0 at commit $$(git rev-parse --short HEAD)$$(test \
+	-z "$$(git status --porcelain)" || echo ' (the tree had uncommitted changes)')" > build/signoff/opamp-nominal.stamp
+	signoff sim signoff/integrator.toml opamp_ac loop --samples 0 --out build/signoff/opamp-nominal
+
+# docs/opamp.md and the op-amp's Bode plots (docs/pictures/opamp_*.png) from the last integrator signoff run and the
+# extracted nominal run
+plots: signoff-integrator opamp-nominal
+	$(PY) -m orctile.views.opamp_report --signoff build/signoff/integrator --nominal build/signoff/opamp-nominal \
+	  --plots docs/pictures
 
 # the clock bench at tt on the extracted clockgen: its waveforms (docs/pictures/clock_tt.png, for docs/clockgen.md) and
 # the excerpt of the same run that tests/test_clock.py cross-checks (tests/cases/clock/clock_tt.txt); the caption

@@ -258,3 +258,32 @@ def test_loop_deck_without_its_network_markers_raises():
 def test_signoff_report_without_a_run_raises(tmp_path):
     with pytest.raises(opamp.DesignError, match="missing"):
         opamp_report.read_signoff(tmp_path / "integrator", ["tt"])
+
+
+def _nominal_run(folder, names=("tt",), drop=None):
+    """A fake `signoff sim --samples 0` folder: a stamp, then run.log and post.log of each bench at each corner."""
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    (folder.parent / opamp_report.NOMINAL_STAMP).write_text("signoff sim ... at commit abc1234\n")
+    for bench, figs in opamp_report.NOMINAL_FIGURES.items():
+        for n in names:
+            run = folder / "spec" / bench / n
+            run.mkdir(parents=True)
+            (run / ("post.log" if bench == "loop" else "run.log")).write_text(
+                "".join(f"{f} = {i + 1.5}\n" for i, f in enumerate(figs) if f != drop))
+
+
+def test_nominal_run_is_read_per_corner(tmp_path):
+    _nominal_run(tmp_path / "opamp-nominal", ("tt", "slow_hot"))
+    data, stamp = opamp_report.read_nominal(tmp_path / "opamp-nominal", ["tt", "slow_hot"])
+    assert data["slow_hot"]["pm_hold_5p_deg"] == 4.5 and data["tt"]["dc_gain_db"] == 1.5
+    assert stamp == "signoff sim ... at commit abc1234"
+
+
+@pytest.mark.parametrize("case", ["no stamp", "no corner", "no figure"])
+def test_nominal_run_missing_a_part_raises(tmp_path, case):
+    folder = tmp_path / "opamp-nominal"
+    _nominal_run(folder, drop="ugf_mhz" if case == "no figure" else None)
+    if case == "no stamp":
+        (tmp_path / opamp_report.NOMINAL_STAMP).unlink()
+    with pytest.raises(opamp.DesignError, match="missing|no run|no figure"):
+        opamp_report.read_nominal(folder, ["tt", "slow_hot"] if case == "no corner" else ["tt"])

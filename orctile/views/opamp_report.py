@@ -350,6 +350,37 @@ def read_signoff(folder: Path, names: list[str]) -> tuple[dict, str, list[str]]:
     return data, stamp_path.read_text().strip() + f"; verdict {report_json['verdict']}", items
 
 
+NOMINAL_STAMP = "opamp-nominal.stamp"  # written by `make opamp-nominal` beside its run's folder: command and commit
+NOMINAL_FIGURES = {"opamp_ac": ("dc_gain_db", "gain_lo_db", "gain_hi_db", "vout_lo_v", "vout_hi_v", "gbw_mhz",
+                                "idd_ua"),
+                   "loop": ("pm_int_0p_deg", "pm_int_5p_deg", "pm_hold_0p_deg", "pm_hold_5p_deg", "ugf_mhz",
+                            "vout_op_dev_mv")}
+
+
+def read_nominal(folder: Path, names: list[str]) -> tuple[dict[str, dict[str, float]], str]:
+    """Per corner the opamp_ac and loop figures of a `signoff sim ... --samples 0` run on the extracted cells (no
+    mismatch), from run.log and post.log under spec/<bench>/<corner>/, and the run's stamp. A missing stamp, folder,
+    log or figure raises DesignError."""
+    stamp_path = folder.parent / NOMINAL_STAMP
+    if not stamp_path.is_file():
+        raise DesignError(f"{stamp_path} is missing: run `make opamp-nominal` first")
+    data: dict[str, dict[str, float]] = {n: {} for n in names}
+    for bench, figs in NOMINAL_FIGURES.items():
+        for n in names:
+            run = folder / "spec" / bench / n
+            logs = [run / f for f in ("run.log", "post.log") if (run / f).is_file()]
+            if not logs:
+                raise DesignError(f"no run of {bench} at {n} under {folder / 'spec' / bench}")
+            if stamp_path.stat().st_mtime > max(f.stat().st_mtime for f in logs):
+                raise DesignError(f"{stamp_path} is newer than {run}'s logs: the run it names did not finish")
+            got = figures_of("".join(f.read_text() for f in logs))
+            for fig in figs:
+                if fig not in got:
+                    raise DesignError(f"{run}: no figure {fig}")
+                data[n][fig] = got[fig]
+    return data, stamp_path.read_text().strip()
+
+
 LAYOUT_NETS = ("d2", "d1", "INP", "INN", "OUT", "cz", "tail")  # nets of the extracted op-amp in the layout table
 FAULT_FIGURES = ("pm_int_0p_deg", "pm_int_5p_deg", "pm_hold_0p_deg", "pm_hold_5p_deg")
 
@@ -443,7 +474,7 @@ def signoff_section(folder: Path, names: list[str]) -> list[str]:
 
 
 def report(design: Design, table: dict, corner_list: list[gmid.Corner], sims: dict[str, Simulated],
-           signoff: Path | None = None) -> str:
+           signoff: Path | None = None, nominal: Path | None = None) -> str:
     stamp = git_stamp()
     names = [c.name for c in corner_list]
     preds = {c.name: predict(design, table, c) for c in corner_list}
@@ -492,7 +523,8 @@ def report(design: Design, table: dict, corner_list: list[gmid.Corner], sims: di
             cells += [f"{pt['gm_id']:.1f} / {gm_id_sim:.1f}",
                       f"{preds[n].vds[d.name] - pt['vdsat_v']:.2f} / {abs(op['vds']) - op['vdss']:.2f}"]
         L.append(f"| {d.name} | " + " | ".join(cells) + " |")
-    L += ["", "## Figures: predicted / simulated", "",
+    ext, ext_stamp = read_nominal(nominal, names) if nominal else (None, "")
+    L += ["", "## Figures: predicted / simulated" + (" / extracted" if ext else ""), "",
           "Predictions: DC gain gm1/(gds2 + gds4) x gm6/(gds6 + gds7); GBW gm1/(2 pi Cc); the loop T = beta A(f) "
           "with the second pole, the Rz zero and pole and the mirror's pole and zero (orctile.design.opamp), beta and "
           "the network's load from the unit counts of docs/sizing.md with C_P 200 fF plus the pair's gate over "
@@ -500,34 +532,43 @@ def report(design: Design, table: dict, corner_list: list[gmid.Corner], sims: di
           "loop), and the settling run: the loop bench's integrating network with a 0.75 V step on V2 (0.5 V at the "
           "output), against a copy around an ideal op-amp, the error's static part left out; the worse of the two "
           "step directions at each load (tests/test_opamp_loop.py: with a one-pole amplifier in place of the op-amp "
-          "it reads ln(2000)/(2 pi f_c) of the loop bench's crossover within 5 %).", "",
+          "it reads ln(2000)/(2 pi f_c) of the loop bench's crossover within 5 %)."
+          + (f" Extracted: the same opamp_ac and loop benches at each corner on the extracted opamp_miller, tgate "
+             f"and cap_array (Magic, through signoff), no mismatch, from `{ext_stamp}` (figures from each run's "
+             f"run.log and post.log under {nominal.relative_to(ROOT) if nominal.is_relative_to(ROOT) else nominal}"
+             "/spec/); the settling run has no extracted counterpart (-)." if ext else ""), "",
           "| figure | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
 
-    def row(label: str, pred, sim, fmt: str = ".1f") -> None:
+    def row(label: str, pred, sim, fmt: str = ".1f", fig: str | None = None) -> None:
+        """pred / sim, then / the extracted figure `fig` where a nominal run is given ("-" where it has none)."""
         L.append(f"| {label} | " + " | ".join(
-            (f"{_f(pred(n), fmt)} / " if pred else "") + _f(sim(n), fmt) for n in names) + " |")
+            (f"{_f(pred(n), fmt)} / " if pred else "") + _f(sim(n), fmt)
+            + ((" / " + (_f(ext[n][fig], fmt) if fig else "-")) if ext else "") for n in names) + " |")
 
-    row("DC gain mid-rail, dB", lambda n: preds[n].dc_gain_db, lambda n: sims[n].ac["dc_gain_db"])
-    row("gain at VREF - 1.25 V, dB (simulated)", None, lambda n: sims[n].ac["gain_lo_db"])
-    row("gain at VREF + 1.25 V, dB (simulated)", None, lambda n: sims[n].ac["gain_hi_db"])
+    row("DC gain mid-rail, dB", lambda n: preds[n].dc_gain_db, lambda n: sims[n].ac["dc_gain_db"], fig="dc_gain_db")
+    row("gain at VREF - 1.25 V, dB (simulated)", None, lambda n: sims[n].ac["gain_lo_db"], fig="gain_lo_db")
+    row("gain at VREF + 1.25 V, dB (simulated)", None, lambda n: sims[n].ac["gain_hi_db"], fig="gain_hi_db")
     L.append("| output levels at the swing ends, V (simulated) | " + " | ".join(
-        f"{sims[n].ac['vout_lo_v']:.3f}, {sims[n].ac['vout_hi_v']:.3f}" for n in names) + " |")
-    row("GBW, MHz", lambda n: preds[n].gbw_hz / 1e6, lambda n: sims[n].ac["gbw_mhz"], ".2f")
+        f"{sims[n].ac['vout_lo_v']:.3f}, {sims[n].ac['vout_hi_v']:.3f}"
+        + (f" / {ext[n]['vout_lo_v']:.3f}, {ext[n]['vout_hi_v']:.3f}" if ext else "") for n in names) + " |")
+    row("GBW, MHz", lambda n: preds[n].gbw_hz / 1e6, lambda n: sims[n].ac["gbw_mhz"], ".2f", fig="gbw_mhz")
     for phase in ("int", "hold"):
         for load in LOADS_PF:
             c = case_name(phase, load)
             row(f"phase margin, {PHASE_WORDS[phase]}, {load:g} pF, deg", lambda n, c=c: preds[n].pm_deg[c],
-                lambda n, c=c: sims[n].loop[f"pm_{c}_deg"])
+                lambda n, c=c: sims[n].loop[f"pm_{c}_deg"], fig=f"pm_{c}_deg")
     row("loop crossover of pm_deg's case, MHz", lambda n: preds[n].fc_hz[min(
         ("int_0p", "int_5p"), key=lambda c: sims[n].loop[f"pm_{c}_deg"])] / 1e6, lambda n: sims[n].loop["ugf_mhz"],
-        ".2f")
+        ".2f", fig="ugf_mhz")
     for load in LOADS_PF:
         row(f"settling to 0.05 %, integrating network, {load:g} pF, us",
             lambda n, load=load: preds[n].settle_us[case_name("int", load)],
             lambda n, load=load: max(v for k, v in sims[n].settle.items() if k.startswith(f"settle_{load:g}p_")),
             ".3f")
-    row("supply current with IBIAS, uA", lambda n: design.idd_ua, lambda n: sims[n].ac["idd_ua"], ".1f")
-    row("loop vout_op - VREF, mV (simulated)", None, lambda n: sims[n].loop["vout_op_dev_mv"], ".2f")
+    row("supply current with IBIAS, uA", lambda n: design.idd_ua, lambda n: sims[n].ac["idd_ua"], ".1f",
+        fig="idd_ua")
+    row("loop vout_op - VREF, mV (simulated)", None, lambda n: sims[n].loop["vout_op_dev_mv"], ".2f",
+        fig="vout_op_dev_mv")
     tt = sims.get("tt")
     if tt and tt.open_pm:
         L += ["", "## Cross-check of the loop probe (tt)", "",
@@ -592,6 +633,8 @@ def plot(out_dir: Path, caption: str, workdir: Path = WORKDIR) -> list[Path]:
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog=COMMAND)
     p.add_argument("--signoff", type=Path, help="a signoff run's folder (build/signoff/integrator) to report")
+    p.add_argument("--nominal", type=Path, help="a `signoff sim ... --samples 0` run's folder "
+                   "(build/signoff/opamp-nominal): the extracted figures at each corner")
     p.add_argument("--plots", type=Path, help="folder for the Bode plots (docs/pictures)")
     p.add_argument("--out", type=Path, default=REPORT)
     args = p.parse_args(argv)
@@ -600,7 +643,8 @@ def main(argv: list[str] | None = None) -> int:
         corner_list = gmid.corners()
         design = size(table, corner_list)
         sims = simulate(design, corner_list)
-        text = report(design, table, corner_list, sims, args.signoff.resolve() if args.signoff else None)
+        text = report(design, table, corner_list, sims, args.signoff.resolve() if args.signoff else None,
+                      args.nominal.resolve() if args.nominal else None)
         if args.plots:
             caption = f"made by `{' '.join([COMMAND, *(sys.argv[1:] if argv is None else argv)])}` at {git_stamp()}"
             paths = plot(args.plots, caption)
