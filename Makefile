@@ -9,7 +9,7 @@ PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup layouts netlists reports test pytest signoff-primitives table pending clean pictures layout-check \
-        tables signoff-integrator mc plots clock-plot opamp-nominal
+        tables signoff-integrator mc plots clock-plot opamp-nominal crossings
 
 all: setup layouts netlists reports layout-check signoff-primitives signoff-integrator table pending
 
@@ -87,6 +87,29 @@ clock-plot: layouts netlists
 	signoff sim $(CLOCK_CONFIG) clock --corner tt --out $(CLOCK_RUN)
 	$(PY) -m orctile.measure.clock $(CLOCK_RUN)/spec/clock/tt --plot docs/pictures/clock_tt.png \
 	  --fixture tests/cases/clock/clock_tt.txt --caption "$(CLOCK_CAPTION)"
+
+# the benches once at each crossing of the specification's ranges beyond the integrator's three corners, on the extracted
+# cells, outside CI, then docs/crossings.md. CROSSING runs one: $(1) its folder, $(2) its corner and
+# conditions; its folder keeps what signoff sim printed (sim.txt) and the command, commit and tree (stamp.txt). Exit 1
+# (a row missed, or a run failed) still leaves the runs: the table marks a miss and fails on a failed run.
+CROSSINGS_CONFIG ?= signoff/crossings.toml
+CROSSINGS_BENCHES ?= opamp_ac loop clock
+CROSSINGS_RUNS := build/crossings
+CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSING = cmd="signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) $(2) --samples 0 --out $(CROSSINGS_RUNS)/$(1)"; \
+  commit=$$(git rev-parse --short HEAD); \
+  tree=$$(test -z "$$(git status --porcelain)" && echo clean || echo 'uncommitted changes'); \
+  echo "$$cmd"; $$cmd > $(CROSSINGS_RUNS)/$(1).txt 2>&1; rc=$$?; cat $(CROSSINGS_RUNS)/$(1).txt; \
+  test $$rc -le 1 && mv $(CROSSINGS_RUNS)/$(1).txt $(CROSSINGS_RUNS)/$(1)/sim.txt && \
+  printf 'command: %s\ncommit: %s\ntree: %s\n' "$$cmd" "$$commit" "$$tree" > $(CROSSINGS_RUNS)/$(1)/stamp.txt
+crossings: layouts netlists
+	@mkdir -p $(CROSSINGS_RUNS)
+	@$(call CROSSING,ss_cold,--corner slow_hot --at temp=-40 --at vdd=3.0)
+	@$(call CROSSING,ff_hot_low,--corner fast_cold --at temp=125 --at vdd=3.0)
+	@$(call CROSSING,ss_bcs,--corner ss_bcs)
+	@$(call CROSSING,ff_wcs,--corner ff_wcs)
+	$(PY) -m orctile.views.crossings $(addprefix $(CROSSINGS_RUNS)/,$(CROSSINGS)) --config $(CROSSINGS_CONFIG) \
+	  --out docs/crossings.md
 
 table:
 	@echo "== specification table of the primitives (signoff run signoff/primitives.toml)"
