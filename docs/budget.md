@@ -1,28 +1,45 @@
 # Budget
 
-Wall times on this project's 8-core machine, from a fresh clone at commit 1b64f6b (architecture section 10 targets).
-Each figure is one run; the set-up (virtual environment and pip install) is counted only in the .ci/run line.
+## Targets (architecture section 10)
 
-| what | command | cores | wall time | target |
-|---|---|---|---|---|
-| CI from a fresh clone, with set-up | `HOME=$(mktemp -d) bash .ci/run` | 8 | 30.3 s | whole CI < 45 min on 8 cores |
-| tests | `make test` (pytest, 115 tests, then `signoff run signoff/primitives.toml`) | 8 | 7.8 s | pytest < 5 min |
-| tests on two cores | `taskset -c 0,1 make test` | 2 | 12.2 s | signoff primitives < 10 min on 2 cores; whole CI < 100 min on 2 |
-| main job | `make` | 8 | 7.8 s | |
-| layouts | `taskset -c 0,1 make layouts` (4 cells) | 2 | 0.33 s | < 60 s |
+A later machine may have only 2 cores, and CI must end within 60 minutes there too, so the whole CI is held to
+100 core-minutes: about 50 minutes of wall time on 2 cores (design review IR9). Every fault's re-run counts. Each
+landing is measured twice, on this project's 8-core machine and on 2 cores (`taskset -c 0,1`), and the lines below
+name the run that made each figure. Core-minutes are user + sys time of the command and its children (bash `time`).
 
-| routing ota_stage1 (placement and route) | `OtaStage1().cell(...)` at commit c6cac8c | 1 | 0.40 s | layouts < 60 s |
-| router, synthetic 30 nets over 300 x 300 um | `python benches/route/synthetic.py` at commit c6cac8c | 1 | 2.2 s (2.2 s under `taskset -c 0,1`) | |
-| integrator spec (op-amp on its schematic, 90 opamp_ac and 90 loop runs) | `signoff run signoff/integrator.toml` at commit 4ae193b, in a copy of the tree whose signoff/pending held only rows under which something failed | 8 | 31 to 40 s wall, 3.6 core-min | 60 core-min for the whole spec |
-| the same on two cores | `taskset -c 0,1 signoff run signoff/integrator.toml` | 2 | 2 min 5 s wall, 3.8 core-min | |
-| op-amp rows, 300 samples a corner | `make mc MC=300` at commit 4ae193b | 8 | 5 min 22 s wall, 36.7 core-min | |
+| what | target |
+|---|---|
+| whole CI (`.ci/run`: set-up, `make test`) | at most 100 core-min; about 50 min wall on 2 cores |
+| integrator spec and faults together (3 + 30 lf, 3 C_S fault lf, 3 sine, 1 fit, 90 opamp_ac, 90 loop, 90 Miller fault loop, 3 supply, clock, the layout faults) | at most 90 core-min, with psrr and noise fitted into what is left |
+| layout generation of every cell | under 60 s |
+| pytest | under 5 min |
+| lf bench on the extracted netlist | at most 60 s a run (one corner or sample, both loads and the trim steps) |
+| sine bench on the extracted netlist | at most 7 min a corner (both loads) |
+| fit bench on the extracted netlist | at most 10 min (one load, 5 pF) |
 
-| CI tests on two cores | `taskset -c 0,1 make test` in the clean clone of commit acd5f35 (449 tests, layout check, primitives and integrator signoff) | 2 | 4 min 58 s wall | whole CI < 100 min on 2 |
-| CI from a clean clone, with set-up | `HOME=$(mktemp -d) bash .ci/run` at commit acd5f35 | 8 | 3 min 8 s wall | whole CI < 45 min on 8 |
+## Measurements
 
-| integrator spec with the extracted op-amp and the Miller fault (90 opamp_ac, 90 loop, 90 fault loop runs, clock at 3 corners) | `signoff run signoff/integrator.toml -v` at commit 2020068 | 8 | 5 min 28 s wall, 17.6 core-min (user + sys) | spec 60 core-min, faults 20 core-min |
+Each figure is one run. The set-up (virtual environment and pip install) is counted only in the .ci/run lines. The
+early lines recorded wall time only; their core-minutes were not measured.
 
-| CI tests on two cores, op-amp extracted and its fault | `taskset -c 0,1 make test` in the clean clone of commit 0bcd30f (454 tests, layout check, both signoff runs) | 2 | 14 min 0 s wall (18.4 min user) | whole CI < 100 min on 2 |
-| CI from a clean clone, with set-up | `HOME=$(mktemp -d) bash .ci/run` at commit 0bcd30f | 8 | 7 min 31 s wall | whole CI < 45 min on 8 |
+| what | command | cores | wall time | core-min | target |
+|---|---|---|---|---|---|
+| CI from a fresh clone, with set-up | `HOME=$(mktemp -d) bash .ci/run` at commit 1b64f6b | 8 | 30.3 s | not measured | whole CI 100 core-min |
+| tests | `make test` (pytest, 115 tests, then `signoff run signoff/primitives.toml`) at commit 1b64f6b | 8 | 7.8 s | not measured | pytest < 5 min |
+| tests on two cores | `taskset -c 0,1 make test` at commit 1b64f6b | 2 | 12.2 s | not measured | about 50 min wall on 2 cores |
+| main job | `make` at commit 1b64f6b | 8 | 7.8 s | not measured | |
+| layouts | `taskset -c 0,1 make layouts` (4 cells) at commit 1b64f6b | 2 | 0.33 s | not measured | < 60 s |
+| routing ota_stage1 (placement and route) | `OtaStage1().cell(...)` at commit c6cac8c | 1 | 0.40 s | | layouts < 60 s |
+| router, synthetic 30 nets over 300 x 300 um | `python benches/route/synthetic.py` at commit c6cac8c | 1 | 2.2 s (2.2 s under `taskset -c 0,1`) | | |
+| integrator spec (op-amp on its schematic, 90 opamp_ac and 90 loop runs) | `signoff run signoff/integrator.toml` at commit 4ae193b, in a copy of the tree whose signoff/pending held only rows under which something failed | 8 | 31 to 40 s | 3.6 | integrator spec and faults 90 core-min |
+| the same on two cores | `taskset -c 0,1 signoff run signoff/integrator.toml` at commit 4ae193b | 2 | 2 min 5 s | 3.8 | |
+| op-amp rows, 300 samples a corner (outside CI) | `make mc MC=300` at commit 4ae193b | 8 | 5 min 22 s | 36.7 | |
+| CI tests on two cores | `taskset -c 0,1 make test` in the clean clone of commit acd5f35 (449 tests, layout check, primitives and integrator signoff) | 2 | 4 min 58 s | not measured | about 50 min wall on 2 cores |
+| CI from a clean clone, with set-up | `HOME=$(mktemp -d) bash .ci/run` at commit acd5f35 | 8 | 3 min 8 s | not measured | whole CI 100 core-min |
+| integrator spec with the extracted op-amp and the Miller fault (90 opamp_ac, 90 loop, 90 fault loop runs, clock at 3 corners) | `signoff run signoff/integrator.toml -v` at commit 2020068 | 8 | 5 min 28 s | 17.6 | integrator spec and faults 90 core-min |
+| CI tests on two cores, op-amp extracted and its fault | `taskset -c 0,1 make test` in the clean clone of commit 0bcd30f (454 tests, layout check, both signoff runs) | 2 | 14 min 0 s | 18.4 (user only) | about 50 min wall on 2 cores |
+| CI from a clean clone, with set-up | `HOME=$(mktemp -d) bash .ci/run` at commit 0bcd30f | 8 | 7 min 31 s | not measured | whole CI 100 core-min |
+| integrator spec with the hold network switching C_F on both plates (same runs as at 2020068) | `make signoff-integrator` at commit 606ce19 (the tree changed under the fault's copy while it ran) | 8 | 5 min 32 s | 17.6 | integrator spec and faults 90 core-min |
 
-Not measured yet: the integrator's lf, sine, fit, supply, psrr and noise benches and the C_S, switch and spacing faults (their parts are not built; signoff/pending).
+Not measured yet: the integrator's lf, sine, fit, supply, psrr and noise benches and the C_S, switch and spacing
+faults (their parts are not built; signoff/pending).
