@@ -1,10 +1,11 @@
 # Orctile
 
 Orctile is a Python library of analog layout primitives for the IHP SG13G2 3.3 V CMOS kit (`ihp-sg13g2`): thick-oxide
-MOS devices, MIM capacitor units, taps, via arrays and primitives built from them (transmission gate; capacitor array,
-matched pairs, mirrors, guard rings and a router to follow). Each generator takes parameters and gives a
-`klayout.db` cell with labelled pins and a matching SPICE subcircuit. The library is proved on a parasitic-compensated
-switched-capacitor integrator and a trimmed PTAT/CTAT temperature-sensing front end, each held to a written
+MOS devices, MIM capacitor units, taps, via arrays, guard rings and primitives built from them (transmission gate,
+capacitor array, matched pairs, mirrors, logic gates), a maze router with via stacks, and blocks drawn from them (the
+op-amp's first stage, the two-stage Miller op-amp, the non-overlapping clock generator). Each generator takes
+parameters and gives a `klayout.db` cell with labelled pins and a matching SPICE subcircuit. The library is proved
+on a parasitic-compensated switched-capacitor integrator and a trimmed PTAT/CTAT temperature-sensing front end, each held to a written
 specification (signoff/*.limits.toml) over corners and mismatch, on extracted netlists.
 
 ## Set-up and use
@@ -21,16 +22,24 @@ list, signoff/pending, which CI prints.
 
 Other targets: `make layouts`, `make netlists`, `make reports` (docs/sizing.md), `make pictures` (docs/pictures),
 `make layout-check` (the project's own check of guard rings, dummy rings and common centroids against
-signoff/layout_rules.toml), `make signoff-primitives`, `make signoff-integrator`, `make tables` (gm/Id tables), `make plots` (docs/opamp.md),
-`make clock-plot`, `make mc MC=300` (the op-amp's rows with more samples), `make pending`.
+signoff/layout_rules.toml), `make signoff-primitives`, `make signoff-integrator`, `make tables` (gm/Id tables),
+`make mc MC=300` (the op-amp's rows with more samples), `make opamp-nominal` (the op-amp's benches on the extracted
+cells at each corner without mismatch), `make plots` (docs/opamp.md and its Bode plots from the last two),
+`make clock-plot` (docs/pictures/clock_tt.png), `make crossings` (the benches once at the crossings of the
+specification's ranges, outside CI: docs/crossings.md), `make pending`.
 
 ## Layout of the repository
 
-- `orctile/`: `tech.py` (layers and rule values read from the kit at run time), `devices/` (MOS, MIM unit, taps,
-  vias, rows of matched fingers), `primitives/` (tgate, cap_array, diff_pair, current_mirror, guard_ring,
-  placement), `checks/` (layout check), `design/` (sizing), `measure/` (hold, caparray bench), `views/`
-  (pictures), `route/` (router, via stacks), `blocks/` (ota_stage1, opamp_miller, clockgen), `cli.py` (`python -m orctile layouts|netlists|list`).
+- `orctile/`, in layers that import only downwards (architecture section 3): `tech.py` (layers and rule values read
+  from the kit at run time) and `spice.py` (subcircuits from templates); `devices/` (MOS, MIM unit, taps, vias, rows
+  of matched fingers, guard rings); `primitives/` (tgate, cap_array, diff_pair, current_mirror, logic gates,
+  placement) and `route/` (router, via stacks); `blocks/` (ota_stage1, opamp_miller, clockgen); `design/` (sizing,
+  gm/Id tables, the op-amp's sizing); `measure/` (readers of the benches' prints: caparray, clock, hold, loop) and
+  `checks/` (layout check); `views/` (pictures, the op-amp's report, the crossings table); `cli.py` (`python -m
+  orctile layouts|netlists|list`).
 - `cells/`: hand-written schematics of the blocks (their LVS references).
 - `netlists/`: generated subcircuits of the cells (first line names the generator).
 - `benches/`: ngspice decks run by signoff. `signoff/`: configurations, limits, the open list.
-- `tests/`: pytest. `docs/`: sizing report, review table, budget.
+- `tests/`: pytest; `tests/cases/` (committed fixtures), `tests/faults/` (the planted faults, patches applied to a
+  copy). `docs/`: sizing report, the op-amp's and the clock generator's reports, the crossings table, the review
+  table, the budget.
