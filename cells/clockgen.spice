@@ -5,7 +5,7 @@
 * splitter: two buffers to S, the complement driver (not S) and, one small inverter later, the phase driver.
 * phi-prime is split first; two more long-channel inverters (L 5.5 um) after its S make phi, so phi-prime's
 * switches open and close earlier. A transmission gate takes the phase on its NMOS and the complement on its PMOS.
-.subckt clockgen CLK PHI PHIB PHIP PHIPB PHIBAR PHIBARB VDD VSS
+.subckt clockgen CLK PHI PHIB PHIP PHIPB PHIBAR PHIBARB PHIBARP PHIBARPB VDD VSS
 * CLK inverter and the cross-coupled NORs
 XCLK CLK CLKB VDD VSS cg_inv1
 XNP CLKB PHIBAR NP VDD VSS cg_nor2
@@ -28,12 +28,20 @@ XSA2 SA1 SAS VDD VSS cg_inv2
 XSAXB SAS PHIB VDD VSS cg_inv3
 XSAM SAS SAM VDD VSS cg_inv1
 XSAX SAM PHI VDD VSS cg_inv3
-* phi-bar side: non-overlap delay and splitter
+* phi-bar side: non-overlap delay, phi-bar-prime's splitter
 XDB0 NB DB0 VDD VSS cg_dly
 XDB1 DB0 DB1 VDD VSS cg_dly
 XDB2 DB1 DB2 VDD VSS cg_dly
 XDB3 DB2 DB3 VDD VSS cg_dly
-XSB1 DB3 SB1 VDD VSS cg_inv1
+XSQ1 DB3 SQ1 VDD VSS cg_inv1
+XSQ2 SQ1 SQS VDD VSS cg_inv2
+XSQXB SQS PHIBARPB VDD VSS cg_inv3
+XSQM SQS SQM VDD VSS cg_inv1
+XSQX SQM PHIBARP VDD VSS cg_inv3
+* phi-bar-prime's lead, then phi-bar's splitter
+XDR0 SQS DR0 VDD VSS cg_dly_early
+XDR1 DR0 DR1 VDD VSS cg_dly_early
+XSB1 DR1 SB1 VDD VSS cg_inv1
 XSB2 SB1 SBS VDD VSS cg_inv2
 XSBXB SBS PHIBARB VDD VSS cg_inv3
 XSBM SBS SBM VDD VSS cg_inv1
