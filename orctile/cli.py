@@ -23,6 +23,7 @@ from orctile.primitives.guard_ring import GuardRingCell
 from orctile.primitives.logic import Inverter, Nand2, Nor2
 from orctile.blocks.clockgen import ClockGen
 from orctile.primitives.tgate import Tgate
+from orctile.primitives.trim_switch import TrimSwitch
 
 # The cells signed off by signoff/primitives.toml, with the parameters the integrator uses.
 CELLS = {
@@ -30,6 +31,8 @@ CELLS = {
     "pmos_hv": lambda: Mos("pmos", 8.0, 0.40, 4, "pmos_hv"),  # 4 x 2 um
     "cmim_unit": lambda: MimUnit.for_ff(100.0),  # the integrator's unit C_u (architecture section 5.2)
     "tgate": lambda: Tgate(10.0, 20.0, 0.45, 0.40, 2.5, "tgate"),  # the integrator's switch; docs/primitives.md
+    # a trim bit's static SPDT switch (architecture section 5.3): the kit's smallest NMOS 0.3/0.45 and PMOS 0.3/0.40 um
+    "trim_switch": lambda: TrimSwitch(name="trim_switch"),
     # the integrator's capacitors: unit array (C_S whole units, C_F, C_I, C_C) and trim sub-array of C_u/8
     "cap_array": sizing.integrator_arrays,
     # the op-amp's PMOS input pair (docs/opamp.md): 30/1 um a side in three units of two 5 um fingers, common centroid

@@ -1,0 +1,270 @@
+"""The integrator's calibration routine: the trim code from two measured gains, in one ngspice `.control` block
+(architecture sections 5.3 and 6; design review DR12, IR3).
+
+The gain is affine in the code (each step adds C_u/8 to C_S, 1.25 % of the nominal gain; docs/sizing.md), so the
+search needs no loop: the gains at the nominal code 4 and at code 0 give the step's weight, the code is
+round(4 + (2.5 - g4) / step), clamped to 0..7, and one more run at that code confirms it. A code that needed
+clamping is an end code: the routine says so (at_end = 1) and still reads the gain there (DR12).
+
+The deck (`deck`) holds the integrator, its sources and the VOUT load, and three transients, each from .ic at VREF
+(IR3). A transient is a row of levels of LEVEL_PERIODS clock periods; in level i, VIN steps to VREF + its offset at
+the start of phi-bar (0.2 us after CLK falls) and the trim code changes 1.2 us later, inside phi, while C_S's top
+plate and the trim plates are all at VREF (phi-prime), so no charge is thrown onto the summing node:
+    1. VOUT load 5 pF, code 4: VIN at VREF (the offset level), VREF + 0.25 V; then code 0 at VREF - 0.25 V;
+    2. VOUT load 5 pF, the picked code: VREF + 0.25 V (the confirmation);
+    3. VOUT load 0 pF, the picked code: VIN at VREF (this load's offset level), VREF - 0.25 V.
+Each gain is a step level against its load's offset level, divided by 0.25 V. The code is picked once, at 5 pF (the
+slower settling), and read at both loads with it (architecture section 6). VOUT is sampled 20 ns before each CLK
+rise (the end of phi-bar), at instants from the bench's own CLK source. A level's value is the geometric
+extrapolation of its samples at periods FIRST_SAMPLE.. after the step's first transfer (y0..y3, d1 = y1 - y0,
+d3 = y3 - y2, a = sqrt(d3 / d1), level = y3 + d3 a / (1 - a)), exact for a first-order response; an offset level,
+whose own decay may be too small to read, takes the ratio of the next level of its transient.
+
+The control block prints, as `name = number` lines: every sample (lf_t{T}_l{L}_y{N}), transient 1's levels and
+ratios, the gains g4 and g0, the step's weight lf_step, the unrounded code lf_code_exact, lf_code, lf_at_end and
+lf_vref. orctile.measure.lf reads them (`read`), recomputes the levels and the code from the samples and fails where
+the two disagree.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from orctile.design import sizing
+from orctile.tech import KIT
+
+STEP_V = 0.25  # input steps VREF +-0.25 V (architecture section 6, lf bench)
+PERIOD_US = 2.0  # 500 kHz clock
+# Periods a level: design review IR3 asks about 8; at tt 8 periods (samples 5 to 8) cost 65 s a run and 6 periods
+# (samples 3 to 6) 49 s against the 60 s cap, with gains within 0.15 % and f3db within 1 % of each other
+LEVEL_PERIODS = 6
+FIRST_SAMPLE = 3  # the level's samples are the ends of phi-bar of periods 3 to 6 after the step's first transfer
+SAMPLES = 4
+SAMPLE_BEFORE_RISE_NS = 20.0  # the sampling instant: this long before the CLK edge that ends phi-bar
+VIN_AFTER_FALL_US = 0.2  # VIN changes inside phi-bar, while its switch is open
+CODE_AFTER_FALL_US = 1.2  # the code changes inside phi (CLK high from 1 us after its fall)
+TMAX_NS = 10.0  # largest time step
+RELTOL = 2e-4  # the default 1e-3 moved a settled level by 3.7 mV at tt; 1e-4 and 3e-4 agreed within 0.4 mV
+NOMINAL_CODE = sizing.TRIM_NOMINAL
+SECOND_CODE = 0  # the step's weight from code 4 to code 0: four steps apart
+CODES = sizing.TRIM_CODES
+TARGET_GAIN = sizing.LF_GAIN
+# (VOUT load in pF, levels as (code, VIN - VREF)); "code" is the picked code. Each load has an offset level (VIN at
+# VREF) against which its gains are read: the offset depends on the load (at tt 36 mV at 5 pF, 69 mV at 0 pF) and not
+# on the code (with VIN at VREF the trim plates carry no charge, and the static trim switches throw none).
+TRANSIENTS = {1: (5.0, ((NOMINAL_CODE, 0.0), (NOMINAL_CODE, STEP_V), (SECOND_CODE, -STEP_V))),
+              2: (5.0, (("code", STEP_V),)),
+              3: (0.0, (("code", 0.0), ("code", -STEP_V)))}
+MAX_LEVELS = max(len(levels) for _, levels in TRANSIENTS.values())
+NGSPICE_TIMEOUT_S = 600  # a run is capped far above its budget (docs/budget.md); a time-out is a failure
+
+PRINT_RE = re.compile(r"^(lf_\w+) = (\S+)\s*$")
+
+
+class TrimError(RuntimeError):
+    """The routine's deck failed, or what it printed is missing, garbled or out of its range."""
+
+
+def level_us(level: int) -> float:
+    """Start of a level: a CLK fall (phi-bar's start), counted from the transient's start."""
+    return level * LEVEL_PERIODS * PERIOD_US
+
+
+def sample_times_us(level: int, sample_after_fall_ns: float | None = None) -> list[float]:
+    """The instants of a level's four samples: the ends of phi-bar of periods FIRST_SAMPLE to FIRST_SAMPLE + 3 after
+    the step's first transfer. CLK falls at 0, 2, 4 ... us and rises 1 us later; `sample_after_fall_ns` moves the instant (default:
+    20 ns before the rise)."""
+    after = PERIOD_US / 2 * 1e3 - SAMPLE_BEFORE_RISE_NS if sample_after_fall_ns is None else sample_after_fall_ns
+    # VIN steps in the phi-bar of period 0 of the level, is sampled in its phi and reaches VOUT in period 1's phi-bar
+    return [level_us(level) + PERIOD_US * (FIRST_SAMPLE + n) + after * 1e-3 for n in range(SAMPLES)]
+
+
+def tstop_us(levels: int) -> float:
+    """Past the last sample of the last level."""
+    return level_us(levels - 1) + PERIOD_US * (LEVEL_PERIODS + 0.5)
+
+
+def _pwl(points: list[tuple[float, str]]) -> str:
+    return "PWL(" + " ".join(f"{t:.4g}u {{{v}}}" for t, v in points) + ")"
+
+
+def _steps(first: str, names: list[str], after_us: float) -> str:
+    """A PWL source that holds `first` from 0 and takes names[i] over 10 ns from after_us past the start of level i."""
+    points = [(0.0, first)]
+    for i in range(1, len(names)):
+        t = level_us(i) + after_us
+        points += [(t, names[i - 1]), (t + 0.01, names[i])]
+    return _pwl(points)
+
+
+def bench_lines() -> list[str]:
+    """The integrator, its sources and its load; parameters v0..v3 (VIN's offset from VREF in each level), c0..c3
+    (the code in each level) and cl_pf (VOUT load)."""
+    n = MAX_LEVELS
+    params = " ".join([f"v{i}=0" for i in range(n)] + [f"c{i}={NOMINAL_CODE}" for i in range(n)] + ["cl_pf=5"])
+    vin = _steps("vdd/2+v0", [f"vdd/2+v{i}" for i in range(n)], VIN_AFTER_FALL_US)
+    bits = []
+    for b in (2, 1, 0):
+        # bit b of code c: floor(c / 2^b) - 2 floor(c / 2^(b+1)), driven to VDD or 0
+        expr = [f"vdd*(floor(c{i}/{2**b})-2*floor(c{i}/{2**(b + 1)}))" for i in range(n)]
+        bits.append(f"Vtrim{b} trim{b} 0 " + _steps(expr[0], expr, CODE_AFTER_FALL_US))
+    return [
+        f".param {params}",
+        "Vdd vdd 0 {vdd}",
+        "Vss vss 0 0",
+        "* the bias current into the block (architecture section 5), from its own source",
+        "Ibias vdd ibias 10u",
+        "Vref vref 0 {vdd/2}",
+        f"* CLK: low (phi-bar) from 0, rises at 1 us, falls at 2 us; the sampling instants are taken from it",
+        f"Vclk clk 0 PULSE(0 {{vdd}} {PERIOD_US / 2:g}u 2n 2n {PERIOD_US / 2 * 1e3 - 2:g}n {PERIOD_US:g}u)",
+        f"Vin vin 0 {vin}",
+        *bits,
+        "Xdut vdd vss vref ibias clk vin vout trim2 trim1 trim0 sc_integrator",
+        "Cload vout 0 {cl_pf*1p}",
+        "* the state CLK = 0 (phi-bar on) as the start of the cross-coupled NORs' operating point, as the clock bench",
+        ".nodeset v(xdut.phi)=0 v(xdut.phib)={vdd} v(xdut.phip)=0 v(xdut.phipb)={vdd} v(xdut.phibar)={vdd} "
+        "v(xdut.phibarb)=0 v(xdut.phibarp)={vdd} v(xdut.phibarpb)=0",
+        "* transients start with the integrator's plates and inputs at VREF (design review IR3)",
+        ".ic v(vout)={vdd/2} v(xdut.sum)={vdd/2} v(xdut.inp)={vdd/2}",
+        "* Gear integration at a relative tolerance under ngspice's 1e-3 (RELTOL), which moved a settled level by mV",
+        f".option method=gear reltol={RELTOL:g}",
+    ]
+
+
+def _level_block(t: int, level: int, sample_after_fall_ns: float | None) -> list[str]:
+    lines = [f"* transient {t}, level {level}: four samples", "let y = vector(4)"]
+    for n, ts in enumerate(sample_times_us(level, sample_after_fall_ns)):
+        lines += [f"meas tran s{n} find v(vout) at={ts:.6g}u", f"let y[{n}] = s{n}",
+                  f"let lf_t{t}_l{level}_y{n} = s{n}", f"print lf_t{t}_l{level}_y{n}"]
+    return lines
+
+
+def _extrapolate(name: str, a_from: str | None = None) -> list[str]:
+    """Control lines: the level `name` from the samples in y, with its own ratio or with the vector a_from."""
+    lines = ["let d1 = y[1] - y[0]", "let d3 = y[3] - y[2]"]
+    if a_from is None:
+        lines += [f"let {name}_r = d3 / d1", f"print {name}_r",
+                  "* a first-order decay has 0 < d3/d1 < 1; outside it the level is the last sample",
+                  f"let {name}_a = 0", f"if {name}_r > 0", f"  if {name}_r < 1", f"    let {name}_a = sqrt({name}_r)",
+                  "  end", "end"]
+    else:
+        lines.append(f"let {name}_a = {a_from}")
+    return lines + [f"let {name} = y[3] + d3 * {name}_a / (1 - {name}_a)", f"print {name}"]
+
+
+def _transient(t: int, sample_after_fall_ns: float | None) -> list[str]:
+    load, levels = TRANSIENTS[t]
+    lines = [f"* transient {t}: VOUT load {load:g} pF, {len(levels)} level(s)", f"alterparam cl_pf = {load:g}"]
+    for i in range(MAX_LEVELS):
+        code, v = levels[min(i, len(levels) - 1)]
+        lines.append(f"alterparam c{i} = $lf_code_var" if code == "code" else f"alterparam c{i} = {code}")
+        lines.append(f"alterparam v{i} = {v:g}")
+    return lines + ["reset", f"tran 2n {tstop_us(len(levels)):g}u 0 {TMAX_NS:g}n"]
+
+
+def control_lines(sample_after_fall_ns: float | None = None) -> list[str]:
+    """The routine: transient 1, the code, transients 2 and 3 (the arithmetic in the control language)."""
+    s = sample_after_fall_ns
+    t1 = [*_transient(1, s),
+          # the + level first: its ratio extrapolates the offset level, whose own decay may be too small to read
+          *_level_block(1, 1, s), *_extrapolate("lf_t1_lev1"),
+          *_level_block(1, 0, s), *_extrapolate("lf_t1_lev0", "lf_t1_lev1_a"),
+          *_level_block(1, 2, s), *_extrapolate("lf_t1_lev2"),
+          f"let lf_g4 = (lf_t1_lev1 - lf_t1_lev0) / {STEP_V:g}",
+          f"let lf_g0 = (lf_t1_lev0 - lf_t1_lev2) / {STEP_V:g}",
+          f"let lf_step = (lf_g4 - lf_g0) / {NOMINAL_CODE - SECOND_CODE}",
+          f"let lf_code_exact = {NOMINAL_CODE}",
+          "if lf_step > 0", f"  let lf_code_exact = {NOMINAL_CODE} + ({TARGET_GAIN:g} - lf_g4) / lf_step", "end",
+          "let lf_code = floor(lf_code_exact + 0.5)",
+          "let lf_at_end = 0",
+          f"if lf_code < {min(CODES)}", f"  let lf_code = {min(CODES)}", "  let lf_at_end = 1", "end",
+          f"if lf_code > {max(CODES)}", f"  let lf_code = {max(CODES)}", "  let lf_at_end = 1", "end",
+          "print lf_g4 lf_g0 lf_step lf_code_exact lf_code lf_at_end",
+          "let lf_vref = v(vref)[0]", "print lf_vref",
+          "* a variable, not a vector: vectors stay with transient 1's plot",
+          'set lf_code_var = "$&lf_code"']
+    t2 = [*_transient(2, s), *_level_block(2, 0, s)]
+    t3 = [*_transient(3, s), *_level_block(3, 0, s), *_level_block(3, 1, s)]
+    return [".control", "set num_threads=1", "set numdgt=10", *t1, *t2, *t3, "echo lf_done = 1", ".endc"]
+
+
+def deck(header: Path, netlist: Path, sample_after_fall_ns: float | None = None,
+         cell_lines: list[str] | None = None) -> str:
+    """The routine's deck with signoff's header and cells (or `cell_lines` in their place, for the tests)."""
+    cells = cell_lines if cell_lines is not None else [f'.include "{netlist}"']
+    return "\n".join(["lf: the integrator's gain, pole and trim code (written by orctile.design.trim)",
+                      f'.include "{header}"' if header else "", *cells, *bench_lines(),
+                      *control_lines(sample_after_fall_ns), ".end"]) + "\n"
+
+
+def run(text: str, work: Path, spiceinit: Path | None = None) -> str:
+    """Run a deck with ngspice -b in `work`; returns its output. Fails on a crash, an error line or a time-out."""
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "lf.sp").write_text(text)
+    if spiceinit is not None:
+        shutil.copy(spiceinit, work / ".spiceinit")
+    try:
+        done = subprocess.run(["ngspice", "-b", "lf.sp"], cwd=work, capture_output=True, text=True,
+                              timeout=NGSPICE_TIMEOUT_S, env=dict(os.environ, PDK=KIT))
+    except FileNotFoundError as e:
+        raise TrimError("ngspice is not on PATH") from e
+    except subprocess.TimeoutExpired as e:
+        raise TrimError(f"ngspice ran past {NGSPICE_TIMEOUT_S} s") from e
+    log = done.stdout + done.stderr
+    (work / "lf.log").write_text(log)
+    if done.returncode != 0:
+        raise TrimError(f"ngspice exited {done.returncode}; see lf.log")
+    for line in log.splitlines():
+        if re.search(r"\berror\b", line, re.I) and "no error" not in line.lower():
+            raise TrimError(f"ngspice printed an error: {line.strip()}")
+    return log
+
+
+def read(log: str) -> dict[str, float]:
+    """The `lf_* = number` lines of a run; fails on a name printed twice with different values, a value that is not
+    a finite number, or a run that did not reach its end (no lf_done)."""
+    out: dict[str, float] = {}
+    for line in log.splitlines():
+        m = PRINT_RE.match(line.strip())
+        if not m:
+            continue
+        name, text = m.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise TrimError(f"{name} = {text} is not a number") from None
+        if not math.isfinite(value):
+            raise TrimError(f"{name} = {text} is not finite")
+        if name in out and out[name] != value:
+            raise TrimError(f"{name} printed twice with different values")
+        out[name] = value
+    if out.get("lf_done") != 1:
+        raise TrimError("the routine did not reach its end (no lf_done = 1)")
+    return out
+
+
+@dataclass(frozen=True)
+class Choice:
+    """The routine's decision from the two gains at the pick load."""
+
+    code: int
+    code_exact: float
+    step: float
+    at_end: bool
+
+
+def choose(g_nominal: float, g_second: float) -> Choice:
+    """The same arithmetic as the control block, for the tests and for the reader's check."""
+    step = (g_nominal - g_second) / (NOMINAL_CODE - SECOND_CODE)
+    if not step > 0:
+        raise TrimError(f"gain does not rise with the code (step {step:.5g}): code {NOMINAL_CODE} reads "
+                        f"{g_nominal:.5g}, code {SECOND_CODE} {g_second:.5g}")
+    exact = NOMINAL_CODE + (TARGET_GAIN - g_nominal) / step
+    code = math.floor(exact + 0.5)
+    clamped = min(max(code, min(CODES)), max(CODES))
+    return Choice(clamped, exact, step, clamped != code)

@@ -32,8 +32,8 @@ specification's ranges, outside CI: docs/crossings.md), `make pending`.
 
 - `orctile/`, in layers that import only downwards (architecture section 3): `tech.py` (layers and rule values read
   from the kit at run time) and `spice.py` (subcircuits from templates); `devices/` (MOS, MIM unit, taps, vias, rows
-  of matched fingers, guard rings); `primitives/` (tgate, cap_array, diff_pair, current_mirror, logic gates,
-  placement) and `route/` (router, via stacks); `blocks/` (ota_stage1, opamp_miller, clockgen); `design/` (sizing,
+  of matched fingers, guard rings); `primitives/` (tgate, trim_switch, cap_array, diff_pair, current_mirror, logic
+  gates, placement) and `route/` (router, via stacks); `blocks/` (ota_stage1, opamp_miller, clockgen); `design/` (sizing,
   gm/Id tables, the op-amp's sizing); `measure/` (readers of the benches' prints: caparray, clock, hold, loop) and
   `checks/` (layout check); `views/` (pictures, the op-amp's report, the crossings table); `cli.py` (`python -m
   orctile layouts|netlists|list`).

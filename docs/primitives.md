@@ -39,6 +39,36 @@ and the PMOS carries the current (a copy of the deck with a `meas` of the input 
 `signoff sim` at the same commit; the copy is not committed). A smaller switch would inject less charge; that trade
 belongs to the integrator's lf and sine benches, which are not built yet, and the bar stays.
 
+## Trim switch (trim_switch)
+
+A trim bit's static SPDT switch (architecture section 5.3): `TrimSwitch()` draws an HV NMOS from COM to ON (gate G,
+bulk VSS) and an HV PMOS from COM to OFF (gate G, bulk VDD), so G = VDD joins COM to ON (V2) and G = 0 joins it to
+OFF (VREF), with no inverter. Both devices are the kit's smallest with a contact in their one finger, read from the
+kit at run time: W = max(the PCell limit minW, Cnt.a + 2 Cnt.c) = 0.30 um for both, L = the kit's minimum, 0.45 um
+(NMOS) and 0.40 um (PMOS), the tgate's lengths. Each is a one-finger row of orctile.devices.mos_row in its ring (NMOS
+in a ptap ring at the left, PMOS in an ntap ring NW.b1 to its right, as the guard_ring primitive places them); COM
+and G join straight across on Metal2. Ports COM, ON, OFF and G are labelled on Metal2, VDD and VSS on the rings'
+Metal1.
+
+From `signoff run signoff/primitives.toml -v` at commit 3bbeb88 with uncommitted changes (this cell, its bench and
+its rows, not yet committed): SIGNOFF PASS; trim_switch passes drc, lvs (2 devices and 6 ports match) and pex;
+area 38.93 um2, wiring 3.26 fF (no wire resistance: `parasitics` is the default "c", so the DC figures below equal
+the generated netlist's). The bench (benches/trim_switch_ron.sp) holds COM at VDD/2, where V2 and VREF sit, and puts
+10 mV across the closed side; the open side is tied to COM.
+
+| row | figure | bar | tt | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| trim_switch_ron_on | on-resistance COM-ON (NMOS, G = VDD), kOhm | at most 180 | 12.23 | 23.71 | 7.04 |
+| trim_switch_ron_off | on-resistance COM-OFF (PMOS, G = 0), kOhm | at most 180 | 57.44 | 108.99 | 31.94 |
+
+The bar: the largest trim group (CT2, 4 sub-units of 12.5 fF, 50 fF) must settle to 2^-16 of its step (11.1 time
+constants) within a tenth of the 1 us phase, the rest of the phase being the op-amp's: R x 50 fF <= 100 ns / 11.1 =
+9 ns, R <= 180 kOhm. The worst side, the PMOS at slow_hot, gives 5.4 ns, about 180 time constants in the phase. A bar of
+20 kOhm (1 ns) would need wider devices than the minimum size that architecture section 5.3 asks: the minimum NMOS
+reads 23.7 kOhm at slow_hot and the minimum PMOS 57.4 kOhm already at tt. tests/test_trim_switch.py runs the generated netlist in ngspice
+at tt (COM on 50 fF follows ON with G = VDD and OFF with G = 0, with ON above OFF and below it), the project's layout
+check on the rings, and the labels.
+
 ## Device windows
 
 Each device bench reads the drain current at |Vgs| = |Vds| = VDD/2 with the bulk at the source. The window of
