@@ -9,7 +9,7 @@ PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup layouts netlists reports test pytest signoff-primitives table pending clean pictures layout-check \
-        tables signoff-integrator mc plots clock-plot opamp-nominal crossings
+        tables signoff-integrator mc plots clock-plot opamp-nominal crossings trim
 
 all: setup layouts netlists reports layout-check signoff-primitives signoff-integrator table pending
 
@@ -56,6 +56,17 @@ signoff-integrator: layouts netlists
 	@echo "signoff run signoff/integrator.toml at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status \
 	--porcelain)" || echo ' (the tree had uncommitted changes)')" > build/signoff/integrator.stamp
 	signoff run signoff/integrator.toml
+	$(PY) -m orctile.design.trim check build/signoff/integrator/spec/lf
+
+# the committed trim table tests/cases/trim_codes.csv (architecture section 6; design review IR7): the lf bench at each
+# corner, on the integrator's schematic until its layout exists; signoff-integrator compares it with its own lf runs
+TRIM_RUN := build/signoff/trim
+TRIM_NETLIST ?= --schematic
+trim: layouts netlists
+	signoff sim signoff/integrator.toml lf --samples 0 $(TRIM_NETLIST) --out $(TRIM_RUN)
+	$(PY) -m orctile.design.trim table $(TRIM_RUN)/spec/lf --run "signoff sim signoff/integrator.toml lf --samples 0 \
+	$(TRIM_NETLIST) at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' (the tree \
+	had uncommitted changes)')"
 
 # the op-amp's rows with MC mismatch samples at each of their corners (signoff sim; logs in build/signoff/mc)
 MC ?= 300

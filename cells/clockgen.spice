@@ -1,10 +1,12 @@
 * clockgen: phi, phi-prime and phi-bar with complements from CLK, written in SPICE, not generated (the LVS reference of
 * orctile.blocks.clockgen's layout; architecture section 5.5, design review LR3).
 * NP = NOR(CLKB, PHIBAR) starts phi once CLK is high and phi-bar is off; NB = NOR(CLK, PHI) starts phi-bar once
-* CLK is low and phi is off. Each runs through four long-channel inverters (L 5 um: the non-overlap delay) to a
+* CLK is low and phi is off. Each runs through four long-channel inverters (L 4.1 um: the non-overlap delay) to a
 * splitter: two buffers to S, the complement driver (not S) and, one small inverter later, the phase driver.
-* phi-prime is split first; two more long-channel inverters (L 5.5 um) after its S make phi, so phi-prime's
-* switches open and close earlier. A transmission gate takes the phase on its NMOS and the complement on its PMOS.
+* phi-prime is split first; two more long-channel inverters (L 4.7 um) after its S make phi, so phi-prime's
+* switches open and close earlier. phi-bar-prime is split from the phi-bar side in the same way, so the integrator's
+* summing-side switches open before C_F's output-side switch (docs/clockgen.md). A transmission gate takes the phase
+* on its NMOS and the complement on its PMOS.
 .subckt clockgen CLK PHI PHIB PHIP PHIPB PHIBAR PHIBARB PHIBARP PHIBARPB VDD VSS
 * CLK inverter and the cross-coupled NORs
 XCLK CLK CLKB VDD VSS cg_inv1
@@ -64,7 +66,7 @@ XMN Y A VSS VSS sg13_hv_nmos w=3u l=0.45u ng=3 m=1
 XMP Y A VDD VDD sg13_hv_pmos w=6u l=0.4u ng=3 m=1
 .ends cg_inv3
 
-* long-channel delay inverters: 0.5/5 and 1/5 um; 0.5/5.5 and 1/5.5 um
+* long-channel delay inverters: 0.5/4.1 and 1/4.1 um; 0.5/4.7 and 1/4.7 um
 .subckt cg_dly A Y VDD VSS
 XMN Y A VSS VSS sg13_hv_nmos w=0.5u l=4.1u ng=1 m=1
 XMP Y A VDD VDD sg13_hv_pmos w=1u l=4.1u ng=1 m=1

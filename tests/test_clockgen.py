@@ -59,14 +59,14 @@ def test_every_gate_in_a_closed_ring(built):
     _, _, _, path = built
     ok, text = check_guard_ring(Gds(path, "clockgen"))
     assert ok, text
-    # fingers of each type: 7 inv_x1 + 3 x 2 (inv_x2) + 6 x 3 (inv_x3) + 10 delay inverters + 2 x 2 (nor2) = 45
-    assert text.startswith("45 NMOS and 45 PMOS gates"), text
+    # fingers of each type: 9 inv_x1 + 4 x 2 (inv_x2) + 8 x 3 (inv_x3) + 12 delay inverters + 2 x 2 (nor2) = 57
+    assert text.startswith("57 NMOS and 57 PMOS gates"), text
 
 
 def test_bench_on_the_schematic_at_tt_meets_the_rows(tmp_path):
     """benches/clock.sp with signoff's header in its place (kit tt models, 27 C, vdd 3.3) on cells/clockgen.spice and
-    the tgate netlist; the post script's figures meet the rows (nonoverlap >= 5, early >= 3, largest gap <= 50 ns)
-    and the three on-times lie within 50 ns of the half period."""
+    the tgate netlist; the post script's figures meet the rows (nonoverlap >= 5, early >= 3, early_bar >= 3, largest
+    gap <= 50 ns) and the four on-times lie within 50 ns of the half period."""
     models = kit_root() / "libs.tech/ngspice"
     deck = (ROOT / "benches/clock.sp").read_text().splitlines()
     header = [f".lib {models / 'models/cornerMOShv.lib'} mos_tt", ".temp 27", ".param vdd=3.3",
@@ -77,7 +77,8 @@ def test_bench_on_the_schematic_at_tt_meets_the_rows(tmp_path):
                          capture_output=True, text=True, timeout=300)
     assert (tmp_path / "clock.txt").is_file(), run.stdout[-2000:] + run.stderr[-2000:]
     got = clock.measure(clock.read_wrdata(tmp_path / "clock.txt"))
-    assert got["nonoverlap_ns"] >= 5 and got["early_ns"] >= 3 and got["max_gap_ns"] <= 50, got
-    for p in ("phi", "phip", "phibar"):
+    assert got["nonoverlap_ns"] >= 5 and got["early_ns"] >= 3 and got["early_bar_ns"] >= 3, got
+    assert got["max_gap_ns"] <= 50, got
+    for p in ("phi", "phip", "phibar", "phibarp"):
         assert 950 <= got[f"{p}_on_ns"] <= 1000, got
     assert not re.search(r"^\s*error", run.stdout + run.stderr, re.I | re.M)

@@ -1,17 +1,19 @@
-"""clockgen: phi, phi-prime and phi-bar with their complements from the single clock CLK (architecture sections 4.7,
-5.5; design review LR3), placed by code and routed by orctile.route.router.
+"""clockgen: phi, phi-prime, phi-bar and phi-bar-prime with their complements from the single clock CLK (architecture
+sections 4.7, 5.5; design review LR3), placed by code and routed by orctile.route.router.
 
 A cross-coupled NOR pair makes the two phases: NP = NOR(CLKB, PHIBAR) rises once CLK is high and the phi-bar
 switches are off, NB = NOR(CLK, PHI) once CLK is low and the phi switches are off. Each feeds a chain of
 long-channel inverters (the non-overlap delay) and a splitter: two buffers to a strong node S, the complement
 driver XB = not S, and the phase driver X = not (not S) one small inverter later, so the true phase is the last to
-switch off and is the one fed back. phi-prime is split from the phi chain first; a second, shorter chain after it
-makes phi, so phi-prime's switches open and close earlier than phi's (bottom-plate sampling). Every gate is a
-logic.py cell in its own guard rings (a ptap ring round its NMOS, an ntap ring round its PMOS). The LVS
-reference is the hand-written cells/clockgen.spice.
+switch off and is the one fed back. Each side is split twice: phi-prime (phi-bar-prime) from the chain first; a
+second, shorter chain after its S makes phi (phi-bar), so the primed phase's switches open and close earlier than
+the other's: phi-prime's before phi's (bottom-plate sampling), phi-bar-prime's, which join the summing node, before
+phi-bar's on VOUT. Every gate is a logic.py cell in its own guard rings (a ptap ring round its NMOS, an ntap ring
+round its PMOS). The LVS reference is the hand-written cells/clockgen.spice.
 
-Ports: CLK; PHI, PHIB (phi and its complement), PHIP, PHIPB (phi-prime), PHIBAR, PHIBARB (phi-bar); VDD, VSS.
-A transmission gate takes the phase on its NMOS gate (C) and the complement on its PMOS gate (CB).
+Ports: CLK; PHI, PHIB (phi and its complement), PHIP, PHIPB (phi-prime), PHIBAR, PHIBARB (phi-bar), PHIBARP,
+PHIBARPB (phi-bar-prime); VDD, VSS. A transmission gate takes the phase on its NMOS gate (C) and the complement on
+its PMOS gate (CB).
 """
 from __future__ import annotations
 
@@ -26,7 +28,7 @@ from orctile.primitives.logic import Inverter, Logic, Nor2
 from orctile.route.router import Router, pins_of
 from orctile.tech import tech
 
-PORTS = ["CLK", "PHI", "PHIB", "PHIP", "PHIPB", "PHIBAR", "PHIBARB", "VDD", "VSS"]
+PORTS = ["CLK", "PHI", "PHIB", "PHIP", "PHIPB", "PHIBAR", "PHIBARB", "PHIBARP", "PHIBARPB", "VDD", "VSS"]
 GAP_X_UM = 2.5  # routing room between cells in a row (over NW.b1, the widest well space)
 GAP_Y_UM = 5.0  # routing room between rows
 
@@ -34,7 +36,7 @@ GAP_Y_UM = 5.0  # routing room between rows
 @dataclass
 class ClockGen:
     """The gates (logic.py cells) and the chain lengths: n_delay long-channel inverters after each NOR (the
-    non-overlap), n_early after phi-prime's split (phi-prime's lead); both even, so the chains keep the polarity."""
+    non-overlap), n_early after each primed phase's split (its lead); both even, so the chains keep the polarity."""
 
     inv: Logic = field(default_factory=lambda: Inverter(1.0, 2.0, drive=1, name="inv_x1"))
     buf: Logic = field(default_factory=lambda: Inverter(1.0, 2.0, drive=2, name="inv_x2"))
@@ -78,11 +80,14 @@ class ClockGen:
         d2, e2 = chain("dq", "dly_early", sps, self.n_early)
         s2, _ = split("sa", e2, "PHI", "PHIB")
         d3, e3 = chain("db", "dly", "nb", self.n_delay)
-        s3, _ = split("sb", e3, "PHIBAR", "PHIBARB")
+        s3, sqs = split("sq", e3, "PHIBARP", "PHIBARPB")
+        d4, e4 = chain("dr", "dly_early", sqs, self.n_early)
+        s4, _ = split("sb", e4, "PHIBAR", "PHIBARB")
         top = [("xnp", "nor", {"A": "clkb", "B": "PHIBAR", "Y": "np"})] + d1 + s1
         mid = (d2 + s2)[::-1]  # right to left: it starts under phi-prime's split and ends by the phi-bar NOR
         bot = [("xclk", "inv", {"A": "CLK", "Y": "clkb"}), ("xnb", "nor", {"A": "CLK", "B": "PHI", "Y": "nb"})] + d3 + s3
-        return [top, mid, bot]
+        bar = (d4 + s4)[::-1]  # right to left: it starts under phi-bar-prime's split and ends under the NORs
+        return [top, mid, bot, bar]
 
     def instances(self) -> list[tuple[str, str, dict[str, str]]]:
         return [i for row in self.rows() for i in row]

@@ -5,24 +5,27 @@ complements, and the gaps between them (architecture sections 5.5 and 6; design 
     python -m orctile.measure.clock DIR --plot PNG --fixture TXT --caption TEXT     (make clock-plot)
 
 The deck (benches/clock.sp) writes DIR/clock.txt with `set wr_singlescale`, `set wr_vecnames` and
-    wrdata clock.txt v(clk) v(phi) v(phib) v(phip) v(phipb) v(phibar) v(phibarb) v(vdd)
+    wrdata clock.txt v(clk) v(phi) v(phib) v(phip) v(phipb) v(phibar) v(phibarb) v(phibarp) v(phibarpb) v(vdd)
 a header line of those names after `time` and one row of numbers per time point.
 
 A transmission gate conducts while its NMOS gate (the phase) is above 10 % of VDD or its PMOS gate (the
 complement) below 90 % of VDD, so a switch's on-window is the union of those two stretches; crossings are
-interpolated linearly between points. Per clock period there is one window of each of phi, phi-prime and phi-bar:
-the script checks that against the bench's own CLK (each CLK rise starts a phi and a phi-prime window, each fall a
-phi-bar window), that no window spans a whole window of the other phase, that phi-prime's window overlaps phi's,
-and that phi-bar windows alternate with those pairs.
-Gaps are taken between neighbouring windows, each of phi and phi-prime against the phi-bar window before it (its
-opening edge) and after it (its closing edge); an overlap reads negative.
+interpolated linearly between points. Two groups of phases: phi and phi-prime (the phi group), phi-bar and
+phi-bar-prime (the phi-bar group). Per clock period there is one window of each phase: the script checks that
+against the bench's own CLK (each CLK rise starts a window of each phase of the phi group, each fall one of each of
+the phi-bar group), that no window spans a whole window of the other group, that phi-prime's window overlaps phi's
+and phi-bar-prime's overlaps phi-bar's, and that the two groups' pairs of windows alternate.
+Gaps are taken between neighbouring pairs, each window of the phi group against each window of the phi-bar group
+before it (the opening edge) and after it (the closing edge); an overlap reads negative.
 
 Prints `name = number` lines, in ns: nonoverlap_ns (the least gap), max_gap_ns (the largest), nonoverlap_open_ns
-and nonoverlap_close_ns (the least at phi's opening and closing edges), early_ns (the least lead of phi-prime's
-window closing before phi's), phi_on_ns, phip_on_ns and phibar_on_ns (each the shortest complete window). Exits 1
+and nonoverlap_close_ns (the least at the phi group's opening and closing edges), early_ns (the least lead of
+phi-prime's window closing before phi's), early_bar_ns (the least lead of phi-bar-prime's window closing before
+phi-bar's), phi_on_ns, phip_on_ns, phibar_on_ns and phibarp_on_ns (each the shortest complete window). Exits 1
 with a message, printing no figure, when the file is missing or garbled, when a window or edge is missing or extra,
-or when fewer than two gaps of each edge were measured for phi or for phi-prime. --plot draws the waveforms and
-windows of one period (matplotlib); --fixture writes the excerpt that tests/test_clock.py cross-checks.
+or when fewer than two gaps of each edge were measured for a pair of phases of the two groups. --plot draws the
+waveforms and windows of one period (matplotlib); --fixture writes the excerpt that tests/test_clock.py
+cross-checks.
 """
 from __future__ import annotations
 
@@ -36,16 +39,19 @@ from pathlib import Path
 import numpy as np
 
 FILE = "clock.txt"
-COLUMNS = ("v(clk)", "v(phi)", "v(phib)", "v(phip)", "v(phipb)", "v(phibar)", "v(phibarb)", "v(vdd)")
+COLUMNS = ("v(clk)", "v(phi)", "v(phib)", "v(phip)", "v(phipb)", "v(phibar)", "v(phibarb)", "v(phibarp)",
+           "v(phibarpb)", "v(vdd)")
 NMOS_ON = 0.1  # a switch's NMOS conducts above 10 % of VDD (LR3) ...
 PMOS_ON = 0.9  # ... its PMOS below 90 % of VDD
 CLK_LEVEL = 0.5  # CLK edges at half VDD
 VDD_TOL_V = 1e-3  # the supply column must be constant
 END_MARGIN_S = 100e-9  # the record must run this long after its last CLK edge, so that edge's windows are in it
-MIN_GAPS = 2  # gaps of each edge, for phi and for phi-prime
+MIN_GAPS = 2  # gaps of each edge, for each pair of phases of the two groups
 MIN_POINTS = 10
 KEEP_S = 5e-9  # fixture rows kept round each crossing (the outputs' edges take about 1 ns)
-NAMES = {"phi": "phi", "phip": "phi-prime", "phibar": "phi-bar"}
+NAMES = {"phi": "phi", "phip": "phi-prime", "phibar": "phi-bar", "phibarp": "phi-bar-prime"}
+PHI_GROUP = ("phi", "phip")  # windows that each CLK rise starts
+BAR_GROUP = ("phibar", "phibarp")  # ... and each CLK fall
 
 
 class BenchError(RuntimeError):
@@ -140,17 +146,18 @@ def _key(w: Window) -> float:
 
 @dataclass
 class Gap:
-    """One gap in s: between phase p's window ('phi' or 'phip') and a phi-bar window; edge 'open' (phi-bar closes,
-    then p opens) or 'close' (p closes, then phi-bar opens); at, the time of p's edge."""
+    """One gap in s: between phase's window ('phi' or 'phip') and bar's ('phibar' or 'phibarp'); edge 'open' (bar
+    closes, then phase opens) or 'close' (phase closes, then bar opens); at, the time of phase's edge."""
     phase: str
+    bar: str
     edge: str
     at: float
     value: float
 
 
-def analyse(cols: dict[str, np.ndarray]) -> tuple[dict[str, list[Window]], list[Gap], list[float]]:
-    """Each switch's windows, the gaps between neighbouring windows and phi-prime's leads, in s, after the checks
-    of the module note."""
+def analyse(cols: dict[str, np.ndarray]) -> tuple[dict[str, list[Window]], list[Gap], dict[str, list[float]]]:
+    """Each switch's windows, the gaps between neighbouring windows and the primed phases' leads ('early': phi-prime's,
+    'early_bar': phi-bar-prime's), in s, after the checks of the module note."""
     t, vdd_col = cols["time"], cols["v(vdd)"]
     vdd = float(np.median(vdd_col))
     if vdd <= 0 or np.ptp(vdd_col) > VDD_TOL_V:
@@ -163,47 +170,56 @@ def analyse(cols: dict[str, np.ndarray]) -> tuple[dict[str, list[Window]], list[
     if t[-1] - max(rises + falls) < END_MARGIN_S:
         raise BenchError(f"the record ends {(t[-1] - max(rises + falls)) * 1e9:.1f} ns after the last CLK edge, "
                          f"under {END_MARGIN_S * 1e9:.0f} ns")
-    win = {p: on_windows(t, cols[f"v({p})"], cols[f"v({p}b)"], vdd) for p in ("phi", "phip", "phibar")}
-    for p, edges in (("phi", rises), ("phip", rises), ("phibar", falls)):
+    win = {p: on_windows(t, cols[f"v({p})"], cols[f"v({p}b)"], vdd) for p in PHI_GROUP + BAR_GROUP}
+    for p in PHI_GROUP + BAR_GROUP:
         if any(w.open is None and w.close is None for w in win[p]):
             raise BenchError(f"{NAMES[p]}: on through the whole record (no edge)")
-        want = len(edges) + (1 if win[p] and win[p][0].open is None else 0)
+        want = len(rises if p in PHI_GROUP else falls) + (1 if win[p] and win[p][0].open is None else 0)
         if len(win[p]) != want:
             raise BenchError(f"{NAMES[p]}: {len(win[p])} on-windows where CLK gives {want} (a missing or extra edge)")
-    for p, q in (("phi", "phibar"), ("phip", "phibar"), ("phibar", "phi"), ("phibar", "phip")):
-        for k, w in enumerate(win[p]):
-            if any(w.contains(x) for x in win[q]):
-                raise BenchError(f"{NAMES[p]}'s window {k + 1} spans a whole {NAMES[q]} window (a missing edge)")
-    pairs = list(zip(win["phi"], win["phip"]))
-    for k, (a, b) in enumerate(pairs):
-        if not a.overlaps(b):
-            raise BenchError(f"phi-prime's window {k + 1} does not overlap phi's")
-    # phi-bar windows alternate with the (phi, phi-prime) pairs
-    seq = sorted([("B", (w,)) for w in win["phibar"]] + [("P", p) for p in pairs],
-                 key=lambda e: min(_key(x) for x in e[1]))
+    for a in PHI_GROUP:
+        for b in BAR_GROUP:
+            for p, q in ((a, b), (b, a)):
+                for k, w in enumerate(win[p]):
+                    if any(w.contains(x) for x in win[q]):
+                        raise BenchError(f"{NAMES[p]}'s window {k + 1} spans a whole {NAMES[q]} window "
+                                         "(a missing edge)")
+    pairs = list(zip(*(win[p] for p in PHI_GROUP)))
+    bars = list(zip(*(win[p] for p in BAR_GROUP)))
+    for group, both in ((PHI_GROUP, pairs), (BAR_GROUP, bars)):
+        for k, (a, b) in enumerate(both):
+            if not a.overlaps(b):
+                raise BenchError(f"{NAMES[group[1]]}'s window {k + 1} does not overlap {NAMES[group[0]]}'s")
+    # the phi-bar group's pairs alternate with the phi group's
+    seq = sorted([("B", x) for x in bars] + [("P", x) for x in pairs], key=lambda e: min(_key(x) for x in e[1]))
     for (g1, _), (g2, _) in zip(seq, seq[1:]):
         if g1 == g2:
             one, other = ("phi-bar", "phi") if g1 == "B" else ("phi", "phi-bar")
             raise BenchError(f"two {one} windows with no {other} window between them (a missing edge)")
     gaps = []
     for (g1, x1), (g2, x2) in zip(seq, seq[1:]):
-        if g1 == "B":  # phi-bar closes, then each of phi and phi-prime opens
-            for p, w in zip(("phi", "phip"), x2):
-                if x1[0].close is not None and w.open is not None:
-                    gaps.append(Gap(p, "open", w.open, w.open - x1[0].close))
-        else:  # phi and phi-prime close, then phi-bar opens
-            for p, w in zip(("phi", "phip"), x1):
-                if w.close is not None and x2[0].open is not None:
-                    gaps.append(Gap(p, "close", w.close, x2[0].open - w.close))
-    for p in ("phi", "phip"):
-        for e in ("open", "close"):
-            n = sum(1 for g in gaps if g.phase == p and g.edge == e)
-            if n < MIN_GAPS:
-                raise BenchError(f"{n} gaps at {NAMES[p]}'s {'opening' if e == 'open' else 'closing'} edge, "
-                                 f"fewer than {MIN_GAPS}")
-    leads = [a.close - b.close for a, b in pairs if a.close is not None and b.close is not None]
-    if not leads:
-        raise BenchError("no phi window with phi-prime's closing edge and its own")
+        if g1 == "B":  # phi-bar and phi-bar-prime close, then each of phi and phi-prime opens
+            for q, b in zip(BAR_GROUP, x1):
+                for p, w in zip(PHI_GROUP, x2):
+                    if b.close is not None and w.open is not None:
+                        gaps.append(Gap(p, q, "open", w.open, w.open - b.close))
+        else:  # phi and phi-prime close, then each of phi-bar and phi-bar-prime opens
+            for p, w in zip(PHI_GROUP, x1):
+                for q, b in zip(BAR_GROUP, x2):
+                    if w.close is not None and b.open is not None:
+                        gaps.append(Gap(p, q, "close", w.close, b.open - w.close))
+    for p in PHI_GROUP:
+        for q in BAR_GROUP:
+            for e in ("open", "close"):
+                n = sum(1 for g in gaps if g.phase == p and g.bar == q and g.edge == e)
+                if n < MIN_GAPS:
+                    raise BenchError(f"{n} gaps between {NAMES[p]} and {NAMES[q]} at the "
+                                     f"{'opening' if e == 'open' else 'closing'} edge, fewer than {MIN_GAPS}")
+    leads = {}
+    for name, group, both in (("early", PHI_GROUP, pairs), ("early_bar", BAR_GROUP, bars)):
+        leads[name] = [a.close - b.close for a, b in both if a.close is not None and b.close is not None]
+        if not leads[name]:
+            raise BenchError(f"no {NAMES[group[0]]} window with {NAMES[group[1]]}'s closing edge and its own")
     return win, gaps, leads
 
 
@@ -214,8 +230,8 @@ def measure(cols: dict[str, np.ndarray]) -> dict[str, float]:
     out = {"nonoverlap_ns": min(every), "max_gap_ns": max(every),
            "nonoverlap_open_ns": min(g.value for g in gaps if g.edge == "open"),
            "nonoverlap_close_ns": min(g.value for g in gaps if g.edge == "close"),
-           "early_ns": min(leads)}
-    for p in ("phi", "phip", "phibar"):
+           "early_ns": min(leads["early"]), "early_bar_ns": min(leads["early_bar"])}
+    for p in PHI_GROUP + BAR_GROUP:
         whole = [w.close - w.open for w in win[p] if w.open is not None and w.close is not None]
         if not whole:
             raise BenchError(f"{NAMES[p]}: no complete on-window")
@@ -256,8 +272,9 @@ def plot(cols: dict[str, np.ndarray], path: Path, caption: str) -> None:
     fall = min(g.at for g in gaps if g.edge == "close" and g.at > rise)
     pulse = next(w for w in win["phi"] if w.open is not None and w.open >= rise - 1e-9)
     spans = [(pulse.open - 0.3e-6, pulse.close + 0.8e-6), (rise - 40e-9, rise + 30e-9), (fall - 30e-9, fall + 40e-9)]
-    titles = ["one period", "phi-bar off, then phi-prime and phi on", "phi-prime and phi off, then phi-bar on"]
-    colours = {"phi": "tab:blue", "phip": "tab:green", "phibar": "tab:red"}
+    titles = ["one period", "phi-bar-prime and phi-bar off, then phi-prime and phi on",
+              "phi-prime and phi off, then phi-bar-prime and phi-bar on"]
+    colours = {"phi": "tab:blue", "phip": "tab:green", "phibar": "tab:red", "phibarp": "tab:orange"}
     fig, axes = plt.subplots(3, 1, figsize=(9, 10))
     for ax, (a, b), title in zip(axes, spans, titles):
         m = (t >= a) & (t <= b)

@@ -32,7 +32,7 @@ FIGURES = {
     "opamp_ac": ("dc_gain_db", "gain_swing_db", "gbw_mhz", "idd_ua"),
     "loop": ("pm_deg", "pm_hold_deg", "pm_int_0p_deg", "pm_int_5p_deg", "pm_hold_0p_deg", "pm_hold_5p_deg", "ugf_mhz",
              "vout_op_dev_mv"),
-    "clock": ("nonoverlap_ns", "early_ns", "max_gap_ns"),
+    "clock": ("nonoverlap_ns", "early_ns", "early_bar_ns", "max_gap_ns"),
 }
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]  # signoff sim's spec/values.csv
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
