@@ -1,0 +1,50 @@
+"""orctile.views.lf_report: the figures of the lf and supply runs at each corner and the spread over the samples
+(design review DR6), against a hand calculation on a synthetic run folder; missing or garbled logs fail."""
+import math
+
+import pytest
+
+from orctile.views import lf_report
+
+
+def make_run(tmp_path, untrimmed=(2.49, 2.50, 2.52), drop=None, garble=None):
+    base = {n: 1.0 for n in lf_report.LF} | {"trim_code": 4, "trim_at_end": 0}
+    points = {c: base for c in lf_report.CORNERS}
+    points |= {f"tt_sample_{i + 1}": base | {"gain_untrimmed": g} for i, g in enumerate(untrimmed)}
+    for point, figs in points.items():
+        folder = tmp_path / "spec" / "lf" / point
+        folder.mkdir(parents=True)
+        lines = [f"{k} = {v}" for k, v in figs.items() if k != drop]
+        if garble and point == "tt":
+            lines.append(f"{garble} = 2.4x")
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
+    for c in lf_report.CORNERS:
+        folder = tmp_path / "spec" / "supply" / f"{c}_vdd_3.3"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("idd_ua = 1.5400000000e+02\n")
+    return tmp_path
+
+
+def test_spread_of_the_untrimmed_gain(tmp_path):
+    text = lf_report.report(make_run(tmp_path), "signoff run ... at commit abc")
+    sd = math.sqrt(((2.49 - 2.5033333) ** 2 + (2.50 - 2.5033333) ** 2 + (2.52 - 2.5033333) ** 2) / 2)  # 0.01528
+    assert f"| gain_untrimmed | 2.49 | 2.52 | 2.5033 | {sd:.3g} |" in text
+    assert "| supply idd_ua | 154 | 154 | 154 |" in text
+    assert "Codes picked: 4 (3); at an end code: 0." in text
+
+
+def test_samples_in_number_order(tmp_path):
+    run = make_run(tmp_path, untrimmed=[2.4 + i / 100 for i in range(12)])
+    assert [s["gain_untrimmed"] for s in lf_report.samples(run)][9:11] == pytest.approx([2.49, 2.5])
+
+
+@pytest.mark.parametrize("kw", [{"drop": "gain_untrimmed"}, {"garble": "gain"}, {"untrimmed": ()}, {"untrimmed": (2.5,)}])
+def test_missing_or_garbled_fails(tmp_path, kw):
+    with pytest.raises(lf_report.ReportError):
+        lf_report.report(make_run(tmp_path, **kw), "stamp")
+
+
+def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(lf_report.ReportError):
+        lf_report.report(tmp_path / "none", "stamp")
+    assert lf_report.main([str(tmp_path / "none"), "--stamp", str(tmp_path / "nostamp")]) == 1
