@@ -4,8 +4,10 @@
 * Nets: V1 is C_S's input plate (MIM bottom), V2 its summing-side plate (MIM top); SUM is the summing node (the
 * op-amp's INN); CFT and CFB are C_F's top (summing side) and bottom (output side) plates; INP is the op-amp's
 * non-inverting input, where the mirror capacitor C_C's top plate sits. Every MIM top plate faces SUM or its mirror.
-* Phases from clockgen: phi (PHI, PHIB), phi-prime (PHIP, PHIPB: opens first), phi-bar (PHIBAR, PHIBARB); a tgate
-* takes the phase on its NMOS gate (C) and the complement on its PMOS gate (CB).
+* Phases from clockgen: phi (PHI, PHIB) with phi-prime (PHIP, PHIPB), which opens first; phi-bar (PHIBAR, PHIBARB)
+* with phi-bar-prime (PHIBARP, PHIBARPB), which opens first. The summing-side switches of C_S and C_F are on the
+* primed phases, so every switch whose channel charge follows the signal opens on a floating plate. A tgate takes
+* the phase on its NMOS gate (C) and the complement on its PMOS gate (CB).
 .subckt sc_integrator VDD VSS VREF IBIAS CLK VIN VOUT TRIM2 TRIM1 TRIM0
 XCLK CLK PHI PHIB PHIP PHIPB PHIBAR PHIBARB PHIBARP PHIBARPB VDD VSS clockgen
 XOP INP SUM VOUT VDD VSS IBIAS opamp_miller
@@ -13,13 +15,15 @@ XOP INP SUM VOUT VDD VSS IBIAS opamp_miller
 * C_F and C_I; C_C from INP to VREF; the dummies on VSS
 XCAP V2 V1 CFT CFB SUM VOUT INP VREF V2 V1 T0 V1 T1 V1 T2 V1 VSS cap_array
 * C_S: VIN sampled on V1 in phi; V2 held at VREF in phi-prime, which opens first, so VIN's switch opens on a floating
-* plate (bottom-plate sampling, design review IR1); in phi-bar V1 goes to VREF and V2 to the summing node
+* plate (bottom-plate sampling, design review IR1); in phi-bar V1 goes to VREF and, from phi-bar-prime, V2 to the
+* summing node
 XSVIN VIN V1 PHI PHIB VDD VSS tgate
 XSV1REF V1 VREF PHIBAR PHIBARB VDD VSS tgate
 XSV2REF V2 VREF PHIP PHIPB VDD VSS tgate
 XSV2SUM V2 SUM PHIBARP PHIBARPB VDD VSS tgate
 * C_F switched on both plates: both at VREF in phi, so it holds no charge when each integration starts (the
-* reference's C_F (0 - 0) in t1, design review IR2), and across the op-amp in phi-bar
+* reference's C_F (0 - 0) in t1, design review IR2), and across the op-amp in phi-bar; its summing-side switch on
+* phi-bar-prime opens first, so the output-side switch's charge, which follows VOUT, can't reach the summing node
 XSFTREF CFT VREF PHI PHIB VDD VSS tgate
 XSFBREF CFB VREF PHI PHIB VDD VSS tgate
 XSFTSUM CFT SUM PHIBARP PHIBARPB VDD VSS tgate
@@ -30,6 +34,8 @@ XSFBOUT CFB VOUT PHIBAR PHIBARB VDD VSS tgate
 * INP ("Switched Capacitor Integrator Design and Simulations", section "Analysis of the SC Integrator": the node is
 * set to the reference in one phase and holds C_C in the other). INP never floats on less than C_C: a first draft
 * that switched C_C off INP in phi left INP on its gate and junctions alone, and the switch's charge moved it 0.4 V.
+* The output offset comes mostly from the summing-side switches, which this twin does not mirror: with it or without
+* it the offset differs by under 1 mV (docs/integrator.md).
 XSMREF INP VREF PHIP PHIPB VDD VSS tgate
 * trim: each bit's top plate on V2 when the bit is 1 and on VREF when 0, through a static switch
 XT0 T0 V2 VREF TRIM0 VDD VSS trim_switch
