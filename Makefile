@@ -9,7 +9,7 @@ PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup layouts netlists reports test pytest signoff-primitives table pending clean pictures layout-check \
-        tables signoff-integrator mc plots clock-plot opamp-nominal crossings trim
+        tables signoff-integrator mc plots clock-plot opamp-nominal crossings trim cp dc-gain
 
 all: setup layouts netlists reports layout-check signoff-primitives signoff-integrator table pending
 
@@ -121,6 +121,29 @@ crossings: layouts netlists
 	@$(call CROSSING,ff_wcs,--corner ff_wcs)
 	$(PY) -m orctile.views.crossings $(addprefix $(CROSSINGS_RUNS)/,$(CROSSINGS)) --config $(CROSSINGS_CONFIG) \
 	  --out docs/crossings.md
+
+# RUN_SOURCE: the command $(1) and the commit it ran at, for a fixture's first line
+RUN_SOURCE = \`$(1)\` at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || \
+  echo ' (the tree had uncommitted changes)')
+
+# the summing node's C_P at each corner on the extracted cells (benches/cp.sp; architecture 5.1, design review IR8),
+# outside CI: the fixture tests/cases/cp/cp.csv that orctile.design.sizing sizes C_C from (then make reports)
+CP_CMD := signoff sim signoff/cp.toml cp --samples 0
+CP_FIGURES := cp_ff cs_ff cf_ff ci_ff total_ff cp_10k_ff cp_100k_ff cp_316k_ff cp_10meg_ff cp_spread_pct inp_10k_pct \
+  inp_1meg_pct
+cp: layouts netlists
+	$(CP_CMD) --out build/signoff/cp
+	$(PY) -m orctile.measure.excerpt build/signoff/cp cp $(CP_FIGURES) --out tests/cases/cp/cp.csv \
+	  --source "$(call RUN_SOURCE,$(CP_CMD))"
+
+# the op-amp's DC gain K at each corner on its extracted layout, no mismatch, outside CI: the fixture
+# tests/cases/opamp/values_dc_gain.csv of sizing's finite-K prediction (then make reports). The run's spec/values.csv
+# holds no row of it (the rows on dc_gain_db carry samples, which --samples 0 leaves out): the figure is each corner's log
+DC_GAIN_CMD := signoff sim signoff/integrator.toml opamp_ac --samples 0
+dc-gain: layouts netlists
+	$(DC_GAIN_CMD) --out build/signoff/dc-gain
+	$(PY) -m orctile.measure.excerpt build/signoff/dc-gain opamp_ac dc_gain_db --out tests/cases/opamp/values_dc_gain.csv \
+	  --source "$(call RUN_SOURCE,$(DC_GAIN_CMD))"
 
 table:
 	@echo "== specification table of the primitives (signoff run signoff/primitives.toml)"

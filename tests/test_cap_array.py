@@ -195,7 +195,7 @@ def test_spice_has_one_line_per_group_with_its_count(integrator_array):
             assert f"XC{g} {g}_TOP {g}_BOT cap_cmim w={a.unit.w:g}u l={a.unit.l:g}u m={n}" in text
 
 
-def test_cc_is_cs_plus_ci_plus_the_stated_cp_estimate():
+def test_cc_is_cs_plus_ci_plus_the_given_cp():
     assert sizing.cc_units(0.0) == 21 and sizing.cc_units(200.0) == 23 and sizing.cc_units(149.0) == 22
     with pytest.raises(sizing.SizingError):
         sizing.cc_units(-1.0)

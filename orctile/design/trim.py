@@ -275,10 +275,12 @@ def choose(g_nominal: float, g_second: float) -> Choice:
 # code for their corner; after signoff, CI compares it with the codes that signoff's own lf runs picked.
 
 TABLE = Path(__file__).resolve().parents[2] / "tests" / "cases" / "trim_codes.csv"
-TABLE_COLUMNS = ("corner", "code", "at_end", "gain_before", "gain_after_5p", "gain_after_0p")
+TABLE_COLUMNS = ("corner", "code", "at_end", "gain_before", "gain_after_5p", "gain_after_0p", "f3db_5p_khz",
+                 "f3db_0p_khz")
 CORNERS = ("tt", "slow_hot", "fast_cold")  # the integrator's corners (the specification's)
 RUN_FIGURES = {"code": "trim_code", "at_end": "trim_at_end", "gain_before": "gain_untrimmed",
-               "gain_after_5p": "gain_5p", "gain_after_0p": "gain_0p"}
+               "gain_after_5p": "gain_5p", "gain_after_0p": "gain_0p", "f3db_5p_khz": "f3db_5p_khz",
+               "f3db_0p_khz": "f3db_0p_khz"}
 FIGURE_RE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
@@ -316,7 +318,7 @@ def write_table(lf_runs: Path, run: str, out: Path = TABLE) -> Path:
              ",".join(TABLE_COLUMNS)]
     for r in table_rows(lf_runs):
         lines.append(f"{r['corner']},{int(r['code'])},{int(r['at_end'])},{r['gain_before']:.5f},"
-                     f"{r['gain_after_5p']:.5f},{r['gain_after_0p']:.5f}")
+                     f"{r['gain_after_5p']:.5f},{r['gain_after_0p']:.5f},{r['f3db_5p_khz']:.4f},{r['f3db_0p_khz']:.4f}")
     out.write_text("\n".join(lines) + "\n")
     return out
 

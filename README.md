@@ -26,7 +26,8 @@ signoff/layout_rules.toml), `make signoff-primitives`, `make signoff-integrator`
 `make mc MC=300` (the op-amp's rows with more samples), `make opamp-nominal` (the op-amp's benches on the extracted
 cells at each corner without mismatch), `make plots` (docs/opamp.md and its Bode plots from the last two),
 `make clock-plot` (docs/pictures/clock_tt.png), `make crossings` (the benches once at the crossings of the
-specification's ranges, outside CI: docs/crossings.md), `make pending`.
+specification's ranges, outside CI: docs/crossings.md), `make cp` and `make dc-gain` (the summing node's C_P and
+the op-amp's DC gain on the extracted cells, outside CI: the fixtures that docs/sizing.md is made from), `make pending`.
 
 ## Layout of the repository
 
@@ -34,9 +35,9 @@ specification's ranges, outside CI: docs/crossings.md), `make pending`.
   from the kit at run time) and `spice.py` (subcircuits from templates); `devices/` (MOS, MIM unit, taps, vias, rows
   of matched fingers, guard rings); `primitives/` (tgate, trim_switch, cap_array, diff_pair, current_mirror, logic
   gates, placement) and `route/` (router, via stacks); `blocks/` (ota_stage1, opamp_miller, clockgen); `design/` (sizing,
-  gm/Id tables, the op-amp's sizing); `measure/` (readers of the benches' prints: caparray, clock, hold, loop) and
-  `checks/` (layout check); `views/` (pictures, the op-amp's report, the crossings table); `cli.py` (`python -m
-  orctile layouts|netlists|list`).
+  gm/Id tables, the op-amp's sizing); `measure/` (readers of the benches' prints: caparray, clock, hold, loop;
+  excerpt, which writes fixtures from runs) and `checks/` (layout check); `views/` (pictures, the op-amp's report,
+  the crossings table); `cli.py` (`python -m orctile layouts|netlists|list`).
 - `cells/`: hand-written schematics of the blocks (their LVS references).
 - `netlists/`: generated subcircuits of the cells (first line names the generator).
 - `benches/`: ngspice decks run by signoff. `signoff/`: configurations, limits, the open list.

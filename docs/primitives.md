@@ -80,7 +80,8 @@ device outside its well) in a way that moves the current by a fifth; LVS catches
 
 The integrator's capacitors in one cell, drawn by `orctile.primitives.cap_array` with the counts of
 `orctile.design.sizing` (docs/sizing.md): a main array of 100 fF units (8.11 um cap_cmim) with groups CS (C_S's 9
-whole units), CF 4, CI 11 and CC 23 (C_C, from an estimated C_P: signoff/pending), and a trim sub-array of 12.5 fF
+whole units), CF 4, CI 11 and CC 26 (C_C, from the C_P that the cp bench measured: docs/sizing.md), and a trim
+sub-array of 12.5 fF
 sub-units (2.835 um) with groups CSF 4 (C_S's fixed sub-units), CT0 1, CT1 2 and CT2 4 (TRIM[0..2]). Each array has
 its own complete dummy ring; the free cell of the main array is a dummy too. Ports: `<group>_TOP` (TopMetal1 plate,
 the high-impedance side), `<group>_BOT` (Metal5 plate, the driven side) and DUM, the dummies' fixed node.
@@ -162,6 +163,11 @@ for, 0.23 % of C_S, which is most of
 the C_S/C_F and C_I/C_S errors and of the trim step's 1.27 to 1.29 % against 1.25 %. The error grows at fast_cold,
 where the MIM is 10 % smaller (cap_bcs) and the wiring is not. The trim corrects the gain error it makes; the rows
 hold with a third of their width to spare at the worst corner.
+
+The figures above and the picture are of the array with CC 23 (an estimated C_P). With CC 26, `signoff run
+signoff/primitives.toml` at commit 47465a1 with uncommitted changes ended in SIGNOFF PASS: area 20004 um2, wiring
+1284 fF; C_S/C_F error +0.219 to +0.316 %, C_I/C_S error -0.179 to -0.266 %, trim steps 1.271 to 1.294 % of C_S(4),
+monotonic at each corner.
 
 ## Matched devices
 

@@ -62,16 +62,50 @@ kT/C of C_S (10 units) is the sampled noise on the input branch; the area is the
 
 | C_u, fF | sub-unit, fF | sub-unit side, um | kT/C of C_S, uVrms | kT/C of a sub-unit, uVrms | array area, um^2 |
 |---|---|---|---|---|---|
-| 80 | 10 | 2.530 | 72.0 | 644 | 15989 |
-| 100 | 12.5 | 2.835 | 64.4 | 576 | 18291 |
-| 120 | 15 | 3.110 | 58.8 | 525 | 20647 |
-| 150 | 18.75 | 3.485 | 52.5 | 470 | 23559 |
+| 80 | 10 | 2.530 | 72.0 | 644 | 17494 |
+| 100 | 12.5 | 2.835 | 64.4 | 576 | 20004 |
+| 120 | 15 | 3.110 | 58.8 | 525 | 22574 |
+| 150 | 18.75 | 3.485 | 52.5 | 470 | 25742 |
 
 C_u = 100 fF. The 10 fF floor of a sub-unit makes 80 fF the smallest unit, where the sub-unit sits on the floor and its plate edge, which does not shrink with it, weighs most against its area. 150 fF lowers the kT/C of C_S by 18% against 100 fF for 29% more area (the channels and buses do not grow with the unit). 100 fF keeps the sub-unit 25% above the floor. Whether the output noise meets its row is the noise bench's to show (not built yet).
 
 ## Compensation capacitor C_C
 
-C_C = C_S + C_I + C_P on the op-amp's non-inverting input (reference, "Analysis of the SC Integrator"). C_P is an estimate of 200 fF until the op-amp and the integrator are extracted: op-amp input gate about 70 fF, three switch junctions about 45 fF, summing-node wiring about 50 fF, and the top-plate channels of the array (its extraction). C_C = 10 + 11 + 2 = 23 units. The main array's groups: CS 9, CF 4, CI 11, CC 23 units; the trim sub-array's: CSF 4, CT0 1, CT1 2, CT2 4 sub-units.
+C_C = C_S + C_I + C_P on the op-amp's non-inverting input (reference, "Analysis of the SC Integrator"). C_P is measured by the cp bench on the extracted opamp_miller, cap_array, tgate and trim_switch cells at their bias point, in the integrating phase at trim code 4 (design review IR8): the summing node's AC current less the currents through C_S's, C_F's and C_I's far plates, read at 1 MHz, where the node is capacitive (spread: the largest difference of the 316 kHz, 3.16 MHz and 10 MHz readings). The bench holds VOUT at VREF (the phi-bar network has no DC path, and with the summing node driven the op-amp is open loop); INP sits on C_C as in phi-bar. Lower in frequency the open first stage swings and INP follows the drive further (at tt 17.7 % of it at 10 kHz against 6.5 % at 1 MHz), so less of the drive lies across the input pair and across the array's coupling from C_I's top plate to C_C's, and the node reads less (the 10 kHz and 100 kHz columns). The top's wiring between the cells is not in C_P: the integrator's layout is not built. Run (make cp): `signoff sim signoff/cp.toml cp --samples 0` at commit 47465a1 (the tree had uncommitted changes).
+
+| corner | C_P, fF | C_P / C_u (100 fF) | C_S, fF | C_F, fF | C_I, fF | C_P at 10 kHz, fF | C_P at 100 kHz, fF | spread |
+|---|---|---|---|---|---|---|---|---|
+| tt | 509.6 | 5.10 | 1012.4 | 403.9 | 1110.8 | 478.0 | 504.0 | 0.12 % |
+| slow_hot | 504.1 | 5.04 | 1111.1 | 443.5 | 1219.7 | 500.6 | 501.0 | 0.43 % |
+| fast_cold | 513.5 | 5.13 | 913.7 | 364.3 | 1002.0 | 478.7 | 504.7 | 0.20 % |
+
+C_C takes the largest C_P, at fast_cold (513.5 fF): C_C = 10 + 11 + 5 = 26 units of C_u = 100 fF (C_P rounded half up). In each corner's own unit (its extracted C_S / 10) C_P reads 5.03 (tt), 4.54 (slow_hot), 5.62 (fast_cold) units; 5 misses them by at most 0.62 unit. The main array's groups: CS 9, CF 4, CI 11, CC 26 units; the trim sub-array's: CSF 4, CT0 1, CT1 2, CT2 4 sub-units.
+
+## Prediction at the measured K and C_P
+
+H(1) = K C_S / (C_S + C_P + (K+1) C_F) and a = (K+1) C_I / (C_S + C_P + (K+1)(C_F + C_I)), f3db from a by the lf bench's formula, at each corner: K from the op-amp's DC gain on its extracted layout (dc_gain_db; make dc-gain: `signoff sim signoff/integrator.toml opamp_ac --samples 0` at commit 47465a1 (the tree had uncommitted changes)), C_P as above; drawn: 10, 4, 11 units of C_u; extracted: the cp bench's C_S, C_F, C_I. The closed form puts all of C_P on V2, reset in phi; the part on the summing node itself keeps its charge across the phases, so it drops out of H(1) and adds its share over (C_S + C_P + (K+1)(C_F + C_I)) to a. Beside them the lf bench on the schematic: gain_untrimmed (code 4, 5 pF) and f3db_5p_khz (5 pF, at the code the bench picked; C_S enters a only over K+1), copied from what `signoff sim signoff/integrator.toml lf supply --samples 0 --schematic` printed on branch i15 at commit 0c1c5d5 with uncommitted changes (a run outside this tree).
+
+| corner | K, dB | C_P, fF | H(1), drawn | H(1), extracted | lf gain_untrimmed | lf / drawn |
+|---|---|---|---|---|---|---|
+| tt | 85.38 | 509.6 | 2.49936 | 2.50592 | 2.4899 | -0.378 % |
+| slow_hot | 84.40 | 504.1 | 2.49928 | 2.50463 | 2.4946 | -0.187 % |
+| fast_cold | 85.80 | 513.5 | 2.49939 | 2.50730 | 2.4932 | -0.248 % |
+
+| corner | a, drawn | f3db, drawn, kHz | a, extracted | f3db, extracted, kHz | lf f3db_5p_khz | lf / drawn |
+|---|---|---|---|---|---|---|
+| tt | 0.73329 | 24.886 | 0.73332 | 24.884 | 24.889 | +0.012 % |
+| slow_hot | 0.73329 | 24.887 | 0.73331 | 24.884 | 24.924 | +0.150 % |
+| fast_cold | 0.73330 | 24.886 | 0.73332 | 24.884 | 24.971 | +0.342 % |
+
+Error budget of the LF gain (change of H(1), each corner):
+
+| term | tt | slow_hot | fast_cold | from |
+|---|---|---|---|---|
+| finite K | -0.019 % | -0.021 % | -0.018 % | charge equation at the measured K, C_P = 0, drawn |
+| C_P | -0.007 % | -0.008 % | -0.007 % | charge equation with and without the measured C_P |
+| capacitor ratios | +0.263 % | +0.214 % | +0.316 % | extracted C_S, C_F, C_I against the drawn counts (the cp bench's far-plate currents) |
+| capacitor mismatch | not run | not run | not run | not run here: the lf bench's 30 samples at tt (gain_lf_mc) will show it |
+| switch charge and the rest | -0.378 % | -0.187 % | -0.248 % | the lf bench on the schematic against the drawn prediction: what the charge equation leaves out (the switches' channel charge and clock feedthrough, settling), with the schematic's own K and C_P; not separated by a run here |
 
 ## Trim LSB error budget
 
