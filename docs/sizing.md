@@ -83,19 +83,19 @@ C_C takes the largest C_P, at fast_cold (513.5 fF): C_C = 10 + 11 + 5 = 26 units
 
 ## Prediction at the measured K and C_P
 
-H(1) = K C_S / (C_S + C_P + (K+1) C_F) and a = (K+1) C_I / (C_S + C_P + (K+1)(C_F + C_I)), f3db from a by the lf bench's formula, at each corner: K from the op-amp's DC gain on its extracted layout (dc_gain_db; make dc-gain: `signoff sim signoff/integrator.toml opamp_ac --samples 0` at commit 47465a1 (the tree had uncommitted changes)), C_P as above; drawn: 10, 4, 11 units of C_u; extracted: the cp bench's C_S, C_F, C_I. The closed form puts all of C_P on V2, reset in phi; the part on the summing node itself keeps its charge across the phases, so it drops out of H(1) and adds its share over (C_S + C_P + (K+1)(C_F + C_I)) to a. Beside them the lf bench on the schematic: gain_untrimmed (code 4, 5 pF) and f3db_5p_khz (5 pF, at the code the bench picked; C_S enters a only over K+1), copied from what `signoff sim signoff/integrator.toml lf supply --samples 0 --schematic` printed on branch i15 at commit 0c1c5d5 with uncommitted changes (a run outside this tree).
+H(1) = K C_S / (C_S + C_P + (K+1) C_F) and a = (K+1) C_I / (C_S + C_P + (K+1)(C_F + C_I)), f3db from a by the lf bench's formula, at each corner: K from the op-amp's DC gain on its extracted layout (dc_gain_db; make dc-gain: `signoff sim signoff/integrator.toml opamp_ac --samples 0` at commit 47465a1 (the tree had uncommitted changes)), C_P as above; drawn: 10, 4, 11 units of C_u; extracted: the cp bench's C_S, C_F, C_I. The closed form puts all of C_P on V2, reset in phi; the part on the summing node itself keeps its charge across the phases, so it drops out of H(1) and adds its share over (C_S + C_P + (K+1)(C_F + C_I)) to a. Beside them the lf bench on the schematic (the trim table): the gain before trim (code 4, 5 pF) and f3db_5p_khz (5 pF, at the code the bench picked; C_S enters a only over K+1), signoff sim signoff/integrator.toml lf --samples 0 --schematic at commit 080f69d; do not edit.
 
-| corner | K, dB | C_P, fF | H(1), drawn | H(1), extracted | lf gain_untrimmed | lf / drawn |
+| corner | K, dB | C_P, fF | H(1), drawn | H(1), extracted | lf gain before trim | lf / drawn |
 |---|---|---|---|---|---|---|
-| tt | 85.38 | 509.6 | 2.49936 | 2.50592 | 2.4899 | -0.378 % |
-| slow_hot | 84.40 | 504.1 | 2.49928 | 2.50463 | 2.4946 | -0.187 % |
-| fast_cold | 85.80 | 513.5 | 2.49939 | 2.50730 | 2.4932 | -0.248 % |
+| tt | 85.38 | 509.6 | 2.49936 | 2.50592 | 2.4925 | -0.274 % |
+| slow_hot | 84.40 | 504.1 | 2.49928 | 2.50463 | 2.4954 | -0.154 % |
+| fast_cold | 85.80 | 513.5 | 2.49939 | 2.50730 | 2.4935 | -0.236 % |
 
 | corner | a, drawn | f3db, drawn, kHz | a, extracted | f3db, extracted, kHz | lf f3db_5p_khz | lf / drawn |
 |---|---|---|---|---|---|---|
-| tt | 0.73329 | 24.886 | 0.73332 | 24.884 | 24.889 | +0.012 % |
-| slow_hot | 0.73329 | 24.887 | 0.73331 | 24.884 | 24.924 | +0.150 % |
-| fast_cold | 0.73330 | 24.886 | 0.73332 | 24.884 | 24.971 | +0.342 % |
+| tt | 0.73329 | 24.886 | 0.73332 | 24.884 | 24.937 | +0.206 % |
+| slow_hot | 0.73329 | 24.887 | 0.73331 | 24.884 | 24.855 | -0.126 % |
+| fast_cold | 0.73330 | 24.886 | 0.73332 | 24.884 | 25.070 | +0.740 % |
 
 Error budget of the LF gain (change of H(1), each corner):
 
@@ -105,7 +105,7 @@ Error budget of the LF gain (change of H(1), each corner):
 | C_P | -0.007 % | -0.008 % | -0.007 % | charge equation with and without the measured C_P |
 | capacitor ratios | +0.263 % | +0.214 % | +0.316 % | extracted C_S, C_F, C_I against the drawn counts (the cp bench's far-plate currents) |
 | capacitor mismatch | not run | not run | not run | not run here: the lf bench's 30 samples at tt (gain_lf_mc) will show it |
-| switch charge and the rest | -0.378 % | -0.187 % | -0.248 % | the lf bench on the schematic against the drawn prediction: what the charge equation leaves out (the switches' channel charge and clock feedthrough, settling), with the schematic's own K and C_P; not separated by a run here |
+| switch charge and the rest | -0.274 % | -0.154 % | -0.236 % | the lf bench on the schematic against the drawn prediction: what the charge equation leaves out (the switches' channel charge and clock feedthrough, settling), with the schematic's own K and C_P; not separated by a run here |
 
 ## Trim LSB error budget
 
