@@ -9,7 +9,7 @@ PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup layouts netlists reports test pytest signoff-primitives table pending clean pictures layout-check \
-        tables signoff-integrator mc plots clock-plot opamp-nominal crossings trim cp dc-gain
+        tables signoff-integrator mc plots clock-plot opamp-nominal crossings crossings-lf trim cp dc-gain
 
 all: setup layouts netlists reports layout-check signoff-primitives signoff-integrator table pending
 
@@ -144,6 +144,18 @@ dc-gain: layouts netlists
 	$(DC_GAIN_CMD) --out build/signoff/dc-gain
 	$(PY) -m orctile.measure.excerpt build/signoff/dc-gain opamp_ac dc_gain_db --out tests/cases/opamp/values_dc_gain.csv \
 	  --source "$(call RUN_SOURCE,$(DC_GAIN_CMD))"
+
+# the lf bench once at each crossing (as for crossings), on the integrator's schematic while its layout is not built:
+# docs/crossings_lf.md. The same CROSSING steps with the lf bench alone, --schematic, and folders of their own.
+crossings-lf: CROSSINGS_BENCHES = lf --schematic
+crossings-lf: CROSSINGS_RUNS = build/crossings-lf
+crossings-lf: layouts netlists
+	@mkdir -p $(CROSSINGS_RUNS)
+	@$(call CROSSING,ss_cold,--corner slow_hot --at temp=-40 --at vdd=3.0)
+	@$(call CROSSING,ff_hot_low,--corner fast_cold --at temp=125 --at vdd=3.0)
+	@$(call CROSSING,ss_bcs,--corner ss_bcs)
+	@$(call CROSSING,ff_wcs,--corner ff_wcs)
+	$(PY) -m orctile.views.lf_report --crossings $(addprefix $(CROSSINGS_RUNS)/,$(CROSSINGS)) --out docs/crossings_lf.md
 
 table:
 	@echo "== specification table of the primitives (signoff run signoff/primitives.toml)"

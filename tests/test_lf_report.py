@@ -48,3 +48,33 @@ def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(lf_report.ReportError):
         lf_report.report(tmp_path / "none", "stamp")
     assert lf_report.main([str(tmp_path / "none"), "--stamp", str(tmp_path / "nostamp")]) == 1
+
+
+def make_crossing(root, name, gain=2.49, f3db=24.9, points=1, stamp=True):
+    folder = root / name
+    folder.mkdir(parents=True)
+    for i in range(points):
+        run = folder / "spec" / "lf" / f"p{i}"
+        run.mkdir(parents=True)
+        (run / "header.spice").write_text(".lib x/cornerMOShv.lib mos_ss\n.lib x/cornerRES.lib res_wcs\n"
+                                          ".lib x/cornerCAP.lib cap_wcs\n.temp -40\n.param vdd=3.0\n")
+        (run / "command.log").write_text(f"gain = {gain}\nf3db_khz = {f3db}\ngain_untrimmed = 2.49\ntrim_code = 4\n"
+                                         "trim_at_end = 0\noffset_mv = 30\n")
+    if stamp:
+        (folder / "stamp.txt").write_text("command: signoff sim x lf\ncommit: abc1234\ntree: clean\n")
+    return folder
+
+
+def test_crossings_mark_a_miss_at_each_side_of_a_window(tmp_path):
+    folders = [make_crossing(tmp_path, "ss_cold"), make_crossing(tmp_path, "ff_wcs", gain=2.551),
+               make_crossing(tmp_path, "ss_bcs", f3db=23.74)]
+    text = lf_report.crossings_report(folders)
+    assert "| gain | 2.45 to 2.55 | 2.49 pass | 2.551 MISS | 2.49 pass |" in text
+    assert "| f3db_khz | 23.75 to 26.25 | 24.9 pass | 24.9 pass | 23.74 MISS |" in text
+    assert "ss devices, res wcs, cap wcs, -40 C, 3 V" in text and "at commit abc1234 |" in text
+
+
+@pytest.mark.parametrize("kw", [{"stamp": False}, {"points": 2}, {"points": 0}])
+def test_crossing_folder_that_is_not_one_run_fails(tmp_path, kw):
+    with pytest.raises(lf_report.ReportError):
+        lf_report.crossings_report([make_crossing(tmp_path, "ss_cold", **kw)])
