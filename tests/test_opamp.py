@@ -122,7 +122,7 @@ def csv_point(corner: str, kind: str, l_um: float, density: float) -> dict[str, 
     raise AssertionError("density outside the CSV")
 
 
-def test_gbw_is_gm1_over_2_pi_cc_by_hand(design, table):
+def test_gbw_is_gm1_over_2_pi_cc_against_its_formula(design, table):
     """GBW = gm1/(2 pi Cc): gm1 from the CSV in a hand calculation (10 uA in 30 um at tt), Cc = units x 100 fF."""
     tt = next(c for c in gmid.corners() if c.name == "tt")
     m1 = design["M1"]
@@ -134,7 +134,7 @@ def test_gbw_is_gm1_over_2_pi_cc_by_hand(design, table):
     assert not close(2 * got, hand) and not close(got / 2, hand)
 
 
-def test_dc_gain_is_the_two_stages_product_by_hand(design, table):
+def test_dc_gain_is_the_two_stages_product_against_its_formula(design, table):
     """A0 = gm1/(gds2 + gds4) x gm6/(gds6 + gds7), each gds = gm/(gm/gds) from the CSV in a hand calculation at slow_hot."""
     corner = next(c for c in gmid.corners() if c.name == "slow_hot")
     gm, gds = {}, {}
@@ -149,7 +149,7 @@ def test_dc_gain_is_the_two_stages_product_by_hand(design, table):
     assert abs(got - 6.02 - hand_db) > 0.3
 
 
-def test_second_pole_and_feedback_by_hand(design, table):
+def test_second_pole_and_feedback_against_their_formulas(design, table):
     """int network: beta = (4 + 11)/(4 + 11 + 10 + C_P + C_in extra) units; hold network: C_I alone across, C_F off
     the summing node with both plates on VREF (design review IR2), beta = 11/(11 + C_P + C_in extra), about 0.84
     against the 0.64 of a C_F left on the summing node; p2 = gm6 Cc/(2 pi (C1 C2 + Cc (C1 +

@@ -41,6 +41,23 @@ Note on DR11: the -3 dB frequency of 4/10/11 units is 24881.6 Hz (cos wT = 157/1
 | LR4 | swing gain measured with the input pair cut off | benches/opamp_ac.sp: both inputs at VREF, Vshift in series with Lfb moves the output to VREF -+1.25 V; tests/test_opamp_ac.py: one-pole amplifiers read their gain and GBW within 1 %, the output levels A0/(1 + A0)(VREF -+ 1.25 V), and the lower swing gain in both orders; own row gain_swing (at least 60 dB, 30 samples at each corner): `signoff run signoff/integrator.toml` at commit 492dec2 with uncommitted changes (docs/opamp.md names the run): worst 65.05 dB at slow_hot | covered on the extracted op-amp (`signoff run signoff/integrator.toml -v` at commit 2020068: gain_swing worst 65.13 dB at slow_hot) |
 | LR5 | the Miller fault could read as a void run | benches/loop.sp sweeps to 10 GHz; orctile.measure.loop fails a loop still above unity at the sweep's end (tests/test_loop.py); tests/faults/miller_removed.patch removes CC from the layout and the schematic together ([[fault]] miller_removed, build = "make layouts", fails = "spec:phase_margin"); `signoff run signoff/integrator.toml -v` at commit 2020068 with the docs uncommitted: caught, every one of the 90 loop runs a measured margin from -10.1 to +2.2 deg (docs/opamp.md, section The Miller fault), none void | covered |
 
+## Review of the integrator drafts
+
+Findings IR1 to IR9 of the design review's section "Review of the integrator drafts". Only IR2's loop-bench part is
+built; the others wait for the integrator's schematic, benches and layout (signoff/pending).
+
+| id | finding | covered by | state |
+|---|---|---|---|
+| IR1 | C_S's switches in the wrong phase order | a test that reads the integrator's schematic and checks each switch's phase; sfdr_5k | open (sc_integrator not built) |
+| IR2 | C_F switched on one plate; the loop bench's hold network left C_F on the summing node | benches/loop.sp: in phi C_F's top plate goes to VREF through XS8 and its bottom plate through XS6, both off the summing node (XS7 and XS5 carry it across the op-amp in phi-bar); tests/test_opamp_loop.py: test_hold_network_takes_both_plates_of_c_f_to_vref and test_hold_network_with_c_f_on_the_summing_node_is_refused; tests/test_opamp.py: test_second_pole_and_feedback_against_their_formulas with the hold feedback 11/(11 + C_P); the op-amp compensated again, Rz alone, 3/gm6 (MZ 3/2 um, docs/opamp.md); `signoff run signoff/integrator.toml` at commit fc44a6d (make plots; docs/opamp.md): phase_margin worst 73.08 deg (fast_cold, sample 27), pm_hold worst 65.99 deg (fast_cold, sample 29), 90 values each; the extracted nominal runs and the four crossings (docs/crossings.md, pm_hold least 70.7 deg at ff_wcs) meet both rows | covered for the loop bench; the ideal-switch model of the switch table (a = 11/15, gain 2.5) is open (sc_integrator not built) |
+| IR3 | the lf and sine benches could not meet their caps | docs/budget.md from a measured run | open |
+| IR4 | the fit scored the reference's z form | fit test: held ideal integrator reads 24.88 and 41.6 kHz | open |
+| IR5 | a sampling instant moved into phi can't read differently | a cross-check with the instant 50 ns into phi-bar | open |
+| IR6 | "the worse load" undefined for two-sided windows | lf and sine print the value farther from the window's centre, tested in both orders | open |
+| IR7 | a deck can't learn its corner | the committed trim table against the codes in report.json | open |
+| IR8 | the extracted C elements hold wiring only | C_P from an AC bench on the extracted cells | open |
+| IR9 | CI budget on 2 cores | docs/budget.md: whole CI within 100 core-min, measured under taskset -c 0,1 | open for the integrator's benches |
+
 ## Planted faults (architecture section 7)
 
 | fault | patch | caught by | run | state |
