@@ -40,6 +40,12 @@ early lines recorded wall time only; their core-minutes were not measured.
 | CI tests on two cores, op-amp extracted and its fault | `taskset -c 0,1 make test` in the clean clone of commit 0bcd30f (454 tests, layout check, both signoff runs) | 2 | 14 min 0 s | 18.4 (user only) | about 50 min wall on 2 cores |
 | CI from a clean clone, with set-up | `HOME=$(mktemp -d) bash .ci/run` at commit 0bcd30f | 8 | 7 min 31 s | not measured | whole CI 100 core-min |
 | integrator spec with the hold network switching C_F on both plates (same runs as at 2020068) | `make signoff-integrator` at commit 606ce19 (the tree changed under the fault's copy while it ran) | 8 | 5 min 32 s | 17.6 | integrator spec and faults 90 core-min |
+| make crossings, outside CI (opamp_ac, loop and clock at four crossings, extracted cells) | `make -o layouts -o netlists crossings` at commit 3bbeb88 | 8 | 1 min 36 s | 2.0 | |
+| CI from a clean clone, with set-up | `HOME=$(mktemp -d) bash .ci/run` in a clean clone of commit 82547d2 (539 tests, layout check, primitives and integrator signoff) | 8 | 5 min 41 s | 15.0 | whole CI 100 core-min |
+| CI tests on two cores, with set-up | `taskset -c 0,1 make test` in a fresh clone of commit 82547d2 (the virtual environment's set-up included) | 2 | 10 min 35 s | 14.2 | about 50 min wall on 2 cores |
+
+The last two ran while other simulations shared the machine, so their wall times are upper bounds; their core-minutes
+count only their own processes.
 
 Not measured yet: the integrator's lf, sine, fit, supply, psrr and noise benches and the C_S, switch and spacing
 faults (their parts are not built; signoff/pending).
