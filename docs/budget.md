@@ -43,9 +43,13 @@ early lines recorded wall time only; their core-minutes were not measured.
 | make crossings, outside CI (opamp_ac, loop and clock at four crossings, extracted cells) | `make -o layouts -o netlists crossings` at commit 3bbeb88 | 8 | 1 min 36 s | 2.0 | |
 | CI from a clean clone, with set-up | `HOME=$(mktemp -d) bash .ci/run` in a clean clone of commit 82547d2 (539 tests, layout check, primitives and integrator signoff) | 8 | 5 min 41 s | 15.0 | whole CI 100 core-min |
 | CI tests on two cores, with set-up | `taskset -c 0,1 make test` in a fresh clone of commit 82547d2 (the virtual environment's set-up included) | 2 | 10 min 35 s | 14.2 | about 50 min wall on 2 cores |
+| lf bench, one run (three transients, 75 simulated us), on the integrator's schematic at tt | its deck from `signoff sim signoff/integrator.toml lf clock --corner tt --samples 0 --schematic` at commit 5857456 with uncommitted changes, run again alone under `taskset -c 7` | 1 | 50.1 s | 0.84 | lf at most 60 s a run |
+| cost per simulated us | the same lf deck: 0.67 s per us; the clock bench's deck (clockgen with the integrator's 9 tgate loads) at the lf deck's settings (Gear, reltol 2e-4, steps of at most 10 ns) for 75 us under `taskset -c 6`: 41.3 s, 0.55 s per us | 1 | | | |
+| integrator spec rows (33 lf, 3 supply, 90 opamp_ac, 90 loop, 3 clock runs) | `signoff run signoff/integrator.toml --only spec` at commit 95f1705 with uncommitted changes | 8 | 5 min 40 s | 40.9 | integrator spec and faults 90 core-min |
+| the trim table (3 lf runs) | `make trim` at commit 080f69d | 8 | 1 min 14 s | 3.1 | |
 
-The last two ran while other simulations shared the machine, so their wall times are upper bounds; their core-minutes
+The last two rows of the previous landing ran while other simulations shared the machine, so their wall times are upper bounds; their core-minutes
 count only their own processes.
 
-Not measured yet: the integrator's lf, sine, fit, supply, psrr and noise benches and the C_S, switch and spacing
-faults (their parts are not built; signoff/pending).
+Not measured yet: the integrator's sine, fit, psrr and noise benches and the switch and spacing faults (their parts
+are not built; signoff/pending), and every figure on the extracted top (its layout is not built).

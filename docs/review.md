@@ -15,11 +15,11 @@ yet. Open parts stand in signoff/pending.
 | DR5 | the C_S fault can't be planted in sizing | fault patch on group counts and cells/sc_integrator.spice together | open |
 | DR6 | capacitor mismatch comes from the kit's mismatch libraries | lf report's spread of gain_untrimmed over 30 samples | open |
 | DR7 | CI budget on 2 cores | docs/budget.md (make test on 8 cores and under taskset -c 0,1) | covered for what is built; the integrator's budgets are open |
-| DR8 | supply figure sign | supply bench test on a known resistor | open |
+| DR8 | supply figure sign | benches/supply.sp: VDD feeds the block alone, IBIAS's 10 uA from its own source Vbias, idd_ua = -(mean i(Vdd) + mean i(Vbias)) x 1e6 over 20 periods after 20; tests/test_supply.py: 110 and 60 uA on resistors of 33 and 66 kOhm with the bias, neither lost nor counted twice; the row supply_current on the schematic (docs/integrator_runs.md) | covered on the schematic; the extracted top is open (sc_integrator's layout not built) |
 | DR9 | SFDR band included DC | measure/fft.py test: tone + DC + -70 dB third harmonic gives 70 dB | open |
 | DR10 | noise plan missed kT/C and repeatability | noise bench static-case match and report | open |
 | DR11 | the pole defined two ways | tests/test_sizing.py: test_f3db_of_chosen_units_is_24_88_khz, test_f3db_of_ideal_ratio_is_25_21_khz, test_f3db_matches_numeric_solve (scipy brentq on the magnitude), test_unit_counts_are_4_10_11; the caparray bench holds the drawn array to the same counts (C_S/C_F = 10/4 and C_I/C_S = 11/10 at code 4, each within 0.35 % at every corner, docs/primitives.md) | covered |
-| DR12 | trim search has no end-of-range behaviour | trim test with a gain curve that never enters the window | open (design/trim.py not built) |
+| DR12 | trim search has no end-of-range behaviour | orctile.design.trim: the code from two gains is clamped to 0..7 and an end code prints trim_at_end = 1 and the gain there, exit 0; tests/test_lf.py: test_gain_curve_that_never_enters_the_window_ends_at_an_end_code (too low and too high at every code, and 7.4 against 7.6 wanted) and test_routine_ends_at_an_end_code_when_the_window_is_out_of_reach (the ngspice control block on ideal cells with C_S at 8 and 10 units: codes 7 and 0, at_end 1, the gain outside its window) | covered |
 
 Note on DR11: the -3 dB frequency of 4/10/11 units is 24881.6 Hz (cos wT = 157/165), which the plan writes as
 24.87 kHz by truncation; the sizing report and its test give 24.88 kHz, the same value rounded.
@@ -48,14 +48,14 @@ built; the others wait for the integrator's schematic, benches and layout (signo
 
 | id | finding | covered by | state |
 |---|---|---|---|
-| IR1 | C_S's switches in the wrong phase order | a test that reads the integrator's schematic and checks each switch's phase; sfdr_5k | open (sc_integrator not built) |
+| IR1 | C_S's switches in the wrong phase order | cells/sc_integrator.spice: VIN's switch on phi, C_S's summing-side reset on phi-prime; tests/test_lf.py: test_each_switch_is_on_its_phase (every switch's phase and complement read from the schematic) and test_switch_table_reader_catches_a_swapped_phase; the same principle carried to C_F: its summing-side switch on phi-bar-prime, which opens before its output-side switch (docs/integrator.md, docs/clockgen.md) | covered for the schematic; sfdr_5k is open (the sine bench is not built) |
 | IR2 | C_F switched on one plate; the loop bench's hold network left C_F on the summing node | benches/loop.sp: in phi C_F's top plate goes to VREF through XS8 and its bottom plate through XS6, both off the summing node (XS7 and XS5 carry it across the op-amp in phi-bar); tests/test_opamp_loop.py: test_hold_network_takes_both_plates_of_c_f_to_vref and test_hold_network_with_c_f_on_the_summing_node_is_refused; tests/test_opamp.py: test_second_pole_and_feedback_against_their_formulas with the hold feedback 11/(11 + C_P); the op-amp compensated again, Rz alone, 3/gm6 (MZ 3/2 um, docs/opamp.md); `signoff run signoff/integrator.toml` at commit fc44a6d (make plots; docs/opamp.md): phase_margin worst 73.08 deg (fast_cold, sample 27), pm_hold worst 65.99 deg (fast_cold, sample 29), 90 values each; the extracted nominal runs and the four crossings (docs/crossings.md, pm_hold least 70.7 deg at ff_wcs) meet both rows | covered for the loop bench; the ideal-switch model of the switch table (a = 11/15, gain 2.5) is open (sc_integrator not built) |
 | IR3 | the lf and sine benches could not meet their caps | docs/budget.md from a measured run | open |
 | IR4 | the fit scored the reference's z form | fit test: held ideal integrator reads 24.88 and 41.6 kHz | open |
-| IR5 | a sampling instant moved into phi can't read differently | a cross-check with the instant 50 ns into phi-bar | open |
-| IR6 | "the worse load" undefined for two-sided windows | lf and sine print the value farther from the window's centre, tested in both orders | open |
-| IR7 | a deck can't learn its corner | the committed trim table against the codes in report.json | open |
-| IR8 | the extracted C elements hold wiring only | C_P from an AC bench on the extracted cells | open |
+| IR5 | a sampling instant moved into phi can't read differently | orctile.design.trim samples 20 ns before each CLK rise, from the bench's own CLK source; tests/test_lf.py: test_sampling_50_ns_into_phi_bar_reads_differently (ideal cells: 50 ns into phi-bar the samples read over 5 mV off, 14 mV at the first; 5 ns before the CLK edge within 0.1 mV) | covered |
+| IR6 | "the worse load" undefined for two-sided windows | orctile.measure.lf prints gain and f3db_khz of the load farther from the window's centre, read from the specification's rows; tests/test_lf.py: test_farther_from_centre_in_both_orders, test_figures_print_the_load_farther_from_the_centre_in_both_orders, test_window_centres_come_from_the_specification | covered for lf; sine is open |
+| IR7 | a deck can't learn its corner | `make trim` writes tests/cases/trim_codes.csv from the lf bench at each corner; `make signoff-integrator` runs `python -m orctile.design.trim check` on signoff's own lf runs and fails on a code that differs (report.json holds no figure that no row names, so the check reads the runs' folders); tests/test_trim_table.py (a code that differs, a missing corner, garbled rows, a missing table or run) | covered for the table and the check; its use by the sine bench is open |
+| IR8 | the extracted C elements hold wiring only | benches/cp.sp on the extracted opamp_miller, cap_array, tgate and trim_switch at their bias point: C_P = the summing node's AC current less the currents through C_S's, C_F's and C_I's far plates, at 1 MHz; `make cp` (tests/cases/cp/cp.csv): 510, 504 and 513 fF at tt, slow_hot and fast_cold, so C_C = 10 + 11 + 5 = 26 units (docs/sizing.md; cap_array signed off again at 26 units, docs/primitives.md) | covered for the cells; the top's wiring is open (sc_integrator's layout not built) |
 | IR9 | CI budget on 2 cores | docs/budget.md: whole CI within 100 core-min, measured under taskset -c 0,1 | open for the integrator's benches |
 
 ## Planted faults (architecture section 7)
