@@ -12,8 +12,8 @@ yet. Open parts stand in signoff/pending.
 | DR2 | rows with samples are judged at tt only | signoff/primitives.toml: every row without samples runs at tt, slow_hot and fast_cold (the report lists all three, docs/primitives.md) | open for the integrator (signoff/integrator.toml not written) |
 | DR3 | loop bench has no DC operating point | benches/loop.sp: bench-only 100 MOhm resistors from the output to the summing node and from INP to VREF; orctile.measure.loop fails a case whose vout_op lies outside VREF +-0.1 V (tests/test_loop.py); tests/test_opamp_loop.py: test_loop_without_its_dc_path_fails (the real bench with that resistor moved to VDD rails and fails); `signoff run signoff/integrator.toml` at commit 492dec2 with uncommitted changes (docs/opamp.md names the run): vout_op within the window at every corner and sample (worst -25.4 mV at slow_hot, switch leakage through the 100 MOhm) | covered with the extracted opamp_miller, cap_array and tgate (`signoff run signoff/integrator.toml -v` at commit 2020068: vout_op within 24.2 mV of VREF over 90 samples, docs/opamp.md); the top's wiring capacitors are open (sc_integrator not built) |
 | DR4 | PM reading wraps at +-180 deg | orctile.measure.loop: continuous phase from DC, first unity crossing, negative margins printed (tests/test_loop.py, incl. a three-pole loop at -20 deg); tests/test_opamp_loop.py: test_loop_without_the_miller_capacitor_reads_a_negative_margin (the schematic without CC reads pm_deg -1.8 and pm_hold_deg -4.6 deg at tt, exit 0) | covered on the extracted op-amp; the Miller fault reads -10.1 to +2.2 deg, printed (`signoff run signoff/integrator.toml -v` at commit 2020068) |
-| DR5 | the C_S fault can't be planted in sizing | fault patch on group counts and cells/sc_integrator.spice together | open |
-| DR6 | capacitor mismatch comes from the kit's mismatch libraries | lf report's spread of gain_untrimmed over 30 samples | open |
+| DR5 | the C_S fault can't be planted in sizing | tests/faults/cs_one_unit_short.patch: C_S's whole units 9 to 8 in sizing's array_groups, after its assertion, and cells/sc_integrator.spice's account of C_S together, so the cell builds; [[fault]] cs_one_unit_short, build = "make layouts netlists", fails = "spec:gain_lf"; `make signoff-integrator` at commit 11230d7: caught by spec:gain_lf on the schematic, 2.3333 to 2.3372 at the three corners (the routine at code 7, trim_at_end 1), each a measured gain, none void | covered on the schematic; the layout's part waits for the integrator's layout |
+| DR6 | capacitor mismatch comes from the kit's mismatch libraries | orctile.views.lf_report: the spread of the lf bench's gain_untrimmed over the 30 samples at tt; `make signoff-integrator` at commit 11230d7 (docs/integrator_runs.md): 2.4828 to 2.5027, standard deviation 0.0053, so the samples differ; codes 4 (23 samples) and 5 (7) | covered on the schematic |
 | DR7 | CI budget on 2 cores | docs/budget.md (make test on 8 cores and under taskset -c 0,1) | covered for what is built; the integrator's budgets are open |
 | DR8 | supply figure sign | benches/supply.sp: VDD feeds the block alone, IBIAS's 10 uA from its own source Vbias, idd_ua = -(mean i(Vdd) + mean i(Vbias)) x 1e6 over 20 periods after 20; tests/test_supply.py: 110 and 60 uA on resistors of 33 and 66 kOhm with the bias, neither lost nor counted twice; the row supply_current on the schematic (docs/integrator_runs.md) | covered on the schematic; the extracted top is open (sc_integrator's layout not built) |
 | DR9 | SFDR band included DC | measure/fft.py test: tone + DC + -70 dB third harmonic gives 70 dB | open |
@@ -37,7 +37,7 @@ Note on DR11: the -3 dB frequency of 4/10/11 units is 24881.6 Hz (cos wT = 157/1
 |---|---|---|---|
 | LR1 | phase margin judged only in the easier network | benches/loop.sp: the holding network (C_I alone across the op-amp, C_F from the summing node to VREF, C_S off) at 0 and 5 pF in the same run; own row pm_hold (loop.pm_hold_deg at least 55 deg, 30 samples at each corner) in signoff/integrator.toml; the sizing holds 60 deg on the worse phase and load (orctile.design.opamp, docs/opamp.md: 64.9 deg nominal at fast_cold, holding, 5 pF); `signoff run signoff/integrator.toml` at commit 492dec2 with uncommitted changes (docs/opamp.md names the run): pm_hold worst 67.27 deg, pm_deg worst 70.09 deg; the holding phase reads 1.8 to 2.8 deg under the integrating phase at 5 pF | covered on the extracted op-amp (`signoff run signoff/integrator.toml -v` at commit 2020068: pm_hold worst 66.5 deg, phase_margin worst 69.4 deg, fast_cold, 5 pF) |
 | LR2 | the loop bench's large L resonates with C_F + C_I | benches/loop.sp closes DC with 100 MOhm resistors, no inductor; orctile.measure.loop's resonance handling (tests/test_loop.py, a resonance in band); tests/test_opamp_loop.py: test_probe_margin_within_2_deg_of_the_broken_loop (the four cases agree within 0.1 deg at tt, docs/opamp.md) | covered |
-| LR3 | clock gaps taken on the true phases only | benches/clock.sp with orctile.measure.clock: each switch's on-window is its phase above 10 % VDD joined with its complement below 90 % VDD, gaps taken between windows at both edges; tests/test_clock.py: test_only_the_complements_overlap_fails_the_non_overlap (true phases 11.2 ns apart, windows overlapping by 10.8 ns: nonoverlap_ns negative, at either edge), test_window_takes_the_earlier_opening_and_later_closing_in_both_orders, gaps just past each bar, missing edges that fail, and test_tt_fixture_gaps_agree_with_ngspice_meas (ngspice's meas on an excerpt of the tt run); rows clock_nonoverlap, clock_early and clock_max_gap on the extracted clockgen at every corner (a scratch configuration with the clock blocks given for signoff/integrator.toml, at commit 4453273 with uncommitted changes; docs/clockgen.md): least gap 9.71 ns and early 6.03 ns at fast_cold, largest gap 36.76 ns at slow_hot | covered on clockgen with the bench's tgate loads: `signoff run signoff/integrator.toml` at commit 2d74126 reads the same three figures, all met; the wiring to the switches is open until the integrator's top is extracted |
+| LR3 | clock gaps taken on the true phases only | benches/clock.sp with orctile.measure.clock: each switch's on-window is its phase above 10 % VDD joined with its complement below 90 % VDD, gaps taken between windows at both edges; tests/test_clock.py: test_only_the_complements_overlap_fails_the_non_overlap (true phases 11.2 ns apart, windows overlapping by 10.8 ns: nonoverlap_ns negative, at either edge), test_window_takes_the_earlier_opening_and_later_closing_in_both_orders, gaps just past each bar, missing edges that fail, and test_tt_fixture_gaps_agree_with_ngspice_meas (ngspice's meas on an excerpt of the tt run); rows clock_nonoverlap, clock_early and clock_max_gap on the extracted clockgen at every corner (a scratch configuration with the clock blocks given for signoff/integrator.toml, at commit 4453273 with uncommitted changes; docs/clockgen.md): least gap 9.71 ns and early 6.03 ns at fast_cold, largest gap 36.76 ns at slow_hot | covered on clockgen with the bench's tgate loads; with phi-bar-prime added (four phases, the integrator's nine switch loads; row clock_early_bar) `make signoff-integrator` at commit 11230d7 reads least gap 9.50 ns, early 5.98 ns and early_bar 5.97 ns at fast_cold, largest gap 47.28 ns at slow_hot, all met; the wiring to the switches is open until the integrator's top is extracted |
 | LR4 | swing gain measured with the input pair cut off | benches/opamp_ac.sp: both inputs at VREF, Vshift in series with Lfb moves the output to VREF -+1.25 V; tests/test_opamp_ac.py: one-pole amplifiers read their gain and GBW within 1 %, the output levels A0/(1 + A0)(VREF -+ 1.25 V), and the lower swing gain in both orders; own row gain_swing (at least 60 dB, 30 samples at each corner): `signoff run signoff/integrator.toml` at commit 492dec2 with uncommitted changes (docs/opamp.md names the run): worst 65.05 dB at slow_hot | covered on the extracted op-amp (`signoff run signoff/integrator.toml -v` at commit 2020068: gain_swing worst 65.13 dB at slow_hot) |
 | LR5 | the Miller fault could read as a void run | benches/loop.sp sweeps to 10 GHz; orctile.measure.loop fails a loop still above unity at the sweep's end (tests/test_loop.py); tests/faults/miller_removed.patch removes CC from the layout and the schematic together ([[fault]] miller_removed, build = "make layouts", fails = "spec:phase_margin"); `signoff run signoff/integrator.toml -v` at commit 2020068 with the docs uncommitted: caught, every one of the 90 loop runs a measured margin from -10.1 to +2.2 deg (docs/opamp.md, section The Miller fault), none void | covered |
 
@@ -64,7 +64,8 @@ built; the others wait for the integrator's schematic, benches and layout (signo
 |---|---|---|---|---|
 | dropped guard ring | tests/faults/drop_guard_ring.patch: the pair generator draws its row without the ring (a tie at each row end instead, so drc and lvs stay clean), in the diff_pair cell and in ota_stage1's pair | `make layout-check` prints "diff_pair guard_ring fail (... PMOS gates in no closed ntap ring ...)" and the same for ota_stage1, and exits non-zero | `signoff run signoff/primitives.toml` at commit 2d74126 in a clean clone (.ci/run): faults 1 of 1 caught; the patched copy's diff_pair and ota_stage1 pass drc and lvs (a one-cell configuration at commit c6cac8c) | covered on diff_pair, ota_stage1 and opamp_miller (its pair; `make layout-check` at commit 2020068 fails all three on the patched copy's generator) |
 | Miller capacitor removed | tests/faults/miller_removed.patch | the loop bench: phase_margin reads -10.1 to +2.2 deg | `signoff run signoff/integrator.toml -v` at commit 2020068: faults, miller_removed caught | covered |
-| C_S one unit short, shorted switch, cut metal spacing | | | | open (sc_integrator not built; signoff/pending) |
+| C_S one unit short | tests/faults/cs_one_unit_short.patch | the lf bench: gain_lf 2.3333 to 2.3372 against 2.45..2.55 | `make signoff-integrator` at commit 11230d7: faults, cs_one_unit_short caught by spec:gain_lf on the schematic | covered on the schematic |
+| shorted switch, cut metal spacing | | | | open (sc_integrator's layout not built; signoff/pending) |
 
 ## Layout tools (no finding; the runs that stand for them)
 
