@@ -47,9 +47,11 @@ early lines recorded wall time only; their core-minutes were not measured.
 | cost per simulated us | the same lf deck: 0.67 s per us; the clock bench's deck (clockgen with the integrator's 9 tgate loads) at the lf deck's settings (Gear, reltol 2e-4, steps of at most 10 ns) for 75 us under `taskset -c 6`: 41.3 s, 0.55 s per us | 1 | | | |
 | integrator spec rows (33 lf, 3 supply, 90 opamp_ac, 90 loop, 3 clock runs) | `signoff run signoff/integrator.toml --only spec` at commit 95f1705 with uncommitted changes | 8 | 5 min 40 s | 40.9 | integrator spec and faults 90 core-min |
 | the trim table (3 lf runs) | `make trim` at commit 080f69d | 8 | 1 min 14 s | 3.1 | |
+| integrator spec and faults (33 lf, 3 supply, 90 opamp_ac, 90 loop, 3 clock; faults: 90 Miller loop, 3 C_S lf) | `make signoff-integrator` at commit 11230d7 | 8 | 8 min 24 s | 49.0 | integrator spec and faults 90 core-min |
+| the lf bench at four crossings, outside CI | `make crossings-lf` at commit 29bc0ef | 8 | 3 min 41 s | 3.8 | |
 
-The last two rows of the previous landing ran while other simulations shared the machine, so their wall times are upper bounds; their core-minutes
-count only their own processes.
+The two CI rows of the previous landing (commit 82547d2) ran while other simulations shared the machine, so their
+wall times are upper bounds; their core-minutes count only their own processes.
 
 Not measured yet: the integrator's sine, fit, psrr and noise benches and the switch and spacing faults (their parts
 are not built; signoff/pending), and every figure on the extracted top (its layout is not built).
