@@ -1,5 +1,5 @@
 * Bench-only ideal models of the integrator's cells, for tests of its switch table and of the lf bench's arithmetic
-* (architecture section 6, the lf bench's cross-check; design review IR2, IR5). Written by hand for the tests; never a
+* (architecture section 6, the lf bench's cross-check; design review IR2, IR5). Written for the tests, not generated; never a
 * product cell. Same subcircuit names and ports as the project's cells, so cells/sc_integrator.spice runs on them.
 * Switches: ideal, 100 Ohm on, 1e12 Ohm off, on while the NMOS gate (C) is above VDD/2 at 3.3 V.
 .model sw_on_high sw vt=1.65 vh=0.05 ron=100 roff=1e12
