@@ -26,7 +26,7 @@ signoff/layout_rules.toml), `make signoff-primitives`, `make signoff-integrator`
 `make mc MC=300` (the op-amp's rows with more samples), `make opamp-nominal` (the op-amp's benches on the extracted
 cells at each corner without mismatch), `make plots` (docs/opamp.md and its Bode plots from the last two),
 `make clock-plot` (docs/pictures/clock_tt.png), `make crossings` (the benches once at the crossings of the
-specification's ranges, outside CI: docs/crossings.md), `make cp` and `make dc-gain` (the summing node's C_P and
+specification's ranges, outside CI: docs/crossings.md, then crossings-lf), `make cp` and `make dc-gain` (the summing node's C_P and
 the op-amp's DC gain on the extracted cells, outside CI: the fixtures that docs/sizing.md is made from), `make trim`
 (the integrator's trim code at each corner: tests/cases/trim_codes.csv, which `make signoff-integrator` compares
 with its own lf runs), `make crossings-lf` (the lf bench at the crossings, outside CI: docs/crossings_lf.md),
@@ -46,5 +46,5 @@ with its own lf runs), `make crossings-lf` (the lf bench at the crossings, outsi
 - `netlists/`: generated subcircuits of the cells (first line names the generator).
 - `benches/`: ngspice decks run by signoff. `signoff/`: configurations, limits, the open list.
 - `tests/`: pytest; `tests/cases/` (committed fixtures), `tests/faults/` (the planted faults, patches applied to a
-  copy). `docs/`: sizing report, the op-amp's and the clock generator's reports, the crossings table, the review
-  table, the budget.
+  copy). `docs/`: sizing report, the op-amp's, the clock generator's and the integrator's reports, the crossings
+  tables, the review table, the budget.

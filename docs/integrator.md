@@ -14,18 +14,18 @@ Every switch is the project's tgate cell (NMOS 10/0.45 um, PMOS 20/0.40 um; docs
 static switches, trim_switch (NMOS 0.3/0.45 um to V2 when the bit is 1, PMOS 0.3/0.40 um to VREF when it is 0).
 tests/test_lf.py (test_each_switch_is_on_its_phase) reads the table below from the schematic.
 
-| switch | phase | nets | role |
-|---|---|---|---|
-| XSVIN | phi | VIN - V1 | C_S's input plate samples VIN |
-| XSV2REF | phi-prime | V2 - VREF | C_S's top plate held at VREF; opens first, so VIN's switch opens on a floating plate (IR1) |
-| XSV1REF | phi-bar | V1 - VREF | C_S's input plate to the reference |
-| XSV2SUM | phi-bar-prime | V2 - SUM | C_S's top plate to the summing node |
-| XSFTREF | phi | CFT - VREF | C_F's top plate to the reference (C_F holds no charge after phi, IR2) |
-| XSFBREF | phi | CFB - VREF | C_F's bottom plate to the reference |
-| XSFTSUM | phi-bar-prime | CFT - SUM | C_F's top plate to the summing node |
-| XSFBOUT | phi-bar | CFB - VOUT | C_F's bottom plate to the output |
-| XSMREF | phi-prime | INP - VREF | the mirror: C_C's node to the reference, in step with XSV2REF |
-| XT0, XT1, XT2 | static, TRIM0..2 | T0..T2 - V2 or VREF | trim plates (1, 2, 4 sub-units of C_u/8) with C_S or off |
+| switch | phase | nets | size | role |
+|---|---|---|---|---|
+| XSVIN | phi | VIN - V1 | NMOS 10/0.45, PMOS 20/0.40 um | C_S's input plate samples VIN |
+| XSV2REF | phi-prime | V2 - VREF | NMOS 10/0.45, PMOS 20/0.40 um | C_S's top plate held at VREF; opens first, so VIN's switch opens on a floating plate (IR1) |
+| XSV1REF | phi-bar | V1 - VREF | NMOS 10/0.45, PMOS 20/0.40 um | C_S's input plate to the reference |
+| XSV2SUM | phi-bar-prime | V2 - SUM | NMOS 10/0.45, PMOS 20/0.40 um | C_S's top plate to the summing node |
+| XSFTREF | phi | CFT - VREF | NMOS 10/0.45, PMOS 20/0.40 um | C_F's top plate to the reference (C_F holds no charge after phi, IR2) |
+| XSFBREF | phi | CFB - VREF | NMOS 10/0.45, PMOS 20/0.40 um | C_F's bottom plate to the reference |
+| XSFTSUM | phi-bar-prime | CFT - SUM | NMOS 10/0.45, PMOS 20/0.40 um | C_F's top plate to the summing node |
+| XSFBOUT | phi-bar | CFB - VOUT | NMOS 10/0.45, PMOS 20/0.40 um | C_F's bottom plate to the output |
+| XSMREF | phi-prime | INP - VREF | NMOS 10/0.45, PMOS 20/0.40 um | the mirror: C_C's node to the reference, in step with XSV2REF |
+| XT0, XT1, XT2 | static, TRIM0..2 | T0..T2 - V2 or VREF | NMOS 0.3/0.45, PMOS 0.3/0.40 um | trim plates (1, 2, 4 sub-units of C_u/8) with C_S or off |
 
 C_I is always across the op-amp (SUM - VOUT); C_C (INP - VREF) always on the non-inverting input. Every MIM top
 plate faces SUM or INP; C_S's and the trim groups' bottom plates are V1 (tests/test_lf.py,
