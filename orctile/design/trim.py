@@ -102,19 +102,10 @@ def _steps(first: str, names: list[str], after_us: float) -> str:
     return _pwl(points)
 
 
-def bench_lines() -> list[str]:
-    """The integrator, its sources and its load; parameters v0..v3 (VIN's offset from VREF in each level), c0..c3
-    (the code in each level) and cl_pf (VOUT load)."""
-    n = MAX_LEVELS
-    params = " ".join([f"v{i}=0" for i in range(n)] + [f"c{i}={NOMINAL_CODE}" for i in range(n)] + ["cl_pf=5"])
-    vin = _steps("vdd/2+v0", [f"vdd/2+v{i}" for i in range(n)], VIN_AFTER_FALL_US)
-    bits = []
-    for b in (2, 1, 0):
-        # bit b of code c: floor(c / 2^b) - 2 floor(c / 2^(b+1)), driven to VDD or 0
-        expr = [f"vdd*(floor(c{i}/{2**b})-2*floor(c{i}/{2**(b + 1)}))" for i in range(n)]
-        bits.append(f"Vtrim{b} trim{b} 0 " + _steps(expr[0], expr, CODE_AFTER_FALL_US))
+def dut_lines() -> list[str]:
+    """The integrator, its supplies, bias, reference, CLK and VOUT load (parameter cl_pf), its start (.nodeset, .ic at
+    VREF) and the integration settings; VIN and TRIM2..0 are the caller's (nets vin, trim2, trim1, trim0)."""
     return [
-        f".param {params}",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         "* the bias current into the block (architecture section 5), from its own source",
@@ -122,8 +113,6 @@ def bench_lines() -> list[str]:
         "Vref vref 0 {vdd/2}",
         f"* CLK: low (phi-bar) from 0, rises at 1 us, falls at 2 us; the sampling instants are taken from it",
         f"Vclk clk 0 PULSE(0 {{vdd}} {PERIOD_US / 2:g}u 2n 2n {PERIOD_US / 2 * 1e3 - 2:g}n {PERIOD_US:g}u)",
-        f"Vin vin 0 {vin}",
-        *bits,
         "Xdut vdd vss vref ibias clk vin vout trim2 trim1 trim0 sc_integrator",
         "Cload vout 0 {cl_pf*1p}",
         "* the state CLK = 0 (phi-bar on) as the start of the cross-coupled NORs' operating point, as the clock bench",
@@ -134,6 +123,27 @@ def bench_lines() -> list[str]:
         "* Gear integration at a relative tolerance under ngspice's 1e-3 (RELTOL), which moved a settled level by mV",
         f".option method=gear reltol={RELTOL:g}",
     ]
+
+
+def code_bits(code: int) -> tuple[int, int, int]:
+    """(TRIM2, TRIM1, TRIM0) of a code."""
+    if code not in CODES:
+        raise TrimError(f"code {code} is outside {min(CODES)}..{max(CODES)}")
+    return (code >> 2) & 1, (code >> 1) & 1, code & 1
+
+
+def bench_lines() -> list[str]:
+    """The routine's bench: dut_lines with parameters v0..v3 (VIN's offset from VREF in each level), c0..c3 (the
+    code in each level) and cl_pf (VOUT load)."""
+    n = MAX_LEVELS
+    params = " ".join([f"v{i}=0" for i in range(n)] + [f"c{i}={NOMINAL_CODE}" for i in range(n)] + ["cl_pf=5"])
+    vin = _steps("vdd/2+v0", [f"vdd/2+v{i}" for i in range(n)], VIN_AFTER_FALL_US)
+    bits = []
+    for b in (2, 1, 0):
+        # bit b of code c: floor(c / 2^b) - 2 floor(c / 2^(b+1)), driven to VDD or 0
+        expr = [f"vdd*(floor(c{i}/{2**b})-2*floor(c{i}/{2**(b + 1)}))" for i in range(n)]
+        bits.append(f"Vtrim{b} trim{b} 0 " + _steps(expr[0], expr, CODE_AFTER_FALL_US))
+    return [f".param {params}", f"Vin vin 0 {vin}", *bits, *dut_lines()]
 
 
 def _level_block(t: int, level: int, sample_after_fall_ns: float | None) -> list[str]:
@@ -202,23 +212,23 @@ def deck(header: Path, netlist: Path, sample_after_fall_ns: float | None = None,
                       *control_lines(sample_after_fall_ns), ".end"]) + "\n"
 
 
-def run(text: str, work: Path, spiceinit: Path | None = None) -> str:
+def run(text: str, work: Path, spiceinit: Path | None = None, name: str = "lf") -> str:
     """Run a deck with ngspice -b in `work`; returns its output. Fails on a crash, an error line or a time-out."""
     work.mkdir(parents=True, exist_ok=True)
-    (work / "lf.sp").write_text(text)
+    (work / f"{name}.sp").write_text(text)
     if spiceinit is not None:
         shutil.copy(spiceinit, work / ".spiceinit")
     try:
-        done = subprocess.run(["ngspice", "-b", "lf.sp"], cwd=work, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True,
                               timeout=NGSPICE_TIMEOUT_S, env=dict(os.environ, PDK=KIT))
     except FileNotFoundError as e:
         raise TrimError("ngspice is not on PATH") from e
     except subprocess.TimeoutExpired as e:
         raise TrimError(f"ngspice ran past {NGSPICE_TIMEOUT_S} s") from e
     log = done.stdout + done.stderr
-    (work / "lf.log").write_text(log)
+    (work / f"{name}.log").write_text(log)
     if done.returncode != 0:
-        raise TrimError(f"ngspice exited {done.returncode}; see lf.log")
+        raise TrimError(f"ngspice exited {done.returncode}; see {name}.log")
     for line in log.splitlines():
         if re.search(r"\berror\b", line, re.I) and "no error" not in line.lower():
             raise TrimError(f"ngspice printed an error: {line.strip()}")
