@@ -22,6 +22,9 @@ def make_run(tmp_path, untrimmed=(2.49, 2.50, 2.52), drop=None, garble=None):
         folder = tmp_path / "spec" / "supply" / f"{c}_vdd_3.3"
         folder.mkdir(parents=True)
         (folder / "run.log").write_text("idd_ua = 1.5400000000e+02\n")
+        folder = tmp_path / "spec" / "sine" / c
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("".join(f"{n} = 61.5\n" for n in lf_report.SINE))
     return tmp_path
 
 
@@ -31,6 +34,7 @@ def test_spread_of_the_untrimmed_gain(tmp_path):
     assert f"| gain_untrimmed | 2.49 | 2.52 | 2.5033 | {sd:.3g} |" in text
     assert "| supply idd_ua | 154 | 154 | 154 |" in text
     assert "Codes picked: 4 (3); at an end code: 0." in text
+    assert "| sine sfdr_5k_db | 61.5 | 61.5 | 61.5 |" in text
 
 
 def test_samples_in_number_order(tmp_path):

@@ -105,6 +105,31 @@ by spec:phase_margin, -5.16 to -0.78 deg. With C_C at 26 units the op-amp's rows
 pm_hold 65.88 deg at worst (docs/opamp.md's tables are of the run at fc44a6d, C_C 23 units). The committed trim table
 matched the run's codes at every corner.
 
+## The sine bench and SFDR
+
+orctile.measure.sine (a command bench at each corner): the trim table's code for its corner (IR7), 1 Vpp at 5 kHz
+about VREF from t = 0, and at each load (5 and 0 pF, one ngspice run) VOUT sampled 20 ns before each CLK rise for one
+tone period, N = 100 samples, from the first end of phi-bar after 64 us; SFDR over bins 1..50, DC and the tone left
+out (orctile.measure.fft, DR9). It prints the lower of the two loads. Tests: tests/test_fft.py (a tone with a DC
+offset and a -70 dB third harmonic reads 70 dB; spurs at 59.9 and 60.1 dB; both load orders; records that are not
+coherent or not uniform; missing and garbled samples; the FFT against a direct DFT; the bench's deck on the ideal
+cells reads the sampled integrator's 1.2253 V at 5 kHz and no spur above 100 dB). Spectra: docs/pictures/sine_fft.png.
+
+The figures and their run are in docs/integrator_runs.md. A first run (`signoff sim signoff/integrator.toml sine
+--samples 0 --schematic` at commit cb405b1 with the sine bench not yet committed) read 64.1, 67.0 and 59.6 dB at tt,
+slow_hot and fast_cold, the largest spur the second harmonic each time; at 5 pF alone 66.5, 67.0 and 71.3 dB. The
+fast_cold miss is at 0 pF. What the runs outside the repository showed about it (scratch decks of 30 periods a level
+at tt, 0 pF, kit plain models): the + and - steps read gains 0.5 % apart; with the op-amp replaced by the ideal
+one-pole model the gap falls to 0.09 % and half the offset goes, with ideal switches to 0.01 % and no offset, with
+ideal capacitors it stays. So the second-order term is the switches' charge split by the op-amp's output impedance,
+which follows VOUT's level when no load holds VOUT at high frequency: at the end of phi-bar-prime the summing-side
+switch's charge on C_F's top plate goes through C_F to VOUT, and VOUT held 1.1 mV higher in phi after a + level
+than its phi-bar value against 2.0 mV after a - level. Nesting phi-bar-prime inside phi-bar (closing after it as well
+as opening before it, a scratch clock generator) left the gap as it was (0.0126 against 0.0123), and moving the
+output's centre down by 0.1 V at fast_cold raised the SFDR only to 60.8 dB. Ways still to try: smaller switches on
+C_F's plates (400 fF against the 10/0.45 and 20/0.40 um switch made for C_S), or a capacitor on VOUT inside the block.
+signoff/pending keeps sfdr_5k open with this.
+
 ## Supply
 
 benches/supply.sp: -(mean i(VDD) + mean i(Vbias)) over 20 periods after 20, at 3.3 V, IBIAS from its own source
