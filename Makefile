@@ -9,7 +9,7 @@ PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup layouts netlists reports test pytest signoff-primitives table pending clean pictures layout-check \
-        tables signoff-integrator mc plots clock-plot opamp-nominal crossings crossings-lf trim cp dc-gain
+        tables signoff-integrator mc plots clock-plot opamp-nominal crossings crossings-lf trim cp dc-gain integrator-report
 
 all: setup layouts netlists reports layout-check signoff-primitives signoff-integrator table pending
 
@@ -57,6 +57,11 @@ signoff-integrator: layouts netlists
 	--porcelain)" || echo ' (the tree had uncommitted changes)')" > build/signoff/integrator.stamp
 	signoff run signoff/integrator.toml
 	$(PY) -m orctile.design.trim check build/signoff/integrator/spec/lf
+
+# docs/integrator_runs.md and docs/pictures/sine_fft.png from the last integrator signoff run (its stamp names it)
+integrator-report:
+	$(PY) -m orctile.views.lf_report build/signoff/integrator --out docs/integrator_runs.md
+	$(PY) -m orctile.views.sine_plot build/signoff/integrator --out docs/pictures/sine_fft.png
 
 # the committed trim table tests/cases/trim_codes.csv (architecture section 6; design review IR7): the lf bench at each
 # corner, on the integrator's schematic until its layout exists; signoff-integrator compares it with its own lf runs

@@ -29,7 +29,8 @@ cells at each corner without mismatch), `make plots` (docs/opamp.md and its Bode
 specification's ranges, outside CI: docs/crossings.md, then crossings-lf), `make cp` and `make dc-gain` (the summing node's C_P and
 the op-amp's DC gain on the extracted cells, outside CI: the fixtures that docs/sizing.md is made from), `make trim`
 (the integrator's trim code at each corner: tests/cases/trim_codes.csv, which `make signoff-integrator` compares
-with its own lf runs), `make crossings-lf` (the lf bench at the crossings, outside CI: docs/crossings_lf.md),
+with its own lf runs), `make crossings-lf` (the lf bench at the crossings, outside CI: docs/crossings_lf.md), `make integrator-report`
+(docs/integrator_runs.md and the sine bench's spectra from the last integrator signoff run),
 `make pending`.
 
 ## Layout of the repository
