@@ -16,7 +16,7 @@ yet. Open parts stand in signoff/pending.
 | DR6 | capacitor mismatch comes from the kit's mismatch libraries | orctile.views.lf_report: the spread of the lf bench's gain_untrimmed over the 30 samples at tt; `make signoff-integrator` at commit 11230d7 (docs/integrator_runs.md): 2.4828 to 2.5027, standard deviation 0.0053, so the samples differ; codes 4 (23 samples) and 5 (7) | covered on the schematic |
 | DR7 | CI budget on 2 cores | docs/budget.md (make test on 8 cores and under taskset -c 0,1) | covered for what is built; the integrator's budgets are open |
 | DR8 | supply figure sign | benches/supply.sp: VDD feeds the block alone, IBIAS's 10 uA from its own source Vbias, idd_ua = -(mean i(Vdd) + mean i(Vbias)) x 1e6 over 20 periods after 20; tests/test_supply.py: 110 and 60 uA on resistors of 33 and 66 kOhm with the bias, neither lost nor counted twice; the row supply_current on the schematic (docs/integrator_runs.md) | covered on the schematic; the extracted top is open (sc_integrator's layout not built) |
-| DR9 | SFDR band included DC | measure/fft.py test: tone + DC + -70 dB third harmonic gives 70 dB | open |
+| DR9 | SFDR band included DC | orctile.measure.fft: SFDR over bins 1..N/2, DC and the tone left out; tests/test_fft.py: test_tone_with_dc_and_a_third_harmonic_at_70_db (70.0 dB with a 1.65 V offset, and a 5 V offset still not taken for the spur), spurs at 59.9 and 60.1 dB, the Nyquist bin counted, the FFT against a direct DFT; the sine bench at each corner (docs/integrator_runs.md) | covered; sfdr_5k itself is missed at fast_cold on the schematic (signoff/pending) |
 | DR10 | noise plan missed kT/C and repeatability | noise bench static-case match and report | open |
 | DR11 | the pole defined two ways | tests/test_sizing.py: test_f3db_of_chosen_units_is_24_88_khz, test_f3db_of_ideal_ratio_is_25_21_khz, test_f3db_matches_numeric_solve (scipy brentq on the magnitude), test_unit_counts_are_4_10_11; the caparray bench holds the drawn array to the same counts (C_S/C_F = 10/4 and C_I/C_S = 11/10 at code 4, each within 0.35 % at every corner, docs/primitives.md); the lf bench's f3db_khz takes the same formula (orctile.measure.lf calls the sizing's f3db_hz; tests/test_lf.py: test_f3db_of_11_15_is_the_sizing_reports, 24.8816 kHz) | covered |
 | DR12 | trim search has no end-of-range behaviour | orctile.design.trim: the code from two gains is clamped to 0..7 and an end code prints trim_at_end = 1 and the gain there, exit 0; tests/test_lf.py: test_gain_curve_that_never_enters_the_window_ends_at_an_end_code (too low and too high at every code, and 7.4 against 7.6 wanted) and test_routine_ends_at_an_end_code_when_the_window_is_out_of_reach (the ngspice control block on ideal cells with C_S at 8 and 10 units: codes 7 and 0, at_end 1, the gain outside its window) | covered |
@@ -54,7 +54,7 @@ built; the others wait for the integrator's schematic, benches and layout (signo
 | IR4 | the fit scored the reference's z form | fit test: held ideal integrator reads 24.88 and 41.6 kHz | open |
 | IR5 | a sampling instant moved into phi can't read differently | orctile.design.trim samples 20 ns before each CLK rise, from the bench's own CLK source; tests/test_lf.py: test_sampling_50_ns_into_phi_bar_reads_differently (ideal cells: 50 ns into phi-bar the samples read over 5 mV off, 14 mV at the first; 5 ns before the CLK edge within 0.1 mV) | covered |
 | IR6 | "the worse load" undefined for two-sided windows | orctile.measure.lf prints gain and f3db_khz of the load farther from the window's centre, read from the specification's rows; tests/test_lf.py: test_farther_from_centre_in_both_orders, test_figures_print_the_load_farther_from_the_centre_in_both_orders, test_window_centres_come_from_the_specification | covered for lf; sine is open |
-| IR7 | a deck can't learn its corner | `make trim` writes tests/cases/trim_codes.csv from the lf bench at each corner; `make signoff-integrator` runs `python -m orctile.design.trim check` on signoff's own lf runs and fails on a code that differs (report.json holds no figure that no row names, so the check reads the runs' folders); tests/test_trim_table.py (a code that differs, a missing corner, garbled rows, a missing table or run) | covered for the table and the check; its use by the sine bench is open |
+| IR7 | a deck can't learn its corner | `make trim` writes tests/cases/trim_codes.csv from the lf bench at each corner; `make signoff-integrator` runs `python -m orctile.design.trim check` on signoff's own lf runs and fails on a code that differs (report.json holds no figure that no row names, so the check reads the runs' folders); tests/test_trim_table.py (a code that differs, a missing corner, garbled rows, a missing table or run) | covered: the sine bench (orctile.measure.sine) applies the table's code for $SIGNOFF_CORNER and fails on a corner the table has no row for |
 | IR8 | the extracted C elements hold wiring only | benches/cp.sp on the extracted opamp_miller, cap_array, tgate and trim_switch at their bias point: C_P = the summing node's AC current less the currents through C_S's, C_F's and C_I's far plates, at 1 MHz; `make cp` (tests/cases/cp/cp.csv): 510, 504 and 513 fF at tt, slow_hot and fast_cold, so C_C = 10 + 11 + 5 = 26 units (docs/sizing.md; cap_array signed off again at 26 units, docs/primitives.md) | covered for the cells; the top's wiring is open (sc_integrator's layout not built) |
 | IR9 | CI budget on 2 cores | docs/budget.md: whole CI within 100 core-min, measured under taskset -c 0,1 | open for the integrator's benches |
 
