@@ -29,7 +29,7 @@ Note on DR11: the -3 dB frequency of 4/10/11 units is 24881.6 Hz (cos wT = 157/1
 | case | what held | shortest run | state |
 |---|---|---|---|
 | 1: no load on VOUT | A two-pole loop that just passes 55 deg has its output pole at 1.43 times the crossover; with that pole moved down 5 or 6 times by a heavier load the crossover falls to 0.56 or 0.51 times and the phase margin to 27 or 25 deg, so the case holds for the plan. | `python benches/study/second_review.py` at commit 6d25d71, case1 lines | loop bench: benches/loop.sp runs VOUT loads 0 and 5 pF in one ngspice run (alterparam, reset) and orctile.measure.loop prints each load's margin and the worse as pm_deg and pm_hold_deg; the rows phase_margin and pm_hold judge the worse load at every corner and sample (`signoff run signoff/integrator.toml` at commit 492dec2 with uncommitted changes (docs/opamp.md names the run): worst 70.09 and 67.27 deg, both at fast_cold with 5 pF; the 5 pF case reads 10 to 15 deg under the 0 pF case, docs/opamp.md). The lf and sine benches are not built yet (signoff/pending integrator:spec:vout_load) |
-| 2: fit bench reads an exact z-domain integrator as the s model | The ideal integrator (a = 11/15, unity DC gain) held for one 2 us period reads 0.7025 at -45.8 deg at 25 kHz; the z model b z/(z-a) gives 0.7054 at -36.8 deg and the s model 0.7071 at -45.0 deg: 0.011 from s against 0.11 from z, so follows_s would be true. Multiplying the z model by the hold, sinc(fT) with a T/2 delay, leaves under 1e-5 (printed as 0.00000). With the reference's one-period delay, b/(z-a), the hold moves the z model by the same 0.11. | `python benches/study/second_review.py` at commit 6d25d71, case2 lines; tests/test_hold.py: test_held_integrator_follows_z_times_hold_not_z | not built yet: orctile/measure/hold.py gives the hold response and the held waveform's phasor; the fit bench must multiply its z model by hold_response before fitting and scoring (signoff/pending: integrator:spec:fit_f3db) |
+| 2: fit bench reads an exact z-domain integrator as the s model | The ideal integrator (a = 11/15, unity DC gain) held for one 2 us period reads 0.7025 at -45.8 deg at 25 kHz; the z model b z/(z-a) gives 0.7054 at -36.8 deg and the s model 0.7071 at -45.0 deg: 0.011 from s against 0.11 from z, so follows_s would be true. Multiplying the z model by the hold, sinc(fT) with a T/2 delay, leaves under 1e-5 (printed as 0.00000). With the reference's one-period delay, b/(z-a), the hold moves the z model by the same 0.11. | `python benches/study/second_review.py` at commit 6d25d71, case2 lines; tests/test_hold.py: test_held_integrator_follows_z_times_hold_not_z | covered: the fit bench multiplies both z forms by hold_response before fitting and scoring (orctile.measure.fit, tests/test_fit.py, docs/fit.md); fit_f3db is met on the schematic and stays pending for the layout |
 
 ## Review of the op-amp and clock work
 
@@ -51,7 +51,7 @@ built; the others wait for the integrator's schematic, benches and layout (signo
 | IR1 | C_S's switches in the wrong phase order | cells/sc_integrator.spice: VIN's switch on phi, C_S's summing-side reset on phi-prime; tests/test_lf.py: test_each_switch_is_on_its_phase (every switch's phase and complement read from the schematic) and test_switch_table_reader_catches_a_swapped_phase; the same principle carried to C_F: its summing-side switch on phi-bar-prime, which opens before its output-side switch (docs/integrator.md, docs/clockgen.md) | covered for the schematic; sfdr_5k is open (the sine bench is not built) |
 | IR2 | C_F switched on one plate; the loop bench's hold network left C_F on the summing node | benches/loop.sp: in phi C_F's top plate goes to VREF through XS8 and its bottom plate through XS6, both off the summing node (XS7 and XS5 carry it across the op-amp in phi-bar); tests/test_opamp_loop.py: test_hold_network_takes_both_plates_of_c_f_to_vref and test_hold_network_with_c_f_on_the_summing_node_is_refused; tests/test_opamp.py: test_second_pole_and_feedback_against_their_formulas with the hold feedback 11/(11 + C_P); the op-amp compensated again, Rz alone, 3/gm6 (MZ 3/2 um, docs/opamp.md); `signoff run signoff/integrator.toml` at commit fc44a6d (make plots; docs/opamp.md): phase_margin worst 73.08 deg (fast_cold, sample 27), pm_hold worst 65.99 deg (fast_cold, sample 29), 90 values each; the extracted nominal runs and the four crossings (docs/crossings.md, pm_hold least 70.7 deg at ff_wcs) meet both rows | covered for the loop bench; the ideal-switch model of the switch table (a = 11/15, gain 2.5) is open (sc_integrator not built) |
 | IR3 | the lf and sine benches could not meet their caps | docs/budget.md from a measured run | open |
-| IR4 | the fit scored the reference's z form | fit test: held ideal integrator reads 24.88 and 41.6 kHz | open |
+| IR4 | the fit scored the reference's z form, which lags the circuit by one period | orctile.measure.fit: b z/(z - a) times the hold (sinc(fT) e^(-j pi f T), referred to the sampling instant, with the measured step delay) gives fit_f3db_khz; the reference's b/(z - a) fitted and scored beside it, and the s model; docs/fit.md states the one-period lag (18 deg at 25 kHz); tests/test_fit.py: data of each form picks that form in both orders; the held ideal integrator reads 24.89 kHz in b z/(z - a) and 41.67 kHz in the reference's form, fixed residuals 0.8796 and 0.0492 (the review's 0.879 and 0.050); the bench's own deck on the ideal cells reads 24.89 kHz | covered on the schematic (fit_f3db 24.99 kHz at tt, docs/fit.md) |
 | IR5 | a sampling instant moved into phi can't read differently | orctile.design.trim samples 20 ns before each CLK rise, from the bench's own CLK source; tests/test_lf.py: test_sampling_50_ns_into_phi_bar_reads_differently (ideal cells: 50 ns into phi-bar the samples read over 5 mV off, 14 mV at the first; 5 ns before the CLK edge within 0.1 mV) | covered |
 | IR6 | "the worse load" undefined for two-sided windows | orctile.measure.lf prints gain and f3db_khz of the load farther from the window's centre, read from the specification's rows; tests/test_lf.py: test_farther_from_centre_in_both_orders, test_figures_print_the_load_farther_from_the_centre_in_both_orders, test_window_centres_come_from_the_specification | covered for lf; sine is open |
 | IR7 | a deck can't learn its corner | `make trim` writes tests/cases/trim_codes.csv from the lf bench at each corner; `make signoff-integrator` runs `python -m orctile.design.trim check` on signoff's own lf runs and fails on a code that differs (report.json holds no figure that no row names, so the check reads the runs' folders); tests/test_trim_table.py (a code that differs, a missing corner, garbled rows, a missing table or run) | covered: the sine bench (orctile.measure.sine) applies the table's code for $SIGNOFF_CORNER and fails on a corner the table has no row for |
