@@ -61,7 +61,7 @@ TRANSIENTS = {1: (5.0, ((NOMINAL_CODE, 0.0), (NOMINAL_CODE, STEP_V), (SECOND_COD
               2: (5.0, (("code", STEP_V),)),
               3: (0.0, (("code", 0.0), ("code", -STEP_V)))}
 MAX_LEVELS = max(len(levels) for _, levels in TRANSIENTS.values())
-NGSPICE_TIMEOUT_S = 600  # a run is capped far above its budget (docs/budget.md); a time-out is a failure
+NGSPICE_TIMEOUT_S = 1800  # a guard against a hung run, signoff's own 30 min; the budgets are counted in docs/budget.md
 
 PRINT_RE = re.compile(r"^(lf_\w+) = (\S+)\s*$")
 
