@@ -25,7 +25,7 @@ model.
 ## The fit at tt
 
 From `signoff sim signoff/integrator.toml fit --corner tt --samples 0 --schematic --out build/signoff/fit` at commit
-c08e430 with uncommitted changes (the integrator and every cell in it from their schematic netlists; the top's layout
+2f58d44 with uncommitted changes (the integrator and every cell in it from their schematic netlists; the top's layout
 is not built). The row fit_f3db was met on the schematic: 24.9902 kHz against 23.75 to 26.25 kHz.
 
 | form | DC gain | b | pole | -3 dB, kHz | residual, V/V |
@@ -63,7 +63,7 @@ build/signoff/fit` from the run above.*
 ## Choices
 
 Model figures in this list come from one-off Python runs of the bench's functions (orctile.measure.fit) at commit
-c08e430 with uncommitted changes, not committed; the ideal cells' from the deck of tests/test_fit.py's last test.
+2f58d44 with uncommitted changes, not committed; the ideal cells' from the deck of tests/test_fit.py's last test.
 
 - The step delay. Referred to the sampling instant alone, the hold leaves the z form 0.2 % low for every 10 ns by
   which VOUT's steps come late. On the bench-only ideal cells (phi-bar 15 ns after the CLK fall, then a 26 ns
@@ -86,7 +86,7 @@ c08e430 with uncommitted changes, not committed; the ideal cells' from the deck 
 
 The samples of y[n] = a y[n-1] + b x[n], a = 11/15, b = 10/15, at 500 kHz, each held one period
 (hold.held_waveform), on the bench's records and grid, read by the bench's own functions (as tests/test_fit.py builds
-them; a one-off Python run at commit c08e430 with uncommitted changes, and, for the exact phasors, the same forms fitted
+them; a one-off Python run at commit 2f58d44 with uncommitted changes, and, for the exact phasors, the same forms fitted
 to b z/(z - a) times the hold at the five tones):
 
 | figure | review | bench's records | exact phasors |

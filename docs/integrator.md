@@ -97,7 +97,7 @@ holds no bench figure that no row names, so the comparison reads the lf runs' fo
 ## Figures of the signoff run
 
 docs/integrator_runs.md and docs/pictures/sine_fft.png (`make integrator-report`) from `make signoff-integrator` at
-commit 10cf0cf (17 min 34 s on 8 cores, 82.3 core-min). Its verdict was SIGNOFF FAIL for two faults of the project,
+commit a8a51d1 (17 min 34 s on 8 cores, 82.3 core-min). Its verdict was SIGNOFF FAIL for two faults of the project,
 both mended since: the fit bench's own guard stopped its ngspice run after 600 s of wall time while the other runs
 shared the machine (the guard is now signoff's 30 min; alone the run takes 9.6 min), and sfdr_5k's item on the
 schematic had no pending row (now listed). On the schematic: gain_lf 2.4887 to 2.4937 and pole_3db 24.881 to 25.07

@@ -13,7 +13,7 @@ yet. Open parts stand in signoff/pending.
 | DR3 | loop bench has no DC operating point | benches/loop.sp: bench-only 100 MOhm resistors from the output to the summing node and from INP to VREF; orctile.measure.loop fails a case whose vout_op lies outside VREF +-0.1 V (tests/test_loop.py); tests/test_opamp_loop.py: test_loop_without_its_dc_path_fails (the real bench with that resistor moved to VDD rails and fails); `signoff run signoff/integrator.toml` at commit 492dec2 with uncommitted changes (docs/opamp.md names the run): vout_op within the window at every corner and sample (worst -25.4 mV at slow_hot, switch leakage through the 100 MOhm) | covered with the extracted opamp_miller, cap_array and tgate (`signoff run signoff/integrator.toml -v` at commit 2020068: vout_op within 24.2 mV of VREF over 90 samples, docs/opamp.md); the top's wiring capacitors are open (sc_integrator not built) |
 | DR4 | PM reading wraps at +-180 deg | orctile.measure.loop: continuous phase from DC, first unity crossing, negative margins printed (tests/test_loop.py, incl. a three-pole loop at -20 deg); tests/test_opamp_loop.py: test_loop_without_the_miller_capacitor_reads_a_negative_margin (the schematic without CC reads pm_deg -1.8 and pm_hold_deg -4.6 deg at tt, exit 0) | covered on the extracted op-amp; the Miller fault reads -10.1 to +2.2 deg, printed (`signoff run signoff/integrator.toml -v` at commit 2020068) |
 | DR5 | the C_S fault can't be planted in sizing | tests/faults/cs_one_unit_short.patch: C_S's whole units 9 to 8 in sizing's array_groups, after its assertion, and cells/sc_integrator.spice's account of C_S together, so the cell builds; [[fault]] cs_one_unit_short, build = "make layouts netlists", fails = "spec:gain_lf"; `make signoff-integrator` at commit 11230d7: caught by spec:gain_lf on the schematic, 2.3333 to 2.3372 at the three corners (the routine at code 7, trim_at_end 1), each a measured gain, none void | covered on the schematic; the layout's part waits for the integrator's layout |
-| DR6 | capacitor mismatch comes from the kit's mismatch libraries | orctile.views.lf_report: the spread of the lf bench's gain_untrimmed over the 30 samples at tt; `make signoff-integrator` at commit 10cf0cf (docs/integrator_runs.md): 2.4811 to 2.5032, standard deviation 0.0052, so the samples differ; codes 4 (24 samples) and 5 (6) | covered on the schematic |
+| DR6 | capacitor mismatch comes from the kit's mismatch libraries | orctile.views.lf_report: the spread of the lf bench's gain_untrimmed over the 30 samples at tt; `make signoff-integrator` at commit a8a51d1 (docs/integrator_runs.md): 2.4811 to 2.5032, standard deviation 0.0052, so the samples differ; codes 4 (24 samples) and 5 (6) | covered on the schematic |
 | DR7 | CI budget on 2 cores | docs/budget.md (make test on 8 cores and under taskset -c 0,1) | covered for what is built; the integrator's budgets are open |
 | DR8 | supply figure sign | benches/supply.sp: VDD feeds the block alone, IBIAS's 10 uA from its own source Vbias, idd_ua = -(mean i(Vdd) + mean i(Vbias)) x 1e6 over 20 periods after 20; tests/test_supply.py: 110 and 60 uA on resistors of 33 and 66 kOhm with the bias, neither lost nor counted twice; the row supply_current on the schematic (docs/integrator_runs.md) | covered on the schematic; the extracted top is open (sc_integrator's layout not built) |
 | DR9 | SFDR band included DC | orctile.measure.fft: SFDR over bins 1..N/2, DC and the tone left out; tests/test_fft.py: test_tone_with_dc_and_a_third_harmonic_at_70_db (70.0 dB with a 1.65 V offset, and a 5 V offset still not taken for the spur), spurs at 59.9 and 60.1 dB, the Nyquist bin counted, the FFT against a direct DFT; the sine bench at each corner (docs/integrator_runs.md) | covered; sfdr_5k itself is missed at fast_cold on the schematic (signoff/pending) |
