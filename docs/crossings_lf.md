@@ -5,16 +5,16 @@ Each column is one run of the lf bench (orctile.measure.lf) on the integrator's 
 
 | crossing | simulated | run |
 |---|---|---|
-| ss_cold | ss devices, res wcs, cap wcs, -40 C, 3 V | `signoff sim signoff/crossings.toml lf --schematic --corner slow_hot --at temp=-40 --at vdd=3.0 --samples 0 --out build/crossings-lf/ss_cold` at commit 29bc0ef |
-| ff_hot_low | ff devices, res bcs, cap bcs, 125 C, 3 V | `signoff sim signoff/crossings.toml lf --schematic --corner fast_cold --at temp=125 --at vdd=3.0 --samples 0 --out build/crossings-lf/ff_hot_low` at commit 29bc0ef |
-| ss_bcs | ss devices, res bcs, cap bcs, 125 C, 3 V | `signoff sim signoff/crossings.toml lf --schematic --corner ss_bcs --samples 0 --out build/crossings-lf/ss_bcs` at commit 29bc0ef |
-| ff_wcs | ff devices, res wcs, cap wcs, -40 C, 3.6 V | `signoff sim signoff/crossings.toml lf --schematic --corner ff_wcs --samples 0 --out build/crossings-lf/ff_wcs` at commit 29bc0ef |
+| ss_cold | ss devices, res wcs, cap wcs, -40 C, 3 V | `signoff sim signoff/crossings.toml lf --schematic --corner slow_hot --at temp=-40 --at vdd=3.0 --samples 0 --out build/crossings-lf/ss_cold` at commit 0d5fe84 (the tree had uncommitted changes) |
+| ff_hot_low | ff devices, res bcs, cap bcs, 125 C, 3 V | `signoff sim signoff/crossings.toml lf --schematic --corner fast_cold --at temp=125 --at vdd=3.0 --samples 0 --out build/crossings-lf/ff_hot_low` at commit 0d5fe84 (the tree had uncommitted changes) |
+| ss_bcs | ss devices, res bcs, cap bcs, 125 C, 3 V | `signoff sim signoff/crossings.toml lf --schematic --corner ss_bcs --samples 0 --out build/crossings-lf/ss_bcs` at commit 0d5fe84 (the tree had uncommitted changes) |
+| ff_wcs | ff devices, res wcs, cap wcs, -40 C, 3.6 V | `signoff sim signoff/crossings.toml lf --schematic --corner ff_wcs --samples 0 --out build/crossings-lf/ff_wcs` at commit 0d5fe84 (the tree had uncommitted changes) |
 
 | figure | window | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| gain | 2.45 to 2.55 | 2.4905 pass | 2.4914 pass | 2.4897 pass | 2.491 pass |
-| f3db_khz | 23.75 to 26.25 | 24.923 pass | 24.854 pass | 24.883 pass | 24.965 pass |
-| gain_untrimmed | - | 2.49 | 2.4942 | 2.4946 | 2.4908 |
+| gain | 2.45 to 2.55 | 2.4905 pass | 2.4916 pass | 2.488 pass | 2.4906 pass |
+| f3db_khz | 23.75 to 26.25 | 24.923 pass | 25.037 pass | 25.098 pass | 24.925 pass |
+| gain_untrimmed | - | 2.49 | 2.4964 | 2.4969 | 2.4947 |
 | trim_code | - | 4 | 4 | 4 | 4 |
 | trim_at_end | - | 0 | 0 | 0 | 0 |
-| offset_mv | - | 44.91 | 73.673 | 54.975 | 85.234 |
+| offset_mv | - | 44.91 | 73.766 | 54.947 | 85.412 |
