@@ -54,6 +54,8 @@ early lines recorded wall time only; their core-minutes were not measured.
 | sine bench at the three corners (two loads of 263.5 simulated us each) | `signoff sim signoff/integrator.toml sine --samples 0 --schematic` at commit cb405b1 with the bench not yet committed, other runs on the machine | 8 | 7 min 14 s | 20.0 | sine at most 7 min a corner |
 | fit bench at tt (776.7 simulated us) | `signoff sim signoff/integrator.toml fit --corner tt --samples 0 --schematic` at commit 2f58d44 with the bench not yet committed | 1 | 9 min 33 s | 9.6 | fit at most 10 min |
 | integrator spec and faults with sine and fit (33 lf, 3 sine, 1 fit, 3 supply, 90 opamp_ac, 90 loop, 3 clock; faults: 90 Miller loop, 3 C_S lf) | `make signoff-integrator` at commit a8a51d1 | 8 | 17 min 34 s | 82.3 | integrator spec and faults 90 core-min |
+| CI from a clean clone, with set-up (682 tests; the integrator with lf, sine, fit, supply and both faults) | `HOME=$(mktemp -d) taskset -c 2-7 bash .ci/run` in a clean clone of commit 0d5fe84, while `make crossings` ran at low priority on the same cores | 6 | 24 min 40 s | 86.6 | whole CI 100 core-min |
+| the same on two cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of commit 0d5fe84 | 2 | 46 min 3 s | 83.6 | about 50 min wall on 2 cores |
 
 The two CI rows of the previous landing (commit 82547d2) ran while other simulations shared the machine, so their
 wall times are upper bounds; their core-minutes count only their own processes.
