@@ -64,3 +64,25 @@ def test_missing_table_or_run_fails(tmp_path):
     with pytest.raises(trim.TrimError):
         trim.check_table(runs(tmp_path / "short", drop="trim_code"), table)
     assert trim.main(["check", str(tmp_path / "no_runs"), "--table", str(table)]) == 1
+
+
+def test_command_env_and_corner_code(tmp_path, monkeypatch):
+    """What the lf, sine and fit benches read from signoff: a variable that is not set, a kit without its .spiceinit
+    and a corner that the table has no row for each fail; the table's code for a corner that has one."""
+    spiceinit = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech/ngspice/.spiceinit"
+    for k, v in {"SIGNOFF_DIR": tmp_path / "run", "SIGNOFF_CORNER": "slow_hot", "SIGNOFF_HEADER": tmp_path / "h",
+                 "SIGNOFF_NETLIST": tmp_path / "n", "PDK_ROOT": tmp_path / "kit"}.items():
+        monkeypatch.setenv(k, str(v))
+    with pytest.raises(trim.TrimError, match=".spiceinit is missing"):
+        trim.command_env()
+    spiceinit.parent.mkdir(parents=True)
+    spiceinit.write_text("")
+    env = trim.command_env()
+    assert (env.corner, env.run_dir, env.spiceinit) == ("slow_hot", tmp_path / "run", spiceinit)
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(trim.TrimError, match="SIGNOFF_HEADER is not set"):
+        trim.command_env()
+    table = trim.write_table(runs(tmp_path), "run", tmp_path / "t.csv")
+    assert trim.corner_code("slow_hot", table) == 5
+    with pytest.raises(trim.TrimError, match="no row for corner ss_bcs"):
+        trim.corner_code("ss_bcs", table)

@@ -235,6 +235,40 @@ def run(text: str, work: Path, spiceinit: Path | None = None, name: str = "lf") 
     return log
 
 
+@dataclass(frozen=True)
+class Command:
+    """What signoff gives a command bench (signoff's help, section spec: commands) and the kit's .spiceinit."""
+
+    run_dir: Path
+    corner: str
+    header: Path
+    netlist: Path
+    spiceinit: Path
+
+
+def command_env() -> Command:
+    """The command bench's run folder, corner, header and cells from signoff's environment, and the kit's .spiceinit
+    under PDK_ROOT; fails on a variable that is not set or a .spiceinit that is missing."""
+    try:
+        env = os.environ
+        spiceinit = Path(env.get("PDK_ROOT", "/nonexistent")) / KIT / "libs.tech/ngspice/.spiceinit"
+        got = Command(Path(env["SIGNOFF_DIR"]), env["SIGNOFF_CORNER"], Path(env["SIGNOFF_HEADER"]),
+                      Path(env["SIGNOFF_NETLIST"]), spiceinit)
+    except KeyError as e:
+        raise TrimError(f"{e.args[0]} is not set (run as a signoff command bench)") from None
+    if not spiceinit.is_file():
+        raise TrimError(f"the kit's .spiceinit is missing ({spiceinit})")
+    return got
+
+
+def corner_code(corner: str, path: Path | None = None) -> int:
+    """The committed table's code for a corner (IR7); fails on a corner that has no row."""
+    codes = read_table(path or TABLE)
+    if corner not in codes:
+        raise TrimError(f"the trim table has no row for corner {corner}")
+    return codes[corner]
+
+
 def read(log: str) -> dict[str, float]:
     """The `lf_* = number` lines of a run; fails on a name printed twice with different values, a value that is not
     a finite number, or a run that did not reach its end (no lf_done)."""

@@ -48,7 +48,6 @@ missing, garbled, cut short or not the tone.
 from __future__ import annotations
 
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -277,23 +276,13 @@ def figures(h: np.ndarray, code: int, delay_s: float = 0.0, f_hz: tuple[float, .
 
 def main() -> int:
     try:
-        run_dir, corner = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"]
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as e:
-        print(f"fit: {e.args[0]} is not set (run as a signoff command bench)", file=sys.stderr)
-        return 1
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech/ngspice/.spiceinit"
-    try:
-        codes = trim.read_table()
-        if corner not in codes:
-            raise trim.TrimError(f"the trim table has no row for corner {corner}")
-        if not spiceinit.is_file():
-            raise trim.TrimError(f"the kit's .spiceinit is missing ({spiceinit})")
-        for old in run_dir.glob("fit_tone*.data"):  # a record left by an earlier run must not stand in for this one's
+        env = trim.command_env()
+        code = trim.corner_code(env.corner)
+        for old in env.run_dir.glob("fit_tone*.data"):  # a record left by an earlier run must not stand in for this one's
             old.unlink()
-        log = trim.run(deck(header, netlist, codes[corner]), run_dir, spiceinit, "fit")
-        h, delay_s = read_run(log, run_dir)
-        lines = figures(h, codes[corner], delay_s)
+        log = trim.run(deck(env.header, env.netlist, code), env.run_dir, env.spiceinit, "fit")
+        h, delay_s = read_run(log, env.run_dir)
+        lines = figures(h, code, delay_s)
     except (trim.TrimError, FitError) as e:
         print(f"fit: {e}", file=sys.stderr)
         return 1

@@ -17,7 +17,6 @@ when the run fails or what it printed is missing, garbled or out of range.
 from __future__ import annotations
 
 import math
-import os
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -131,16 +130,8 @@ def figures(printed: dict[str, float], gain_centre: float, f3db_centre: float) -
 
 def main() -> int:
     try:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as e:
-        print(f"lf: {e.args[0]} is not set (run as a signoff command bench)", file=sys.stderr)
-        return 1
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech/ngspice/.spiceinit"
-    try:
-        if not spiceinit.is_file():
-            raise LfError(f"the kit's .spiceinit is missing ({spiceinit})")
-        log = trim.run(trim.deck(header, netlist), run_dir, spiceinit)
+        env = trim.command_env()
+        log = trim.run(trim.deck(env.header, env.netlist), env.run_dir, env.spiceinit)
         result = figures(trim.read(log), window_centre("gain_lf"), window_centre("pole_3db"))
     except (trim.TrimError, LfError) as e:
         print(f"lf: {e}", file=sys.stderr)

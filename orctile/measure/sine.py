@@ -15,7 +15,6 @@ figure, when the corner has no row in the table, the run fails, or a sample is m
 """
 from __future__ import annotations
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -99,20 +98,10 @@ def figures(samples: dict[float, list[float]], code: int) -> list[str]:
 
 def main() -> int:
     try:
-        run_dir, corner = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"]
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as e:
-        print(f"sine: {e.args[0]} is not set (run as a signoff command bench)", file=sys.stderr)
-        return 1
-    spiceinit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech/ngspice/.spiceinit"
-    try:
-        codes = trim.read_table()
-        if corner not in codes:
-            raise trim.TrimError(f"the trim table has no row for corner {corner}")
-        if not spiceinit.is_file():
-            raise trim.TrimError(f"the kit's .spiceinit is missing ({spiceinit})")
-        log = trim.run(deck(header, netlist, codes[corner]), run_dir, spiceinit, "sine")
-        lines = figures(read_samples(log), codes[corner])
+        env = trim.command_env()
+        code = trim.corner_code(env.corner)
+        log = trim.run(deck(env.header, env.netlist, code), env.run_dir, env.spiceinit, "sine")
+        lines = figures(read_samples(log), code)
     except (trim.TrimError, fft.FftError) as e:
         print(f"sine: {e}", file=sys.stderr)
         return 1
