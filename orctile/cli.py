@@ -12,6 +12,7 @@ import time
 from pathlib import Path
 
 from orctile.blocks.opamp_miller import OpampMiller
+from orctile.blocks.sc_integrator import Integrator
 from orctile.blocks.ota_stage1 import OtaStage1
 from orctile.design import sizing
 from orctile.devices.draw import new_layout
@@ -23,6 +24,7 @@ from orctile.primitives.guard_ring import GuardRingCell
 from orctile.primitives.logic import Inverter, Nand2, Nor2
 from orctile.blocks.clockgen import ClockGen
 from orctile.primitives.tgate import Tgate
+from orctile.primitives.switch_group import SwitchGroup
 from orctile.primitives.trim_switch import TrimSwitch
 
 # The cells signed off by signoff/primitives.toml, with the parameters the integrator uses.
@@ -33,6 +35,8 @@ CELLS = {
     "tgate": lambda: Tgate(10.0, 20.0, 0.45, 0.40, 2.5, "tgate"),  # the integrator's switch; docs/primitives.md
     # a trim bit's static SPDT switch (architecture section 5.3): the kit's smallest NMOS 0.3/0.45 and PMOS 0.3/0.40 um
     "trim_switch": lambda: TrimSwitch(name="trim_switch"),
+    # two of the integrator's switches on one phase in one pair of guard rings (its switch groups, architecture 5.6)
+    "switch_group": lambda: SwitchGroup(2, name="switch_group"),
     # the integrator's capacitors: unit array (C_S whole units, C_F, C_I, C_C) and trim sub-array of C_u/8
     "cap_array": sizing.integrator_arrays,
     # the op-amp's PMOS input pair (docs/opamp.md): 30/1 um a side in three units of two 5 um fingers, common centroid
@@ -51,6 +55,9 @@ CELLS = {
     "nor2_x1": lambda: Nor2(1.0, 2.0, 0.45, 0.40, 1, "nor2_x1"),
     # phi, phi-prime and phi-bar with complements from CLK (signed off by signoff/integrator.toml)
     "clockgen": ClockGen,
+    # the integrator: the cells above placed and routed, its phases' switches in groups (orctile.primitives.switch_group;
+    # the LVS reference is the hand-written cells/sc_integrator.spice)
+    "sc_integrator": lambda: Integrator(sizing.integrator_arrays()),
 }
 
 

@@ -200,14 +200,23 @@ class Gds:
     def gates(self) -> kdb.Region:
         return (self.region("GatPoly") & self.region("Activ")).merged()
 
-    def mim_units(self) -> dict[tuple[int, int], list[Unit]]:
-        """MIM units by size (w, h in dbu), each with (top net, bottom net) at its centre."""
-        out: dict[tuple[int, int], list[Unit]] = {}
-        for poly in self.region("MIM").each():
-            box = poly.bbox()
+    def mim_units(self) -> dict[tuple[int, int, str], list[Unit]]:
+        """MIM arrays, keyed (w, h in dbu, cell): the units of one size placed by one cell (the cell that holds the
+        unit's instance, or the top cell), so that two arrays of one unit size, such as an op-amp's Miller capacitor
+        beside the integrator's array, stay apart. Each unit has (top net, bottom net) at its centre."""
+        out: dict[tuple[int, int, str], list[Unit]] = {}
+        li = self.layout.find_layer(*tech().layer("MIM"))
+        if li is None:
+            return out
+        it = self.top.begin_shapes_rec(li)
+        while not it.at_end():
+            path = it.path()
+            holder = path[-1].inst().parent_cell.name if path else self.top.name
+            box = it.shape().polygon.transformed(it.trans()).bbox()
             c = box.center()
-            out.setdefault((box.width(), box.height()), []).append(
+            out.setdefault((box.width(), box.height(), holder), []).append(
                 Unit(box, (self.net_at("MIM", c), self.net_at("Metal5", c))))
+            it.next()
         return out
 
     def mos_rows(self) -> list[list[Unit]]:
@@ -280,7 +289,7 @@ def _grid(units: list[Unit], dbu: float) -> tuple[dict, int, int, int, int, int,
 
 
 def check_mim_dummy_ring(g: Gds, fixed: str) -> tuple[bool, str]:
-    """Each MIM array (one per unit size) lies in a complete ring of dummies, both plates on the net labelled
+    """Each MIM array (Gds.mim_units) lies in a complete ring of dummies, both plates on the net labelled
     `fixed`; every active unit has a unit on each of its four sides."""
     dum = g.port(fixed)
     arrays = g.mim_units()

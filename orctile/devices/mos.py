@@ -3,7 +3,8 @@
 Fingers run vertically side by side, sharing source/drain diffusion; even contact columns are the source,
 odd ones the drain. Sources join in a Metal1 strap below the device, drains in a strap above it; the gates join
 in a GatPoly bar above the device with one contact at its left end. A tie strip (ptap for NMOS, ntap in the
-well for PMOS) runs at the left as the bulk B. Every number is a rule of "SG13G2 Open Source Layout Rules"
+well for PMOS) runs at the left as the bulk B, unless tie is false: then the device's body is a guard ring that its
+caller draws round it (orctile.primitives.switch_group), and there is no B pin. Every number is a rule of "SG13G2 Open Source Layout Rules"
 read through orctile.tech.
 """
 from __future__ import annotations
@@ -31,6 +32,7 @@ class Mos:
     l_um: float = 0.45
     nf: int = 1
     name: str = ""
+    tie: bool = True
 
     def __post_init__(self):
         t = tech()
@@ -64,7 +66,8 @@ class Mos:
     def draw(self, cell: kdb.Cell) -> dict[str, tuple[float, float, float, float]]:
         """Draw the device into `cell` (origin at the first source diffusion's lower left corner), no labels.
 
-        Returns the Metal1 pin boxes (x1, y1, x2, y2) in um: 'S', 'D' (straps), 'G' (gate pad), 'B' (tie).
+        Returns the Metal1 pin boxes (x1, y1, x2, y2) in um: 'S', 'D' (straps), 'G' (gate pad), 'B' (tie, only
+        when tie is true).
         """
         t = tech()
         cnt, cc, cd, ce, cf = (t.rule(r) for r in ("Cnt.a", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f"))
@@ -112,7 +115,8 @@ class Mos:
         # bulk tie at the left, Act.b and M1.b clear of the gate pad; spans both straps
         tie_w = _r(cnt + 2 * cc)
         tx2 = _r(min(pad[0] - m1b - cc, -t.rule("TGO.b") - t.rule("TGO.c")))
-        tie = tap(cell, "ptap" if self.kind == "nmos" else "ntap", _r(tx2 - tie_w), src[1], tx2, drn[3])
+        if self.tie:
+            tie = tap(cell, "ptap" if self.kind == "nmos" else "ntap", _r(tx2 - tie_w), src[1], tx2, drn[3])
         # ThickGateOx over the device: TGO.c beyond the gates over Activ (covers TGO.a too)
         g = t.rule("TGO.c")
         rect(cell, "ThickGateOx", -g, -g, xa + g, wf + g)
@@ -120,8 +124,12 @@ class Mos:
             s = t.rule("pSD.i1")  # pSD enclosure of a PFET gate inside ThickGateOx
             rect(cell, "pSD", -s, -s, xa + s, wf + s)
             nw = t.rule("NW.c1")  # NWell enclosure of P+Activ inside ThickGateOx; NW.e1 for the tie
-            rect(cell, "NWell", _r(tx2 - tie_w - t.rule("NW.e1")), _r(src[1] - nw), xa + nw, _r(drn[3] + nw))
-        return {"S": src, "D": drn, "G": pad, "B": _box_um(tie["B"])}
+            left = _r(tx2 - tie_w - t.rule("NW.e1")) if self.tie else _r(-nw)
+            rect(cell, "NWell", left, _r(src[1] - nw), xa + nw, _r(drn[3] + nw))
+        pins = {"S": src, "D": drn, "G": pad}
+        if self.tie:
+            pins["B"] = _box_um(tie["B"])
+        return pins
 
     def cell(self, layout: kdb.Layout | None = None) -> kdb.Cell:
         """A standalone cell with ports D G S B labelled on Metal1."""

@@ -35,6 +35,7 @@ LAYERS = ("Metal2", "Metal3", "Metal4")
 HORIZONTAL = {"Metal2": True, "Metal3": False, "Metal4": True}
 LABEL_METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 FREE, FOREIGN = -1, -2
+THROUGH_PIN_PITCHES = 10  # through_pins: a pin at least this many pitches long carries later branches
 TRAPEZOIDS = kdb.TrapezoidDecompositionMode.TD_htrapezoids.to_i()  # Manhattan polygons into boxes
 
 Box = tuple[float, float, float, float]
@@ -124,11 +125,17 @@ class Router:
     widths: per-net wire width in um (default: the landing pad's track width); wrong_way: cost factor of a move
     across a layer's preferred direction; via_cost_um: cost of one via in um of wire; max_passes: rip-up bound;
     greed: weight of the A* distance estimate (1 finds the cheapest path; more is faster and at most that factor
-    dearer)."""
+    dearer); max_access: the access points kept for each pin, the cheapest first (a long strap, such as a capacitor
+    array's plate strap, needs more than a short pin for the router to reach it anywhere along its length);
+    through_pins: once a long pin (THROUGH_PIN_PITCHES pitches or more) is joined, its access points join the
+    connected part too, so that a later branch may start anywhere along it (the pin's own metal carries the net;
+    without it, only the node where the path reached the pin does). Short pins are left out: a second branch would
+    land a second via beside the first, and so would a second access point of a short pin that the first path
+    started from."""
 
     def __init__(self, cell: kdb.Cell, pins: list[Pin], widths: dict[str, float] | None = None,
                  wrong_way: float = 4.0, via_cost_um: float = 3.0, max_passes: int = 3, margin_um: float = 4.0,
-                 area: Box | None = None, greed: float = 1.5):
+                 area: Box | None = None, greed: float = 1.5, max_access: int = 12, through_pins: bool = False):
         t = tech()
         self.cell, self.pins = cell, list(pins)
         self.space = t.rule("Mn.e")  # Mn.e: the space of lines wider than Mn.e_w / 2 over a run, the router's wires
@@ -142,6 +149,10 @@ class Router:
         if max_passes < 1:
             raise ValueError("max_passes must be at least 1")
         self.max_passes = max_passes
+        if max_access < 1:
+            raise ValueError("max_access must be at least 1")
+        self.max_access = max_access
+        self.through_pins = through_pins
         self.nets: dict[str, list[Pin]] = {}
         for p in self.pins:
             if p.layer not in ("Metal1",) + LAYERS + ("Metal5", "TopMetal1"):
@@ -322,7 +333,7 @@ class Router:
                     if all(self._clear(lay, box, net) for lay, box in shapes):
                         cost = abs(x - min(max(x, x1), x2)) + abs(y - min(max(y, y1), y2))
                         out.append(_Access(li, ix, iy, cost + (0 if lk == k else self.via_cost), shapes, pin))
-        return sorted(out, key=lambda a: (a.cost, a.layer, a.iy, a.ix))[:12]
+        return sorted(out, key=lambda a: (a.cost, a.layer, a.iy, a.ix))[:self.max_access]
 
     def _connector(self, pin: Pin, layer: str, x: float, y: float, width: float) -> list[tuple[str, Box]] | None:
         """Shapes that join the node (x, y) on `layer` to the pin, or None if no such join exists."""
@@ -488,6 +499,8 @@ class Router:
                 tree[n] = 0.0
             joined.append(tgt.name)
             left.remove(tgt)
+            if self.through_pins:
+                self._through(tree, by_node, access, used, path, first, tgt)
         self._geometry(route, paths, used, width)
         self._merge_cuts(route)
         self._close_notches(route, pins)
@@ -496,6 +509,31 @@ class Router:
                 self._mark(owner[LAYERS.index(layer)], box, nid, self.space + self.pad / 2)
             self._drawn.setdefault(layer, []).append((kdb.DBox(*box), nid))
         return route
+
+    def _long(self, pin: Pin) -> bool:
+        x1, y1, x2, y2 = pin.box
+        return max(x2 - x1, y2 - y1) >= THROUGH_PIN_PITCHES * self.pitch
+
+    def _through(self, tree: dict, by_node: dict, access: dict, used: list, path: list, first: Pin,
+                 tgt: Pin) -> None:
+        """through_pins: after a path, the connected part holds the access points of every long pin joined, except
+        those within two pitches of an access point already used (a second via there would crowd the first), and no
+        other access point of a short first pin (it is reached once)."""
+        def crowded(a: _Access) -> bool:
+            return any(u.layer == a.layer and abs(u.ix - a.ix) <= 2 and abs(u.iy - a.iy) <= 2 for u in used)
+
+        on_path = set(path)
+        for a in access[first.name]:
+            n = self._node(a)
+            if n in tree and n not in on_path and by_node.get(n) is a and a not in used and \
+                    (not self._long(first) or crowded(a)):
+                del tree[n]
+        if self._long(tgt):
+            for a in access[tgt.name]:
+                n = self._node(a)
+                if n not in tree and not crowded(a):
+                    tree[n] = a.cost
+                    by_node[n] = a
 
     def _ix(self, n: int) -> int:
         return n % self.nx
@@ -574,7 +612,10 @@ class Router:
             mine = kdb.Region([kdb.Box(*(round(v / 0.001) for v in b)) for lay, b in route.shapes if lay == layer])
             mine += kdb.Region([kdb.Box(*(round(v / 0.001) for v in p.box)) for p in pins if p.layer == layer])
             mine.merge()
-            fill = mine.sized(half, half, 2).sized(-half, -half, 2) - mine
+            # only near the route's own shapes: a gap between two pins that the route does not come near is the
+            # cells' own (filling it would join two of a cell's straps of one net into one wide line)
+            own = kdb.Region([kdb.Box(*(round(v / 0.001) for v in b)) for lay, b in route.shapes if lay == layer])
+            fill = (mine.sized(half, half, 2).sized(-half, -half, 2) - mine) & own.sized(2 * half)
             for q in fill.decompose_trapezoids_to_region(TRAPEZOIDS).each():
                 b = q.bbox()
                 out.append((layer, (_r(b.left * 0.001), _r(b.bottom * 0.001), _r(b.right * 0.001),

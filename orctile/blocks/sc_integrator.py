@@ -1,0 +1,293 @@
+"""sc_integrator: the parasitic-compensated switched-capacitor integrator placed from the project's cells and routed
+by orctile.route.router (architecture sections 5, 5.6); the LVS reference is the hand-written
+cells/sc_integrator.spice (ports VDD VSS VREF IBIAS CLK VIN VOUT TRIM2 TRIM1 TRIM0, in that order).
+
+Placement, with the capacitor array (the caller's; orctile.cli passes orctile.design.sizing.integrator_arrays) at the
+origin:
+- The op-amp (opamp_miller) at the array's left, turned so that its input pair faces the array's upper left corner,
+  where the top-plate straps of C_I (the summing node SUM) and C_C (the non-inverting input INP) end side by side:
+  the two inputs reach their capacitors alike, over the same distance.
+- The switches grouped by phase, each group one orctile.primitives.switch_group in its own pair of guard rings. The
+  top-plate (sensitive) side's groups sit in the array's free corner right of the main array and above the trim
+  sub-array, by the top straps' other ends: phi-bar-prime (XSV2SUM, XSFTSUM; on SUM), phi-prime (XSV2REF, XSMREF; on
+  V2 and INP) and C_F's phi reset (XSFTREF). The bottom-plate side's groups sit under the array, by its bottom
+  straps: phi (XSVIN, XSFBREF) and phi-bar (XSV1REF, XSFBOUT). The trim bits' static switches sit above the trim
+  sub-array's top straps.
+- The clock generator right of the array, so that no clock wire needs to cross the top-plate straps or pass the
+  op-amp's inputs.
+The router joins every net; the block then measures the summing node's and the C_C node's routes (orctile.blocks
+.sc_integrator.Integrator.symmetry) and the clock wires' distance from them (clock_clearance), and refuses a layout
+where SUM and INP differ in layers or vias, their lengths differ by more than 10 %, or a clock wire runs within
+CLOCK_CLEARANCE_UM of them on the same or a neighbouring layer.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import klayout.db as kdb
+
+from orctile.blocks.clockgen import ClockGen
+from orctile.blocks.opamp_miller import OpampMiller
+from orctile.devices.draw import label_box, new_layout, rect
+from orctile.devices.draw import round_um as _r
+from orctile.primitives.cap_array import CapArray
+from orctile.primitives.switch_group import SwitchGroup
+from orctile.primitives.trim_switch import TrimSwitch
+from orctile.route.router import LAYERS, Router, RouteError, pins_of
+from orctile.devices.via import via_rules
+from orctile.tech import tech
+
+PORTS = ["VDD", "VSS", "VREF", "IBIAS", "CLK", "VIN", "VOUT", "TRIM2", "TRIM1", "TRIM0"]
+CLOCKS = ("PHI", "PHIB", "PHIP", "PHIPB", "PHIBAR", "PHIBARB", "PHIBARP", "PHIBARPB")
+TRIM_PLATES = ("T0", "T1", "T2")  # each trim bit's top plate: drawn by the block, not routed
+SENSITIVE = ("SUM", "INP")
+CHECK_LABELS = ("CFT", "SUM", "INP", "T0", "T1", "T2")  # internal nets labelled for signoff/layout_rules.toml  # the op-amp's two inputs: the summing node and its mirror
+GAP_UM = 8.0  # routing room between the parts
+CLOCK_CLEARANCE_UM = 2.0  # no clock wire this close to SUM or INP on the same or a neighbouring routing layer
+LENGTH_MATCH = 0.10  # SUM's and INP's routed lengths within 10 % of the longer
+MAX_PASSES = 6  # the router's rip-up bound for this block
+MAX_ACCESS = 400  # access points per pin: the router may reach the array's plate straps anywhere along them
+
+# Each phase group's switches: (schematic name, A net, B net), bottom to top, and its phase and complement
+GROUPS = {
+    "xg_phibarp": ((("XSV2SUM", "V2", "SUM"), ("XSFTSUM", "CFT", "SUM")), "PHIBARP", "PHIBARPB"),
+    "xg_phip": ((("XSMREF", "INP", "VREF"), ("XSV2REF", "V2", "VREF")), "PHIP", "PHIPB"),
+    "xg_phi_top": ((("XSFTREF", "CFT", "VREF"),), "PHI", "PHIB"),
+    "xg_phi_bot": ((("XSVIN", "VIN", "V1"), ("XSFBREF", "CFB", "VREF")), "PHI", "PHIB"),
+    "xg_phibar": ((("XSV1REF", "V1", "VREF"), ("XSFBOUT", "CFB", "VOUT")), "PHIBAR", "PHIBARB"),
+}
+
+
+@dataclass
+class Integrator:
+    """The parts' generators. The capacitor array comes from the caller (orctile.cli passes orctile.design.sizing's
+    integrator_arrays: imports run down only, and blocks lie under design)."""
+
+    caps: CapArray
+    opamp: OpampMiller = field(default_factory=OpampMiller)
+    clock: ClockGen = field(default_factory=ClockGen)
+    trim: TrimSwitch = field(default_factory=lambda: TrimSwitch(name="trim_switch"))
+    name: str = "sc_integrator"
+
+    def __post_init__(self):
+        self.groups = {n: SwitchGroup(len(sw), name=f"{self.name}_sw{len(sw)}") for n, (sw, _, _) in GROUPS.items()}
+
+    @property
+    def connections(self) -> dict[str, dict[str, str]]:
+        """Each instance's ports -> the integrator's nets (cells/sc_integrator.spice)."""
+        conn = {
+            "xcap": {"CS_TOP": "V2", "CS_BOT": "V1", "CF_TOP": "CFT", "CF_BOT": "CFB", "CI_TOP": "SUM",
+                     "CI_BOT": "VOUT", "CC_TOP": "INP", "CC_BOT": "VREF", "CSF_TOP": "V2", "CSF_BOT": "V1",
+                     "CT0_TOP": "T0", "CT0_BOT": "V1", "CT1_TOP": "T1", "CT1_BOT": "V1", "CT2_TOP": "T2",
+                     "CT2_BOT": "V1", "DUM": "VSS"},
+            "xop": {"INP": "INP", "INN": "SUM", "OUT": "VOUT", "VDD": "VDD", "VSS": "VSS", "IBIAS": "IBIAS"},
+            "xclk": {p: p for p in ("CLK",) + CLOCKS + ("VDD", "VSS")},
+        }
+        for name, (switches, c, cb) in GROUPS.items():
+            m = {"C": c, "CB": cb, "VDD": "VDD", "VSS": "VSS"}
+            for j, (_, a, b) in enumerate(switches):
+                m[f"A{j}"], m[f"B{j}"] = a, b
+            conn[name] = m
+        for bit in range(3):
+            conn[f"xt{bit}"] = {"COM": f"T{bit}", "ON": "V2", "OFF": "VREF", "G": f"TRIM{bit}", "VDD": "VDD",
+                                "VSS": "VSS"}
+        return conn
+
+    def _placements(self, boxes: dict[str, kdb.DBox]) -> dict[str, kdb.DCplxTrans]:
+        """Where each part goes (see the module note); boxes are the parts' own bounding boxes."""
+        t = tech()
+        cap = boxes["xcap"]
+        main_right = self.caps_main_right
+        place: dict[str, kdb.DCplxTrans] = {"xcap": kdb.DCplxTrans()}
+        # the op-amp turned by 270 degrees: its top edge (the PMOS sources) faces the array, its pair's inputs run
+        # vertically at the height of the array's top straps
+        op = boxes["xop"]
+        r = kdb.DCplxTrans(1, 270, False, 0, 0)
+        ob = op.transformed(r)
+        axis = self.strap_axis  # the middle of the C_I and C_C straps
+        place["xop"] = kdb.DCplxTrans(1, 0, False, t.snap(cap.left - GAP_UM - ob.right), t.snap(axis)) * r
+        # the top-side groups in the free corner: phi-bar-prime nearest the straps' right ends, phi-prime below it,
+        # C_F's reset beside them; the trim switches above the trim sub-array's straps
+        x0 = _r(main_right + GAP_UM)
+        y_top = _r(cap.top - GAP_UM)
+        g = boxes["xg_phibarp"]
+        place["xg_phibarp"] = kdb.DCplxTrans(1, 0, False, t.snap(x0 - g.left), t.snap(y_top - g.top))
+        g2 = boxes["xg_phip"]  # its mirror image about the straps: above them, INP's switch nearest
+        place["xg_phip"] = kdb.DCplxTrans(1, 0, False, t.snap(x0 - g2.left), t.snap(cap.top + GAP_UM - g2.bottom))
+        g3 = boxes["xg_phi_top"]
+        x3 = _r(x0 + g.width() + GAP_UM)
+        place["xg_phi_top"] = kdb.DCplxTrans(1, 0, False, t.snap(x3 - g3.left), t.snap(y_top - g3.top))
+        tb = boxes["xt0"]
+        y_trim = _r(self.trim_strap_top + GAP_UM)
+        for bit in range(3):
+            xt = _r(x0 + bit * (tb.width() + GAP_UM))
+            yt = _r(y_trim + bit * (tb.height() + GAP_UM))  # a staircase: no wire between two passes a third's pins
+            place[f"xt{bit}"] = kdb.DCplxTrans(1, 0, False, t.snap(xt - tb.left), t.snap(yt - tb.bottom))
+        # the bottom-side groups under the main array
+        y_bot = _r(cap.bottom - GAP_UM)
+        xb = _r(cap.left + GAP_UM)
+        for name in ("xg_phi_bot", "xg_phibar"):
+            gb = boxes[name]
+            place[name] = kdb.DCplxTrans(1, 0, False, t.snap(xb - gb.left), t.snap(y_bot - gb.top))
+            xb = _r(xb + gb.width() + 2 * GAP_UM)
+        # the clock generator right of the array
+        cb = boxes["xclk"]
+        place["xclk"] = kdb.DCplxTrans(1, 0, False, t.snap(cap.right + 2 * GAP_UM - cb.left),
+                                       t.snap(axis - cb.top))
+        return place
+
+    def cell(self, layout: kdb.Layout | None = None) -> kdb.Cell:
+        layout = layout or new_layout()
+        top = layout.create_cell(self.name)
+        cells = {"xcap": self.caps.cell(layout), "xop": self.opamp.cell(layout), "xclk": self.clock.cell(layout)}
+        group_cells: dict[int, kdb.Cell] = {}
+        for name, gen in self.groups.items():
+            if gen.n not in group_cells:
+                group_cells[gen.n] = gen.cell(layout)
+            cells[name] = group_cells[gen.n]
+        trim_cell = self.trim.cell(layout)
+        for bit in range(3):
+            cells[f"xt{bit}"] = trim_cell
+        layout.update()
+        # the array at the origin first: the placement follows its straps, read from its labels' metal
+        insts = {"xcap": top.insert(kdb.DCellInstArray(cells["xcap"].cell_index(), kdb.DCplxTrans()))}
+        straps = {p.name.split(".")[1]: p.box for p in
+                  pins_of(top, insts["xcap"], {k: k for k in ("CI_TOP", "CC_TOP", "CS_TOP", "CT2_TOP")}, "xcap")}
+        self.strap_axis = _r((straps["CI_TOP"][1] + straps["CC_TOP"][3]) / 2)
+        self.caps_main_right = straps["CS_TOP"][2]
+        self.trim_strap_top = straps["CT2_TOP"][3]
+        boxes = {k: c.dbbox() for k, c in cells.items()}
+        place = self._placements(boxes)
+        insts.update({k: top.insert(kdb.DCellInstArray(cells[k].cell_index(), place[k])) for k in cells
+                      if k != "xcap"})
+        pins = [p for name, inst in insts.items() for p in pins_of(top, inst, self.connections[name], name)]
+        self.links = self._trim_links(top, pins)  # each bit's plate to its switch, drawn here
+        routed = [p for p in pins if p.net not in TRIM_PLATES]
+        # every net but the clocks first; then the clocks, kept CLOCK_CLEARANCE_UM from SUM and INP by a halo that
+        # is drawn for the second pass only
+        options = {"max_passes": MAX_PASSES, "max_access": MAX_ACCESS, "through_pins": True}
+        self.router = Router(top, [p for p in routed if p.net not in CLOCKS], **options)
+        self.router.route()
+        halo = self._halo(top, routed)
+        clocks = Router(top, [p for p in routed if p.net in CLOCKS], **options)
+        clocks.route()
+        top.layout().delete_cell(halo.cell_index())
+        self.router.routes.update(clocks.routes)
+        self.routes = self.router.routes
+        for port in PORTS:  # each port labelled on one pin of its net, in the top cell
+            pin = next((p for p in pins if p.net == port), None)
+            if pin is None:
+                raise RouteError(f"port {port} is on no instance's pin")
+            label_box(top, pin.layer, port, pin.box)
+        # the capacitor groups' top-plate nets, labelled for the layout check's centroids (not ports: signoff's lvs
+        # takes them as net names)
+        for p in pins:
+            if p.name.startswith("xcap.") and p.net in CHECK_LABELS:
+                label_box(top, p.layer, p.net, p.box)
+        self.symmetry = symmetry(self.routes)
+        self.clearance = clock_clearance(self.routes)
+        layout.update()
+        return top
+
+    def _trim_links(self, top: kdb.Cell, pins: list) -> dict[str, dict]:
+        """Each trim bit's top plate strap (CT0_TOP ... CT2_TOP) joined to its switch's COM, which lies straight above
+        it: a Metal3 line down from COM's left end, one Via2 on COM and one on the strap. Returns each link's
+        length and vias (for the route report)."""
+        t = tech()
+        v2 = via_rules("Via2")
+        w = t.snap(v2.size_um + 2 * v2.enclosure_um)
+        out = {}
+        for net in TRIM_PLATES:
+            com = next(p for p in pins if p.net == net and p.name.endswith(".COM"))
+            strap = next(p for p in pins if p.net == net and p.name.startswith("xcap."))
+            x1 = com.box[0]  # at COM's left end, which leaves ON's right end (under COM) to the router
+            if not (strap.box[0] <= x1 and _r(x1 + w) <= strap.box[2]):
+                raise ValueError(f"{net}: the strap {strap.box} does not reach under its switch at x = {x1} um")
+            rect(top, "Metal3", x1, strap.box[1], _r(x1 + w), com.box[3])
+            for b in (com.box, strap.box):
+                cy = t.snap((b[1] + b[3]) / 2 - v2.size_um / 2, up=False)
+                cx = _r(x1 + v2.enclosure_um)
+                rect(top, "Via2", cx, cy, _r(cx + v2.size_um), _r(cy + v2.size_um))
+            out[net] = {"length_um": _r(com.box[3] - strap.box[1]), "vias": {"Via2": 2}}
+        return out
+
+    def _halo(self, top: kdb.Cell, pins: list) -> kdb.Cell:
+        """A child cell of boxes on the routing layers round SUM's and INP's routes and pins, CLOCK_CLEARANCE_UM
+        out, on the same layer and the ones next to it: obstacles of no net, which the clock pass must keep off."""
+        layout = top.layout()
+        halo = layout.create_cell(f"{self.name}_halo")
+        shapes = [(layer, box) for n in SENSITIVE for layer, box in self.router.routes[n].shapes]
+        shapes += [(p.layer, p.box) for p in pins if p.net in SENSITIVE]
+        names = ["Metal1", *LAYERS]
+        c = CLOCK_CLEARANCE_UM
+        for layer, (x1, y1, x2, y2) in shapes:
+            if layer not in names:
+                continue
+            k = names.index(layer)
+            for near in names[max(k - 1, 1):k + 2]:
+                rect(halo, near, _r(x1 - c), _r(y1 - c), _r(x2 + c), _r(y2 + c))
+        top.insert(kdb.CellInstArray(halo.cell_index(), kdb.Trans()))
+        layout.update()
+        return halo
+
+    def report(self) -> str:
+        """The router's report, then SUM against INP and the clock wires' clearance from them."""
+        s = self.symmetry
+        lines = [self.router.report(), "",
+                 "| node | length_um | vias | layers |", "|---|---|---|---|"]
+        for net in SENSITIVE:
+            r = s[net]
+            vias = ", ".join(f"{k} {v}" for k, v in sorted(r["vias"].items())) or "0"
+            lines.append(f"| {net} | {r['length_um']:.2f} | {vias} | {', '.join(r['layers'])} |")
+        lines += ["", f"Length difference {100 * s['mismatch']:.1f} % of the longer (bound "
+                  f"{100 * LENGTH_MATCH:.0f} %); nearest clock wire to SUM or INP on the same or a neighbouring "
+                  f"layer: {self.clearance['distance_um']:.2f} um ({self.clearance['pair']}; bound "
+                  f"{CLOCK_CLEARANCE_UM:g} um)."]
+        return "\n".join(lines)
+
+
+def symmetry(routes: dict) -> dict:
+    """SUM's and INP's routes side by side: length, vias and layers of each, and the length difference as a fraction
+    of the longer. Raises ValueError when they differ in layers or via kinds, or in length by more than
+    LENGTH_MATCH, or when either is missing."""
+    out: dict = {}
+    for net in SENSITIVE:
+        if net not in routes:
+            raise ValueError(f"net {net} has no route")
+        r = routes[net]
+        out[net] = {"length_um": r.length_um, "vias": dict(r.vias), "layers": sorted(r.layers)}
+    a, b = (out[n] for n in SENSITIVE)
+    longer = max(a["length_um"], b["length_um"])
+    out["mismatch"] = abs(a["length_um"] - b["length_um"]) / longer if longer > 0 else 0.0
+    if a["layers"] != b["layers"] or sorted(a["vias"]) != sorted(b["vias"]):
+        raise ValueError(f"SUM and INP are routed on different layers or vias: {a} against {b}")
+    if out["mismatch"] > LENGTH_MATCH:
+        raise ValueError(f"SUM ({a['length_um']:.2f} um) and INP ({b['length_um']:.2f} um) differ by "
+                         f"{100 * out['mismatch']:.1f} %, over {100 * LENGTH_MATCH:.0f} %")
+    return out
+
+
+def clock_clearance(routes: dict, bound: float = CLOCK_CLEARANCE_UM) -> dict:
+    """The least distance between a clock net's routed shape and a SUM or INP routed shape on the same routing
+    layer or the next one up or down (a crossing is distance 0). Raises ValueError when it is under `bound`."""
+    index = {layer: k for k, layer in enumerate(LAYERS)}
+    best = (float("inf"), "")
+    for s in SENSITIVE:
+        for ls, bs in routes[s].shapes:
+            if ls not in index:
+                continue
+            for c in CLOCKS:
+                if c not in routes:
+                    continue
+                for lc, bc in routes[c].shapes:
+                    if lc not in index or abs(index[lc] - index[ls]) > 1:
+                        continue
+                    dx = max(bc[0] - bs[2], bs[0] - bc[2], 0.0)
+                    dy = max(bc[1] - bs[3], bs[1] - bc[3], 0.0)
+                    d = (dx * dx + dy * dy) ** 0.5
+                    if d < best[0]:
+                        best = (d, f"{c} on {lc} by {s} on {ls}")
+    out = {"distance_um": best[0], "pair": best[1] or "no clock wire near"}
+    if best[0] < bound:
+        raise ValueError(f"clock wire {best[1]} at {best[0]:.2f} um, under {bound:g} um")
+    return out
