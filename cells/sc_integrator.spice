@@ -8,6 +8,9 @@
 * with phi-bar-prime (PHIBARP, PHIBARPB), which opens first. The summing-side switches of C_S and C_F are on the
 * primed phases, so every switch whose channel charge follows the signal opens on a floating plate. A tgate takes
 * the phase on its NMOS gate (C) and the complement on its PMOS gate (CB).
+* The two summing-side switches (XSV2SUM, XSFTSUM) are tgate_sum, a quarter of tgate (NMOS 2.5/0.45 um, PMOS
+* 5/0.40 um): their channel charge, when phi-bar-prime opens, splits between SUM and the plates by the op-amp's output
+* impedance, which follows VOUT at 0 pF; at tgate's size it put the second harmonic at -59.6 dBc at fast_cold.
 .subckt sc_integrator VDD VSS VREF IBIAS CLK VIN VOUT TRIM2 TRIM1 TRIM0
 XCLK CLK PHI PHIB PHIP PHIPB PHIBAR PHIBARB PHIBARP PHIBARPB VDD VSS clockgen
 XOP INP SUM VOUT VDD VSS IBIAS opamp_miller
@@ -20,13 +23,13 @@ XCAP V2 V1 CFT CFB SUM VOUT INP VREF V2 V1 T0 V1 T1 V1 T2 V1 VSS cap_array
 XSVIN VIN V1 PHI PHIB VDD VSS tgate
 XSV1REF V1 VREF PHIBAR PHIBARB VDD VSS tgate
 XSV2REF V2 VREF PHIP PHIPB VDD VSS tgate
-XSV2SUM V2 SUM PHIBARP PHIBARPB VDD VSS tgate
+XSV2SUM V2 SUM PHIBARP PHIBARPB VDD VSS tgate_sum
 * C_F switched on both plates: both at VREF in phi, so it holds no charge when each integration starts (the
 * reference's C_F (0 - 0) in t1, design review IR2), and across the op-amp in phi-bar; its summing-side switch on
 * phi-bar-prime opens first, so the output-side switch's charge, which follows VOUT, can't reach the summing node
 XSFTREF CFT VREF PHI PHIB VDD VSS tgate
 XSFBREF CFB VREF PHI PHIB VDD VSS tgate
-XSFTSUM CFT SUM PHIBARP PHIBARPB VDD VSS tgate
+XSFTSUM CFT SUM PHIBARP PHIBARPB VDD VSS tgate_sum
 XSFBOUT CFB VOUT PHIBAR PHIBARB VDD VSS tgate
 * C_I is always across the op-amp (XCAP's CI_TOP on SUM, CI_BOT on VOUT).
 * The mirror on the non-inverting input: C_C always on INP, set to VREF in phi-prime by the twin of C_S's summing-side

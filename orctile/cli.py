@@ -33,6 +33,10 @@ CELLS = {
     "pmos_hv": lambda: Mos("pmos", 8.0, 0.40, 4, "pmos_hv"),  # 4 x 2 um
     "cmim_unit": lambda: MimUnit.for_ff(100.0),  # the integrator's unit C_u (architecture section 5.2)
     "tgate": lambda: Tgate(10.0, 20.0, 0.45, 0.40, 2.5, "tgate"),  # the integrator's switch; docs/primitives.md
+    # the integrator's two summing-side switches (C_S's and C_F's top plates to SUM): a quarter of tgate, NMOS one
+    # finger 2.5/0.45 um, PMOS two fingers 5/0.40 um; their channel charge, split by the op-amp's output impedance,
+    # set the second harmonic at 0 pF (docs/integrator.md)
+    "tgate_sum": lambda: Tgate(2.5, 5.0, 0.45, 0.40, 2.5, "tgate_sum"),
     # a trim bit's static SPDT switch (architecture section 5.3): the kit's smallest NMOS 0.3/0.45 and PMOS 0.3/0.40 um
     "trim_switch": lambda: TrimSwitch(name="trim_switch"),
     # two of the integrator's switches on one phase in one pair of guard rings (its switch groups, architecture 5.6)

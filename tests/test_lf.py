@@ -243,11 +243,11 @@ def test_a_failed_run_raises(tmp_path):
 # ---- the switch table of cells/sc_integrator.spice (design review IR1, IR2)
 
 def switches(text: str) -> dict[str, tuple[set[str], str, str]]:
-    """Each tgate instance: ({A, B}, C, CB)."""
+    """Each tgate or tgate_sum instance: ({A, B}, C, CB)."""
     out = {}
     for line in text.splitlines():
         t = line.split()
-        if t and t[0].startswith("X") and t[-1] == "tgate":
+        if t and t[0].startswith("X") and t[-1] in ("tgate", "tgate_sum"):
             out[t[0]] = ({t[1], t[2]}, t[3], t[4])
     return out
 

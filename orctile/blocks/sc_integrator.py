@@ -10,7 +10,7 @@ origin:
 - The switches grouped by phase, each group one orctile.primitives.switch_group in its own pair of guard rings. The
   top-plate (sensitive) side's groups sit in the array's free corner right of the main array and above the trim
   sub-array, by the top straps' other ends: phi-bar-prime (XSV2SUM, XSFTSUM; on SUM), phi-prime (XSV2REF, XSMREF; on
-  V2 and INP) and C_F's phi reset (XSFTREF). The bottom-plate side's groups sit under the array, by its bottom
+  V2 and INP) and C_F's phi reset (XSFTREF). The summing-side pair is tgate_sum's size, the rest tgate's. The bottom-plate side's groups sit under the array, by its bottom
   straps: phi (XSVIN, XSFBREF) and phi-bar (XSV1REF, XSFBOUT). The trim bits' static switches sit above the trim
   sub-array's top straps.
 - The clock generator right of the array, so that no clock wire needs to cross the top-plate straps or pass the
@@ -56,6 +56,9 @@ GROUPS = {
     "xg_phi_bot": ((("XSVIN", "VIN", "V1"), ("XSFBREF", "CFB", "VREF")), "PHI", "PHIB"),
     "xg_phibar": ((("XSV1REF", "V1", "VREF"), ("XSFBOUT", "CFB", "VOUT")), "PHIBAR", "PHIBARB"),
 }
+# groups of tgate_sum's switches (W_n, W_p, L_n, L_p, finger, um): the summing-side pair, a quarter of tgate, so that
+# their channel charge keeps the second harmonic down (docs/integrator.md); the others are tgate's
+SMALL = {"xg_phibarp": (2.5, 5.0, 0.45, 0.40, 2.5)}
 
 
 @dataclass
@@ -70,7 +73,12 @@ class Integrator:
     name: str = "sc_integrator"
 
     def __post_init__(self):
-        self.groups = {n: SwitchGroup(len(sw), name=f"{self.name}_sw{len(sw)}") for n, (sw, _, _) in GROUPS.items()}
+        self.groups = {}
+        for n, (sw, _, _) in GROUPS.items():
+            if n in SMALL:  # tgate_sum's devices (cells/sc_integrator.spice)
+                self.groups[n] = SwitchGroup(len(sw), *SMALL[n], name=f"{self.name}_sw{len(sw)}_{n[4:]}")
+            else:  # tgate's devices, the switch group's defaults
+                self.groups[n] = SwitchGroup(len(sw), name=f"{self.name}_sw{len(sw)}")
 
     @property
     def connections(self) -> dict[str, dict[str, str]]:
@@ -140,11 +148,11 @@ class Integrator:
         layout = layout or new_layout()
         top = layout.create_cell(self.name)
         cells = {"xcap": self.caps.cell(layout), "xop": self.opamp.cell(layout), "xclk": self.clock.cell(layout)}
-        group_cells: dict[int, kdb.Cell] = {}
+        group_cells: dict[str, kdb.Cell] = {}
         for name, gen in self.groups.items():
-            if gen.n not in group_cells:
-                group_cells[gen.n] = gen.cell(layout)
-            cells[name] = group_cells[gen.n]
+            if gen.name not in group_cells:
+                group_cells[gen.name] = gen.cell(layout)
+            cells[name] = group_cells[gen.name]
         trim_cell = self.trim.cell(layout)
         for bit in range(3):
             cells[f"xt{bit}"] = trim_cell
@@ -168,6 +176,11 @@ class Integrator:
         options = {"max_passes": MAX_PASSES, "max_access": MAX_ACCESS, "through_pins": True}
         self.router = Router(top, [p for p in routed if p.net not in CLOCKS], **options)
         self.router.route()
+        # the phase groups' boxes: inside one, its own gate lines stand beside its own switches by the group's design
+        # (grown by the router's reach of a pin, two pitches, where the approach to its gate lines lies)
+        r = 2 * Router.pitch_um()
+        self.group_boxes = [((_r(b.left - r), _r(b.bottom - r), _r(b.right + r), _r(b.top + r)),
+                             {GROUPS[k][1], GROUPS[k][2]}) for k, b in ((k, insts[k].dbbox()) for k in GROUPS)]
         halo = self._halo(top, routed)
         clocks = Router(top, [p for p in routed if p.net in CLOCKS], **options)
         clocks.route()
@@ -185,7 +198,7 @@ class Integrator:
             if p.name.startswith("xcap.") and p.net in CHECK_LABELS:
                 label_box(top, p.layer, p.net, p.box)
         self.symmetry = symmetry(self.routes)
-        self.clearance = clock_clearance(self.routes)
+        self.clearance = clock_clearance(self.routes, inside=self.group_boxes)
         layout.update()
         return top
 
@@ -213,19 +226,27 @@ class Integrator:
 
     def _halo(self, top: kdb.Cell, pins: list) -> kdb.Cell:
         """A child cell of boxes on the routing layers round SUM's and INP's routes and pins, CLOCK_CLEARANCE_UM
-        out, on the same layer and the ones next to it: obstacles of no net, which the clock pass must keep off."""
+        out, on the same layer and the ones next to it, but for the phase groups' own gate lines and a router's reach
+        round them: obstacles of no net, which the clock pass must keep off."""
         layout = top.layout()
         halo = layout.create_cell(f"{self.name}_halo")
         shapes = [(layer, box) for n in SENSITIVE for layer, box in self.router.routes[n].shapes]
         shapes += [(p.layer, p.box) for p in pins if p.net in SENSITIVE]
         names = ["Metal1", *LAYERS]
         c = CLOCK_CLEARANCE_UM
+        # the groups' gate lines (C, CB) and a router's reach round them stay open to their clocks
+        reach = 2 * self.router.pitch
+        groups = kdb.Region([kdb.Box(*(round(v / layout.dbu) for v in (b[0] - reach, b[1] - reach, b[2] + reach,
+                                                                        b[3] + reach)))
+                             for p in pins if p.name.split(".")[0] in GROUPS and p.net in CLOCKS
+                             for b in (p.box,)])
         for layer, (x1, y1, x2, y2) in shapes:
             if layer not in names:
                 continue
             k = names.index(layer)
+            grown = kdb.Region(kdb.Box(*(round(v / layout.dbu) for v in (x1 - c, y1 - c, x2 + c, y2 + c))))
             for near in names[max(k - 1, 1):k + 2]:
-                rect(halo, near, _r(x1 - c), _r(y1 - c), _r(x2 + c), _r(y2 + c))
+                halo.shapes(layout.layer(*tech().layer(near))).insert(grown - groups)
         top.insert(kdb.CellInstArray(halo.cell_index(), kdb.Trans()))
         layout.update()
         return halo
@@ -267,10 +288,17 @@ def symmetry(routes: dict) -> dict:
     return out
 
 
-def clock_clearance(routes: dict, bound: float = CLOCK_CLEARANCE_UM) -> dict:
+def clock_clearance(routes: dict, bound: float = CLOCK_CLEARANCE_UM, inside: list | None = None) -> dict:
     """The least distance between a clock net's routed shape and a SUM or INP routed shape on the same routing
-    layer or the next one up or down (a crossing is distance 0). Raises ValueError when it is under `bound`."""
+    layer or the next one up or down (a crossing is distance 0), leaving out pairs that lie both within the box of
+    one entry of `inside`, (box, clock nets), when the clock is one of that entry's (a phase group, whose own gate
+    lines stand beside its own switches by its design). Raises ValueError when it is under `bound`."""
     index = {layer: k for k, layer in enumerate(LAYERS)}
+    boxes = list(inside or [])
+
+    def within(b, g) -> bool:
+        return g[0] <= b[0] and g[1] <= b[1] and b[2] <= g[2] and b[3] <= g[3]
+
     best = (float("inf"), "")
     for s in SENSITIVE:
         for ls, bs in routes[s].shapes:
@@ -281,6 +309,8 @@ def clock_clearance(routes: dict, bound: float = CLOCK_CLEARANCE_UM) -> dict:
                     continue
                 for lc, bc in routes[c].shapes:
                     if lc not in index or abs(index[lc] - index[ls]) > 1:
+                        continue
+                    if any(c in own and within(bs, g) and within(bc, g) for g, own in boxes):
                         continue
                     dx = max(bc[0] - bs[2], bs[0] - bc[2], 0.0)
                     dy = max(bc[1] - bs[3], bs[1] - bc[3], 0.0)

@@ -157,6 +157,7 @@ class SwitchGroup:
                 xl, xr = _r(a[2] - land), _r(b[0] + land)
                 cy = t.snap((y1 + y2) / 2 - v1.size_um / 2, up=False)
                 for lx in (xl, b[0]):
+                    rect(cell, "Metal1", lx, y1, _r(lx + land), y2)  # a short strap (one finger) grows to hold it
                     cx = t.snap(lx + (land - v1.size_um) / 2, up=False)
                     rect(cell, "Via1", cx, cy, _r(cx + v1.size_um), _r(cy + v1.size_um))
                 join = (xl, y1, xr, y2)

@@ -133,6 +133,15 @@ class Router:
     land a second via beside the first, and so would a second access point of a short pin that the first path
     started from."""
 
+    @staticmethod
+    def pitch_um() -> float:
+        """The routing grid's pitch: the landing pad (a via's cut with its enclosure, or the minimum area's square)
+        plus the space of wide lines, Mn.e."""
+        t = tech()
+        v = via_rules("Via2")
+        wire = t.snap(max(t.rule("Mn.a"), v.size_um + 2 * v.enclosure_um))
+        return t.snap(t.snap(max(wire, math.sqrt(t.rule("Mn.d")))) + t.rule("Mn.e"))
+
     def __init__(self, cell: kdb.Cell, pins: list[Pin], widths: dict[str, float] | None = None,
                  wrong_way: float = 4.0, via_cost_um: float = 3.0, max_passes: int = 3, margin_um: float = 4.0,
                  area: Box | None = None, greed: float = 1.5, max_access: int = 12, through_pins: bool = False):

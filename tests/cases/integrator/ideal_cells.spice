@@ -7,6 +7,9 @@
 .subckt tgate A B C CB VDD VSS
 S1 A B C VSS sw_on_high
 .ends tgate
+.subckt tgate_sum A B C CB VDD VSS
+S1 A B C VSS sw_on_high
+.ends tgate_sum
 * trim bit: COM to ON when G is high, to OFF when G is low
 .subckt trim_switch COM ON OFF G VDD VSS
 S1 COM ON G VSS sw_on_high

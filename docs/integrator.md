@@ -10,8 +10,10 @@ Ports, in this order: VDD VSS VREF IBIAS CLK VIN VOUT TRIM2 TRIM1 TRIM0.
 
 ## Switch table
 
-Every switch is the project's tgate cell (NMOS 10/0.45 um, PMOS 20/0.40 um; docs/primitives.md) but the trim bits'
-static switches, trim_switch (NMOS 0.3/0.45 um to V2 when the bit is 1, PMOS 0.3/0.40 um to VREF when it is 0).
+Every switch is the project's tgate cell (NMOS 10/0.45 um, PMOS 20/0.40 um; docs/primitives.md) but the two
+summing-side switches, tgate_sum (a quarter of it: NMOS 2.5/0.45 um in one finger, PMOS 5/0.40 um in two fingers of
+the same 2.5 um), and the trim bits' static switches, trim_switch (NMOS 0.3/0.45 um to V2 when the bit is 1, PMOS
+0.3/0.40 um to VREF when it is 0).
 tests/test_lf.py (test_each_switch_is_on_its_phase) reads the table below from the schematic.
 
 | switch | phase | nets | size | role |
@@ -19,10 +21,10 @@ tests/test_lf.py (test_each_switch_is_on_its_phase) reads the table below from t
 | XSVIN | phi | VIN - V1 | NMOS 10/0.45, PMOS 20/0.40 um | C_S's input plate samples VIN |
 | XSV2REF | phi-prime | V2 - VREF | NMOS 10/0.45, PMOS 20/0.40 um | C_S's top plate held at VREF; opens first, so VIN's switch opens on a floating plate (IR1) |
 | XSV1REF | phi-bar | V1 - VREF | NMOS 10/0.45, PMOS 20/0.40 um | C_S's input plate to the reference |
-| XSV2SUM | phi-bar-prime | V2 - SUM | NMOS 10/0.45, PMOS 20/0.40 um | C_S's top plate to the summing node |
+| XSV2SUM | phi-bar-prime | V2 - SUM | NMOS 2.5/0.45, PMOS 5/0.40 um (tgate_sum) | C_S's top plate to the summing node |
 | XSFTREF | phi | CFT - VREF | NMOS 10/0.45, PMOS 20/0.40 um | C_F's top plate to the reference (C_F holds no charge after phi, IR2) |
 | XSFBREF | phi | CFB - VREF | NMOS 10/0.45, PMOS 20/0.40 um | C_F's bottom plate to the reference |
-| XSFTSUM | phi-bar-prime | CFT - SUM | NMOS 10/0.45, PMOS 20/0.40 um | C_F's top plate to the summing node |
+| XSFTSUM | phi-bar-prime | CFT - SUM | NMOS 2.5/0.45, PMOS 5/0.40 um (tgate_sum) | C_F's top plate to the summing node |
 | XSFBOUT | phi-bar | CFB - VOUT | NMOS 10/0.45, PMOS 20/0.40 um | C_F's bottom plate to the output |
 | XSMREF | phi-prime | INP - VREF | NMOS 10/0.45, PMOS 20/0.40 um | the mirror: C_C's node to the reference, in step with XSV2REF |
 | XT0, XT1, XT2 | static, TRIM0..2 | T0..T2 - V2 or VREF | NMOS 0.3/0.45, PMOS 0.3/0.40 um | trim plates (1, 2, 4 sub-units of C_u/8) with C_S or off |
