@@ -133,15 +133,21 @@ crossings: layouts netlists
 RUN_SOURCE = \`$(1)\` at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || \
   echo ' (the tree had uncommitted changes)')
 
-# the summing node's C_P at each corner on the extracted cells (benches/cp.sp; architecture 5.1, design review IR8),
-# outside CI: the fixture tests/cases/cp/cp.csv that orctile.design.sizing sizes C_C from (then make reports)
+# the summing node's C_P at each corner on the extracted cells (benches/cp.sp; architecture 5.1, design review IR8) and
+# the total at the summing node on the extracted top (orctile.measure.cp_top), outside CI: the fixtures
+# tests/cases/cp/cp.csv and cp_top.csv that orctile.design.sizing sizes C_C from (then make reports)
 CP_CMD := signoff sim signoff/cp.toml cp --samples 0
 CP_FIGURES := cp_ff cs_ff cf_ff ci_ff total_ff cp_10k_ff cp_100k_ff cp_316k_ff cp_10meg_ff cp_spread_pct inp_10k_pct \
   inp_1meg_pct
+CP_TOP_CMD := signoff sim signoff/cp.toml cp_top --samples 0
+CP_TOP_FIGURES := top_total_ff top_total_316k_ff top_total_10meg_ff top_spread_pct
 cp: layouts netlists
 	$(CP_CMD) --out build/signoff/cp
 	$(PY) -m orctile.measure.excerpt build/signoff/cp cp $(CP_FIGURES) --out tests/cases/cp/cp.csv \
 	  --source "$(call RUN_SOURCE,$(CP_CMD))"
+	$(CP_TOP_CMD) --out build/signoff/cp_top
+	$(PY) -m orctile.measure.excerpt build/signoff/cp_top cp_top $(CP_TOP_FIGURES) --out tests/cases/cp/cp_top.csv \
+	  --source "$(call RUN_SOURCE,$(CP_TOP_CMD))"
 
 # the op-amp's DC gain K at each corner on its extracted layout, no mismatch, outside CI: the fixture
 # tests/cases/opamp/values_dc_gain.csv of sizing's finite-K prediction (then make reports). The run's spec/values.csv

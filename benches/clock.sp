@@ -5,7 +5,7 @@ clock: clockgen's switch on-windows from CLK at 500 kHz, each output loaded by t
 * Loads (docs/clockgen.md), the switches of cells/sc_integrator.spice per phase: phi 3 tgate cells (C_S's input
 * switch, C_F's two reset switches), phi-prime 2 (C_S's top plate to VREF, the mirror switch on the non-inverting
 * input), phi-bar 2 (C_S's input plate to VREF, C_F's output-side switch), phi-bar-prime 2 (C_S's top plate and C_F's
-* top plate to the summing node); the trim switches are static.
+* top plate to the summing node; tgate_sum, a quarter of tgate); the trim switches are static.
 * Each load has A and B at VREF = VDD/2, where the integrator's switched nodes sit.
 * CLK: 0 to VDD, 1 ns edges, 2 us period; edges from 0.5 us, three periods, the record ends 1 us after the last.
 Vdd vdd 0 {vdd}
@@ -22,8 +22,8 @@ XLP1 vref vref phip phipb vdd vss tgate
 XLP2 vref vref phip phipb vdd vss tgate
 XLB1 vref vref phibar phibarb vdd vss tgate
 XLB2 vref vref phibar phibarb vdd vss tgate
-XLQ1 vref vref phibarp phibarpb vdd vss tgate
-XLQ2 vref vref phibarp phibarpb vdd vss tgate
+XLQ1 vref vref phibarp phibarpb vdd vss tgate_sum
+XLQ2 vref vref phibarp phibarpb vdd vss tgate_sum
 * Gear integration and steps of at most 0.5 ns: with trapezoidal steps of 1 ns the outputs ring and the gaps read
 * 1.3 ns short; with Gear steps of 0.05 ns the figures move by under 0.1 ns (docs/clockgen.md)
 .options method=gear

@@ -51,10 +51,10 @@ Vici ci_b vout 0
 XSVIN vin v1 phi phib vdd vss tgate
 XSV1REF v1 vref phibar phibarb vdd vss tgate
 XSV2REF v2 vref phi phib vdd vss tgate
-XSV2SUM v2 sum phibar phibarb vdd vss tgate
+XSV2SUM v2 sum phibar phibarb vdd vss tgate_sum
 XSFTREF cft vref phi phib vdd vss tgate
 XSFBREF cfb vref phi phib vdd vss tgate
-XSFTSUM cft sum phibar phibarb vdd vss tgate
+XSFTSUM cft sum phibar phibarb vdd vss tgate_sum
 XSFBOUT cfb vout phibar phibarb vdd vss tgate
 XSMREF inp vref phi phib vdd vss tgate
 XT0 t0 v2 vref trim0 vdd vss trim_switch

@@ -2,9 +2,9 @@ loop: Tian's probe at opamp_miller's output in the integrator's two phase networ
 * Architecture section 6 (loop bench); design review DR3, LR1, LR2, SR1. The probe, the four cases and the files follow
 * the convention of orctile.measure.loop (its docstring), the post script that prints the margins.
 * Networks ("Switched Capacitor Integrator Design and Simulations", section "Analysis of the SC Integrator"; unit
-* counts of docs/sizing.md), built from the cap_array and tgate cells:
-*   int (phi-bar): C_S (CS + CSF + CT2, 10 units at trim code 4) from V2 = VREF through two on tgates (XS1, XS2) to the
-*     summing node; C_F across the op-amp through a tgate on each plate (XS7 top plate to the summing node, XS5 bottom
+* counts of docs/sizing.md), built from the cap_array, tgate and tgate_sum cells (XS2 and XS7, the summing-side pair):
+*   int (phi-bar): C_S (CS + CSF + CT2, 10 units at trim code 4) from V2 = VREF through two on switches (XS1, XS2) to the
+*     summing node; C_F across the op-amp through a switch on each plate (XS7 top plate to the summing node, XS5 bottom
 *     plate to the output) and C_I across it directly; C_C on INP.
 *   hold (phi): C_I alone across the op-amp (LR1); C_F off the summing node with both plates on VREF (XS8, XS6), so it
 *     holds no charge when the next integration starts (the reference's C_F (0 - 0) in t1; design review IR2); C_S off
@@ -33,9 +33,9 @@ Vv1 v1 vref 0
 Vv2 v2 vref 0
 XS1 v2 cs_bot phib phibn vdd vss tgate
 XS4 v1 cs_bot phi phin vdd vss tgate
-XS2 cs_top sum phib phibn vdd vss tgate
+XS2 cs_top sum phib phibn vdd vss tgate_sum
 XS3 cs_top vref phi phin vdd vss tgate
-XS7 cf_top sum phib phibn vdd vss tgate
+XS7 cf_top sum phib phibn vdd vss tgate_sum
 XS8 cf_top vref phi phin vdd vss tgate
 XS5 cf_bot y phib phibn vdd vss tgate
 XS6 cf_bot vref phi phin vdd vss tgate

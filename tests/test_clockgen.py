@@ -70,7 +70,8 @@ def test_bench_on_the_schematic_at_tt_meets_the_rows(tmp_path):
     models = kit_root() / "libs.tech/ngspice"
     deck = (ROOT / "benches/clock.sp").read_text().splitlines()
     header = [f".lib {models / 'models/cornerMOShv.lib'} mos_tt", ".temp 27", ".param vdd=3.3",
-              (ROOT / "cells/clockgen.spice").read_text(), (ROOT / "netlists/tgate.spice").read_text()]
+              (ROOT / "cells/clockgen.spice").read_text(), (ROOT / "netlists/tgate.spice").read_text(),
+              (ROOT / "netlists/tgate_sum.spice").read_text()]
     (tmp_path / "run.sp").write_text("\n".join([deck[0], *header, *deck[1:]]) + "\n")
     shutil.copy(models / ".spiceinit", tmp_path / ".spiceinit")
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, env=dict(os.environ, PDK=KIT),

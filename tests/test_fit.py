@@ -180,6 +180,8 @@ def test_main_fails_without_a_figure_on_a_failed_run(tmp_path, monkeypatch, caps
     for k, v in {"SIGNOFF_DIR": tmp_path / "run", "SIGNOFF_CORNER": "tt", "SIGNOFF_HEADER": tmp_path / "h.spice",
                  "SIGNOFF_NETLIST": tmp_path / "n.spice", "PDK_ROOT": tmp_path / "kit"}.items():
         monkeypatch.setenv(k, str(v))
+    (tmp_path / "run").mkdir()
+    (tmp_path / "n.spice").write_text("* the extracted cells\n")  # read and merged (orctile.measure.fingers) first
 
     def failed(*args, **kwargs):
         raise trim.TrimError("ngspice exited 1; see fit.log")

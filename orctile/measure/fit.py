@@ -57,7 +57,7 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from orctile.design import sizing, trim
-from orctile.measure import hold
+from orctile.measure import fingers, hold
 
 TONES_HZ = (5e3, 10e3, 15e3, 20e3, 25e3)  # architecture section 6
 AMPLITUDE_V = 0.5  # 1 Vpp about VREF
@@ -276,14 +276,14 @@ def figures(h: np.ndarray, code: int, delay_s: float = 0.0, f_hz: tuple[float, .
 
 def main() -> int:
     try:
-        env = trim.command_env()
+        env = fingers.bench_env(trim.command_env())
         code = trim.corner_code(env.corner)
         for old in env.run_dir.glob("fit_tone*.data"):  # a record left by an earlier run must not stand in for this one's
             old.unlink()
         log = trim.run(deck(env.header, env.netlist, code), env.run_dir, env.spiceinit, "fit")
         h, delay_s = read_run(log, env.run_dir)
         lines = figures(h, code, delay_s)
-    except (trim.TrimError, FitError) as e:
+    except (trim.TrimError, FitError, fingers.FingerError) as e:
         print(f"fit: {e}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -23,6 +23,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from orctile.design import sizing, trim
+from orctile.measure import fingers
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "integrator.limits.toml"
@@ -130,10 +131,10 @@ def figures(printed: dict[str, float], gain_centre: float, f3db_centre: float) -
 
 def main() -> int:
     try:
-        env = trim.command_env()
+        env = fingers.bench_env(trim.command_env())
         log = trim.run(trim.deck(env.header, env.netlist), env.run_dir, env.spiceinit)
         result = figures(trim.read(log), window_centre("gain_lf"), window_centre("pole_3db"))
-    except (trim.TrimError, LfError) as e:
+    except (trim.TrimError, LfError, fingers.FingerError) as e:
         print(f"lf: {e}", file=sys.stderr)
         return 1
     print("\n".join(result.lines()))

@@ -20,7 +20,7 @@ import sys
 from pathlib import Path
 
 from orctile.design import trim
-from orctile.measure import fft
+from orctile.measure import fft, fingers
 
 TONE_HZ = 5e3  # architecture section 6
 AMPLITUDE_V = 0.5  # 1 Vpp about VREF
@@ -98,11 +98,11 @@ def figures(samples: dict[float, list[float]], code: int) -> list[str]:
 
 def main() -> int:
     try:
-        env = trim.command_env()
+        env = fingers.bench_env(trim.command_env())
         code = trim.corner_code(env.corner)
         log = trim.run(deck(env.header, env.netlist, code), env.run_dir, env.spiceinit, "sine")
         lines = figures(read_samples(log), code)
-    except (trim.TrimError, fft.FftError) as e:
+    except (trim.TrimError, fft.FftError, fingers.FingerError) as e:
         print(f"sine: {e}", file=sys.stderr)
         return 1
     print("\n".join(lines))

@@ -39,7 +39,8 @@ WORKDIR = ROOT / "build" / "opamp_design"  # decks and logs of the report's runs
 # ------------------------------------------------------------------------------------------------- decks
 
 BENCHES = ROOT / "benches"
-INCLUDES = (SCHEMATIC, ROOT / "netlists" / "tgate.spice", ROOT / "netlists" / "cap_array.spice")
+INCLUDES = (SCHEMATIC, ROOT / "netlists" / "tgate.spice", ROOT / "netlists" / "tgate_sum.spice",
+                ROOT / "netlists" / "cap_array.spice")
 GLOBAL_NODES = {"0", "vref", "vdd", "vss", "phib", "phibn", "phi", "phin"}  # loop.sp's nodes outside its network
 NETWORK_BEGIN, NETWORK_END = "* network begin", "* network end"
 STEP_IN_V = 0.75  # on V2: 0.75 V x C_S / (C_F + C_I) = 0.5 V at the output

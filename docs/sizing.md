@@ -71,15 +71,15 @@ C_u = 100 fF. The 10 fF floor of a sub-unit makes 80 fF the smallest unit, where
 
 ## Compensation capacitor C_C
 
-C_C = C_S + C_I + C_P on the op-amp's non-inverting input (reference, "Analysis of the SC Integrator"). C_P is measured by the cp bench on the extracted opamp_miller, cap_array, tgate and trim_switch cells at their bias point, in the integrating phase at trim code 4 (design review IR8): the summing node's AC current less the currents through C_S's, C_F's and C_I's far plates, read at 1 MHz, where the node is capacitive (spread: the largest difference of the 316 kHz, 3.16 MHz and 10 MHz readings). The bench holds VOUT at VREF (the phi-bar network has no DC path, and with the summing node driven the op-amp is open loop); INP sits on C_C as in phi-bar. Lower in frequency the open first stage swings and INP follows the drive further (at tt 17.7 % of it at 10 kHz against 6.5 % at 1 MHz), so less of the drive lies across the input pair and across the array's coupling from C_I's top plate to C_C's, and the node reads less (the 10 kHz and 100 kHz columns). The top's wiring between the cells is not in C_P: the integrator's layout is not built. Run (make cp): `signoff sim signoff/cp.toml cp --samples 0` at commit 47465a1 (the tree had uncommitted changes).
+C_C = C_S + C_I + C_P on the op-amp's non-inverting input (reference, "Analysis of the SC Integrator"). C_P is measured by the cp bench on the extracted opamp_miller, cap_array, tgate, tgate_sum and trim_switch cells at their bias point, in the integrating phase at trim code 4 (design review IR8): the summing node's AC current less the currents through C_S's, C_F's and C_I's far plates, read at 1 MHz, where the node is capacitive (spread: the largest difference of the 316 kHz, 3.16 MHz and 10 MHz readings). The bench holds VOUT at VREF (the phi-bar network has no DC path, and with the summing node driven the op-amp is open loop); INP sits on C_C as in phi-bar. Lower in frequency the open first stage swings and INP follows the drive further (at tt 17.7 % of it at 10 kHz against 6.5 % at 1 MHz), so less of the drive lies across the input pair and across the array's coupling from C_I's top plate to C_C's, and the node reads less (the 10 kHz and 100 kHz columns). The same drive on the extracted top (orctile.measure.cp_top: SUM and INP added to a bench copy's ports, CLK held low so that the clock generator holds phi-bar) reads the total at the summing node with the top's wiring; C_P on the top is that total less the same corner's C_S, C_F and C_I (the cap_array cell is the same), and C_C is counted from it. Runs (make cp): `signoff sim signoff/cp.toml cp --samples 0` at commit e7da6de (the tree had uncommitted changes); `signoff sim signoff/cp.toml cp_top --samples 0` at commit e7da6de (the tree had uncommitted changes).
 
-| corner | C_P, fF | C_P / C_u (100 fF) | C_S, fF | C_F, fF | C_I, fF | C_P at 10 kHz, fF | C_P at 100 kHz, fF | spread |
-|---|---|---|---|---|---|---|---|---|
-| tt | 509.6 | 5.10 | 1012.4 | 403.9 | 1110.8 | 478.0 | 504.0 | 0.12 % |
-| slow_hot | 504.1 | 5.04 | 1111.1 | 443.5 | 1219.7 | 500.6 | 501.0 | 0.43 % |
-| fast_cold | 513.5 | 5.13 | 913.7 | 364.3 | 1002.0 | 478.7 | 504.7 | 0.20 % |
+| corner | C_P on the top, fF | C_P / C_u (100 fF) | C_P on the cells, fF | C_S, fF | C_F, fF | C_I, fF | C_P on the cells at 10 kHz, fF | at 100 kHz, fF | spread, cells / top |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 449.9 | 4.499 | 413.1 | 1012.3 | 403.9 | 1110.8 | 381.5 | 407.6 | 0.47 % / 0.44 % |
+| slow_hot | 448.5 | 4.485 | 411.6 | 1110.7 | 443.5 | 1219.8 | 408.3 | 408.7 | 1.93 % / 1.83 % |
+| fast_cold | 450.5 | 4.505 | 413.7 | 913.7 | 364.3 | 1002.0 | 379.0 | 404.9 | 0.25 % / 0.12 % |
 
-C_C takes the largest C_P, at fast_cold (513.5 fF): C_C = 10 + 11 + 5 = 26 units of C_u = 100 fF (C_P rounded half up). In each corner's own unit (its extracted C_S / 10) C_P reads 5.03 (tt), 4.54 (slow_hot), 5.62 (fast_cold) units; 5 misses them by at most 0.62 unit. The main array's groups: CS 9, CF 4, CI 11, CC 26 units; the trim sub-array's: CSF 4, CT0 1, CT1 2, CT2 4 sub-units.
+C_C takes the largest C_P on the top, at fast_cold (450.5 fF): C_C = 10 + 11 + 5 = 26 units of C_u = 100 fF (C_P rounded half up). In each corner's own unit (its extracted C_S / 10) C_P reads 4.44 (tt), 4.04 (slow_hot), 4.93 (fast_cold) units; 5 misses them by at most 0.96 unit. The main array's groups: CS 9, CF 4, CI 11, CC 26 units; the trim sub-array's: CSF 4, CT0 1, CT1 2, CT2 4 sub-units.
 
 ## Prediction at the measured K and C_P
 
@@ -87,25 +87,25 @@ H(1) = K C_S / (C_S + C_P + (K+1) C_F) and a = (K+1) C_I / (C_S + C_P + (K+1)(C_
 
 | corner | K, dB | C_P, fF | H(1), drawn | H(1), extracted | lf gain before trim | lf / drawn |
 |---|---|---|---|---|---|---|
-| tt | 85.38 | 509.6 | 2.49936 | 2.50592 | 2.4925 | -0.274 % |
-| slow_hot | 84.40 | 504.1 | 2.49928 | 2.50463 | 2.4954 | -0.154 % |
-| fast_cold | 85.80 | 513.5 | 2.49939 | 2.50730 | 2.4935 | -0.236 % |
+| tt | 85.38 | 413.1 | 2.49939 | 2.50578 | 2.4925 | -0.275 % |
+| slow_hot | 84.40 | 411.6 | 2.49932 | 2.50389 | 2.4954 | -0.155 % |
+| fast_cold | 85.80 | 413.7 | 2.49942 | 2.50728 | 2.4935 | -0.237 % |
 
 | corner | a, drawn | f3db, drawn, kHz | a, extracted | f3db, extracted, kHz | lf f3db_5p_khz | lf / drawn |
 |---|---|---|---|---|---|---|
-| tt | 0.73329 | 24.886 | 0.73332 | 24.884 | 24.937 | +0.206 % |
-| slow_hot | 0.73329 | 24.887 | 0.73331 | 24.884 | 24.855 | -0.126 % |
-| fast_cold | 0.73330 | 24.886 | 0.73332 | 24.884 | 25.070 | +0.740 % |
+| tt | 0.73330 | 24.886 | 0.73332 | 24.883 | 24.937 | +0.207 % |
+| slow_hot | 0.73329 | 24.886 | 0.73332 | 24.883 | 24.855 | -0.125 % |
+| fast_cold | 0.73330 | 24.886 | 0.73332 | 24.883 | 25.070 | +0.741 % |
 
 Error budget of the LF gain (change of H(1), each corner):
 
 | term | tt | slow_hot | fast_cold | from |
 |---|---|---|---|---|
 | finite K | -0.019 % | -0.021 % | -0.018 % | charge equation at the measured K, C_P = 0, drawn |
-| C_P | -0.007 % | -0.008 % | -0.007 % | charge equation with and without the measured C_P |
-| capacitor ratios | +0.263 % | +0.214 % | +0.316 % | extracted C_S, C_F, C_I against the drawn counts (the cp bench's far-plate currents) |
+| C_P | -0.006 % | -0.006 % | -0.005 % | charge equation with and without the measured C_P |
+| capacitor ratios | +0.256 % | +0.183 % | +0.315 % | extracted C_S, C_F, C_I against the drawn counts (the cp bench's far-plate currents) |
 | capacitor mismatch | not run | not run | not run | not run here: the lf bench's 30 samples at tt (gain_lf_mc) will show it |
-| switch charge and the rest | -0.274 % | -0.154 % | -0.236 % | the lf bench on the schematic against the drawn prediction: what the charge equation leaves out (the switches' channel charge and clock feedthrough, settling), with the schematic's own K and C_P; not separated by a run here |
+| switch charge and the rest | -0.275 % | -0.155 % | -0.237 % | the lf bench on the schematic against the drawn prediction: what the charge equation leaves out (the switches' channel charge and clock feedthrough, settling), with the schematic's own K and C_P; not separated by a run here |
 
 ## Trim LSB error budget
 
