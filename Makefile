@@ -9,7 +9,7 @@ PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup layouts netlists reports test pytest signoff-primitives table pending clean pictures layout-check \
-        tables signoff-integrator mc plots clock-plot opamp-nominal crossings crossings-lf trim cp dc-gain integrator-report
+        tables signoff-integrator mc plots clock-plot opamp-nominal crossings crossings-lf trim cp dc-gain integrator-report wiring
 
 all: setup layouts netlists reports layout-check signoff-primitives signoff-integrator table pending
 
@@ -148,6 +148,15 @@ cp: layouts netlists
 	$(CP_TOP_CMD) --out build/signoff/cp_top
 	$(PY) -m orctile.measure.excerpt build/signoff/cp_top cp_top $(CP_TOP_FIGURES) --out tests/cases/cp/cp_top.csv \
 	  --source "$(call RUN_SOURCE,$(CP_TOP_CMD))"
+
+# the top's wiring on SUM, INP and VOUT for the loop bench (benches/wiring.spice, generated) from a named `signoff
+# extract` run of the top and the bench's cells, outside CI; orctile.measure.wiring also prints SUM's and INP's coupling
+# to each clock net
+WIRING_CMD := signoff extract signoff/integrator.toml sc_integrator opamp_miller cap_array tgate tgate_sum
+wiring: layouts netlists
+	$(WIRING_CMD)
+	$(PY) -m orctile.measure.wiring build/extracted --out benches/wiring.spice \
+	  --source "$(call RUN_SOURCE,$(WIRING_CMD))"
 
 # the op-amp's DC gain K at each corner on its extracted layout, no mismatch, outside CI: the fixture
 # tests/cases/opamp/values_dc_gain.csv of sizing's finite-K prediction (then make reports). The run's spec/values.csv

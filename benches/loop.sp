@@ -44,6 +44,16 @@ Rdc y sum 100meg
 Rinp inp vref 100meg
 Cload y 0 {cl_pf*1p}
 * network end
+* The top's wiring on SUM, INP and VOUT beyond these cells' own (design review DR3): bench capacitors from the named
+* `signoff extract` run that benches/wiring.spice names (make wiring, orctile.measure.wiring); the pairs' couplings
+* between their nets, the rest to ground. Outside the network lines, which tests copy without them.
+.include $ROOT/benches/wiring.spice
+Cwsum sum 0 {cw_sum_gnd}
+Cwinp inp 0 {cw_inp_gnd}
+Cwout y 0 {cw_vout_gnd}
+Cwsumout sum y {cw_sum_vout}
+Cwinpsum inp sum {cw_inp_sum}
+Cwinpout inp y {cw_inp_vout}
 .control
 set num_threads=1
 set wr_singlescale

@@ -49,3 +49,17 @@ def test_missing_run_or_log_fails_and_main_writes_nothing(tmp_path, capsys):
     out = tmp_path / "cp.csv"
     assert excerpt.main([str(run), "cp", "cp_ff", "--source", "s", "--out", str(out)]) == 1
     assert "run.log" in capsys.readouterr().err and not out.exists()
+
+
+def test_a_command_bench_is_read_from_its_command_log(tmp_path):
+    """A command bench's folder (command.log.cmd beside it) holds its figures in command.log, not run.log."""
+    folder = tmp_path / "spec" / "cp_top" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python -m orctile.measure.cp_top\n")
+    (folder / "command.log").write_text("top_total_ff = 2976.9\n")
+    (folder / "run.log").write_text("top_total_ff = 1\n")  # a stray deck log must not stand in for it
+    (folder / "cells.spice").write_text(EXTRACTED)
+    assert excerpt.excerpt(tmp_path, "cp_top", ["top_total_ff"]) == {"tt": {"top_total_ff": 2976.9}}
+    (folder / "command.log").write_text("nothing\n")
+    with pytest.raises(ExcerptError, match="command.log: no finite number for top_total_ff"):
+        excerpt.excerpt(tmp_path, "cp_top", ["top_total_ff"])
