@@ -9,7 +9,7 @@ PY      := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup layouts netlists reports test pytest signoff-primitives table pending clean pictures layout-check \
-        tables signoff-integrator mc plots clock-plot opamp-nominal crossings crossings-lf trim cp dc-gain integrator-report wiring
+        tables signoff-integrator mc plots clock-plot opamp-nominal crossings crossings-lf trim cp dc-gain integrator-report wiring layout-report
 
 all: setup layouts netlists reports layout-check signoff-primitives signoff-integrator table pending
 
@@ -34,7 +34,7 @@ reports: setup
 	$(PY) -m orctile.design.sizing
 
 # pictures of cell layouts for the docs (committed PNG, kit layer colours): docs/pictures/CELL.png
-PICTURES ?= cap_array opamp_miller
+PICTURES ?= cap_array opamp_miller sc_integrator
 pictures: layouts
 	$(PY) -m orctile.views.picture $(PICTURES) --gds build/gds --out docs/pictures
 
@@ -156,6 +156,11 @@ WIRING_CMD := signoff extract signoff/integrator.toml sc_integrator opamp_miller
 wiring: layouts netlists
 	$(WIRING_CMD)
 	$(PY) -m orctile.measure.wiring build/extracted --out benches/wiring.spice \
+	  --source "$(call RUN_SOURCE,$(WIRING_CMD))"
+
+# docs/layout.md: the integrator layout's size, route report and couplings from make wiring's extract run
+layout-report: wiring
+	$(PY) -m orctile.views.layout_report --extracted build/extracted \
 	  --source "$(call RUN_SOURCE,$(WIRING_CMD))"
 
 # the op-amp's DC gain K at each corner on its extracted layout, no mismatch, outside CI: the fixture

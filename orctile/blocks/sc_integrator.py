@@ -40,10 +40,23 @@ from orctile.tech import tech
 PORTS = ["VDD", "VSS", "VREF", "IBIAS", "CLK", "VIN", "VOUT", "TRIM2", "TRIM1", "TRIM0"]
 CLOCKS = ("PHI", "PHIB", "PHIP", "PHIPB", "PHIBAR", "PHIBARB", "PHIBARP", "PHIBARPB")
 TRIM_PLATES = ("T0", "T1", "T2")  # each trim bit's top plate: drawn by the block, not routed
-SENSITIVE = ("SUM", "INP")
+SENSITIVE = ("SUM", "INP")  # routed alike (symmetry)
+# the nets that float while a switch opens or closes, so that charge a clock edge couples onto them reaches the
+# summing node: SUM and INP, C_S's and C_F's top plates, and the trim bits' plates (on V2 when the bit is 1; the
+# extracted top of commit 615f589 coupled 1.7 fF of phi onto T2, which moved the output offset with the code by
+# about 20 mV and broke the trim routine's affine reading at fast_cold). Clock wires keep CLOCK_CLEARANCE_UM from them.
+# SUM and INP keep CLOCK_CLEARANCE_UM; the plates, which the switch groups and trim switches crowd, PLATE_CLEARANCE_UM.
+QUIET = ("SUM", "INP", "V2", "CFT", "T0", "T1", "T2")
+PLATE_CLEARANCE_UM = 1.0
 CHECK_LABELS = ("CFT", "SUM", "INP", "T0", "T1", "T2")  # internal nets labelled for signoff/layout_rules.toml  # the op-amp's two inputs: the summing node and its mirror
 GAP_UM = 8.0  # routing room between the parts
 CLOCK_CLEARANCE_UM = 2.0  # no clock wire this close to SUM or INP on the same or a neighbouring routing layer
+
+
+def clearance_um(net: str) -> float:
+    """The least distance of a clock wire from a quiet net: SUM and INP CLOCK_CLEARANCE_UM, the plates
+    PLATE_CLEARANCE_UM."""
+    return CLOCK_CLEARANCE_UM if net in SENSITIVE else PLATE_CLEARANCE_UM
 LENGTH_MATCH = 0.10  # SUM's and INP's routed lengths within 10 % of the longer
 MAX_PASSES = 6  # the router's rip-up bound for this block
 MAX_ACCESS = 400  # access points per pin: the router may reach the array's plate straps anywhere along them
@@ -176,11 +189,11 @@ class Integrator:
         options = {"max_passes": MAX_PASSES, "max_access": MAX_ACCESS, "through_pins": True}
         self.router = Router(top, [p for p in routed if p.net not in CLOCKS], **options)
         self.router.route()
-        # the phase groups' boxes: inside one, its own gate lines stand beside its own switches by the group's design
-        # (grown by the router's reach of a pin, two pitches, where the approach to its gate lines lies)
+        # each phase group's gate lines (C, CB) and the router's reach round them, two pitches: a clock wire there is
+        # its own group's approach to its own switches, which the halo leaves open and the check leaves out
         r = 2 * Router.pitch_um()
-        self.group_boxes = [((_r(b.left - r), _r(b.bottom - r), _r(b.right + r), _r(b.top + r)),
-                             {GROUPS[k][1], GROUPS[k][2]}) for k, b in ((k, insts[k].dbbox()) for k in GROUPS)]
+        self.gate_zones = [((_r(p.box[0] - r), _r(p.box[1] - r), _r(p.box[2] + r), _r(p.box[3] + r)), {p.net})
+                           for p in routed if p.name.split(".")[0] in GROUPS and p.net in CLOCKS]
         halo = self._halo(top, routed)
         clocks = Router(top, [p for p in routed if p.net in CLOCKS], **options)
         clocks.route()
@@ -197,8 +210,22 @@ class Integrator:
         for p in pins:
             if p.name.startswith("xcap.") and p.net in CHECK_LABELS:
                 label_box(top, p.layer, p.net, p.box)
-        self.symmetry = symmetry(self.routes)
-        self.clearance = clock_clearance(self.routes, inside=self.group_boxes)
+        # the block's own layout rules, kept (not raised) so that a planted fault's copy still builds and reaches
+        # the check that must catch it; tests/test_sc_integrator_layout.py holds the design to them
+        self.problems: list[str] = []
+        quiet = {n: list(self.routes[n].shapes) if n in self.routes else [] for n in QUIET}
+        for net, layer, box in self.link_shapes:
+            quiet[net].append((layer, box))
+        try:
+            self.symmetry = symmetry(self.routes)
+        except ValueError as e:
+            self.symmetry = None
+            self.problems.append(str(e))
+        try:
+            self.clearance = clock_clearance(self.routes, inside=self.gate_zones, quiet=quiet)
+        except ValueError as e:
+            self.clearance = None
+            self.problems.append(str(e))
         layout.update()
         return top
 
@@ -210,6 +237,7 @@ class Integrator:
         v2 = via_rules("Via2")
         w = t.snap(v2.size_um + 2 * v2.enclosure_um)
         out = {}
+        self.link_shapes: list[tuple[str, str, tuple]] = []
         for net in TRIM_PLATES:
             com = next(p for p in pins if p.net == net and p.name.endswith(".COM"))
             strap = next(p for p in pins if p.net == net and p.name.startswith("xcap."))
@@ -217,6 +245,7 @@ class Integrator:
             if not (strap.box[0] <= x1 and _r(x1 + w) <= strap.box[2]):
                 raise ValueError(f"{net}: the strap {strap.box} does not reach under its switch at x = {x1} um")
             rect(top, "Metal3", x1, strap.box[1], _r(x1 + w), com.box[3])
+            self.link_shapes.append((net, "Metal3", (x1, strap.box[1], _r(x1 + w), com.box[3])))
             for b in (com.box, strap.box):
                 cy = t.snap((b[1] + b[3]) / 2 - v2.size_um / 2, up=False)
                 cx = _r(x1 + v2.enclosure_um)
@@ -225,25 +254,23 @@ class Integrator:
         return out
 
     def _halo(self, top: kdb.Cell, pins: list) -> kdb.Cell:
-        """A child cell of boxes on the routing layers round SUM's and INP's routes and pins, CLOCK_CLEARANCE_UM
+        """A child cell of boxes on the routing layers round the QUIET nets' routes, links and pins, CLOCK_CLEARANCE_UM
         out, on the same layer and the ones next to it, but for the phase groups' own gate lines and a router's reach
         round them: obstacles of no net, which the clock pass must keep off."""
         layout = top.layout()
         halo = layout.create_cell(f"{self.name}_halo")
-        shapes = [(layer, box) for n in SENSITIVE for layer, box in self.router.routes[n].shapes]
-        shapes += [(p.layer, p.box) for p in pins if p.net in SENSITIVE]
+        shapes = [(n, layer, box) for n in QUIET if n in self.router.routes
+                  for layer, box in self.router.routes[n].shapes]
+        # the pins too, but for the phase groups' joins, which stand beside their own gate lines by the group's design
+        shapes += [(p.net, p.layer, p.box) for p in pins if p.net in QUIET and p.name.split(".")[0] not in GROUPS]
+        shapes += self.link_shapes
         names = ["Metal1", *LAYERS]
-        c = CLOCK_CLEARANCE_UM
-        # the groups' gate lines (C, CB) and a router's reach round them stay open to their clocks
-        reach = 2 * self.router.pitch
-        groups = kdb.Region([kdb.Box(*(round(v / layout.dbu) for v in (b[0] - reach, b[1] - reach, b[2] + reach,
-                                                                        b[3] + reach)))
-                             for p in pins if p.name.split(".")[0] in GROUPS and p.net in CLOCKS
-                             for b in (p.box,)])
-        for layer, (x1, y1, x2, y2) in shapes:
+        groups = kdb.Region([kdb.Box(*(round(v / layout.dbu) for v in b)) for b, _ in self.gate_zones])
+        for net, layer, (x1, y1, x2, y2) in shapes:
             if layer not in names:
                 continue
             k = names.index(layer)
+            c = clearance_um(net)
             grown = kdb.Region(kdb.Box(*(round(v / layout.dbu) for v in (x1 - c, y1 - c, x2 + c, y2 + c))))
             for near in names[max(k - 1, 1):k + 2]:
                 halo.shapes(layout.layer(*tech().layer(near))).insert(grown - groups)
@@ -252,18 +279,22 @@ class Integrator:
         return halo
 
     def report(self) -> str:
-        """The router's report, then SUM against INP and the clock wires' clearance from them."""
-        s = self.symmetry
-        lines = [self.router.report(), "",
-                 "| node | length_um | vias | layers |", "|---|---|---|---|"]
+        """The router's report, then SUM against INP, the clock wires' clearance from the quiet nets, and any of the
+        block's layout rules that the layout breaks."""
+        lines = [self.router.report(), "", "| node | length_um | vias | layers |", "|---|---|---|---|"]
         for net in SENSITIVE:
-            r = s[net]
-            vias = ", ".join(f"{k} {v}" for k, v in sorted(r["vias"].items())) or "0"
-            lines.append(f"| {net} | {r['length_um']:.2f} | {vias} | {', '.join(r['layers'])} |")
-        lines += ["", f"Length difference {100 * s['mismatch']:.1f} % of the longer (bound "
-                  f"{100 * LENGTH_MATCH:.0f} %); nearest clock wire to SUM or INP on the same or a neighbouring "
-                  f"layer: {self.clearance['distance_um']:.2f} um ({self.clearance['pair']}; bound "
-                  f"{CLOCK_CLEARANCE_UM:g} um)."]
+            r = self.routes.get(net)
+            vias = ", ".join(f"{k} {v}" for k, v in sorted(r.vias.items())) or "0"
+            lines.append(f"| {net} | {r.length_um:.2f} | {vias} | {', '.join(sorted(r.layers))} |")
+        lines.append("")
+        if self.symmetry is not None:
+            lines.append(f"Length difference {100 * self.symmetry['mismatch']:.1f} % of the longer (bound "
+                         f"{100 * LENGTH_MATCH:.0f} %), the same layers and vias.")
+        if self.clearance is not None:
+            lines.append(f"Nearest clock wire to a quiet net ({', '.join(QUIET)}) on the same or a neighbouring "
+                         f"layer: {self.clearance['distance_um']:.2f} um ({self.clearance['pair']}; bounds "
+                         f"{CLOCK_CLEARANCE_UM:g} um for SUM and INP, {PLATE_CLEARANCE_UM:g} um for the plates).")
+        lines += [f"Broken: {p}" for p in self.problems]
         return "\n".join(lines)
 
 
@@ -288,20 +319,26 @@ def symmetry(routes: dict) -> dict:
     return out
 
 
-def clock_clearance(routes: dict, bound: float = CLOCK_CLEARANCE_UM, inside: list | None = None) -> dict:
-    """The least distance between a clock net's routed shape and a SUM or INP routed shape on the same routing
-    layer or the next one up or down (a crossing is distance 0), leaving out pairs that lie both within the box of
-    one entry of `inside`, (box, clock nets), when the clock is one of that entry's (a phase group, whose own gate
-    lines stand beside its own switches by its design). Raises ValueError when it is under `bound`."""
+def clock_clearance(routes: dict, bound: float = CLOCK_CLEARANCE_UM, inside: list | None = None,
+                    quiet: dict | None = None) -> dict:
+    """The least distance between a clock net's routed shape and a shape of a quiet net (`quiet`, {net: [(layer,
+    box)]}; by default SUM's and INP's routes) on the same routing layer or the next one up or down (a crossing is
+    distance 0), leaving out a clock shape that reaches into the box of an entry of `inside`, (box, clock nets),
+    whose nets hold that clock (a phase group's own gate line and the router's approach to it, which the halo leaves
+    open; outside such boxes the halo kept the clock's nodes away).
+    Raises ValueError when it is under `bound` (for the plates, under PLATE_CLEARANCE_UM when `bound` is the
+    default)."""
     index = {layer: k for k, layer in enumerate(LAYERS)}
     boxes = list(inside or [])
+    if quiet is None:
+        quiet = {n: routes[n].shapes for n in SENSITIVE}
 
-    def within(b, g) -> bool:
-        return g[0] <= b[0] and g[1] <= b[1] and b[2] <= g[2] and b[3] <= g[3]
+    def touches(b, g) -> bool:
+        return b[0] <= g[2] and g[0] <= b[2] and b[1] <= g[3] and g[1] <= b[3]
 
     best = (float("inf"), "")
-    for s in SENSITIVE:
-        for ls, bs in routes[s].shapes:
+    for s, shapes in quiet.items():
+        for ls, bs in shapes:
             if ls not in index:
                 continue
             for c in CLOCKS:
@@ -310,14 +347,14 @@ def clock_clearance(routes: dict, bound: float = CLOCK_CLEARANCE_UM, inside: lis
                 for lc, bc in routes[c].shapes:
                     if lc not in index or abs(index[lc] - index[ls]) > 1:
                         continue
-                    if any(c in own and within(bs, g) and within(bc, g) for g, own in boxes):
+                    if any(c in own and touches(bc, g) for g, own in boxes):
                         continue
                     dx = max(bc[0] - bs[2], bs[0] - bc[2], 0.0)
                     dy = max(bc[1] - bs[3], bs[1] - bc[3], 0.0)
                     d = (dx * dx + dy * dy) ** 0.5
                     if d < best[0]:
                         best = (d, f"{c} on {lc} by {s} on {ls}")
-    out = {"distance_um": best[0], "pair": best[1] or "no clock wire near"}
-    if best[0] < bound:
-        raise ValueError(f"clock wire {best[1]} at {best[0]:.2f} um, under {bound:g} um")
-    return out
+                    limit = bound if bound != CLOCK_CLEARANCE_UM else clearance_um(s)
+                    if d < limit:
+                        raise ValueError(f"clock wire {c} on {lc} by {s} on {ls} at {d:.2f} um, under {limit:g} um")
+    return {"distance_um": best[0], "pair": best[1] or "no clock wire near"}
