@@ -325,3 +325,18 @@ def test_landing_meets_minimum_width_and_area():
     assert (box[2] - box[0]) * (box[3] - box[1]) >= min_area("Metal3")
     tm = landing("TopMetal1", (0.0, 0.0, 0.5, 0.5))
     assert tm[2] - tm[0] >= tech().rule("TM1.a") - 1e-9
+
+
+def test_net_layers_keep_a_net_to_its_layers():
+    """Two Metal2 pins in a line: free, the net runs on Metal2 with no via; held to Metal3 and Metal4, it reaches
+    them by vias and draws nothing else on Metal2; an unknown layer is refused."""
+    a, b = (0.0, 5.0, 0.6, 5.29), (20.0, 5.0, 20.6, 5.29)
+    pins = [Pin("N", "a", "Metal2", a), Pin("N", "b", "Metal2", b)]
+    _, top2 = cell_with(("Metal2", a), ("Metal2", b))
+    held = Router(top2, pins, net_layers={"N": ("Metal3", "Metal4")}).route()["N"]
+    assert "Metal2" not in held.layers and held.layers and held.vias.get("Via2", 0) >= 2
+    assert all(lay != "Metal2" for lay, _ in held.shapes)
+    _, top3 = cell_with(("Metal2", a), ("Metal2", b))
+    assert "Metal2" in Router(top3, pins).route()["N"].layers
+    with pytest.raises(ValueError, match="not among"):
+        Router(top3, pins, net_layers={"N": ("Metal5",)})

@@ -41,6 +41,7 @@ PORTS = ["VDD", "VSS", "VREF", "IBIAS", "CLK", "VIN", "VOUT", "TRIM2", "TRIM1", 
 CLOCKS = ("PHI", "PHIB", "PHIP", "PHIPB", "PHIBAR", "PHIBARB", "PHIBARP", "PHIBARPB")
 TRIM_PLATES = ("T0", "T1", "T2")  # each trim bit's top plate: drawn by the block, not routed
 SENSITIVE = ("SUM", "INP")  # routed alike (symmetry)
+SENSITIVE_LAYERS = ("Metal3", "Metal4")  # the only layers SUM and INP may take, the same for both
 # the nets that float while a switch opens or closes, so that charge a clock edge couples onto them reaches the
 # summing node: SUM and INP, C_S's and C_F's top plates, and the trim bits' plates (on V2 when the bit is 1; the
 # extracted top of commit 615f589 coupled 1.7 fF of phi onto T2, which moved the output offset with the code by
@@ -187,7 +188,8 @@ class Integrator:
         # every net but the clocks first; then the clocks, kept CLOCK_CLEARANCE_UM from SUM and INP by a halo that
         # is drawn for the second pass only
         options = {"max_passes": MAX_PASSES, "max_access": MAX_ACCESS, "through_pins": True}
-        self.router = Router(top, [p for p in routed if p.net not in CLOCKS], **options)
+        self.router = Router(top, [p for p in routed if p.net not in CLOCKS], **options,
+                             net_layers={n: SENSITIVE_LAYERS for n in SENSITIVE})
         self.router.route()
         # each phase group's gate lines (C, CB) and the router's reach round them, two pitches: a clock wire there is
         # its own group's approach to its own switches, which the halo leaves open and the check leaves out

@@ -131,7 +131,8 @@ class Router:
     connected part too, so that a later branch may start anywhere along it (the pin's own metal carries the net;
     without it, only the node where the path reached the pin does). Short pins are left out: a second branch would
     land a second via beside the first, and so would a second access point of a short pin that the first path
-    started from."""
+    started from; net_layers: for a net, the routing layers it may use (default all), so that two nets meant alike
+    take the same layers."""
 
     @staticmethod
     def pitch_um() -> float:
@@ -144,7 +145,8 @@ class Router:
 
     def __init__(self, cell: kdb.Cell, pins: list[Pin], widths: dict[str, float] | None = None,
                  wrong_way: float = 4.0, via_cost_um: float = 3.0, max_passes: int = 3, margin_um: float = 4.0,
-                 area: Box | None = None, greed: float = 1.5, max_access: int = 12, through_pins: bool = False):
+                 area: Box | None = None, greed: float = 1.5, max_access: int = 12, through_pins: bool = False,
+                 net_layers: dict[str, tuple[str, ...]] | None = None):
         t = tech()
         self.cell, self.pins = cell, list(pins)
         self.space = t.rule("Mn.e")  # Mn.e: the space of lines wider than Mn.e_w / 2 over a run, the router's wires
@@ -162,6 +164,10 @@ class Router:
             raise ValueError("max_access must be at least 1")
         self.max_access = max_access
         self.through_pins = through_pins
+        self.net_layers = dict(net_layers or {})
+        for net, layers in self.net_layers.items():
+            if not layers or set(layers) - set(LAYERS):
+                raise ValueError(f"net {net}: layers {layers} are not among {', '.join(LAYERS)}")
         self.nets: dict[str, list[Pin]] = {}
         for p in self.pins:
             if p.layer not in ("Metal1",) + LAYERS + ("Metal5", "TopMetal1"):
@@ -406,6 +412,10 @@ class Router:
                 g[:, :, :-1] |= grown[:, :, 1:]
                 grown = g
             blocked = grown
+        name = next(n for n, k in self.net_id.items() if k == net)
+        for li, layer in enumerate(LAYERS):
+            if name in self.net_layers and layer not in self.net_layers[name]:
+                blocked[li] = True  # a layer this net may not use: its access points there are refused too
         return blocked
 
     def _astar(self, blocked: np.ndarray, sources: dict[int, float], targets: set[int]) -> list[int] | None:
@@ -477,6 +487,8 @@ class Router:
         if len(pins) < 2:
             return NetRoute(net)  # a port reached from outside: nothing to join here
         access = {p.name: self._access(p, nid, width, owner) for p in pins}
+        if net in self.net_layers:
+            access = {k: [a for a in v if LAYERS[a.layer] in self.net_layers[net]] for k, v in access.items()}
         empty = [name for name, a in access.items() if not a]
         if empty:
             self._failure = (net, empty, [p.name for p in pins if p.name not in empty])
