@@ -62,24 +62,24 @@ kT/C of C_S (10 units) is the sampled noise on the input branch; the area is the
 
 | C_u, fF | sub-unit, fF | sub-unit side, um | kT/C of C_S, uVrms | kT/C of a sub-unit, uVrms | array area, um^2 |
 |---|---|---|---|---|---|
-| 80 | 10 | 2.530 | 72.0 | 644 | 17494 |
-| 100 | 12.5 | 2.835 | 64.4 | 576 | 20004 |
-| 120 | 15 | 3.110 | 58.8 | 525 | 22574 |
-| 150 | 18.75 | 3.485 | 52.5 | 470 | 25742 |
+| 80 | 10 | 2.530 | 72.0 | 644 | 15637 |
+| 100 | 12.5 | 2.835 | 64.4 | 576 | 17896 |
+| 120 | 15 | 3.110 | 58.8 | 525 | 20209 |
+| 150 | 18.75 | 3.485 | 52.5 | 470 | 23073 |
 
 C_u = 100 fF. The 10 fF floor of a sub-unit makes 80 fF the smallest unit, where the sub-unit sits on the floor and its plate edge, which does not shrink with it, weighs most against its area. 150 fF lowers the kT/C of C_S by 18% against 100 fF for 29% more area (the channels and buses do not grow with the unit). 100 fF keeps the sub-unit 25% above the floor. Whether the output noise meets its row is the noise bench's to show (not built yet).
 
 ## Compensation capacitor C_C
 
-C_C = C_S + C_I + C_P on the op-amp's non-inverting input (reference, "Analysis of the SC Integrator"). C_P is measured by the cp bench on the extracted opamp_miller, cap_array, tgate, tgate_sum and trim_switch cells at their bias point, in the integrating phase at trim code 4 (design review IR8): the summing node's AC current less the currents through C_S's, C_F's and C_I's far plates, read at 1 MHz, where the node is capacitive (spread: the largest difference of the 316 kHz, 3.16 MHz and 10 MHz readings). The bench holds VOUT at VREF (the phi-bar network has no DC path, and with the summing node driven the op-amp is open loop); INP sits on C_C as in phi-bar. Lower in frequency the open first stage swings and INP follows the drive further (at tt 17.7 % of it at 10 kHz against 6.5 % at 1 MHz), so less of the drive lies across the input pair and across the array's coupling from C_I's top plate to C_C's, and the node reads less (the 10 kHz and 100 kHz columns). The same drive on the extracted top (orctile.measure.cp_top: SUM and INP added to a bench copy's ports, CLK held low so that the clock generator holds phi-bar) reads the total at the summing node with the top's wiring; C_P on the top is that total less the same corner's C_S, C_F and C_I (the cap_array cell is the same), and C_C is counted from it. Runs (make cp): `signoff sim signoff/cp.toml cp --samples 0` at commit e7da6de (the tree had uncommitted changes); `signoff sim signoff/cp.toml cp_top --samples 0` at commit e7da6de (the tree had uncommitted changes).
+C_C = C_S + C_I + C_P on the op-amp's non-inverting input (reference, "Analysis of the SC Integrator"). C_P is measured by the cp bench on the extracted opamp_miller, cap_array, tgate, tgate_sum and trim_switch cells at their bias point, in the integrating phase at trim code 4 (design review IR8): the summing node's AC current less the currents through C_S's, C_F's and C_I's far plates, read at 1 MHz, where the node is capacitive (spread: the largest difference of the 316 kHz, 3.16 MHz and 10 MHz readings). The bench holds VOUT at VREF (the phi-bar network has no DC path, and with the summing node driven the op-amp is open loop); INP sits on C_C as in phi-bar. Lower in frequency the open first stage swings and INP follows the drive further (at tt 17.2 % of it at 10 kHz against 5.4 % at 1 MHz), so less of the drive lies across the input pair and across the array's coupling from C_I's top plate to C_C's, and the node reads less (the 10 kHz and 100 kHz columns). The same drive on the extracted top (orctile.measure.cp_top: SUM and INP added to a bench copy's ports, CLK held low so that the clock generator holds phi-bar) reads the total at the summing node with the top's wiring; C_P on the top is that total less the same corner's C_S, C_F and C_I (the cap_array cell is the same), and C_C is counted from it. Runs (make cp): `signoff sim signoff/cp.toml cp --samples 0` at commit 379e31a (the tree had uncommitted changes); `signoff sim signoff/cp.toml cp_top --samples 0` at commit 379e31a (the tree had uncommitted changes).
 
 | corner | C_P on the top, fF | C_P / C_u (100 fF) | C_P on the cells, fF | C_S, fF | C_F, fF | C_I, fF | C_P on the cells at 10 kHz, fF | at 100 kHz, fF | spread, cells / top |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 449.9 | 4.499 | 413.1 | 1012.3 | 403.9 | 1110.8 | 381.5 | 407.6 | 0.47 % / 0.44 % |
-| slow_hot | 448.5 | 4.485 | 411.6 | 1110.7 | 443.5 | 1219.8 | 408.3 | 408.7 | 1.93 % / 1.83 % |
-| fast_cold | 450.5 | 4.505 | 413.7 | 913.7 | 364.3 | 1002.0 | 379.0 | 404.9 | 0.25 % / 0.12 % |
+| tt | 392.8 | 3.928 | 361.1 | 1012.8 | 404.4 | 1111.1 | 333.1 | 356.2 | 0.49 % / 0.43 % |
+| slow_hot | 391.0 | 3.910 | 359.2 | 1111.2 | 444.1 | 1220.0 | 356.3 | 356.6 | 1.98 % / 1.78 % |
+| fast_cold | 393.9 | 3.939 | 362.2 | 914.2 | 364.9 | 1002.3 | 331.5 | 354.3 | 0.25 % / 0.12 % |
 
-C_C takes the largest C_P on the top, at fast_cold (450.5 fF): C_C = 10 + 11 + 5 = 26 units of C_u = 100 fF (C_P rounded half up). In each corner's own unit (its extracted C_S / 10) C_P reads 4.44 (tt), 4.04 (slow_hot), 4.93 (fast_cold) units; 5 misses them by at most 0.96 unit. The main array's groups: CS 9, CF 4, CI 11, CC 26 units; the trim sub-array's: CSF 4, CT0 1, CT1 2, CT2 4 sub-units.
+C_C takes the largest C_P on the top, at fast_cold (393.9 fF): C_C = 10 + 11 + 4 = 25 units of C_u = 100 fF (C_P rounded half up). In each corner's own unit (its extracted C_S / 10) C_P reads 3.88 (tt), 3.52 (slow_hot), 4.31 (fast_cold) units; 4 misses them by at most 0.48 unit. The main array's groups: CS 9, CF 4, CI 11, CC 25 units; the trim sub-array's: CSF 4, CT0 1, CT1 2, CT2 4 sub-units.
 
 ## Prediction at the measured K and C_P
 
@@ -87,25 +87,25 @@ H(1) = K C_S / (C_S + C_P + (K+1) C_F) and a = (K+1) C_I / (C_S + C_P + (K+1)(C_
 
 | corner | K, dB | C_P, fF | H(1), drawn | H(1), extracted | lf gain before trim | lf / drawn |
 |---|---|---|---|---|---|---|
-| tt | 85.38 | 413.1 | 2.49939 | 2.50578 | 2.4925 | -0.275 % |
-| slow_hot | 84.40 | 411.6 | 2.49932 | 2.50389 | 2.4954 | -0.155 % |
-| fast_cold | 85.80 | 413.7 | 2.49942 | 2.50728 | 2.4935 | -0.237 % |
+| tt | 85.38 | 361.1 | 2.49941 | 2.50348 | 2.4925 | -0.276 % |
+| slow_hot | 84.40 | 359.2 | 2.49934 | 2.50178 | 2.4954 | -0.156 % |
+| fast_cold | 85.80 | 362.2 | 2.49944 | 2.50474 | 2.4935 | -0.238 % |
 
 | corner | a, drawn | f3db, drawn, kHz | a, extracted | f3db, extracted, kHz | lf f3db_5p_khz | lf / drawn |
 |---|---|---|---|---|---|---|
-| tt | 0.73330 | 24.886 | 0.73332 | 24.883 | 24.937 | +0.207 % |
-| slow_hot | 0.73329 | 24.886 | 0.73332 | 24.883 | 24.855 | -0.125 % |
-| fast_cold | 0.73330 | 24.886 | 0.73332 | 24.883 | 25.070 | +0.741 % |
+| tt | 0.73330 | 24.886 | 0.73309 | 24.909 | 24.937 | +0.207 % |
+| slow_hot | 0.73329 | 24.886 | 0.73311 | 24.906 | 24.855 | -0.124 % |
+| fast_cold | 0.73330 | 24.885 | 0.73307 | 24.911 | 25.070 | +0.741 % |
 
 Error budget of the LF gain (change of H(1), each corner):
 
 | term | tt | slow_hot | fast_cold | from |
 |---|---|---|---|---|
 | finite K | -0.019 % | -0.021 % | -0.018 % | charge equation at the measured K, C_P = 0, drawn |
-| C_P | -0.006 % | -0.006 % | -0.005 % | charge equation with and without the measured C_P |
-| capacitor ratios | +0.256 % | +0.183 % | +0.315 % | extracted C_S, C_F, C_I against the drawn counts (the cp bench's far-plate currents) |
+| C_P | -0.005 % | -0.005 % | -0.005 % | charge equation with and without the measured C_P |
+| capacitor ratios | +0.163 % | +0.098 % | +0.212 % | extracted C_S, C_F, C_I against the drawn counts (the cp bench's far-plate currents) |
 | capacitor mismatch | not run | not run | not run | not run here: the lf bench's 30 samples at tt (gain_lf_mc) will show it |
-| switch charge and the rest | -0.275 % | -0.155 % | -0.237 % | the lf bench on the schematic against the drawn prediction: what the charge equation leaves out (the switches' channel charge and clock feedthrough, settling), with the schematic's own K and C_P; not separated by a run here |
+| switch charge and the rest | -0.276 % | -0.156 % | -0.238 % | the lf bench on the schematic against the drawn prediction: what the charge equation leaves out (the switches' channel charge and clock feedthrough, settling), with the schematic's own K and C_P; not separated by a run here |
 
 ## Trim LSB error budget
 
