@@ -18,7 +18,7 @@ TT = next(c for c in gmid.corners() if c.name == "tt")
 
 def loop_deck(schematic: Path = opamp.SCHEMATIC, edit=None) -> str:
     """benches/loop.sp at tt with the given op-amp schematic, after an optional edit of the deck's text."""
-    lines = (ROOT / "benches" / "loop.sp").read_text()
+    lines = opamp_report.bench_text("loop")  # $ROOT as signoff reads it (the top's wiring include)
     lines = (edit(lines) if edit else lines).splitlines()
     includes = (schematic, ROOT / "netlists" / "tgate.spice", ROOT / "netlists" / "tgate_sum.spice",
                 ROOT / "netlists" / "cap_array.spice")

@@ -61,8 +61,14 @@ def header(corner: gmid.Corner, includes: tuple[Path, ...] = INCLUDES) -> list[s
             f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"] + [f'.include "{p}"' for p in includes]
 
 
+def bench_text(bench: str) -> str:
+    """A bench deck's text with $ROOT as the project's root, as signoff reads it (loop.sp includes the top's wiring,
+    benches/wiring.spice, by it)."""
+    return re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), (BENCHES / f"{bench}.sp").read_text())
+
+
 def bench_deck(bench: str, corner: gmid.Corner) -> str:
-    lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
+    lines = bench_text(bench).splitlines()
     return "\n".join([lines[0], *header(corner), *lines[1:]]) + "\n"
 
 
@@ -94,7 +100,7 @@ def copy_network(block: list[str], suffix: str, node_map: dict[str, str] | None 
 
 
 def _body(bench: str) -> tuple[list[str], list[str], list[str]]:
-    before, block, after = split_network((BENCHES / f"{bench}.sp").read_text())
+    before, block, after = split_network(bench_text(bench))
     return before, block, after[:next(i for i, l in enumerate(after) if l.strip().lower() == ".control")]
 
 

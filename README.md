@@ -26,8 +26,10 @@ signoff/layout_rules.toml), `make signoff-primitives`, `make signoff-integrator`
 `make mc MC=300` (the op-amp's rows with more samples), `make opamp-nominal` (the op-amp's benches on the extracted
 cells at each corner without mismatch), `make plots` (docs/opamp.md and its Bode plots from the last two),
 `make clock-plot` (docs/pictures/clock_tt.png), `make crossings` (the benches once at the crossings of the
-specification's ranges, outside CI: docs/crossings.md, then crossings-lf), `make cp` and `make dc-gain` (the summing node's C_P and
-the op-amp's DC gain on the extracted cells, outside CI: the fixtures that docs/sizing.md is made from), `make trim`
+specification's ranges, outside CI: docs/crossings.md, then crossings-lf), `make cp` and `make dc-gain` (the summing node's C_P on
+the extracted cells and on the extracted top, and the op-amp's DC gain, outside CI: the fixtures that docs/sizing.md
+is made from), `make wiring` (the top's wiring on SUM, INP and VOUT for the loop bench, benches/wiring.spice, from a
+named `signoff extract` run) and `make layout-report` (docs/layout.md), `make trim`
 (the integrator's trim code at each corner: tests/cases/trim_codes.csv, which `make signoff-integrator` compares
 with its own lf runs), `make crossings-lf` (the lf bench at the crossings, outside CI: docs/crossings_lf.md), `make integrator-report`
 (docs/integrator_runs.md and the sine bench's spectra from the last integrator signoff run),
@@ -38,10 +40,12 @@ with its own lf runs), `make crossings-lf` (the lf bench at the crossings, outsi
 - `orctile/`, in layers that import only downwards (architecture section 3): `tech.py` (layers and rule values read
   from the kit at run time) and `spice.py` (subcircuits from templates); `devices/` (MOS, MIM unit, taps, vias, rows
   of matched fingers, guard rings); `primitives/` (tgate, trim_switch, cap_array, diff_pair, current_mirror, logic
-  gates, placement) and `route/` (router, via stacks); `blocks/` (ota_stage1, opamp_miller, clockgen); `design/`
+  gates, placement, switch_group) and `route/` (router, via stacks); `blocks/` (ota_stage1, opamp_miller, clockgen,
+  sc_integrator); `design/`
   (sizing, gm/Id tables, the op-amp's sizing, trim: the integrator's calibration routine); `measure/` (readers of the
-  benches' prints: caparray, clock, hold, loop, lf; excerpt, which writes fixtures from runs) and `checks/` (layout
-  check); `views/` (pictures, the op-amp's report, the crossings table, the lf and supply report); `cli.py` (`python
+  benches' prints and the command benches: caparray, clock, hold, loop, lf, sine, fft, fit, cp_top; fingers, which
+  merges an extracted netlist's parallel fingers; wiring; excerpt, which writes fixtures from runs) and `checks/` (layout
+  check); `views/` (pictures, the op-amp's report, the crossings table, the lf and supply report, the layout report); `cli.py` (`python
   -m orctile layouts|netlists|list`).
 - `cells/`: hand-written schematics of the blocks (their LVS references), sc_integrator's among them.
 - `netlists/`: generated subcircuits of the cells (first line names the generator).

@@ -1,12 +1,62 @@
-# Integrator: sc_integrator on its schematic
+# Integrator: sc_integrator
 
 The parasitic-compensated switched-capacitor integrator of "Switched Capacitor Integrator Design and Simulations"
 (section "Analysis of the SC Integrator"), as architecture section 5 plans it: 500 kHz, gain 2.5, pole 25 kHz, VOUT
-loads 0 to 5 pF. The schematic is cells/sc_integrator.spice, written in SPICE, not generated; its layout is not
-built yet, so every figure here is of the schematic (signoff's ROW/schematic items), with the project's cells:
-clockgen and opamp_miller from their hand-written schematics, cap_array, tgate and trim_switch from netlists/.
+loads 0 to 5 pF. The schematic is cells/sc_integrator.spice, written in SPICE, not generated, and the LVS reference
+of the layout that orctile.blocks.sc_integrator draws (section Layout). The rows are signed off on the extracted
+top (section Figures on the extracted top); the sections on the schematic runs are kept with their runs named.
 
 Ports, in this order: VDD VSS VREF IBIAS CLK VIN VOUT TRIM2 TRIM1 TRIM0.
+
+## Layout
+
+docs/pictures/sc_integrator.png (`make pictures`); the route report, the couplings from the extraction and the
+loop bench's wiring are in docs/layout.md (`make layout-report`, which names its `signoff extract` run). The bounding
+box is 380.9 x 166.4 um, 63371 um2 (signoff's sc_integrator.area_um2). orctile.blocks.sc_integrator places:
+
+- the capacitor array (C_S, C_F, C_I, C_C of 9, 4, 11 and 25 units and the trim sub-array, each in its dummy ring) at
+  the origin;
+- the op-amp turned by 270 degrees at the array's left, its input pair's two gate straps at the height of the top
+  plates' straps, where C_I's (SUM) and C_C's (INP) end side by side;
+- the switches in five phase groups (orctile.primitives.switch_group: a group's NMOS in one ptap ring, its PMOS in
+  one ntap ring, the devices with no tie of their own, so a group without its ring fails the layout check): the
+  summing-side pair (phi-bar-prime, tgate_sum's size) below the top straps' right ends, the phi-prime pair (XSMREF,
+  XSV2REF) its mirror image above them, C_F's phi reset beside them, the phi and phi-bar pairs of the bottom plates
+  under the array; the trim switches above the trim sub-array, each bit's plate joined to its switch by a Metal3
+  line that the block draws;
+- the clock generator right of the array.
+
+The router (orctile.route.router) joins every net but the clocks first, SUM and INP held to Metal3 and Metal4
+(its net_layers option), long pins reached anywhere along them (max_access, through_pins); then the clocks, with a
+halo round the nets that float while a switch moves: 2 um round SUM and INP, 1 um round the plates V2, CFT and
+T0 to T2, open only at each group's own gate lines. The block then measures SUM against INP (56.15 and 52.06 um, both
+Metal3 and Metal4, 7.3 % apart; bound 10 %) and the clocks' nearest approach to a quiet net (1.31 um, PHIBARP by
+T2); tests/test_sc_integrator_layout.py holds the design to both. From the extraction (docs/layout.md) SUM couples
+0.19 fF to PHIBARP and 0.30 fF to PHIBARPB, INP 0.32 fF to PHIP and 0.53 fF to PHIPB, each its own group's clock at
+its own switch; no other clock reaches either. signoff/layout_rules.toml's sc_integrator entry: every MOS in a ring
+of its type, both arrays' dummy rings, the centroids of CFT, SUM and INP in the main array and of T0 to T2 in the
+trim array (internal nets labelled in the top cell; C_S's V2 has units in both arrays and is held by cap_array's
+entry).
+
+Three things the extracted top showed, each mended:
+
+- The trim. With the clocks kept off SUM and INP only, the extraction coupled 1.7 fF of phi onto the trim plate T2:
+  with bit 2 set (code 4) phi's edge threw charge through T2 onto C_S's floating top plate, so the output offset
+  moved with the code by about 20 mV. The routine reads each gain against its load's offset level at code 4, so at
+  fast_cold it picked code 3 and read 2.409 at 5 pF (`make signoff-integrator` at commit 615f589; its
+  build/signoff folder was emptied by a later run, the figures are from its log). The plates are now kept clear
+  too, and the same bench reads code 4, gain 2.5131 at fast_cold with one code step of 0.0367 (1.47 %; `signoff sim
+  signoff/integrator.toml lf --corner fast_cold --samples 0` with the changes of commit eda9893 not yet committed).
+- C_P on the drawn top (orctile.measure.cp_top, docs/sizing.md) depends on C_C itself: the array's coupling from
+  C_I's top plate to C_C's is part of what the summing node sees. With 26 units of C_C it read 447.2 fF at worst
+  (4.47 units, so 25); with 25 it reads 393.9 fF (3.94 units, so 25). C_C is 25 units, the count that agrees with
+  the measurement it makes; cap_array is signed off again at that count in CI.
+- The cost. Magic writes every finger as a device (287 against the schematic's 115), and the lf run took 165 s. The
+  command benches (lf, sine, fit) merge parallel fingers first (orctile.measure.fingers; tests/test_fingers.py
+  compares the kit's model on two fingers and on their merged device, within 1e-6): 112 devices, 61 s a run. On one
+  lf deck the merged and unmerged netlists gave gains of 2.50976 and 2.50864 and samples within 0.28 mV
+  (decks of `signoff sim` at commit da8ee0b's layout, run again outside the repository). The deck benches (supply, loop) take signoff's netlist
+  as it is.
 
 ## Switch table
 

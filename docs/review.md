@@ -73,3 +73,15 @@ built; the others wait for the integrator's schematic, benches and layout (signo
 |---|---|
 | orctile.route.router and via_stack | tests/test_router.py (two- and multi-pin nets, a net walled in that raises, wrong-way and via costs, the report against a hand count, enclosures against the kit's rules); signoff's drc on the synthetic 30-net case and drc, lvs and pex on ota_stage1 and clockgen (docs/primitives.md, docs/clockgen.md) |
 | orctile.checks.layout_check | tests/test_layout_check.py; `make layout-check` in `make test`; the dropped-guard-ring fault |
+
+## Listed misses
+
+Test cases that fail and stay in (marked xfail with strict = true, so that CI says when one starts to pass), and
+weaknesses found by reasoning that no test holds yet.
+
+| case | what fails | since |
+|---|---|---|
+| tests/test_opamp_loop.py: test_loop_without_the_miller_capacitor_reads_a_negative_margin | with the summing-side switches at tgate_sum's size the phi-bar network without CC reads pm_deg +0.13 deg at 5 pF at tt (pm_hold_deg -7.06 deg): not the negative margin that LR5 describes; the miller_removed fault is still caught, its margins far under the 55 deg row | tgate_sum (commit e7da6de) |
+| the trim's affine reading (orctile.design.trim) | the routine reads every gain against its load's offset level at code 4, so an offset that moves with the code (as the extracted top's did before the plates were kept clear of the clocks) gives a wrong code and a wrong gain, and no test plants such an offset | found on the extracted top at commit 615f589 |
+| C_C's count at a rounding boundary | C_P on the top reads 3.94 units with C_C of 25 and 4.47 with 26: a layout change of a few fF can move the count, and sizing does not look for the count that agrees with its own measurement; docs/sizing.md shows the one run | commit 379e31a |
+
