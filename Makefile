@@ -174,7 +174,7 @@ dc-gain: layouts netlists
 
 # the lf bench once at each crossing (as for crossings), on the integrator's schematic while its layout is not built:
 # docs/crossings_lf.md. The same CROSSING steps with the lf bench alone, --schematic, and folders of their own.
-crossings-lf: CROSSINGS_BENCHES = lf --schematic
+crossings-lf: CROSSINGS_BENCHES = lf
 crossings-lf: CROSSINGS_RUNS = build/crossings-lf
 crossings-lf: layouts netlists
 	@mkdir -p $(CROSSINGS_RUNS)

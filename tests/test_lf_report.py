@@ -7,6 +7,9 @@ import pytest
 from orctile.views import lf_report
 
 
+CELLS = "* The cells of bench lf\n* sc_integrator, extracted by Magic\n.subckt sc_integrator VDD VSS\n.ends\n"
+
+
 def make_run(tmp_path, untrimmed=(2.49, 2.50, 2.52), drop=None, garble=None):
     base = {n: 1.0 for n in lf_report.LF} | {"trim_code": 4, "trim_at_end": 0}
     points = {c: base for c in lf_report.CORNERS}
@@ -18,6 +21,7 @@ def make_run(tmp_path, untrimmed=(2.49, 2.50, 2.52), drop=None, garble=None):
         if garble and point == "tt":
             lines.append(f"{garble} = 2.4x")
         (folder / "command.log").write_text("\n".join(lines) + "\n")
+        (folder / "cells.spice").write_text(CELLS)
     for c in lf_report.CORNERS:
         folder = tmp_path / "spec" / "supply" / f"{c}_vdd_3.3"
         folder.mkdir(parents=True)
@@ -62,6 +66,7 @@ def make_crossing(root, name, gain=2.49, f3db=24.9, points=1, stamp=True):
         run.mkdir(parents=True)
         (run / "header.spice").write_text(".lib x/cornerMOShv.lib mos_ss\n.lib x/cornerRES.lib res_wcs\n"
                                           ".lib x/cornerCAP.lib cap_wcs\n.temp -40\n.param vdd=3.0\n")
+        (run / "cells.spice").write_text(CELLS.replace(", extracted by Magic", ""))
         (run / "command.log").write_text(f"gain = {gain}\nf3db_khz = {f3db}\ngain_untrimmed = 2.49\ntrim_code = 4\n"
                                          "trim_at_end = 0\noffset_mv = 30\n")
     if stamp:
@@ -82,3 +87,18 @@ def test_crossings_mark_a_miss_at_each_side_of_a_window(tmp_path):
 def test_crossing_folder_that_is_not_one_run_fails(tmp_path, kw):
     with pytest.raises(lf_report.ReportError):
         lf_report.crossings_report([make_crossing(tmp_path, "ss_cold", **kw)])
+
+
+def test_the_report_says_which_netlist_ran(tmp_path):
+    folder = tmp_path / "x"
+    folder.mkdir()
+    (folder / "cells.spice").write_text(CELLS)
+    assert lf_report.netlist_kind(folder).startswith("the extracted top")
+    (folder / "cells.spice").write_text(CELLS.replace(", extracted by Magic", ""))
+    assert lf_report.netlist_kind(folder) == "the integrator's schematic"
+    (folder / "cells.spice").write_text("* nothing\n")
+    with pytest.raises(lf_report.ReportError, match="no sc_integrator"):
+        lf_report.netlist_kind(folder)
+    (folder / "cells.spice").unlink()
+    with pytest.raises(lf_report.ReportError, match="cells.spice"):
+        lf_report.netlist_kind(folder)
