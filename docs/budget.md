@@ -57,8 +57,15 @@ early lines recorded wall time only; their core-minutes were not measured.
 | CI from a clean clone, with set-up (682 tests; the integrator with lf, sine, fit, supply and both faults) | `HOME=$(mktemp -d) taskset -c 2-7 bash .ci/run` in a clean clone of commit 0d5fe84, while `make crossings` ran at low priority on the same cores | 6 | 24 min 40 s | 86.6 | whole CI 100 core-min |
 | the same on two cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of commit 0d5fe84 | 2 | 46 min 3 s | 83.6 | about 50 min wall on 2 cores |
 
+| lf bench on the extracted top as Magic writes it (287 devices, every finger one), 75 simulated us | its deck from `signoff sim signoff/integrator.toml lf --corner tt` at commit da8ee0b, run again alone with ngspice outside the repository | 1 | 2 min 44 s | 2.7 | lf at most 60 s a run |
+| the same deck, parallel fingers merged (112 devices, orctile.measure.fingers) | the same, with the cells merged | 1 | 62.1 s | 1.0 | lf at most 60 s a run |
+| cost per simulated us | the lf deck: 2.2 s per us as extracted, 0.81 s merged, against the schematic's 0.67 s (above); time points and Newton iterations equal (2,119 and 2,155 accepted points, 9,474 and 9,566 iterations over 6 us), the model's load time per iteration 3.5 times as great with the fingers apart | 1 | | | |
+| lf bench, one run on the extracted top, merged | `signoff sim signoff/integrator.toml lf --corner tt --samples 0` at commit 0d21350 with the bench change not yet committed | 1 | 60.9 s | 1.0 | lf at most 60 s a run |
+| integrator spec and faults on the extracted top (33 lf, 3 sine, 1 fit, 3 supply, 90 opamp_ac, 90 loop, 3 clock; faults: 90 Miller loop, 3 C_S lf, shorted switch, cut spacing, dropped switch ring) | `make signoff-integrator` at commit 5fa765f | 8 | 19 min 39 s | 87.9 | integrator spec and faults 90 core-min |
+
 The two CI rows of the previous landing (commit 82547d2) ran while other simulations shared the machine, so their
 wall times are upper bounds; their core-minutes count only their own processes.
 
-Not measured yet: the integrator's sine, fit, psrr and noise benches and the switch and spacing faults (their parts
-are not built; signoff/pending), and every figure on the extracted top (its layout is not built).
+Not measured yet: the psrr and noise benches (not built; signoff/pending), and the sine and fit benches alone on the
+extracted top (their runs above shared the machine with the rest of the signoff run). The lf run on the extracted top
+stands at the 60 s cap (60.9 and 62.1 s): over it by a second or two.

@@ -146,19 +146,37 @@ at every corner; gain before trim 2.4925, 2.4954, 2.4935, after trim 2.4908, 2.4
 signoff-integrator` compares it with the codes of signoff's own lf runs and fails on a difference (IR7); report.json
 holds no bench figure that no row names, so the comparison reads the lf runs' folders (spec/lf/CORNER).
 
-## Figures of the signoff run
+## Figures on the extracted top
 
 docs/integrator_runs.md and docs/pictures/sine_fft.png (`make integrator-report`) from `make signoff-integrator` at
-commit a8a51d1 (17 min 34 s on 8 cores, 82.3 core-min). Its verdict was SIGNOFF FAIL for two faults of the project,
-both mended since: the fit bench's own guard stopped its ngspice run after 600 s of wall time while the other runs
-shared the machine (the guard is now signoff's 30 min; alone the run takes 9.6 min), and sfdr_5k's item on the
-schematic had no pending row (now listed). On the schematic: gain_lf 2.4887 to 2.4937 and pole_3db 24.881 to 25.07
-kHz at the three corners, the 30 samples 2.4827 to 2.5192 and 24.816 to 25.201 kHz, supply_current 153.8 to 157.9 uA,
-each met; sfdr_5k 64.1, 67.0 and 59.6 dB, missed at fast_cold (0 pF; above). The same run planted cs_one_unit_short:
-caught by spec:gain_lf, 2.3333 to 2.3376 at the three corners (code 7, at the end of its range), and miller_removed:
-caught by spec:phase_margin, -5.16 to -0.78 deg. With C_C at 26 units the op-amp's rows read phase_margin 73.14 deg
-and pm_hold 65.88 deg at worst (docs/opamp.md's tables are of the run at fc44a6d, C_C 23 units). The committed trim
-table matched the run's codes at every corner. The fit bench's figures are in docs/fit.md.
+commit 5fa765f (19 min 39 s on 8 cores, 87.9 core-min): SIGNOFF OPEN, drc, lvs and pex clean on every cell,
+sc_integrator's among them, every row met on the extracted netlists but psrr_lf_held and noise_out_held (their benches
+are not built; signoff/pending), all five faults caught, and the committed trim table equal to the run's codes
+(code 4 at every corner and sample). Beside the schematic's figures (the run at commit a8a51d1, below; the schematic
+then had tgate-sized summing-side switches and C_C of 26 units):
+
+| row | extracted top, 5fa765f | schematic, a8a51d1 |
+|---|---|---|
+| gain_lf (corners) | 2.5082 to 2.5093 | 2.4887 to 2.4937 |
+| gain_lf_mc (30 samples at tt) | 2.505 to 2.513 | 2.4827 to 2.5192 |
+| pole_3db (corners) | 24.871 to 24.893 kHz | 24.881 to 25.07 kHz |
+| pole_3db_mc | 24.847 to 24.914 kHz | 24.816 to 25.201 kHz |
+| sfdr_5k | 65.6, 70.5 and 63.9 dB (tt, slow_hot, fast_cold) | 64.1, 67.0 and 59.6 dB (missed at fast_cold) |
+| fit_f3db (tt) | 24.976 kHz | 24.99 kHz |
+| supply_current | 154.9 to 159.0 uA | 153.8 to 157.9 uA |
+| phase_margin, pm_hold (loop bench with the top's wiring) | 72.59 and 65.26 deg at worst | 73.14 and 65.88 deg |
+| output offset (offset_5p_mv, offset_0p_mv) | 24.5 to 42.8 and 25.6 to 44.9 mV | 23 to 103 mV |
+
+The quarter-size summing-side switches (tgate_sum) were a helper's study on the schematic (outside the repository:
+sfdr_5k 71.6, 75.5 and 72.9 dB at fast_cold, tt and slow_hot, lf rows met); on the extracted top the second harmonic
+still sets the spur (bin 2) with 3.9 dB of margin at fast_cold. The faults of the same run: shorted_switch caught by
+lvs, cut_metal_spacing by drc (Metal1 spaces in the switch groups), dropped_switch_ring by the layout check,
+cs_one_unit_short by gain_lf (2.3556 to 2.359, the layout and the schematic patched together, LVS-clean), and
+miller_removed by phase_margin (-2.35 to +2.71 deg).
+
+The run on the schematic at commit a8a51d1 (17 min 34 s on 8 cores, 82.3 core-min) had SIGNOFF FAIL for two
+faults of the project, both mended then: the fit bench's own guard stopped its run after 600 s while other runs
+shared the machine (the guard is signoff's 30 min since), and sfdr_5k's item on the schematic had no pending row.
 
 ## Supply
 
@@ -168,8 +186,8 @@ each corner are in docs/integrator_runs.md (the op-amp alone draws 150 to 159 uA
 
 ## Sizing and prediction
 
-docs/sizing.md: C_P measured by the cp bench on the extracted cells (510, 504 and 513 fF at tt, slow_hot and
-fast_cold; `make cp`), so C_C = 10 + 11 + 5 = 26 units; the finite-K prediction of H(1) and the pole from the op-amp's
+docs/sizing.md: C_P on the drawn top (orctile.measure.cp_top, 392.8, 391.0 and 393.9 fF at tt, slow_hot and
+fast_cold; `make cp`), so C_C = 10 + 11 + 4 = 25 units (section Layout); the finite-K prediction of H(1) and the pole from the op-amp's
 DC gain on its extracted layout (`make dc-gain`), beside the lf bench's figures before trim (the trim table) with an
 error budget: the extracted capacitor ratios put H(1) 0.21 to 0.32 % above the drawn 2.5, and the schematic's gain
 before trim lies 0.19 to 0.38 % under the drawn prediction (switch charge and the rest, not separated further).

@@ -10,13 +10,13 @@ yet. Open parts stand in signoff/pending.
 |---|---|---|---|
 | DR1 | trim steps need sub-units of C_u/8 | tests/test_sizing.py: test_cs_units_of_trim_codes (9.5 and 10.375 units at codes 0 and 7), test_every_trim_step_is_1_25_percent_of_nominal, test_trim_code_outside_0_to_7_raises; docs/sizing.md trim table; tests/test_cap_array.py: test_integrator_counts_come_from_sizing (trim sub-array of 12.5 fF sub-units, groups 4, 1, 2, 4, its own complete dummy ring), test_dummy_ring_is_complete_for_odd_and_even_sizes, test_every_group_centroid_within_half_a_pitch; signoff/primitives.toml rows cap_array_trim_step_min, cap_array_trim_step_max, cap_array_trim_monotonic on the extracted cap_array at every corner (1.271 to 1.294 % a step, monotonic; `signoff run signoff/primitives.toml` at commit 0163893, docs/primitives.md) | sizing, the trim sub-array and its extracted steps covered; the layout check of the trim sub-array (make layout-check, not built yet) and the C_S fault (sc_integrator not built) are open |
 | DR2 | rows with samples are judged at tt only | signoff/primitives.toml: every row without samples runs at tt, slow_hot and fast_cold (the report lists all three, docs/primitives.md) | open for the integrator (signoff/integrator.toml not written) |
-| DR3 | loop bench has no DC operating point | benches/loop.sp: bench-only 100 MOhm resistors from the output to the summing node and from INP to VREF; orctile.measure.loop fails a case whose vout_op lies outside VREF +-0.1 V (tests/test_loop.py); tests/test_opamp_loop.py: test_loop_without_its_dc_path_fails (the real bench with that resistor moved to VDD rails and fails); `signoff run signoff/integrator.toml` at commit 492dec2 with uncommitted changes (docs/opamp.md names the run): vout_op within the window at every corner and sample (worst -25.4 mV at slow_hot, switch leakage through the 100 MOhm) | covered with the extracted opamp_miller, cap_array and tgate (`signoff run signoff/integrator.toml -v` at commit 2020068: vout_op within 24.2 mV of VREF over 90 samples, docs/opamp.md); the top's wiring capacitors are open (sc_integrator not built) |
+| DR3 | loop bench has no DC operating point | benches/loop.sp: bench-only 100 MOhm resistors from the output to the summing node and from INP to VREF; orctile.measure.loop fails a case whose vout_op lies outside VREF +-0.1 V (tests/test_loop.py); tests/test_opamp_loop.py: test_loop_without_its_dc_path_fails (the real bench with that resistor moved to VDD rails and fails); `signoff run signoff/integrator.toml` at commit 492dec2 with uncommitted changes (docs/opamp.md names the run): vout_op within the window at every corner and sample (worst -25.4 mV at slow_hot, switch leakage through the 100 MOhm); the top's wiring on SUM, INP and VOUT as bench capacitors in benches/loop.sp from a named `signoff extract` run (benches/wiring.spice, `make wiring`; orctile.measure.wiring, tests/test_wiring.py with a hand calculation): `make signoff-integrator` at commit 5fa765f, phase_margin 72.59 and pm_hold 65.26 deg at worst over 90 samples each | covered, the top's wiring included |
 | DR4 | PM reading wraps at +-180 deg | orctile.measure.loop: continuous phase from DC, first unity crossing, negative margins printed (tests/test_loop.py, incl. a three-pole loop at -20 deg); tests/test_opamp_loop.py: test_loop_without_the_miller_capacitor_reads_a_negative_margin (the schematic without CC reads pm_deg -1.8 and pm_hold_deg -4.6 deg at tt, exit 0) | covered on the extracted op-amp; the Miller fault reads -10.1 to +2.2 deg, printed (`signoff run signoff/integrator.toml -v` at commit 2020068) |
-| DR5 | the C_S fault can't be planted in sizing | tests/faults/cs_one_unit_short.patch: C_S's whole units 9 to 8 in sizing's array_groups, after its assertion, and cells/sc_integrator.spice's account of C_S together, so the cell builds; [[fault]] cs_one_unit_short, build = "make layouts netlists", fails = "spec:gain_lf"; `make signoff-integrator` at commit 11230d7: caught by spec:gain_lf on the schematic, 2.3333 to 2.3372 at the three corners (the routine at code 7, trim_at_end 1), each a measured gain, none void | covered on the schematic; the layout's part waits for the integrator's layout |
+| DR5 | the C_S fault can't be planted in sizing | tests/faults/cs_one_unit_short.patch: C_S's whole units 9 to 8 in sizing's array_groups, after its assertion, and cells/sc_integrator.spice's account of C_S together, so the cell builds; [[fault]] cs_one_unit_short, build = "make layouts netlists", fails = "spec:gain_lf"; `make signoff-integrator` at commit 11230d7: caught by spec:gain_lf on the schematic, 2.3333 to 2.3372 at the three corners (the routine at code 7, trim_at_end 1), each a measured gain, none void; `make signoff-integrator` at commit 5fa765f: the patch now changes the layout too (the array's C_S group), LVS-clean, and is caught by spec:gain_lf, 2.3556 to 2.359 at the three corners | covered on the layout and the schematic together |
 | DR6 | capacitor mismatch comes from the kit's mismatch libraries | orctile.views.lf_report: the spread of the lf bench's gain_untrimmed over the 30 samples at tt; `make signoff-integrator` at commit a8a51d1 (docs/integrator_runs.md): 2.4811 to 2.5032, standard deviation 0.0052, so the samples differ; codes 4 (24 samples) and 5 (6) | covered on the schematic |
 | DR7 | CI budget on 2 cores | docs/budget.md (make test on 8 cores and under taskset -c 0,1) | covered for what is built; the integrator's budgets are open |
-| DR8 | supply figure sign | benches/supply.sp: VDD feeds the block alone, IBIAS's 10 uA from its own source Vbias, idd_ua = -(mean i(Vdd) + mean i(Vbias)) x 1e6 over 20 periods after 20; tests/test_supply.py: 110 and 60 uA on resistors of 33 and 66 kOhm with the bias, neither lost nor counted twice; the row supply_current on the schematic (docs/integrator_runs.md) | covered on the schematic; the extracted top is open (sc_integrator's layout not built) |
-| DR9 | SFDR band included DC | orctile.measure.fft: SFDR over bins 1..N/2, DC and the tone left out; tests/test_fft.py: test_tone_with_dc_and_a_third_harmonic_at_70_db (70.0 dB with a 1.65 V offset, and a 5 V offset still not taken for the spur), spurs at 59.9 and 60.1 dB, the Nyquist bin counted, the FFT against a direct DFT; the sine bench at each corner (docs/integrator_runs.md) | covered; sfdr_5k itself is missed at fast_cold on the schematic (signoff/pending) |
+| DR8 | supply figure sign | benches/supply.sp: VDD feeds the block alone, IBIAS's 10 uA from its own source Vbias, idd_ua = -(mean i(Vdd) + mean i(Vbias)) x 1e6 over 20 periods after 20; tests/test_supply.py: 110 and 60 uA on resistors of 33 and 66 kOhm with the bias, neither lost nor counted twice; the row supply_current on the schematic (docs/integrator_runs.md); `make signoff-integrator` at commit 5fa765f: supply_current 154.9 to 159.0 uA on the extracted top | covered on the extracted top |
+| DR9 | SFDR band included DC | orctile.measure.fft: SFDR over bins 1..N/2, DC and the tone left out; tests/test_fft.py: test_tone_with_dc_and_a_third_harmonic_at_70_db (70.0 dB with a 1.65 V offset, and a 5 V offset still not taken for the spur), spurs at 59.9 and 60.1 dB, the Nyquist bin counted, the FFT against a direct DFT; the sine bench at each corner (docs/integrator_runs.md); `make signoff-integrator` at commit 5fa765f: sfdr_5k 65.6, 70.5 and 63.9 dB at tt, slow_hot and fast_cold on the extracted top (the summing-side switches at tgate_sum's size) | covered; sfdr_5k met at every corner on the extracted top |
 | DR10 | noise plan missed kT/C and repeatability | noise bench static-case match and report | open |
 | DR11 | the pole defined two ways | tests/test_sizing.py: test_f3db_of_chosen_units_is_24_88_khz, test_f3db_of_ideal_ratio_is_25_21_khz, test_f3db_matches_numeric_solve (scipy brentq on the magnitude), test_unit_counts_are_4_10_11; the caparray bench holds the drawn array to the same counts (C_S/C_F = 10/4 and C_I/C_S = 11/10 at code 4, each within 0.35 % at every corner, docs/primitives.md); the lf bench's f3db_khz takes the same formula (orctile.measure.lf calls the sizing's f3db_hz; tests/test_lf.py: test_f3db_of_11_15_is_the_sizing_reports, 24.8816 kHz) | covered |
 | DR12 | trim search has no end-of-range behaviour | orctile.design.trim: the code from two gains is clamped to 0..7 and an end code prints trim_at_end = 1 and the gain there, exit 0; tests/test_lf.py: test_gain_curve_that_never_enters_the_window_ends_at_an_end_code (too low and too high at every code, and 7.4 against 7.6 wanted) and test_routine_ends_at_an_end_code_when_the_window_is_out_of_reach (the ngspice control block on ideal cells with C_S at 8 and 10 units: codes 7 and 0, at_end 1, the gain outside its window) | covered |
@@ -50,22 +50,24 @@ built; the others wait for the integrator's schematic, benches and layout (signo
 |---|---|---|---|
 | IR1 | C_S's switches in the wrong phase order | cells/sc_integrator.spice: VIN's switch on phi, C_S's summing-side reset on phi-prime; tests/test_lf.py: test_each_switch_is_on_its_phase (every switch's phase and complement read from the schematic) and test_switch_table_reader_catches_a_swapped_phase; the same principle carried to C_F: its summing-side switch on phi-bar-prime, which opens before its output-side switch (docs/integrator.md, docs/clockgen.md) | covered for the schematic; sfdr_5k is open (the sine bench is not built) |
 | IR2 | C_F switched on one plate; the loop bench's hold network left C_F on the summing node | benches/loop.sp: in phi C_F's top plate goes to VREF through XS8 and its bottom plate through XS6, both off the summing node (XS7 and XS5 carry it across the op-amp in phi-bar); tests/test_opamp_loop.py: test_hold_network_takes_both_plates_of_c_f_to_vref and test_hold_network_with_c_f_on_the_summing_node_is_refused; tests/test_opamp.py: test_second_pole_and_feedback_against_their_formulas with the hold feedback 11/(11 + C_P); the op-amp compensated again, Rz alone, 3/gm6 (MZ 3/2 um, docs/opamp.md); `signoff run signoff/integrator.toml` at commit fc44a6d (make plots; docs/opamp.md): phase_margin worst 73.08 deg (fast_cold, sample 27), pm_hold worst 65.99 deg (fast_cold, sample 29), 90 values each; the extracted nominal runs and the four crossings (docs/crossings.md, pm_hold least 70.7 deg at ff_wcs) meet both rows | covered for the loop bench; the ideal-switch model of the switch table (a = 11/15, gain 2.5) is open (sc_integrator not built) |
-| IR3 | the lf and sine benches could not meet their caps | docs/budget.md from a measured run | open |
+| IR3 | the lf and sine benches could not meet their caps | docs/budget.md from a measured run; the lf bench on the extracted top with parallel fingers merged (orctile.measure.fingers): 61 s a run, 0.81 s a simulated us against the schematic's 0.67 (docs/budget.md) | covered for lf (61 s, at the 60 s cap within a second) and fit; sine's corner cost is measured in docs/budget.md |
 | IR4 | the fit scored the reference's z form, which lags the circuit by one period | orctile.measure.fit: b z/(z - a) times the hold (sinc(fT) e^(-j pi f T), referred to the sampling instant, with the measured step delay) gives fit_f3db_khz; the reference's b/(z - a) fitted and scored beside it, and the s model; docs/fit.md states the one-period lag (18 deg at 25 kHz); tests/test_fit.py: data of each form picks that form in both orders; the held ideal integrator reads 24.89 kHz in b z/(z - a) and 41.67 kHz in the reference's form, fixed residuals 0.8796 and 0.0492 (the review's 0.879 and 0.050); the bench's own deck on the ideal cells reads 24.89 kHz | covered on the schematic (fit_f3db 24.99 kHz at tt, docs/fit.md) |
 | IR5 | a sampling instant moved into phi can't read differently | orctile.design.trim samples 20 ns before each CLK rise, from the bench's own CLK source; tests/test_lf.py: test_sampling_50_ns_into_phi_bar_reads_differently (ideal cells: 50 ns into phi-bar the samples read over 5 mV off, 14 mV at the first; 5 ns before the CLK edge within 0.1 mV) | covered |
 | IR6 | "the worse load" undefined for two-sided windows | orctile.measure.lf prints gain and f3db_khz of the load farther from the window's centre, read from the specification's rows; tests/test_lf.py: test_farther_from_centre_in_both_orders, test_figures_print_the_load_farther_from_the_centre_in_both_orders, test_window_centres_come_from_the_specification | covered for lf; sine is open |
 | IR7 | a deck can't learn its corner | `make trim` writes tests/cases/trim_codes.csv from the lf bench at each corner; `make signoff-integrator` runs `python -m orctile.design.trim check` on signoff's own lf runs and fails on a code that differs (report.json holds no figure that no row names, so the check reads the runs' folders); tests/test_trim_table.py (a code that differs, a missing corner, garbled rows, a missing table or run) | covered: the sine bench (orctile.measure.sine) applies the table's code for $SIGNOFF_CORNER and fails on a corner the table has no row for |
 | IR8 | the extracted C elements hold wiring only | benches/cp.sp on the extracted opamp_miller, cap_array, tgate and trim_switch at their bias point: C_P = the summing node's AC current less the currents through C_S's, C_F's and C_I's far plates, at 1 MHz; `make cp` (tests/cases/cp/cp.csv): 510, 504 and 513 fF at tt, slow_hot and fast_cold, so C_C = 10 + 11 + 5 = 26 units (docs/sizing.md; cap_array signed off again at 26 units, docs/primitives.md) | covered for the cells; the top's wiring is open (sc_integrator's layout not built) |
-| IR9 | CI budget on 2 cores | docs/budget.md: whole CI within 100 core-min, measured under taskset -c 0,1 | open for the integrator's benches |
+| IR9 | CI budget on 2 cores | docs/budget.md: whole CI within 100 core-min, measured under taskset -c 0,1; the CI lines of docs/budget.md at this landing, on 6 and on 2 cores | measured at this landing (docs/budget.md) |
 
 ## Planted faults (architecture section 7)
 
 | fault | patch | caught by | run | state |
 |---|---|---|---|---|
 | dropped guard ring | tests/faults/drop_guard_ring.patch: the pair generator draws its row without the ring (a tie at each row end instead, so drc and lvs stay clean), in the diff_pair cell and in ota_stage1's pair | `make layout-check` prints "diff_pair guard_ring fail (... PMOS gates in no closed ntap ring ...)" and the same for ota_stage1, and exits non-zero | `signoff run signoff/primitives.toml` at commit 2d74126 in a clean clone (.ci/run): faults 1 of 1 caught; the patched copy's diff_pair and ota_stage1 pass drc and lvs (a one-cell configuration at commit c6cac8c) | covered on diff_pair, ota_stage1 and opamp_miller (its pair; `make layout-check` at commit 2020068 fails all three on the patched copy's generator) |
-| Miller capacitor removed | tests/faults/miller_removed.patch | the loop bench: phase_margin reads -10.1 to +2.2 deg | `signoff run signoff/integrator.toml -v` at commit 2020068: faults, miller_removed caught | covered |
-| C_S one unit short | tests/faults/cs_one_unit_short.patch | the lf bench: gain_lf 2.3333 to 2.3372 against 2.45..2.55 | `make signoff-integrator` at commit 11230d7: faults, cs_one_unit_short caught by spec:gain_lf on the schematic | covered on the schematic |
-| shorted switch, cut metal spacing | | | | open (sc_integrator's layout not built; signoff/pending) |
+| Miller capacitor removed | tests/faults/miller_removed.patch | the loop bench: phase_margin reads -2.35 to +2.71 deg | `make signoff-integrator` at commit 5fa765f: faults, miller_removed caught | covered |
+| C_S one unit short | tests/faults/cs_one_unit_short.patch | the lf bench: gain_lf 2.3556 to 2.359 against 2.45..2.55 | `make signoff-integrator` at commit 5fa765f: faults, cs_one_unit_short caught by spec:gain_lf on the extracted top | covered |
+| shorted switch | tests/faults/shorted_switch.patch: XSVIN's two terminals joined by a Metal2 strip in the layout only | lvs:sc_integrator (VIN and V1 one net) | `make signoff-integrator` at commit 5fa765f: faults, shorted_switch caught | covered |
+| cut metal spacing | tests/faults/cut_metal_spacing.patch: every switch group's stack 0.4 um closer | drc:sc_integrator, M1.b (8 places) | `make signoff-integrator` at commit 5fa765f: faults, cut_metal_spacing caught | covered |
+| dropped switch-group ring | tests/faults/drop_switch_ring.patch: the switch_group primitive's ptap ring not drawn (a ptap strip in place of its left side) | `make layout-check`: "NMOS gates in no closed ptap ring" | `make signoff-integrator` at commit 5fa765f: faults, dropped_switch_ring caught | covered |
 
 ## Layout tools (no finding; the runs that stand for them)
 
