@@ -7,18 +7,19 @@ origin:
 - The op-amp (opamp_miller) at the array's left, turned so that its input pair faces the array's upper left corner,
   where the top-plate straps of C_I (the summing node SUM) and C_C (the non-inverting input INP) end side by side:
   the two inputs reach their capacitors alike, over the same distance.
-- The switches grouped by phase, each group one orctile.primitives.switch_group in its own pair of guard rings. The
-  top-plate (sensitive) side's groups sit in the array's free corner right of the main array and above the trim
-  sub-array, by the top straps' other ends: phi-bar-prime (XSV2SUM, XSFTSUM; on SUM), phi-prime (XSV2REF, XSMREF; on
-  V2 and INP) and C_F's phi reset (XSFTREF). The summing-side pair is tgate_sum's size, the rest tgate's. The bottom-plate side's groups sit under the array, by its bottom
-  straps: phi (XSVIN, XSFBREF) and phi-bar (XSV1REF, XSFBOUT). The trim bits' static switches sit above the trim
-  sub-array's top straps.
+- The switches grouped by phase, each group one orctile.primitives.switch_group in its own pair of guard rings:
+  phi-bar-prime (XSV2SUM, XSFTSUM; on SUM; tgate_sum's size) below the top straps' right ends, phi-prime (XSMREF,
+  XSV2REF; on INP and V2) its mirror image above them, C_F's phi reset (XSFTREF) beside them; the bottom plates'
+  phi (XSVIN, XSFBREF) and phi-bar (XSV1REF, XSFBOUT) groups under the array. The trim bits' static switches sit
+  above the trim sub-array's top straps, each bit's plate joined to its switch by a Metal3 line that the block draws.
 - The clock generator right of the array, so that no clock wire needs to cross the top-plate straps or pass the
   op-amp's inputs.
-The router joins every net; the block then measures the summing node's and the C_C node's routes (orctile.blocks
-.sc_integrator.Integrator.symmetry) and the clock wires' distance from them (clock_clearance), and refuses a layout
-where SUM and INP differ in layers or vias, their lengths differ by more than 10 %, or a clock wire runs within
-CLOCK_CLEARANCE_UM of them on the same or a neighbouring layer.
+The router joins every net but the clocks (SUM and INP on Metal3 and Metal4 only), then the clocks with a halo round
+the QUIET nets (SUM and INP by CLOCK_CLEARANCE_UM, the floating plates V2, CFT and T0 to T2 by PLATE_CLEARANCE_UM),
+open only at each phase group's own gate lines. The block then measures SUM's and INP's routes (symmetry: the same
+layers and via kinds, lengths within LENGTH_MATCH) and the clocks' distance from the quiet nets (clock_clearance),
+and keeps any breach in Integrator.problems (not raised, so that a planted fault's copy builds);
+tests/test_sc_integrator_layout.py holds the design to none.
 """
 from __future__ import annotations
 
