@@ -196,4 +196,4 @@ before trim lies 0.19 to 0.38 % under the drawn prediction (switch charge and th
 
 docs/crossings_lf.md (`make crossings-lf`): the lf bench once at each crossing of the specification's ranges beyond
 its three corners (ss at -40 C and 3.0 V, ff at 125 C and 3.0 V, ss with bcs passives, ff with wcs passives), on the
-schematic.
+extracted top since commit 532f7bc: gain 2.507 to 2.5105, f3db 24.878 to 24.894 kHz, code 4 at each, all met.
