@@ -61,11 +61,13 @@ early lines recorded wall time only; their core-minutes were not measured.
 | the same deck, parallel fingers merged (112 devices, orctile.measure.fingers) | the same, with the cells merged | 1 | 62.1 s | 1.0 | lf at most 60 s a run |
 | cost per simulated us | the lf deck: 2.2 s per us as extracted, 0.81 s merged, against the schematic's 0.67 s (above); time points and Newton iterations equal (2,119 and 2,155 accepted points, 9,474 and 9,566 iterations over 6 us), the model's load time per iteration 3.5 times as great with the fingers apart | 1 | | | |
 | lf bench, one run on the extracted top, merged | `signoff sim signoff/integrator.toml lf --corner tt --samples 0` at commit 0d21350 with the bench change not yet committed | 1 | 60.9 s | 1.0 | lf at most 60 s a run |
+| sine and fit benches in the same run, each its own ngspice process beside the run's others on 8 cores (from each run folder's deck to its log) | `make signoff-integrator` at commit 5fa765f | 1 each | sine 6.8, 6.4 and 7.7 min at tt, slow_hot and fast_cold; fit 10.0 min; lf 58 to 64 s a run | | sine at most 7 min a corner, fit at most 10 min |
 | integrator spec and faults on the extracted top (33 lf, 3 sine, 1 fit, 3 supply, 90 opamp_ac, 90 loop, 3 clock; faults: 90 Miller loop, 3 C_S lf, shorted switch, cut spacing, dropped switch ring) | `make signoff-integrator` at commit 5fa765f | 8 | 19 min 39 s | 87.9 | integrator spec and faults 90 core-min |
 
 The two CI rows of the previous landing (commit 82547d2) ran while other simulations shared the machine, so their
 wall times are upper bounds; their core-minutes count only their own processes.
 
 Not measured yet: the psrr and noise benches (not built; signoff/pending), and the sine and fit benches alone on the
-extracted top (their runs above shared the machine with the rest of the signoff run). The lf run on the extracted top
-stands at the 60 s cap (60.9 and 62.1 s): over it by a second or two.
+extracted top (their runs above shared the machine with the rest of the signoff run). Unmet on the extracted top:
+the lf run, 58 to 64 s against 60 s, and the sine bench at fast_cold, 7.7 min against 7 (signoff/pending lists both);
+the fit run stands at its 10 min.

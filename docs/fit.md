@@ -60,6 +60,14 @@ reads 2.49339 and 24.9902 kHz, 0.1 % and 0.2 % above.
 step delay), and each form's distance from each measured point; drawn by `python -m orctile.views.fit_plot
 build/signoff/fit` from the run above.*
 
+## The fit on the extracted top
+
+`make signoff-integrator` at commit 5fa765f ran the same bench on the extracted top (its parallel fingers merged,
+orctile.measure.fingers), code 4: fit_f3db_khz 24.976 (the row fit_f3db, 23.75 to 26.25 kHz, met), follows_s 1 and
+z_beats_s 1; residuals 0.0035 for b z/(z - a) with the hold, 0.347 for the reference's b/(z - a) and 0.0234 for the s
+model; a = 0.7325 and b = 0.6704 (gain 2.506), the reference's form 0.598 and 0.922 (41.9 kHz), the s model's pole
+24.11 kHz. The table and plot above are of the schematic's run.
+
 ## Choices
 
 Model figures in this list come from one-off Python runs of the bench's functions (orctile.measure.fit) at commit
