@@ -63,11 +63,14 @@ early lines recorded wall time only; their core-minutes were not measured.
 | lf bench, one run on the extracted top, merged | `signoff sim signoff/integrator.toml lf --corner tt --samples 0` at commit 0d21350 with the bench change not yet committed | 1 | 60.9 s | 1.0 | lf at most 60 s a run |
 | sine and fit benches in the same run, each its own ngspice process beside the run's others on 8 cores (from each run folder's deck to its log) | `make signoff-integrator` at commit 5fa765f | 1 each | sine 6.8, 6.4 and 7.7 min at tt, slow_hot and fast_cold; fit 10.0 min; lf 58 to 64 s a run | | sine at most 7 min a corner, fit at most 10 min |
 | integrator spec and faults on the extracted top (33 lf, 3 sine, 1 fit, 3 supply, 90 opamp_ac, 90 loop, 3 clock; faults: 90 Miller loop, 3 C_S lf, shorted switch, cut spacing, dropped switch ring) | `make signoff-integrator` at commit 5fa765f | 8 | 19 min 39 s | 87.9 | integrator spec and faults 90 core-min |
+| CI from a clean clone, with set-up (733 tests; primitives SIGNOFF PASS; the integrator on its extracted top, SIGNOFF OPEN with only pending items, all five faults caught, the trim table matched) | `HOME=$(mktemp -d) taskset -c 2-7 bash .ci/run` in a clean clone of commit 373f1d6, while the two-core run below shared the machine | 6 | 30 min 1 s | 102.9 | whole CI 100 core-min |
+| the same on two cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of commit 373f1d6, beside the run above | 2 | 56 min 30 s | 98.8 | about 50 min wall on 2 cores (60 at most) |
 
 The two CI rows of the previous landing (commit 82547d2) ran while other simulations shared the machine, so their
 wall times are upper bounds; their core-minutes count only their own processes.
 
 Not measured yet: the psrr and noise benches (not built; signoff/pending), and the sine and fit benches alone on the
 extracted top (their runs above shared the machine with the rest of the signoff run). Unmet on the extracted top:
-the lf run, 58 to 64 s against 60 s, and the sine bench at fast_cold, 7.7 min against 7 (signoff/pending lists both);
-the fit run stands at its 10 min.
+the lf run, 58 to 64 s against 60 s, and the sine bench at fast_cold, 7.7 min against 7; the whole CI at commit
+373f1d6, 102.9 core-min on 6 cores (98.8 on 2, 56 min 30 s of wall time) against 100 (signoff/pending lists all
+three); the fit run stands at its 10 min.
