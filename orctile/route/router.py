@@ -135,13 +135,20 @@ class Router:
     take the same layers."""
 
     @staticmethod
-    def pitch_um() -> float:
-        """The routing grid's pitch: the landing pad (a via's cut with its enclosure, or the minimum area's square)
-        plus the space of wide lines, Mn.e."""
+    def grid_um() -> tuple[float, float, float, float]:
+        """(wire, pad, space, pitch) of the routing grid: the wire holds a via's cut with its enclosure, the pad is
+        the square landing at the minimum area, the space that of wide lines (Mn.e); pitch = pad + space."""
         t = tech()
+        space = t.rule("Mn.e")  # Mn.e: the space of lines wider than Mn.e_w / 2 over a run, the router's wires
         v = via_rules("Via2")
-        wire = t.snap(max(t.rule("Mn.a"), v.size_um + 2 * v.enclosure_um))
-        return t.snap(t.snap(max(wire, math.sqrt(t.rule("Mn.d")))) + t.rule("Mn.e"))
+        wire = t.snap(max(t.rule("Mn.a"), v.size_um + 2 * v.enclosure_um))  # holds a cut where it must
+        pad = t.snap(max(wire, math.sqrt(t.rule("Mn.d"))))  # square landing at the minimum area
+        return wire, pad, space, t.snap(pad + space)
+
+    @staticmethod
+    def pitch_um() -> float:
+        """The routing grid's pitch (grid_um)."""
+        return Router.grid_um()[3]
 
     def __init__(self, cell: kdb.Cell, pins: list[Pin], widths: dict[str, float] | None = None,
                  wrong_way: float = 4.0, via_cost_um: float = 3.0, max_passes: int = 3, margin_um: float = 4.0,
@@ -149,11 +156,7 @@ class Router:
                  net_layers: dict[str, tuple[str, ...]] | None = None):
         t = tech()
         self.cell, self.pins = cell, list(pins)
-        self.space = t.rule("Mn.e")  # Mn.e: the space of lines wider than Mn.e_w / 2 over a run, the router's wires
-        v = via_rules("Via2")
-        self.wire = t.snap(max(t.rule("Mn.a"), v.size_um + 2 * v.enclosure_um))  # holds a cut where it must
-        self.pad = t.snap(max(self.wire, math.sqrt(t.rule("Mn.d"))))  # square landing at the minimum area
-        self.pitch = t.snap(self.pad + self.space)
+        self.wire, self.pad, self.space, self.pitch = self.grid_um()
         self.bloat = self.space + self.pad / 2  # a node is blocked this close to a foreign shape
         self.widths = dict(widths or {})
         self.wrong_way, self.via_cost, self.greed = wrong_way, via_cost_um, greed
