@@ -186,8 +186,8 @@ class Integrator:
         pins = [p for name, inst in insts.items() for p in pins_of(top, inst, self.connections[name], name)]
         self.links = self._trim_links(top, pins)  # each bit's plate to its switch, drawn here
         routed = [p for p in pins if p.net not in TRIM_PLATES]
-        # every net but the clocks first; then the clocks, kept CLOCK_CLEARANCE_UM from SUM and INP by a halo that
-        # is drawn for the second pass only
+        # every net but the clocks first; then the clocks, kept from the QUIET nets by a halo (clearance_um) that is
+        # drawn for the second pass only
         options = {"max_passes": MAX_PASSES, "max_access": MAX_ACCESS, "through_pins": True}
         self.router = Router(top, [p for p in routed if p.net not in CLOCKS], **options,
                              net_layers={n: SENSITIVE_LAYERS for n in SENSITIVE})
