@@ -24,9 +24,9 @@ XLB1 vref vref phibar phibarb vdd vss tgate
 XLB2 vref vref phibar phibarb vdd vss tgate
 XLQ1 vref vref phibarp phibarpb vdd vss tgate_sum
 XLQ2 vref vref phibarp phibarpb vdd vss tgate_sum
-* Gear integration and steps of at most 0.5 ns: with trapezoidal steps of 1 ns the outputs ring and the gaps read
-* 1.3 ns short; with Gear steps of 0.05 ns the figures move by under 0.1 ns (docs/clockgen.md)
-.options method=gear
+* the bench's simulator settings (orctile.design.simulator, docs/simulator.md): this line and the tran's largest step.
+* With trapezoidal steps of 1 ns the outputs ring and the gaps read 1.3 ns short (docs/clockgen.md)
+.option sparse method=gear reltol=0.001
 .tran 0.1n 6.5u 0 0.5n
 .control
 set num_threads=1

@@ -19,9 +19,8 @@ Cload vout 0 5p
 .nodeset v(xdut.phi)=0 v(xdut.phib)={vdd} v(xdut.phip)=0 v(xdut.phipb)={vdd} v(xdut.phibar)={vdd}
 + v(xdut.phibarb)=0 v(xdut.phibarp)={vdd} v(xdut.phibarpb)=0
 .ic v(vout)={vdd/2} v(xdut.sum)={vdd/2} v(xdut.inp)={vdd/2}
-* the lf bench's integration settings (orctile.design.trim): Gear, relative tolerance 2e-4; at ngspice's 1e-3 a run
-* at tt stopped on a time step too small
-.option method=gear reltol=2e-4
+* the bench's simulator settings (orctile.design.simulator, docs/simulator.md): this line and the tran's largest step
+.option sparse method=gear reltol=0.0002
 .control
 set num_threads=1
 set numdgt=10

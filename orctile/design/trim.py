@@ -35,21 +35,20 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from orctile.design import sizing
+from orctile.design import simulator, sizing
 from orctile.tech import KIT
 
 STEP_V = 0.25  # input steps VREF +-0.25 V (architecture section 6, lf bench)
 PERIOD_US = 2.0  # 500 kHz clock
-# Periods a level: design review IR3 asks about 8; at tt 8 periods (samples 5 to 8) cost 65 s a run and 6 periods
-# (samples 3 to 6) 49 s against the 60 s cap, with gains within 0.15 % and f3db within 1 % of each other
-LEVEL_PERIODS = 6
-FIRST_SAMPLE = 3  # the level's samples are the ends of phi-bar of periods 3 to 6 after the step's first transfer
+# Periods a level (design review IR3): on the extracted top at the reference setting, four samples at periods k to k + 3
+# read the same gains within 0.01 % and poles within 0.07 % for every k from 1 to 10 at each corner
+# (benches/study/levels.py, docs/simulator.md), so a level is four periods and its samples the first four transfers
+LEVEL_PERIODS = 4
+FIRST_SAMPLE = 1  # the level's samples are the ends of phi-bar of periods 1 to 4 after the step's first transfer
 SAMPLES = 4
 SAMPLE_BEFORE_RISE_NS = 20.0  # the sampling instant: this long before the CLK edge that ends phi-bar
 VIN_AFTER_FALL_US = 0.2  # VIN changes inside phi-bar, while its switch is open
 CODE_AFTER_FALL_US = 1.2  # the code changes inside phi (CLK high from 1 us after its fall)
-TMAX_NS = 10.0  # largest time step
-RELTOL = 2e-4  # the default 1e-3 moved a settled level by 3.7 mV at tt; 1e-4 and 3e-4 agreed within 0.4 mV
 NOMINAL_CODE = sizing.TRIM_NOMINAL
 SECOND_CODE = 0  # the step's weight from code 4 to code 0: four steps apart
 CODES = sizing.TRIM_CODES
@@ -102,9 +101,9 @@ def _steps(first: str, names: list[str], after_us: float) -> str:
     return _pwl(points)
 
 
-def dut_lines() -> list[str]:
+def dut_lines(settings: simulator.Settings) -> list[str]:
     """The integrator, its supplies, bias, reference, CLK and VOUT load (parameter cl_pf), its start (.nodeset, .ic at
-    VREF) and the integration settings; VIN and TRIM2..0 are the caller's (nets vin, trim2, trim1, trim0)."""
+    VREF) and the bench's simulator settings; VIN and TRIM2..0 are the caller's (nets vin, trim2, trim1, trim0)."""
     return [
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
@@ -120,8 +119,8 @@ def dut_lines() -> list[str]:
         "v(xdut.phibarb)=0 v(xdut.phibarp)={vdd} v(xdut.phibarpb)=0",
         "* transients start with the integrator's plates and inputs at VREF (design review IR3)",
         ".ic v(vout)={vdd/2} v(xdut.sum)={vdd/2} v(xdut.inp)={vdd/2}",
-        "* Gear integration at a relative tolerance under ngspice's 1e-3 (RELTOL), which moved a settled level by mV",
-        f".option method=gear reltol={RELTOL:g}",
+        "* the bench's simulator settings (orctile.design.simulator; docs/simulator.md)",
+        settings.option_line(),
     ]
 
 
@@ -132,7 +131,7 @@ def code_bits(code: int) -> tuple[int, int, int]:
     return (code >> 2) & 1, (code >> 1) & 1, code & 1
 
 
-def bench_lines() -> list[str]:
+def bench_lines(settings: simulator.Settings) -> list[str]:
     """The routine's bench: dut_lines with parameters v0..v3 (VIN's offset from VREF in each level), c0..c3 (the
     code in each level) and cl_pf (VOUT load)."""
     n = MAX_LEVELS
@@ -143,7 +142,7 @@ def bench_lines() -> list[str]:
         # bit b of code c: floor(c / 2^b) - 2 floor(c / 2^(b+1)), driven to VDD or 0
         expr = [f"vdd*(floor(c{i}/{2**b})-2*floor(c{i}/{2**(b + 1)}))" for i in range(n)]
         bits.append(f"Vtrim{b} trim{b} 0 " + _steps(expr[0], expr, CODE_AFTER_FALL_US))
-    return [f".param {params}", f"Vin vin 0 {vin}", *bits, *dut_lines()]
+    return [f".param {params}", f"Vin vin 0 {vin}", *bits, *dut_lines(settings)]
 
 
 def _level_block(t: int, level: int, sample_after_fall_ns: float | None) -> list[str]:
@@ -167,20 +166,20 @@ def _extrapolate(name: str, a_from: str | None = None) -> list[str]:
     return lines + [f"let {name} = y[3] + d3 * {name}_a / (1 - {name}_a)", f"print {name}"]
 
 
-def _transient(t: int, sample_after_fall_ns: float | None) -> list[str]:
+def _transient(t: int, sample_after_fall_ns: float | None, tmax_ns: float) -> list[str]:
     load, levels = TRANSIENTS[t]
     lines = [f"* transient {t}: VOUT load {load:g} pF, {len(levels)} level(s)", f"alterparam cl_pf = {load:g}"]
     for i in range(MAX_LEVELS):
         code, v = levels[min(i, len(levels) - 1)]
         lines.append(f"alterparam c{i} = $lf_code_var" if code == "code" else f"alterparam c{i} = {code}")
         lines.append(f"alterparam v{i} = {v:g}")
-    return lines + ["reset", f"tran 2n {tstop_us(len(levels)):g}u 0 {TMAX_NS:g}n"]
+    return lines + ["reset", f"tran 2n {tstop_us(len(levels)):g}u 0 {tmax_ns:g}n"]
 
 
-def control_lines(sample_after_fall_ns: float | None = None) -> list[str]:
+def control_lines(settings: simulator.Settings, sample_after_fall_ns: float | None = None) -> list[str]:
     """The routine: transient 1, the code, transients 2 and 3 (the arithmetic in the control language)."""
-    s = sample_after_fall_ns
-    t1 = [*_transient(1, s),
+    s, tmax = sample_after_fall_ns, settings.tmax_ns
+    t1 = [*_transient(1, s, tmax),
           # the + level first: its ratio extrapolates the offset level, whose own decay may be too small to read
           *_level_block(1, 1, s), *_extrapolate("lf_t1_lev1"),
           *_level_block(1, 0, s), *_extrapolate("lf_t1_lev0", "lf_t1_lev1_a"),
@@ -198,18 +197,20 @@ def control_lines(sample_after_fall_ns: float | None = None) -> list[str]:
           "let lf_vref = v(vref)[0]", "print lf_vref",
           "* a variable, not a vector: vectors stay with transient 1's plot",
           'set lf_code_var = "$&lf_code"']
-    t2 = [*_transient(2, s), *_level_block(2, 0, s)]
-    t3 = [*_transient(3, s), *_level_block(3, 0, s), *_level_block(3, 1, s)]
+    t2 = [*_transient(2, s, tmax), *_level_block(2, 0, s)]
+    t3 = [*_transient(3, s, tmax), *_level_block(3, 0, s), *_level_block(3, 1, s)]
     return [".control", "set num_threads=1", "set numdgt=10", *t1, *t2, *t3, "echo lf_done = 1", ".endc"]
 
 
 def deck(header: Path, netlist: Path, sample_after_fall_ns: float | None = None,
-         cell_lines: list[str] | None = None) -> str:
-    """The routine's deck with signoff's header and cells (or `cell_lines` in their place, for the tests)."""
+         cell_lines: list[str] | None = None, settings: simulator.Settings | None = None) -> str:
+    """The routine's deck with signoff's header and cells (or `cell_lines` in their place, for the tests), at the lf
+    bench's simulator settings unless `settings` are given (the settings study)."""
     cells = cell_lines if cell_lines is not None else [f'.include "{netlist}"']
+    settings = settings or simulator.of("lf")
     return "\n".join(["lf: the integrator's gain, pole and trim code (written by orctile.design.trim)",
-                      f'.include "{header}"' if header else "", *cells, *bench_lines(),
-                      *control_lines(sample_after_fall_ns), ".end"]) + "\n"
+                      f'.include "{header}"' if header else "", *cells, *bench_lines(settings),
+                      *control_lines(settings, sample_after_fall_ns), ".end"]) + "\n"
 
 
 def run(text: str, work: Path, spiceinit: Path | None = None, name: str = "lf") -> str:

@@ -56,7 +56,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from orctile.design import sizing, trim
+from orctile.design import simulator, sizing, trim
 from orctile.measure import fingers, hold
 
 TONES_HZ = (5e3, 10e3, 15e3, 20e3, 25e3)  # architecture section 6
@@ -82,7 +82,11 @@ def record_us(f_hz: float) -> tuple[float, float]:
     return SETTLE_US, RECORD_TONE_PERIODS / f_hz * 1e6
 
 
-def deck(header: Path | None, netlist: Path | None, code: int, cell_lines: list[str] | None = None) -> str:
+def deck(header: Path | None, netlist: Path | None, code: int, cell_lines: list[str] | None = None,
+         settings: simulator.Settings | None = None) -> str:
+    """The bench's deck at its simulator settings (orctile.design.simulator) unless `settings` are given (the settings
+    study)."""
+    settings = settings or simulator.of("fit")
     bits = trim.code_bits(code)
     lines = ["fit: the integrator at five tones, 1 Vpp, VOUT and VIN written over one tone period (written by "
              "orctile.measure.fit)",
@@ -91,13 +95,13 @@ def deck(header: Path | None, netlist: Path | None, code: int, cell_lines: list[
              f".param cl_pf={LOAD_PF:g} fin={TONES_HZ[0]:g}",
              f"Vin vin 0 SIN({{vdd/2}} {AMPLITUDE_V:g} {{fin}} 0 0 0)",
              *[f"Vtrim{b} trim{b} 0 {{vdd*{bit}}}" for b, bit in zip((2, 1, 0), bits)],
-             *trim.dut_lines(),
+             *trim.dut_lines(settings),
              ".control", "set num_threads=1", "set numdgt=10", "set wr_singlescale", "set wr_vecnames"]
     for i, f in enumerate(TONES_HZ):
         start, length = record_us(f)
         lines += [f"alterparam fin = {f:g}", "reset",
                   # saved from 0.1 us before the record to 0.1 us after it, so the grid lies inside the data
-                  f"tran 2n {start + length + 0.1:.6g}u {start - 0.1:.6g}u {trim.TMAX_NS:g}n",
+                  f"tran 2n {start + length + 0.1:.6g}u {start - 0.1:.6g}u {settings.tmax_ns:g}n",
                   f"wrdata fit_tone{i}.data v(vin) v(vout)",
                   f"let fit_f{i} = @vin[sin][2]", f"print fit_f{i}"]
     return "\n".join(lines + ["echo fit_done = 1", ".endc", ".end"]) + "\n"

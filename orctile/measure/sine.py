@@ -19,7 +19,7 @@ import re
 import sys
 from pathlib import Path
 
-from orctile.design import trim
+from orctile.design import simulator, trim
 from orctile.measure import fft, fingers
 
 TONE_HZ = 5e3  # architecture section 6
@@ -37,7 +37,11 @@ def sample_times_us() -> list[float]:
     return [trim.PERIOD_US * (first + n) + end for n in range(N)]
 
 
-def deck(header: Path | None, netlist: Path | None, code: int, cell_lines: list[str] | None = None) -> str:
+def deck(header: Path | None, netlist: Path | None, code: int, cell_lines: list[str] | None = None,
+         settings: simulator.Settings | None = None) -> str:
+    """The bench's deck at its simulator settings (orctile.design.simulator) unless `settings` are given (the settings
+    study)."""
+    settings = settings or simulator.of("sine")
     bits = trim.code_bits(code)
     times = sample_times_us()
     lines = ["sine: the integrator at 5 kHz, 1 Vpp, sampled at the end of phi-bar (written by orctile.measure.sine)",
@@ -46,12 +50,12 @@ def deck(header: Path | None, netlist: Path | None, code: int, cell_lines: list[
              ".param cl_pf=5",
              f"Vin vin 0 SIN({{vdd/2}} {AMPLITUDE_V:g} {TONE_HZ:g} 0 0 0)",
              *[f"Vtrim{b} trim{b} 0 {{vdd*{bit}}}" for b, bit in zip((2, 1, 0), bits)],
-             *trim.dut_lines(),
+             *trim.dut_lines(settings),
              ".control", "set num_threads=1", "set numdgt=10"]
     for load in LOADS_PF:
         tag = f"l{load:g}p"
         lines += [f"alterparam cl_pf = {load:g}", "reset",
-                  f"tran 2n {times[-1] + 0.5:g}u 0 {trim.TMAX_NS:g}n",
+                  f"tran 2n {times[-1] + 0.5:g}u 0 {settings.tmax_ns:g}n",
                   "let k = 0", f"while k < {N}",
                   f"  let ts = ({times[0]:g} + k * {trim.PERIOD_US:g}) * 1u",
                   "  meas tran s find v(vout) at=$&ts",

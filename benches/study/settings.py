@@ -1,0 +1,190 @@
+"""The simulator-settings study of the integrator's switched benches (issue 21; architecture section 10).
+
+Takes the decks of one `signoff sim` run on the extracted top (its folder holds spec/BENCH/CORNER/), runs each
+bench's deck at the tight reference setting and at each candidate, one ngspice process a run with one thread, and
+writes one CSV row a run: bench, corner, setting, the CPU seconds of the ngspice process (user + sys, from wait4) and
+each figure the bench prints, read by the bench's own reader. orctile.views.simulator judges the CSV against the
+reference, figure by figure, and writes docs/simulator.md.
+
+The lf, sine, fit and supply decks are written by the benches' own deck functions on the run's header and its cells
+with parallel fingers merged as the benches merge them (orctile.measure.fingers); the lf, sine and fit decks take the
+candidate's settings as an argument, and the sine and fit benches the trim table's code for the corner. The supply
+deck (benches/supply.sp) and the clock deck (signoff's run.sp of the run) have their `.option` line and their tran's
+largest step put to the candidate's; each must hold orctile.design.simulator's line for its bench, or the study stops.
+
+    python benches/study/settings.py RUN --out DIR [--benches lf sine ...] [--corners tt ...]
+        [--candidates NAME ...] [--reference] [-j N]
+
+A setting's NAME is SOLVER-METHOD-RELTOL-TMAXn (orctile.design.simulator.Settings.name), e.g. klu-gear-2e-04-50n.
+Results are appended to DIR/results.csv, a row a run; a failed run writes its error in the row and no figure.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from orctile.design import simulator, trim
+from orctile.measure import clock, fingers, fit, lf, sine, supply
+from orctile.tech import KIT, kit_root
+
+ROOT = Path(__file__).resolve().parents[2]
+BENCHES = ("lf", "sine", "fit", "supply", "clock")
+CORNERS = ("tt", "slow_hot", "fast_cold")
+TIMEOUT_S = 3 * 3600  # a guard against a hung run
+TRAN_RE = re.compile(r"^(\.?tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$", re.I)
+FIGURE_RE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def corner_folder(run: Path, bench: str, corner: str) -> Path:
+    base = run / "spec" / bench
+    found = sorted(p for p in base.glob(f"{corner}*") if p.name == corner or p.name.startswith(corner + "_vdd"))
+    if len(found) != 1:
+        raise SystemExit(f"{base}: no single folder for corner {corner} ({[p.name for p in found]})")
+    return found[0]
+
+
+def deck_bench_text(text: str, bench: str, s: simulator.Settings) -> str:
+    """A deck of benches/ (as signoff or the bench wrote it) with its option line and its tran's largest step put to
+    `s`."""
+    own = simulator.of(bench)
+    lines = text.splitlines()
+    if own.option_line() not in lines:
+        raise SystemExit(f"{bench}: no line {own.option_line()!r}")
+    out, trans = [], 0
+    for line in lines:
+        if line == own.option_line():
+            line = s.option_line()
+        m = TRAN_RE.match(line.strip())
+        if m:
+            trans += 1
+            line = f"{m.group(1)}{s.tmax_ns:g}n{m.group(3)}"
+        out.append(line)
+    if trans != 1:
+        raise SystemExit(f"{bench}: {trans} tran lines, not one")
+    return "\n".join(out) + "\n"
+
+
+def run_ngspice(work: Path, name: str, text: str) -> tuple[str, float, int]:
+    """(log, CPU seconds of ngspice, exit code)."""
+    work.mkdir(parents=True, exist_ok=True)
+    (work / f"{name}.sp").write_text(text)
+    shutil.copy(kit_root() / "libs.tech/ngspice/.spiceinit", work / ".spiceinit")
+    # stdout and stderr apart, then joined as orctile.design.trim.run joins them: a note on stderr written into one
+    # file with stdout can land in the middle of a printed figure's line
+    with open(work / f"{name}.out", "w") as out, open(work / f"{name}.err", "w") as err:
+        p = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=work, stdout=out, stderr=err,
+                             env=dict(os.environ, PDK=KIT))
+        start = time.monotonic()
+        while True:
+            pid, status, usage = os.wait4(p.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() - start > TIMEOUT_S:
+                p.kill()
+            time.sleep(0.5)
+    p.returncode = os.waitstatus_to_exitcode(status)
+    log = (work / f"{name}.out").read_text() + (work / f"{name}.err").read_text()
+    (work / f"{name}.log").write_text(log)
+    return log, usage.ru_utime + usage.ru_stime, p.returncode
+
+
+def figures(bench: str, log: str, work: Path, code: int) -> dict[str, float]:
+    """The bench's figures by its own readers."""
+    if bench == "lf":
+        f = lf.figures(trim.read(log), lf.window_centre("gain_lf"), lf.window_centre("pole_3db"))
+        lines = f.lines()
+    elif bench == "sine":
+        lines = sine.figures(sine.read_samples(log), code)
+    elif bench == "fit":
+        h, delay = fit.read_run(log, work)
+        lines = fit.figures(h, code, delay)
+    elif bench == "clock":
+        return clock.measure(clock.read_wrdata(work / clock.FILE))
+    else:
+        return supply.read(log)
+    out = {}
+    for ln in lines:
+        m = FIGURE_RE.match(ln.strip())
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def one(run: Path, out: Path, bench: str, corner: str, s: simulator.Settings, tag: str) -> dict:
+    src = corner_folder(run, bench, corner).resolve()
+    work = (out / bench / corner / tag).resolve()
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    code = trim.corner_code(corner) if bench in ("sine", "fit") else 0
+    if bench == "clock":
+        shutil.copy(src / "cells.spice", work / "cells.spice")
+        text = deck_bench_text((src / "run.sp").read_text(), bench, s)
+    else:
+        header, cells = src / "header.spice", work / fingers.MERGED_NAME
+        cells.write_text(fingers.merge((src / "cells.spice").read_text())[0])
+        if bench == "supply":
+            text = deck_bench_text(supply.deck(header, cells), bench, s)
+        elif bench == "lf":
+            text = trim.deck(header, cells, settings=s)
+        else:
+            text = (sine if bench == "sine" else fit).deck(header, cells, code, settings=s)
+    log, cpu, rc = run_ngspice(work, bench, text)
+    row = {"bench": bench, "corner": corner, "setting": tag, "cpu_s": f"{cpu:.1f}", "error": ""}
+    try:
+        if rc != 0:
+            raise RuntimeError(f"ngspice exited {rc}")
+        row.update({k: f"{v:.8g}" for k, v in figures(bench, log, work, code).items()})
+    except Exception as e:  # a failed run is a row with its error, never a figure
+        row["error"] = f"{type(e).__name__}: {e}".replace("\n", " ")[:200]
+    print(f"{bench} {corner} {tag}: {cpu:.1f} s {row['error']}", flush=True)
+    return row
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python benches/study/settings.py")
+    ap.add_argument("run", type=Path, help="a signoff sim run folder on the extracted top")
+    ap.add_argument("--out", type=Path, required=True)
+    ap.add_argument("--benches", nargs="+", default=list(BENCHES), choices=BENCHES)
+    ap.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    ap.add_argument("--candidates", nargs="*", default=[])
+    ap.add_argument("--reference", action="store_true", help="also run the reference setting")
+    ap.add_argument("--bench-setting", action="store_true", help="also run each bench's own setting")
+    ap.add_argument("-j", type=int, default=os.cpu_count())
+    args = ap.parse_args(argv)
+    jobs = []
+    for bench in args.benches:
+        todo = [(simulator.reference(bench), "reference")] if args.reference else []
+        if args.bench_setting:
+            todo.append((simulator.of(bench), simulator.of(bench).name))
+        todo += [(simulator.Settings.parse(n), n) for n in args.candidates]
+        jobs += [(bench, c, s, tag) for s, tag in todo for c in args.corners]
+    # the longest first, so that the pool ends together
+    cost = {"fit": 5, "sine": 4, "supply": 2, "lf": 2, "clock": 1}
+    jobs.sort(key=lambda j: (-cost[j[0]], -(j[3] == "reference")))
+    args.out.mkdir(parents=True, exist_ok=True)
+    with ThreadPoolExecutor(args.j) as pool:
+        rows = list(pool.map(lambda j: one(args.run, args.out, *j), jobs))
+    path = args.out / "results.csv"
+    old = list(csv.DictReader(path.open())) if path.exists() else []
+    keys = {(r["bench"], r["corner"], r["setting"]) for r in rows}
+    rows = [r for r in old if (r["bench"], r["corner"], r["setting"]) not in keys] + rows
+    names = ["bench", "corner", "setting", "cpu_s", "error"]
+    names += sorted({k for r in rows for k in r} - set(names))
+    with path.open("w", newline="") as f:
+        w = csv.DictWriter(f, names)
+        w.writeheader()
+        w.writerows(rows)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

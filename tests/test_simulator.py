@@ -1,0 +1,175 @@
+"""The switched benches' simulator settings (orctile.design.simulator) and the study's judgement
+(orctile.views.simulator; issue 21, architecture section 10): bounds just inside and just past, the worst of unequal
+differences in both orders, missing and garbled inputs that fail, each bench's deck carrying its setting, and the
+committed study holding each bench's setting sound."""
+import re
+from pathlib import Path
+
+import pytest
+
+from orctile.design import simulator, trim
+from orctile.measure import fit, sine
+from orctile.views import simulator as study
+
+ROOT = Path(__file__).resolve().parents[1]
+STUDY = ROOT / "tests" / "cases" / "simulator" / "study.csv"
+COLUMNS = "bench,corner,setting,cpu_s,error"
+
+
+def rows(bench, figure, ref, cand, corners=("tt", "fast_cold"), cand_error="", extra=None):
+    """Reference and candidate rows of one figure; `ref` and `cand` give a value per corner."""
+    out = []
+    for i, c in enumerate(corners):
+        base = {"bench": bench, "corner": c, "cpu_s": "10", **(extra or {})}
+        for f in study.BOUNDS[bench]:
+            base.setdefault(f, "1.0")
+        out.append({**base, "setting": "reference", "error": "", figure: str(ref[i])})
+        out.append({**base, "setting": "cand", "cpu_s": "5", "error": cand_error, figure: str(cand[i])})
+    return out
+
+
+# ---- settings
+
+def test_option_line_and_name():
+    s = simulator.Settings("klu", "trap", 2e-4, 50)
+    assert s.option_line() == ".option klu method=trap reltol=0.0002"
+    assert s.name == "klu-trap-2e-04-50n"
+
+
+@pytest.mark.parametrize("args", [("umfpack", "gear", 2e-4, 10), ("klu", "euler", 2e-4, 10), ("klu", "gear", 0.5, 10),
+                                  ("klu", "gear", 2e-4, 0)])
+def test_a_setting_ngspice_would_not_take_as_meant_fails(args):
+    with pytest.raises(simulator.SettingsError):
+        simulator.Settings(*args)
+
+
+def test_a_bench_without_a_setting_fails():
+    with pytest.raises(simulator.SettingsError):
+        simulator.of("noise_nokit")
+
+
+def test_the_reference_is_tighter_than_every_bench_setting():
+    for bench, s in simulator.BENCHES.items():
+        ref = simulator.reference(bench)
+        assert (ref.solver, ref.method) == ("sparse", "gear")
+        assert ref.reltol < s.reltol and ref.tmax_ns < s.tmax_ns
+
+
+# ---- each switched bench's deck carries its setting
+
+def _trans(text):
+    return [ln for ln in text.splitlines() if re.match(r"^\.?tran\s", ln.strip())]
+
+
+@pytest.mark.parametrize("bench, text", [
+    ("lf", lambda: trim.deck(Path("h.spice"), Path("n.spice"))),
+    ("sine", lambda: sine.deck(Path("h.spice"), Path("n.spice"), 4)),
+    ("fit", lambda: fit.deck(Path("h.spice"), Path("n.spice"), 4)),
+    ("supply", lambda: (ROOT / "benches/supply.sp").read_text()),
+    ("clock", lambda: (ROOT / "benches/clock.sp").read_text()),
+])
+def test_each_switched_benchs_deck_carries_its_setting(bench, text):
+    deck, s = text(), simulator.of(bench)
+    options = [ln for ln in deck.splitlines() if ln.strip().lower().startswith(".option")]
+    assert options == [s.option_line()], options
+    trans = _trans(deck)
+    assert trans and all(ln.split()[4] == f"{s.tmax_ns:g}n" for ln in trans), trans
+
+
+def test_a_deck_given_other_settings_takes_them():
+    s = simulator.Settings("klu", "trap", 1e-4, 20)
+    deck = trim.deck(Path("h.spice"), Path("n.spice"), settings=s)
+    assert s.option_line() in deck.splitlines() and simulator.of("lf").option_line() not in deck.splitlines()
+    assert all(ln.split()[4] == "20n" for ln in _trans(deck))
+
+
+# ---- the judgement
+
+@pytest.mark.parametrize("bench, figure, ref, inside, past", [
+    ("lf", "gain", 2.5, 2.5 * (1 + 0.00049), 2.5 * (1 + 0.00051)),      # 0.05 %
+    ("lf", "f3db_khz", 25.0, 25.0 * (1 - 0.00099), 25.0 * (1 - 0.00101)),  # 0.1 %
+    ("sine", "sfdr_5k_db", 64.0, 64.29, 64.31),                          # 0.3 dB
+    ("supply", "idd_ua", 157.0, 157.0 * 1.00099, 157.0 * 1.00101),       # 0.1 %
+    ("clock", "early_ns", 6.0, 5.91, 5.89),                              # 0.1 ns
+])
+def test_a_figure_just_inside_its_bound_passes_and_just_past_fails(bench, figure, ref, inside, past):
+    extra = {"trim_code": "4", "trim_at_end": "0"} if bench == "lf" else {}
+    assert study.judge(rows(bench, figure, [ref, ref], [ref, inside], extra=extra), bench, "cand").sound
+    v = study.judge(rows(bench, figure, [ref, ref], [ref, past], extra=extra), bench, "cand")
+    assert not v.sound and not v.worst(figure).within
+
+
+@pytest.mark.parametrize("cand", [(64.2, 63.7), (63.7, 64.2)])
+def test_the_worst_of_unequal_differences_in_both_orders(cand):
+    v = study.judge(rows("sine", "sfdr_5k_db", [64.0, 64.0], list(cand)), "sine", "cand")
+    w = v.worst("sfdr_5k_db")
+    assert w.diff == pytest.approx(-0.3) and w.corner == ("fast_cold" if cand[0] > 64 else "tt")
+    assert w.within  # exactly on the bound passes
+
+
+def test_a_relative_difference_against_a_hand_calculation():
+    # 2.51 against 2.50: +0.4 %, past 0.05 %; and a reference below zero keeps the sign of value - reference
+    v = study.judge(rows("lf", "gain", [2.50, 2.50], [2.50, 2.51], extra={"trim_code": "4", "trim_at_end": "0"}),
+                    "lf", "cand")
+    assert v.worst("gain").diff == pytest.approx(0.4)
+    d = study.Diff("x", "tt", -1.01, -1.0, 0.05e-2, True)
+    assert d.diff == pytest.approx(-1.0) and not d.within
+
+
+def test_a_failed_run_a_missing_corner_or_figure_is_not_sound():
+    failed = rows("sine", "sfdr_5k_db", [64, 64], [64, 64], cand_error="ngspice exited 1")
+    assert not study.judge(failed, "sine", "cand").sound
+    one_corner = [r for r in rows("sine", "sfdr_5k_db", [64, 64], [64, 64])
+                  if not (r["setting"] == "cand" and r["corner"] == "tt")]
+    v = study.judge(one_corner, "sine", "cand")
+    assert not v.sound and "not run at tt" in v.faults
+    missing = rows("sine", "sfdr_5k_db", [64, 64], [64, 64])
+    missing[1]["sfdr_0p_db"] = ""
+    assert not study.judge(missing, "sine", "cand").sound
+
+
+def test_a_trim_code_other_than_the_references_is_not_sound():
+    r = rows("lf", "gain", [2.5, 2.5], [2.5, 2.5], extra={"trim_code": "4", "trim_at_end": "0"})
+    r[3]["trim_code"] = "5"
+    v = study.judge(r, "lf", "cand")
+    assert not v.sound and any("trim_code" in f for f in v.faults)
+
+
+def test_a_garbled_figure_or_a_failed_reference_fails():
+    garbled = rows("sine", "sfdr_5k_db", [64, 64], ["64.1x", 64])
+    with pytest.raises(study.StudyError):
+        study.judge(garbled, "sine", "cand")
+    bad_ref = rows("sine", "sfdr_5k_db", [64, 64], [64, 64])
+    bad_ref[0]["error"] = "ngspice exited 1"
+    with pytest.raises(study.StudyError):
+        study.judge(bad_ref, "sine", "cand")
+    with pytest.raises(study.StudyError):
+        study.judge([r for r in bad_ref if r["setting"] == "cand"], "sine", "cand")
+
+
+def test_the_cheapest_sound_setting_not_a_cheaper_unsound_one():
+    r = rows("sine", "sfdr_5k_db", [64, 64], [64, 64.5])  # cand: 5 s a corner, unsound
+    r += [{**x, "setting": "slow", "cpu_s": "8", "sfdr_5k_db": "64.1"} for x in r if x["setting"] == "cand"]
+    assert study.cheapest_sound(r, "sine").setting == "slow"
+    assert [v.setting for v in study.verdicts(r, "sine")] == ["cand", "slow"]
+
+
+def test_read_fails_on_a_missing_file_a_file_without_columns_or_a_run_listed_twice(tmp_path):
+    with pytest.raises(study.StudyError):
+        study.read([tmp_path / "none.csv"])
+    (tmp_path / "bad.csv").write_text("a,b\n1,2\n")
+    with pytest.raises(study.StudyError):
+        study.read([tmp_path / "bad.csv"])
+    (tmp_path / "twice.csv").write_text(f"# made by a test\n{COLUMNS}\nlf,tt,x,1,\nlf,tt,x,2,\n")
+    with pytest.raises(study.StudyError):
+        study.read([tmp_path / "twice.csv"])
+
+
+# ---- the committed study
+
+def test_the_committed_study_holds_each_benchs_setting_sound_at_every_corner():
+    r = study.read([STUDY])
+    for bench in simulator.BENCHES:
+        v = study.judge(r, bench, simulator.of(bench).name)
+        assert v.sound, (bench, v.faults, [d for d in v.diffs if not d.within])
+        assert sorted(v.cpu_s) == sorted(("tt", "slow_hot", "fast_cold"))
