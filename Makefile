@@ -64,14 +64,15 @@ integrator-report:
 	$(PY) -m orctile.views.sine_plot build/signoff/integrator --out docs/pictures/sine_fft.png
 
 # the committed trim table tests/cases/trim_codes.csv (architecture section 6; design review IR7): the lf bench at each
-# corner, on the integrator's schematic until its layout exists; signoff-integrator compares it with its own lf runs
+# corner on the extracted top (TRIM_NETLIST=--schematic for the schematic); signoff-integrator compares it with its own
+# lf runs
 TRIM_RUN := build/signoff/trim
-TRIM_NETLIST ?= --schematic
+TRIM_NETLIST ?=
+TRIM_CMD = $(strip signoff sim signoff/integrator.toml lf --samples 0 $(TRIM_NETLIST))
 trim: layouts netlists
-	signoff sim signoff/integrator.toml lf --samples 0 $(TRIM_NETLIST) --out $(TRIM_RUN)
-	$(PY) -m orctile.design.trim table $(TRIM_RUN)/spec/lf --run "signoff sim signoff/integrator.toml lf --samples 0 \
-	$(TRIM_NETLIST) at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || echo ' (the tree \
-	had uncommitted changes)')"
+	$(TRIM_CMD) --out $(TRIM_RUN)
+	$(PY) -m orctile.design.trim table $(TRIM_RUN)/spec/lf --run "$(TRIM_CMD) at commit $$(git rev-parse --short \
+	HEAD)$$(test -z "$$(git status --porcelain)" || echo ' (the tree had uncommitted changes)')"
 
 # the op-amp's rows with MC mismatch samples at each of their corners (signoff sim; logs in build/signoff/mc)
 MC ?= 300

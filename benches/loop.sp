@@ -58,16 +58,26 @@ Cwinpout inp y {cw_inp_vout}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* each case sets the switch drives and the load with alter, on the circuit as loaded: alterparam and reset parsed the
+* kit's libraries again for each case, 1.3 of 3.5 s a run, for the same margins to the last digit
+let vdd_v = @vdd[dc]
 foreach hold 0 1
   foreach load 0 5
-    alterparam hold = $hold
-    alterparam cl_pf = $load
-    reset
     if $hold = 1
       set phase = hold
+      alter @vphib[dc] = 0
+      alter @vphibn[dc] = vdd_v
+      alter @vphi[dc] = vdd_v
+      alter @vphin[dc] = 0
     else
       set phase = int
+      alter @vphib[dc] = vdd_v
+      alter @vphibn[dc] = 0
+      alter @vphi[dc] = 0
+      alter @vphin[dc] = vdd_v
     end
+    let cl = $load * 1e-12
+    alter @cload[capacitance] = cl
     set case = {$phase}_{$load}p
     op
     print v(x) v(vref) v(vdd) > loop_{$case}_op.txt

@@ -77,7 +77,7 @@ def test_each_switched_benchs_deck_carries_its_setting(bench, text):
 
 
 def test_a_deck_given_other_settings_takes_them():
-    s = simulator.Settings("klu", "trap", 1e-4, 20)
+    s = simulator.Settings("sparse", "gear", 3e-4, 20)
     deck = trim.deck(Path("h.spice"), Path("n.spice"), settings=s)
     assert s.option_line() in deck.splitlines() and simulator.of("lf").option_line() not in deck.splitlines()
     assert all(ln.split()[4] == "20n" for ln in _trans(deck))
@@ -173,3 +173,58 @@ def test_the_committed_study_holds_each_benchs_setting_sound_at_every_corner():
         v = study.judge(r, bench, simulator.of(bench).name)
         assert v.sound, (bench, v.faults, [d for d in v.diffs if not d.within])
         assert sorted(v.cpu_s) == sorted(("tt", "slow_hot", "fast_cold"))
+
+
+# ---- the length of an lf level
+
+LEVELS = "corner,first,g4,g0,f3db_khz,f3db_minus_khz\n"
+
+
+@pytest.mark.parametrize("order", [(2.5010, 2.4990), (2.4990, 2.5010)])
+def test_levels_spread_is_the_largest_difference_from_the_benchs_window_in_both_orders(tmp_path, order):
+    text = LEVELS + "tt,1,2.5,2.36,25,25\n" + "".join(f"tt,{k},{g},2.36,25,25\n" for k, g in zip((2, 3), order))
+    (tmp_path / "l.csv").write_text(text)
+    spread = study.levels_spread(study.read_levels(tmp_path / "l.csv"), "tt", 1)
+    assert spread["g4"] == pytest.approx(0.04) and spread["f3db_khz"] == 0
+
+
+def test_levels_file_missing_garbled_or_without_the_window_fails(tmp_path):
+    with pytest.raises(study.StudyError):
+        study.read_levels(tmp_path / "none.csv")
+    (tmp_path / "g.csv").write_text(LEVELS + "tt,1,2.5x,2.36,25,25\n")
+    with pytest.raises(study.StudyError):
+        study.read_levels(tmp_path / "g.csv")
+    (tmp_path / "c.csv").write_text("corner,first\ntt,1\n")
+    with pytest.raises(study.StudyError):
+        study.read_levels(tmp_path / "c.csv")
+    (tmp_path / "w.csv").write_text(LEVELS + "tt,2,2.5,2.36,25,25\n")
+    with pytest.raises(study.StudyError):
+        study.levels_spread(study.read_levels(tmp_path / "w.csv"), "tt", 1)
+
+
+# ---- the study's runner: a deck bench's setting put to a candidate's
+
+def _runner():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("settings_study", ROOT / "benches/study/settings.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_the_runner_puts_a_deck_benchs_option_line_and_step_to_the_candidates():
+    runner, s = _runner(), simulator.Settings("klu", "trap", 1e-4, 25)
+    text = runner.deck_bench_text((ROOT / "benches/supply.sp").read_text(), "supply", s)
+    assert s.option_line() in text.splitlines() and simulator.of("supply").option_line() not in text.splitlines()
+    assert [ln.split()[4] for ln in _trans(text)] == ["25n"]
+    clock = runner.deck_bench_text((ROOT / "benches/clock.sp").read_text(), "clock", s)
+    assert [ln.split()[4] for ln in _trans(clock)] == ["25n"]
+
+
+def test_the_runner_stops_on_a_deck_without_the_benchs_line_or_with_two_tran_lines():
+    runner, s = _runner(), simulator.Settings("klu", "trap", 1e-4, 25)
+    text = (ROOT / "benches/supply.sp").read_text()
+    with pytest.raises(SystemExit):
+        runner.deck_bench_text(text.replace(simulator.of("supply").option_line(), ".option method=gear"), "supply", s)
+    with pytest.raises(SystemExit):
+        runner.deck_bench_text(text.replace("tran 2n 80u", "tran 2n 40u 0 10n\ntran 2n 80u"), "supply", s)

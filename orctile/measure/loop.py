@@ -8,9 +8,10 @@ The deck's convention (tests/cases/loop/two_pole_loop.sp follows it):
 - Probe at the op-amp output, between the output pin X and everything it drives, Y (feedback network, VOUT load):
       Vprobe X Y DC 0 AC 0
       Iprobe 0 X DC 0 AC 0      (its current flows into X, the + node of Vprobe)
-- Four cases, each set by `alterparam` and `reset`: int_0p, int_5p (the integrating phase's network, phi-bar, VOUT
-  loads 0 and 5 pF) and hold_0p, hold_5p (the holding phase's network, phi: C_I alone across the op-amp, LR1).
-- After `set wr_singlescale` and `set wr_vecnames`, for each CASE, after its `reset`, into the run folder:
+- Four cases, each set by `alter` on the switch drives and the load: int_0p, int_5p (the integrating phase's network,
+  phi-bar, VOUT loads 0 and 5 pF) and hold_0p, hold_5p (the holding phase's network, phi: C_I alone across the
+  op-amp, LR1).
+- After `set wr_singlescale` and `set wr_vecnames`, for each CASE, after its alters, into the run folder:
       op
       print v(X) v(VREF) v(VDD) > loop_CASE_op.txt          three `name = number` lines, in this order
       alter @Vprobe[acmag] = 1  and  alter @Iprobe[acmag] = 0

@@ -55,4 +55,14 @@ BPB PHIPB 0 V = V(VDD) - V(PHIP)
 BAB PHIB 0 V = V(VDD) - V(PHI)
 BQB PHIBARPB 0 V = V(VDD) - V(PHIBARP)
 BBB PHIBARB 0 V = V(VDD) - V(PHIBAR)
+* a 1 GOhm load on each phase: a node that only a B source drives has no diagonal element in the matrix, and KLU (the
+* lf bench's solver, orctile.design.simulator) can't put the bench's .nodeset on it
+RLA PHI 0 1g
+RLAB PHIB 0 1g
+RLP PHIP 0 1g
+RLPB PHIPB 0 1g
+RLB PHIBAR 0 1g
+RLBB PHIBARB 0 1g
+RLQ PHIBARP 0 1g
+RLQB PHIBARPB 0 1g
 .ends clockgen
