@@ -22,6 +22,7 @@ from __future__ import annotations
 
 import argparse
 import csv
+import json
 import os
 import re
 import shutil
@@ -138,6 +139,14 @@ def one(run: Path, out: Path, bench: str, corner: str, s: simulator.Settings, ta
         else:
             text = (sine if bench == "sine" else fit).deck(header, cells, code, settings=s)
     log, cpu, rc = run_ngspice(work, bench, text)
+    (work / "run.json").write_text(json.dumps({"cpu_s": cpu, "rc": rc}))
+    row = row_of(work, bench, corner, tag, cpu, rc, log)
+    print(f"{bench} {corner} {tag}: {cpu:.1f} s {row['error']}", flush=True)
+    return row
+
+
+def row_of(work: Path, bench: str, corner: str, tag: str, cpu: float, rc: int, log: str) -> dict:
+    code = trim.corner_code(corner) if bench in ("sine", "fit") else 0
     row = {"bench": bench, "corner": corner, "setting": tag, "cpu_s": f"{cpu:.1f}", "error": ""}
     try:
         if rc != 0:
@@ -145,8 +154,48 @@ def one(run: Path, out: Path, bench: str, corner: str, s: simulator.Settings, ta
         row.update({k: f"{v:.8g}" for k, v in figures(bench, log, work, code).items()})
     except Exception as e:  # a failed run is a row with its error, never a figure
         row["error"] = f"{type(e).__name__}: {e}".replace("\n", " ")[:200]
-    print(f"{bench} {corner} {tag}: {cpu:.1f} s {row['error']}", flush=True)
     return row
+
+
+def collect(out: Path, printed: Path | None) -> list[dict]:
+    """Rows of the runs under `out` again from their folders: CPU time and exit code from each run's run.json, or,
+    for a run made before run.json was written, from the runner's printed line (BENCH CORNER TAG: CPU s ERROR), an
+    empty error there standing for exit code 0. A run folder with neither is left out, and said so."""
+    said = {}
+    if printed:
+        for line in printed.read_text().splitlines():
+            m = re.match(r"^(\w+) (\w+) (\S+): ([0-9.]+) s ?(.*)$", line)
+            if m:
+                said[m.group(1, 2, 3)] = (float(m.group(4)), 0 if not m.group(5) else None)
+    rows = []
+    for work in sorted(p for p in out.glob("*/*/*") if p.is_dir()):
+        bench, corner, tag = work.parts[-3:]
+        log_path = work / f"{bench}.log"
+        if (work / "run.json").is_file():
+            got = json.loads((work / "run.json").read_text())
+            cpu, rc = got["cpu_s"], got["rc"]
+        elif (bench, corner, tag) in said and said[(bench, corner, tag)][1] == 0:
+            cpu, rc = said[(bench, corner, tag)][0], 0
+        else:
+            print(f"left out: {work} (no run.json and no clean printed line)", file=sys.stderr)
+            continue
+        log = log_path.read_text() if log_path.is_file() else ""
+        rows.append(row_of(work, bench, corner, tag, cpu, rc, log))
+    return rows
+
+
+def write_results(out: Path, rows: list[dict]) -> Path:
+    path = out / "results.csv"
+    old = list(csv.DictReader(path.open())) if path.exists() else []
+    keys = {(r["bench"], r["corner"], r["setting"]) for r in rows}
+    rows = [r for r in old if (r["bench"], r["corner"], r["setting"]) not in keys] + rows
+    names = ["bench", "corner", "setting", "cpu_s", "error"]
+    names += sorted({k for r in rows for k in r} - set(names))
+    with path.open("w", newline="") as f:
+        w = csv.DictWriter(f, names)
+        w.writeheader()
+        w.writerows(rows)
+    return path
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -159,7 +208,12 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--reference", action="store_true", help="also run the reference setting")
     ap.add_argument("--bench-setting", action="store_true", help="also run each bench's own setting")
     ap.add_argument("-j", type=int, default=os.cpu_count())
+    ap.add_argument("--collect", action="store_true", help="only gather the rows of the runs under --out again")
+    ap.add_argument("--printed", type=Path, help="with --collect: the runner's printed lines, for runs without run.json")
     args = ap.parse_args(argv)
+    if args.collect:
+        print(write_results(args.out, collect(args.out, args.printed)))
+        return 0
     jobs = []
     for bench in args.benches:
         todo = [(simulator.reference(bench), "reference")] if args.reference else []
@@ -173,16 +227,7 @@ def main(argv: list[str] | None = None) -> int:
     args.out.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(args.j) as pool:
         rows = list(pool.map(lambda j: one(args.run, args.out, *j), jobs))
-    path = args.out / "results.csv"
-    old = list(csv.DictReader(path.open())) if path.exists() else []
-    keys = {(r["bench"], r["corner"], r["setting"]) for r in rows}
-    rows = [r for r in old if (r["bench"], r["corner"], r["setting"]) not in keys] + rows
-    names = ["bench", "corner", "setting", "cpu_s", "error"]
-    names += sorted({k for r in rows for k in r} - set(names))
-    with path.open("w", newline="") as f:
-        w = csv.DictWriter(f, names)
-        w.writeheader()
-        w.writerows(rows)
+    write_results(args.out, rows)
     return 0
 
 

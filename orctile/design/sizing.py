@@ -513,7 +513,7 @@ def prediction_section() -> list[str]:
         f"(dc_gain_db; make dc-gain: {k_source}), C_P as above; drawn: {n.n_s}, {n.n_f}, {n.n_i} units of C_u; "
         "extracted: the cp bench's C_S, C_F, C_I. The closed form puts all of C_P on V2, reset in phi; the part on the summing node "
         "itself keeps its charge across the phases, so it drops out of H(1) and adds its share over (C_S + C_P + "
-        "(K+1)(C_F + C_I)) to a. Beside them the lf bench on the schematic (the trim table): the gain before trim (code 4, 5 pF) and f3db_5p_khz "
+        "(K+1)(C_F + C_I)) to a. Beside them the lf bench on the extracted top (the trim table): the gain before trim (code 4, 5 pF) and f3db_5p_khz "
         f"(5 pF, at the code the bench picked; C_S enters a only over K+1), {lf_source}.",
         "",
         "| corner | K, dB | C_P, fF | H(1), drawn | H(1), extracted | lf gain before trim | lf / drawn |",
@@ -536,10 +536,10 @@ def prediction_section() -> list[str]:
         ("capacitor ratios", [r["gain_ext"] / r["gain_drawn"] - 1 for r in rows],
          "extracted C_S, C_F, C_I against the drawn counts (the cp bench's far-plate currents)"),
         ("capacitor mismatch", None, "not run here: the lf bench's 30 samples at tt (gain_lf_mc) will show it"),
-        ("switch charge and the rest", [r["gain_before"] / r["gain_drawn"] - 1 for r in rows],
-         "the lf bench on the schematic against the drawn prediction: what the charge equation leaves out (the "
-         "switches' channel charge and clock feedthrough, settling), with the schematic's own K and C_P; not "
-         "separated by a run here"),
+        ("switch charge and the rest", [r["gain_before"] / r["gain_ext"] - 1 for r in rows],
+         "the lf bench on the extracted top against the extracted prediction: what the charge equation and the cp "
+         "bench's cells leave out (the switches' channel charge and clock feedthrough, the top's wiring, settling); "
+         "not separated by a run here"),
     ]
     lines += [
         "",
