@@ -10,11 +10,10 @@ from orctile import cli
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_layouts_writes_every_cell(tmp_path):
-    cli.main(["layouts", "--out", str(tmp_path)])
+def test_layouts_writes_every_cell(generated_gds):
     for name in cli.CELLS:
         layout = kdb.Layout()
-        layout.read(str(tmp_path / f"{name}.gds"))
+        layout.read(str(generated_gds / f"{name}.gds"))
         assert [c.name for c in layout.top_cells()] == [name]
 
 

@@ -251,13 +251,12 @@ def test_row_end_dummies(tmp_path):
 
 # ---------------------------------------------------------------------------------- the committed rules file
 
-def test_committed_rules_pass_on_the_generated_cells(tmp_path):
+def test_committed_rules_pass_on_the_generated_cells(generated_gds):
     rules = layout_check.load_rules(layout_check.RULES)
     assert {"cap_array", "diff_pair", "current_mirror", "guard_ring"} <= set(rules)
-    for name in rules:
-        write_gen(cli.CELLS[name](), tmp_path)
+    assert set(rules) <= set(cli.CELLS)  # the session's GDS holds every cell the CLI writes
     buf = io.StringIO()
-    assert layout_check.run(layout_check.RULES, tmp_path, out=buf) == 0, buf.getvalue()
+    assert layout_check.run(layout_check.RULES, generated_gds, out=buf) == 0, buf.getvalue()
     # one line per cell and requirement: guard_ring, mim_dummy_ring, row_end_dummies and each centroid table
     lines = sum(("guard_ring" in r) + ("mim_dummy_ring" in r) + ("row_end_dummies" in r) + len(r.get("centroid", []))
                 for r in rules.values())
