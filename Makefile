@@ -173,8 +173,8 @@ dc-gain: layouts netlists
 	$(PY) -m orctile.measure.excerpt build/signoff/dc-gain opamp_ac dc_gain_db --out tests/cases/opamp/values_dc_gain.csv \
 	  --source "$(call RUN_SOURCE,$(DC_GAIN_CMD))"
 
-# the lf bench once at each crossing (as for crossings), on the integrator's schematic while its layout is not built:
-# docs/crossings_lf.md. The same CROSSING steps with the lf bench alone, --schematic, and folders of their own.
+# the lf bench once at each crossing (as for crossings), on the extracted top: docs/crossings_lf.md. The same CROSSING
+# steps with the lf bench alone and folders of their own.
 crossings-lf: CROSSINGS_BENCHES = lf
 crossings-lf: CROSSINGS_RUNS = build/crossings-lf
 crossings-lf: layouts netlists
