@@ -25,9 +25,10 @@ XLB2 vref vref phibar phibarb vdd vss tgate
 XLQ1 vref vref phibarp phibarpb vdd vss tgate_sum
 XLQ2 vref vref phibarp phibarpb vdd vss tgate_sum
 * the bench's simulator settings (orctile.design.simulator, docs/simulator.md): this line and the tran's largest step.
-* With trapezoidal steps of 1 ns the outputs ring and the gaps read 1.3 ns short (docs/clockgen.md)
-.option sparse method=gear reltol=0.001
-.tran 0.1n 6.5u 0 0.5n
+* The edges set the steps: against the reference (Gear, reltol 2e-5, steps of at most 0.05 ns) this setting reads every
+* gap within 0.03 ns at each corner, where Gear at ngspice's reltol 1e-3 with steps of at most 0.5 ns read 0.32 ns off
+.option klu method=trap reltol=0.0002
+.tran 0.1n 6.5u 0 50n
 .control
 set num_threads=1
 set wr_singlescale

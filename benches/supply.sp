@@ -20,11 +20,11 @@ Cload vout 0 5p
 + v(xdut.phibarb)=0 v(xdut.phibarp)={vdd} v(xdut.phibarpb)=0
 .ic v(vout)={vdd/2} v(xdut.sum)={vdd/2} v(xdut.inp)={vdd/2}
 * the bench's simulator settings (orctile.design.simulator, docs/simulator.md): this line and the tran's largest step
-.option sparse method=gear reltol=0.0002
+.option klu method=trap reltol=0.0002
 .control
 set num_threads=1
 set numdgt=10
-tran 2n 80u 0 10n
+tran 2n 80u 0 50n
 meas tran i_vdd avg i(vdd) from=40u to=80u
 meas tran i_bias avg i(vbias) from=40u to=80u
 let idd_ua = -(i_vdd + i_bias) * 1e6

@@ -70,9 +70,9 @@ CLOCK_REFERENCE = Settings("sparse", "gear", 2e-5, 0.05)
 BENCHES = {
     "lf": Settings("klu", "trap", 1e-4, 50.0),
     "sine": Settings("sparse", "gear", 2e-4, 10.0),
-    "fit": Settings("sparse", "gear", 2e-4, 10.0),
-    "supply": Settings("sparse", "gear", 2e-4, 10.0),
-    "clock": Settings("sparse", "gear", 1e-3, 0.5),
+    "fit": Settings("klu", "trap", 2e-4, 50.0),
+    "supply": Settings("klu", "trap", 2e-4, 50.0),
+    "clock": Settings("klu", "trap", 2e-4, 50.0),
 }
 
 

@@ -117,8 +117,12 @@ are corner rows.
 
 Time step (the same bench at tt, on the three-phase clockgen before phi-bar-prime): trapezoidal steps of up to 1 ns
 made the outputs ring after each edge and read 13.21 ns of non-overlap, 1.3 ns short; Gear with steps of up to 1,
-0.5, 0.2 and 0.05 ns read 14.43, 14.52, 14.50 and 14.55 ns (early 8.62, 8.68, 8.73, 8.75 ns). The bench keeps Gear
-and 0.5 ns (about 30 s a corner on one thread).
+0.5, 0.2 and 0.05 ns read 14.43, 14.52, 14.50 and 14.55 ns (early 8.62, 8.68, 8.73, 8.75 ns). Those runs took
+ngspice's default relative tolerance, 1e-3. The settings study on the extracted clockgen (docs/simulator.md, section
+clock) then put that Gear setting 0.32 ns off its tight reference (Gear, reltol 2e-5, steps of at most 0.05 ns) at
+slow_hot, past the study's 0.1 ns bound, and KLU with trapezoidal steps at reltol 2e-4 within 0.03 ns at every
+corner, the edges setting the steps; the bench takes that setting since (orctile.design.simulator). The figures above
+are those of the runs they name, at the older setting.
 
 Cross-check (a second method on the bench's own waveforms): tests/cases/clock/clock_tt.txt is an excerpt of the tt
 run's clock.txt (every row within 5 ns of a crossing of 10, 50 or 90 % of VDD, which gives the same figures as the

@@ -58,6 +58,22 @@ built; the others wait for the integrator's schematic, benches and layout (signo
 | IR8 | the extracted C elements hold wiring only | benches/cp.sp on the extracted opamp_miller, cap_array, tgate and trim_switch at their bias point: C_P = the summing node's AC current less the currents through C_S's, C_F's and C_I's far plates, at 1 MHz; `make cp` (tests/cases/cp/cp.csv): 510, 504 and 513 fF at tt, slow_hot and fast_cold, so C_C = 10 + 11 + 5 = 26 units (docs/sizing.md; cap_array signed off again at 26 units, docs/primitives.md) | covered for the cells; the top's wiring is open (sc_integrator's layout not built) |
 | IR9 | CI budget on 2 cores | docs/budget.md: whole CI within 100 core-min, measured under taskset -c 0,1; the CI lines of docs/budget.md at this landing, on 6 and on 2 cores | open: 98.8 core-min and 56 min 30 s on 2 cores, but 102.9 core-min on 6 cores, against 100 (CI at commit 373f1d6) |
 
+## Review of the next phase's drafts: cost, psrr, noise, views
+
+Findings NR1 to NR5 and m1 to m3 of the design review's last section. Only the cost finding (NR5's budget and m3's
+references) is worked on so far; psrr, noise and the views are not built (signoff/pending).
+
+| id | finding | covered by | state |
+|---|---|---|---|
+| NR1 | the planned psrr fault can't fail a low-frequency row | the psrr fault's signoff run | open: the psrr bench is not built |
+| NR2 | at +-50 mV the psrr bench can't resolve its own limit | psrr tests; the settings study with a 0.5 dB bound | open: the psrr bench is not built |
+| NR3 | the noise plan lost the sampled kT/C | the RC test in both sizings; the noise report | open: the noise bench is not built |
+| NR4 | the Verilog-A model can't hold state under this OpenVAF | the model bench and its test | open: the model is not built |
+| NR5 | the budget left for the next phase could not hold it | docs/budget.md from measured runs; docs/simulator.md (the settings study) | BUDGET_NR5 |
+| m1 | .noise would run at a railed operating point | the noise bench's static case | open: the noise bench is not built |
+| m2 | the psrr draft moved VREF with VDD | the psrr bench | open: the psrr bench is not built |
+| m3 | the study's references would share the candidates' solver | benches/study/settings.py: every reference run is Sparse 1.3 with Gear, reltol 2e-5 and steps of at most 5 ns (0.05 ns for the clock bench), at all three corners (orctile.design.simulator.REFERENCE); docs/simulator.md names the runs | covered |
+
 ## Planted faults (architecture section 7)
 
 | fault | patch | caught by | run | state |
