@@ -168,11 +168,12 @@ def test_read_fails_on_a_missing_file_a_file_without_columns_or_a_run_listed_twi
 # ---- the committed study
 
 def test_the_committed_study_holds_each_benchs_setting_sound_at_every_corner():
+    """At the three corners, and at the lf bench's mismatch samples where the study ran them."""
     r = study.read([STUDY])
     for bench in simulator.BENCHES:
         v = study.judge(r, bench, simulator.of(bench).name)
         assert v.sound, (bench, v.faults, [d for d in v.diffs if not d.within])
-        assert sorted(v.cpu_s) == sorted(("tt", "slow_hot", "fast_cold"))
+        assert {"tt", "slow_hot", "fast_cold"} <= set(v.cpu_s), (bench, sorted(v.cpu_s))
 
 
 # ---- the length of an lf level

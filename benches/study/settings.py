@@ -47,6 +47,7 @@ FIGURE_RE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 def corner_folder(run: Path, bench: str, corner: str) -> Path:
     base = run / "spec" / bench
     found = sorted(p for p in base.glob(f"{corner}*") if p.name == corner or p.name.startswith(corner + "_vdd"))
+    found = [p for p in found if p.name == corner] or found
     if len(found) != 1:
         raise SystemExit(f"{base}: no single folder for corner {corner} ({[p.name for p in found]})")
     return found[0]
@@ -203,7 +204,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("run", type=Path, help="a signoff sim run folder on the extracted top")
     ap.add_argument("--out", type=Path, required=True)
     ap.add_argument("--benches", nargs="+", default=list(BENCHES), choices=BENCHES)
-    ap.add_argument("--corners", nargs="+", default=list(CORNERS), choices=CORNERS)
+    ap.add_argument("--corners", nargs="+", default=list(CORNERS),
+                    help="corners, or run folders of mismatch samples of the lf bench (tt_sample_1 ...)")
     ap.add_argument("--candidates", nargs="*", default=[])
     ap.add_argument("--reference", action="store_true", help="also run the reference setting")
     ap.add_argument("--bench-setting", action="store_true", help="also run each bench's own setting")
