@@ -154,6 +154,12 @@ def test_the_cheapest_sound_setting_not_a_cheaper_unsound_one():
     assert [v.setting for v in study.verdicts(r, "sine")] == ["cand", "slow"]
 
 
+def test_the_report_names_the_figure_and_corners_out_of_their_bound():
+    r = rows("sine", "sfdr_5k_db", [64, 64], [64.31, 63.9])  # past at tt only
+    line = next(ln for ln in study.report(r, "a test").splitlines() if ln.startswith("| cand "))
+    assert "| no |" in line and "sfdr_5k_db out of its bound at tt" in line and "fast_cold" not in line.split("|")[-2]
+
+
 def test_read_fails_on_a_missing_file_a_file_without_columns_or_a_run_listed_twice(tmp_path):
     with pytest.raises(study.StudyError):
         study.read([tmp_path / "none.csv"])

@@ -69,7 +69,7 @@ CLOCK_REFERENCE = Settings("sparse", "gear", 2e-5, 0.05)
 # Each bench's setting (docs/simulator.md names the study's run that chose it)
 BENCHES = {
     "lf": Settings("klu", "trap", 1e-4, 50.0),
-    "sine": Settings("sparse", "gear", 2e-4, 10.0),
+    "sine": Settings("klu", "trap", 5e-5, 50.0),
     "fit": Settings("klu", "trap", 2e-4, 50.0),
     "supply": Settings("klu", "trap", 2e-4, 50.0),
     "clock": Settings("klu", "trap", 2e-4, 50.0),

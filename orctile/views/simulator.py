@@ -184,9 +184,11 @@ def report(rows: list[dict[str, str]], run: str, benches: tuple[str, ...] = tupl
                   "| setting | CPU s | sound | " + " | ".join(figs) + " | why not sound |",
                   "|" + "---|" * (len(figs) + 4)]
         for v in verdicts(rows, bench):
+            out = [f"{f} out of its bound at {', '.join(dict.fromkeys(d.corner for d in v.diffs if d.figure == f and not d.within))}"
+                   for f in figs if any(d.figure == f and not d.within for d in v.diffs)]
             tag = f"**{v.setting}** (held)" if v.setting == held else v.setting
             lines.append(f"| {tag} | {sum(v.cpu_s.values()):.0f} | {'yes' if v.sound else 'no'} | "
-                         + " | ".join(_fmt(v.worst(f)) for f in figs) + " | " + "; ".join(v.faults) + " |")
+                         + " | ".join(_fmt(v.worst(f)) for f in figs) + " | " + "; ".join(v.faults + out) + " |")
         best = cheapest_sound(rows, bench)
         lines += ["", f"Held by orctile.design.simulator: {held}. Cheapest sound setting of the study: "
                   f"{best.setting if best else 'none'}.", ""]
