@@ -3,19 +3,28 @@
 ## Targets (architecture section 10)
 
 A later machine may have only 2 cores, and CI must end within 60 minutes there too, so the whole CI is held to
-100 core-minutes: about 50 minutes of wall time on 2 cores (design review IR9). Every fault's re-run counts. Each
-landing is measured twice, on this project's 8-core machine and on 2 cores (`taskset -c 0,1`), and the lines below
-name the run that made each figure. Core-minutes are user + sys time of the command and its children (bash `time`).
+100 core-minutes: about 50 minutes of wall time on 2 cores (design review IR9). That 100 must also hold the benches
+still to come (psrr with its fault, noise, the model bench and the sensor: about 35 core-min, design review NR5), so
+the whole CI before psrr is held to 65 and the integrator's spec and faults to 55 of it. Every fault's re-run counts.
+Each landing is measured twice, on this project's 8-core machine and on 2 cores (`taskset -c 0,1`), and the lines
+below name the run that made each figure. Core-minutes are user + sys time of the command and its children (bash
+`time`).
 
 | what | target |
 |---|---|
-| whole CI (`.ci/run`: set-up, `make test`) | at most 100 core-min; about 50 min wall on 2 cores |
-| integrator spec and faults together (3 + 30 lf, 3 C_S fault lf, 3 sine, 1 fit, 90 opamp_ac, 90 loop, 90 Miller fault loop, 3 supply, clock, the layout faults) | at most 90 core-min, with psrr and noise fitted into what is left |
+| whole CI (`.ci/run`: set-up, `make test`) | at most 100 core-min with psrr, noise, the model bench and the sensor; at most 65 core-min before psrr; about 50 min wall on 2 cores |
+| integrator spec and faults together (3 + 30 lf, 3 C_S fault lf, 3 sine, 1 fit, 90 opamp_ac, 90 loop, 90 Miller fault loop, 3 supply, clock, the layout faults) | at most 55 core-min |
 | layout generation of every cell | under 60 s |
 | pytest | under 5 min |
-| lf bench on the extracted netlist | at most 60 s a run (one corner or sample, both loads and the trim steps) |
-| sine bench on the extracted netlist | at most 7 min a corner (both loads) |
-| fit bench on the extracted netlist | at most 10 min (one load, 5 pF) |
+| lf bench on the extracted netlist | at most 40 s a run (one corner or sample, both loads and the trim steps) |
+| sine bench on the extracted netlist | at most 5 min a corner (both loads) |
+| fit bench on the extracted netlist | at most 7 min (one load, 5 pF) |
+| psrr bench (not built) | at most 60 s a corner |
+| noise bench (not built) | at most 6 min a corner |
+| model bench (not built) | at most 1 min |
+
+Until commit 373f1d6 the targets were looser (whole CI 100 core-min with nothing reserved, integrator 90, lf 60 s,
+sine 7 min, fit 10 min); the measurements below up to that commit are held to those, as their last column says.
 
 ## Measurements
 

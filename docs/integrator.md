@@ -55,8 +55,9 @@ Three things the extracted top showed, each mended:
   command benches (lf, sine, fit) merge parallel fingers first (orctile.measure.fingers; tests/test_fingers.py
   compares the kit's model on two fingers and on their merged device, within 1e-6): 112 devices, 61 s a run. On one
   lf deck the merged and unmerged netlists gave gains of 2.50976 and 2.50864 and samples within 0.28 mV
-  (decks of `signoff sim` at commit da8ee0b's layout, run again outside the repository). The deck benches (supply, loop) take signoff's netlist
-  as it is.
+  (decks of `signoff sim` at commit da8ee0b's layout, run again outside the repository). The supply bench is a
+  command bench on the merged fingers too (orctile.measure.supply); the loop bench, a deck bench, takes signoff's
+  netlist as it is.
 
 ## Switch table
 
@@ -123,9 +124,9 @@ open). No row bounds the offset; at fast_cold and 0 pF it takes 0.1 V of the out
 ## The lf bench and the calibration routine
 
 orctile.design.trim writes one ngspice deck whose `.control` block does the search (architecture section 6): three
-transients from .ic at VREF; levels of 6 clock periods, VIN stepped in phi-bar and the code in phi; each level the
-geometric extrapolation of the samples of periods 3 to 6, taken 20 ns before each CLK rise (the end of phi-bar, from
-the bench's own CLK source). Transient 1 (5 pF, code 4) reads the offset level (VIN at VREF), the gain at code 4 and
+transients from .ic at VREF; levels of 4 clock periods, VIN stepped in phi-bar and the code in phi; each level the
+geometric extrapolation of the samples of periods 1 to 4 after the step's first transfer, taken 20 ns before each CLK
+rise (the end of phi-bar, from the bench's own CLK source). Transient 1 (5 pF, code 4) reads the offset level (VIN at VREF), the gain at code 4 and
 the gain at code 0; the control language computes the step's weight and the code, round(4 + (2.5 - g4)/step),
 clamped to 0..7 with trim_at_end = 1 (DR12). Transient 2 reads the gain at that code at 5 pF, transient 3 at 0 pF
 against its own offset level (the offset depends on the load). orctile.measure.lf recomputes every level and the
@@ -133,16 +134,20 @@ code from the printed samples and fails where they differ; it prints the gain an
 window's centre (IR6). Tests: tests/test_lf.py (levels, both orders, end codes in Python and in ngspice, garbled
 prints, the sampling instant 50 ns into phi-bar reading 14 mV off on the ideal cells, IR5), tests/test_trim_table.py.
 
-Levels of 6 periods, not the review's "about 8": at tt 8 periods cost 65 s a run and 6 periods 49 s against the 60 s
-cap, the gains within 0.15 % and f3db within 1 % of each other (scratch runs of the same deck while other runs
-shared the machine). The relative tolerance is 2e-4: at ngspice's 1e-3 a settled level moved by 3.7 mV and a run
-stopped on a time step too small. Cost (docs/budget.md): one run, 75 simulated us, 50.1 s alone on a core, 0.67 s
-per simulated us; the clock generator with its nine switch loads alone at the same settings 0.55 s per us, so the
-clock generator is over four fifths of the cost.
+Levels of 4 periods (51 simulated us a run). The first levels were 6 periods long (75 us), the review's "about 8"
+cut for cost; the levels study (docs/simulator.md, section Length of an lf level) then ran transient 1 with levels of
+14 periods at the tight reference setting and read each level from the four samples at periods k to k + 3, k = 1 to
+10: at every corner the gains moved by at most 0.02 % and f3db by at most 0.09 % over k, so the window from period
+1 reads the settled level and the levels were cut to 4 periods. The simulator setting, KLU with trapezoidal
+integration, reltol 1e-4 and steps of at most 50 ns, is the study's cheapest setting whose every lf figure lies
+within its bound of the reference at every corner and at three mismatch samples (docs/simulator.md; it comes from
+orctile.design.simulator). Under trapezoidal integration the ideal cells' trim step reads 0.28 % under the hand
+value of one sub-unit (tests/test_lf.py, a listed miss; on the extracted top the study holds the setting within
+0.05 % of the reference). The cost is in docs/budget.md.
 
-The trim table, tests/cases/trim_codes.csv, from `make trim` at commit 080f69d (the schematic, C_C 26 units): code 4
-at every corner; gain before trim 2.4925, 2.4954, 2.4935, after trim 2.4908, 2.4964, 2.4908 at 5 pF and 2.4902,
-2.4902, 2.4931 at 0 pF, at tt, slow_hot and fast_cold. After signoff, `make
+The trim table, tests/cases/trim_codes.csv, from `make trim` on the extracted top (its first line names the run):
+at commit 84e1b1c, code 4 at every corner; gain before trim 2.50926, 2.50765 and 2.51041, after trim
+2.50912, 2.50768 and 2.51046 at 5 pF and 2.50670, 2.50578 and 2.50733 at 0 pF, at tt, slow_hot and fast_cold. After signoff, `make
 signoff-integrator` compares it with the codes of signoff's own lf runs and fails on a difference (IR7); report.json
 holds no bench figure that no row names, so the comparison reads the lf runs' folders (spec/lf/CORNER).
 
