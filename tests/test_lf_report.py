@@ -25,7 +25,7 @@ def make_run(tmp_path, untrimmed=(2.49, 2.50, 2.52), drop=None, garble=None):
     for c in lf_report.CORNERS:
         folder = tmp_path / "spec" / "supply" / f"{c}_vdd_3.3"
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text("idd_ua = 1.5400000000e+02\n")
+        (folder / "command.log").write_text("idd_ua = 154\nibias_ua = 10\n")
         folder = tmp_path / "spec" / "sine" / c
         folder.mkdir(parents=True)
         (folder / "command.log").write_text("".join(f"{n} = 61.5\n" for n in lf_report.SINE))

@@ -22,51 +22,51 @@ the lf bench's formula. follows_s is between the reference's two forms, as the s
 model's residual is below the reference's z form's. z_beats_s is 1 when the circuit's form fits better than the s
 model.
 
-## The fit at tt
+## The fit at tt on the extracted top
 
-From `signoff sim signoff/integrator.toml fit --corner tt --samples 0 --schematic --out build/signoff/fit` at commit
-2f58d44 with uncommitted changes (the integrator and every cell in it from their schematic netlists; the top's layout
-is not built). The row fit_f3db was met on the schematic: 24.9902 kHz against 23.75 to 26.25 kHz.
+From `signoff run signoff/integrator.toml` at commit 202c4f6 (`.ci/run` in a clean clone; spec/fit/tt): the
+extracted top (Magic's extraction, its parallel fingers merged, orctile.measure.fingers), the committed trim table's
+code 4, 5 pF. The row fit_f3db was met: 24.9763 kHz against 23.75 to 26.25 kHz.
 
 | form | DC gain | b | pole | -3 dB, kHz | residual, V/V |
 |---|---|---|---|---|---|
-| b z/(z - a) x hold, step delay 66.56 ns | 2.49339 | 0.667338 | a = 0.732358 | 24.9902 | 0.00369291 |
-| reference's b/(z - a) x hold, same delay | 2.27991 | 0.917935 | a = 0.597381 | 41.9369 | 0.345469 |
-| s model b w_p/(s + w_p) | 2.50724 | | w_p / 2 pi = 24.2053 kHz | 24.2053 | 0.0198802 |
+| b z/(z - a) x hold, step delay 84.22 ns | 2.5059 | 0.670371 | a = 0.732483 | 24.9763 | 0.00356769 |
+| reference's b/(z - a) x hold, same delay | 2.29128 | 0.921925 | a = 0.597637 | 41.9003 | 0.347313 |
+| s model b w_p/(s + w_p) | 2.5219 | | w_p / 2 pi = 24.1078 kHz | 24.1078 | 0.0234602 |
 
-Without the step delay (the hold alone) the circuit's form reads 24.6493 kHz (f3db_z_no_delay_khz), 1.4 % lower.
+Without the step delay (the hold alone) the circuit's form reads 24.5468 kHz (f3db_z_no_delay_khz), 1.7 % lower.
 
-The circuit follows b z/(z - a) times the hold: its residual is 5.4 times smaller than the s model's and 94 times
+The circuit follows b z/(z - a) times the hold: its residual is 6.6 times smaller than the s model's and 97 times
 smaller than the reference's z form's (z_beats_s = 1). Between the reference's own two forms the s model fits better
-(follows_s = 1; both flags from that run's residuals under the bench's present definitions), as the reference's
-section "PAC Simulation" found: its z form lags the circuit by one clock period,
-360 f T degrees, and its fit can only bend the pole out to 41.9 kHz and the gain down to 2.28 to meet the phase.
+(follows_s = 1), as the reference's section "PAC Simulation" found: its z form lags the circuit by one clock period,
+360 f T degrees, and its fit can only bend the pole out to 41.9 kHz and the gain down to 2.29 to meet the phase.
 
 | tone, kHz | measured magnitude, V/V | measured phase, deg | the reference's one-period lag, deg |
 |---|---|---|---|
-| 5 | 2.44619 | -11.6281 | 3.6 |
-| 10 | 2.31329 | -22.4088 | 7.2 |
-| 15 | 2.13177 | -31.7912 | 10.8 |
-| 20 | 1.93946 | -39.7313 | 14.4 |
-| 25 | 1.75423 | -46.2671 | 18.0 |
+| 5 | 2.4583 | -11.6631 | 3.6 |
+| 10 | 2.3247 | -22.4799 | 7.2 |
+| 15 | 2.14247 | -31.9016 | 10.8 |
+| 20 | 1.94883 | -39.875 | 14.4 |
+| 25 | 1.76225 | -46.4425 | 18.0 |
 
-Beside the lf bench: the committed trim table's tt row (the lf bench at code 4 and 5 pF, from `signoff sim
-signoff/integrator.toml lf --samples 0 --schematic` at commit 080f69d) reads gain 2.49082 and 24.9372 kHz; the fit
-reads 2.49339 and 24.9902 kHz, 0.1 % and 0.2 % above.
+Beside the lf bench of the same run (spec/lf/tt, code 4, 5 pF): gain 2.50912 and 24.8972 kHz; the fit reads 2.5059
+and 24.9763 kHz, 0.13 % lower and 0.32 % higher.
 
 ![fit at tt](pictures/fit_tt.png)
 
 *Measured magnitude and phase at the five tones against the three fitted forms (the z forms with the hold and the
-step delay), and each form's distance from each measured point; drawn by `python -m orctile.views.fit_plot
-build/signoff/fit` from the run above.*
+step delay), and each form's distance from each measured point; drawn by `python -m orctile.views.fit_plot` from
+the run above.*
 
-## The fit on the extracted top
+## The fit on the schematic (history)
 
-`make signoff-integrator` at commit 5fa765f ran the same bench on the extracted top (its parallel fingers merged,
-orctile.measure.fingers), code 4: fit_f3db_khz 24.976 (the row fit_f3db, 23.75 to 26.25 kHz, met), follows_s 1 and
-z_beats_s 1; residuals 0.0035 for b z/(z - a) with the hold, 0.347 for the reference's b/(z - a) and 0.0234 for the s
-model; a = 0.7325 and b = 0.6704 (gain 2.506), the reference's form 0.598 and 0.922 (41.9 kHz), the s model's pole
-24.11 kHz. The table and plot above are of the schematic's run.
+`signoff sim signoff/integrator.toml fit --corner tt --samples 0 --schematic` at commit 2f58d44 with uncommitted
+changes (the bench's first run; the integrator and every cell in it from their schematic netlists, the simulator
+settings of that time: Sparse, Gear, reltol 2e-4, steps of at most 10 ns): fit_f3db_khz 24.9902, step delay
+66.56 ns, residuals 0.00369 (b z/(z - a) with the hold), 0.345 (the reference's b/(z - a), 41.94 kHz) and 0.0199
+(the s model, 24.21 kHz); the trim table's tt row of that time (code 4, 5 pF, the lf bench at commit 080f69d on
+the schematic) read 2.49082 and 24.9372 kHz. `make signoff-integrator` at commit 5fa765f ran the bench on the
+extracted top at the old settings: 24.976 kHz, residuals 0.0035, 0.347 and 0.0234.
 
 ## Choices
 
