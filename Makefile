@@ -109,8 +109,9 @@ clock-plot: layouts netlists
 # the benches once at each crossing of the specification's ranges beyond the integrator's three corners, on the extracted
 # cells, outside CI, then docs/crossings.md. CROSSING runs one: $(1) its folder, $(2) its corner and
 # conditions; its folder keeps what signoff sim printed (sim.txt) and the command, commit and tree (stamp.txt). Exit 1
-# (a row missed, or a run failed) still leaves the runs: the table marks a miss and fails on a failed run. Then the lf
-# bench at the same crossings (crossings-lf).
+# (a row missed, or a run failed) still leaves the runs: the table marks a miss and fails on a failed run. The lf
+# bench at the same crossings (crossings-lf) runs before docs/crossings.md is written, so that its stamps see the tree
+# as it was committed.
 CROSSINGS_CONFIG ?= signoff/crossings.toml
 CROSSINGS_BENCHES ?= opamp_ac loop clock
 CROSSINGS_RUNS := build/crossings
@@ -127,9 +128,9 @@ crossings: layouts netlists
 	@$(call CROSSING,ff_hot_low,--corner fast_cold --at temp=125 --at vdd=3.0)
 	@$(call CROSSING,ss_bcs,--corner ss_bcs)
 	@$(call CROSSING,ff_wcs,--corner ff_wcs)
+	$(MAKE) --no-print-directory crossings-lf
 	$(PY) -m orctile.views.crossings $(addprefix $(CROSSINGS_RUNS)/,$(CROSSINGS)) --config $(CROSSINGS_CONFIG) \
 	  --out docs/crossings.md
-	$(MAKE) --no-print-directory crossings-lf
 
 # RUN_SOURCE: the command $(1) and the commit it ran at, for a fixture's first line
 RUN_SOURCE = \`$(1)\` at commit $$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain)" || \

@@ -5,10 +5,10 @@ Each figure is one nominal run (no mismatch sample) of a bench on the extracted 
 
 | crossing | simulated | run |
 |---|---|---|
-| ss_cold | ss devices, res wcs, cap wcs, -40 C, 3 V | `signoff sim signoff/crossings.toml opamp_ac loop clock --corner slow_hot --at temp=-40 --at vdd=3.0 --samples 0 --out build/crossings/ss_cold` at commit 0d5fe84 |
-| ff_hot_low | ff devices, res bcs, cap bcs, 125 C, 3 V | `signoff sim signoff/crossings.toml opamp_ac loop clock --corner fast_cold --at temp=125 --at vdd=3.0 --samples 0 --out build/crossings/ff_hot_low` at commit 0d5fe84 |
-| ss_bcs | ss devices, res bcs, cap bcs, 125 C, 3 V | `signoff sim signoff/crossings.toml opamp_ac loop clock --corner ss_bcs --samples 0 --out build/crossings/ss_bcs` at commit 0d5fe84 |
-| ff_wcs | ff devices, res wcs, cap wcs, -40 C, 3.6 V | `signoff sim signoff/crossings.toml opamp_ac loop clock --corner ff_wcs --samples 0 --out build/crossings/ff_wcs` at commit 0d5fe84 |
+| ss_cold | ss devices, res wcs, cap wcs, -40 C, 3 V | `signoff sim signoff/crossings.toml opamp_ac loop clock --corner slow_hot --at temp=-40 --at vdd=3.0 --samples 0 --out build/crossings/ss_cold` at commit 9b92d62 |
+| ff_hot_low | ff devices, res bcs, cap bcs, 125 C, 3 V | `signoff sim signoff/crossings.toml opamp_ac loop clock --corner fast_cold --at temp=125 --at vdd=3.0 --samples 0 --out build/crossings/ff_hot_low` at commit 9b92d62 |
+| ss_bcs | ss devices, res bcs, cap bcs, 125 C, 3 V | `signoff sim signoff/crossings.toml opamp_ac loop clock --corner ss_bcs --samples 0 --out build/crossings/ss_bcs` at commit 9b92d62 |
+| ff_wcs | ff devices, res wcs, cap wcs, -40 C, 3.6 V | `signoff sim signoff/crossings.toml opamp_ac loop clock --corner ff_wcs --samples 0 --out build/crossings/ff_wcs` at commit 9b92d62 |
 
 ## opamp_ac
 
@@ -23,23 +23,23 @@ Each figure is one nominal run (no mismatch sample) of a bench on the extracted 
 
 | figure | bar | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| pm_deg | at least 55 deg (phase_margin) | 81.109 pass | 79.133 pass | 81.814 pass | 76.516 pass |
-| pm_hold_deg | at least 55 deg (pm_hold) | 77.348 pass | 74.351 pass | 78.085 pass | 70.621 pass |
-| pm_int_0p_deg | - | 91.733 | 91.308 | 94.168 | 86.941 |
-| pm_int_5p_deg | - | 81.109 | 79.133 | 81.814 | 76.516 |
-| pm_hold_0p_deg | - | 94.702 | 93.971 | 98.421 | 87.134 |
-| pm_hold_5p_deg | - | 77.348 | 74.351 | 78.085 | 70.621 |
-| ugf_mhz | - | 4.4592 | 3.7952 | 3.6513 | 4.7774 |
-| vout_op_dev_mv | - | 0.018867 | -47.634 | -41.111 | -0.044833 |
+| pm_deg | at least 55 deg (phase_margin) | 81.394 pass | 79.153 pass | 82.212 pass | 76.295 pass |
+| pm_hold_deg | at least 55 deg (pm_hold) | 77.084 pass | 73.948 pass | 77.772 pass | 70.215 pass |
+| pm_int_0p_deg | - | 92.599 | 92.102 | 95.366 | 87.245 |
+| pm_int_5p_deg | - | 81.394 | 79.153 | 82.212 | 76.295 |
+| pm_hold_0p_deg | - | 95 | 94.28 | 98.914 | 87.188 |
+| pm_hold_5p_deg | - | 77.084 | 73.948 | 77.772 | 70.215 |
+| ugf_mhz | - | 4.6962 | 4.0387 | 3.8843 | 5.034 |
+| vout_op_dev_mv | - | -0.018204 | -24.037 | -20.632 | -0.070857 |
 
 ## clock
 
 | figure | bar | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| nonoverlap_ns | at least 5 ns (clock_nonoverlap) | 13.432 pass | 19.9 pass | 22.756 pass | 9.5007 pass |
-| early_ns | at least 3 ns (clock_early) | 8.2697 pass | 11.805 pass | 13.238 pass | 5.9816 pass |
-| early_bar_ns | at least 3 ns (clock_early_bar) | 8.3056 pass | 11.865 pass | 13.332 pass | 5.9655 pass |
-| max_gap_ns | at most 50 ns (clock_max_gap) | 28.126 pass | 41.312 pass | 47.276 pass | 19.956 pass |
+| nonoverlap_ns | at least 5 ns (clock_nonoverlap) | 13.478 pass | 20.001 pass | 22.91 pass | 9.5313 pass |
+| early_ns | at least 3 ns (clock_early) | 8.3771 pass | 11.879 pass | 13.361 pass | 6.0301 pass |
+| early_bar_ns | at least 3 ns (clock_early_bar) | 8.4604 pass | 12.002 pass | 13.495 pass | 6.0891 pass |
+| max_gap_ns | at most 50 ns (clock_max_gap) | 28.232 pass | 41.603 pass | 47.444 pass | 20.08 pass |
 
 ## Misses
 
