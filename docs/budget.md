@@ -65,7 +65,6 @@ early lines recorded wall time only; their core-minutes were not measured.
 | integrator spec and faults with sine and fit (33 lf, 3 sine, 1 fit, 3 supply, 90 opamp_ac, 90 loop, 3 clock; faults: 90 Miller loop, 3 C_S lf) | `make signoff-integrator` at commit a8a51d1 | 8 | 17 min 34 s | 82.3 | integrator spec and faults 90 core-min |
 | CI from a clean clone, with set-up (682 tests; the integrator with lf, sine, fit, supply and both faults) | `HOME=$(mktemp -d) taskset -c 2-7 bash .ci/run` in a clean clone of commit 0d5fe84, while `make crossings` ran at low priority on the same cores | 6 | 24 min 40 s | 86.6 | whole CI 100 core-min |
 | the same on two cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of commit 0d5fe84 | 2 | 46 min 3 s | 83.6 | about 50 min wall on 2 cores |
-
 | lf bench on the extracted top as Magic writes it (287 devices, every finger one), 75 simulated us | its deck from `signoff sim signoff/integrator.toml lf --corner tt` at commit da8ee0b, run again alone with ngspice outside the repository | 1 | 2 min 44 s | 2.7 | lf at most 60 s a run |
 | the same deck, parallel fingers merged (112 devices, orctile.measure.fingers) | the same, with the cells merged | 1 | 62.1 s | 1.0 | lf at most 60 s a run |
 | cost per simulated us | the lf deck: 2.2 s per us as extracted, 0.81 s merged, against the schematic's 0.67 s (above); time points and Newton iterations equal (2,119 and 2,155 accepted points, 9,474 and 9,566 iterations over 6 us), the model's load time per iteration 3.5 times as great with the fingers apart | 1 | | | |
@@ -74,12 +73,48 @@ early lines recorded wall time only; their core-minutes were not measured.
 | integrator spec and faults on the extracted top (33 lf, 3 sine, 1 fit, 3 supply, 90 opamp_ac, 90 loop, 3 clock; faults: 90 Miller loop, 3 C_S lf, shorted switch, cut spacing, dropped switch ring) | `make signoff-integrator` at commit 5fa765f | 8 | 19 min 39 s | 87.9 | integrator spec and faults 90 core-min |
 | CI from a clean clone, with set-up (733 tests; primitives SIGNOFF PASS; the integrator on its extracted top, SIGNOFF OPEN with only pending items, all five faults caught, the trim table matched) | `HOME=$(mktemp -d) taskset -c 2-7 bash .ci/run` in a clean clone of commit 373f1d6, while the two-core run below shared the machine | 6 | 30 min 1 s | 102.9 | whole CI 100 core-min |
 | the same on two cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of commit 373f1d6, beside the run above | 2 | 56 min 30 s | 98.8 | about 50 min wall on 2 cores (60 at most) |
+| CI from a clean clone, with set-up (773 tests and 2 listed misses; primitives SIGNOFF PASS; the integrator on its extracted top at the study's settings, SIGNOFF OPEN with only psrr, noise and the views open, all five faults caught, the trim table matched) | `HOME=$(mktemp -d) bash .ci/run` in a clean clone of commit 202c4f6, alone on the machine | 8 | 21 min 49 s | 83.4 | whole CI 65 core-min before psrr |
+| the same on two cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of commit 202c4f6, while the runs below used cores 2 to 7 | 2 | 45 min 59 s | 85.3 | about 50 min wall on 2 cores (60 at most) |
+| integrator spec and faults (33 lf, 3 sine, 1 fit, 3 supply, 90 opamp_ac, 90 loop, 3 clock; faults: 90 Miller loop, 3 C_S lf, the three layout faults) | `taskset -c 2-7 make signoff-integrator` at commit 3efa641 (the benches of 202c4f6), beside the two-core CI and psrr study runs | 6 | 19 min 51 s | 80.1 | integrator spec and faults 55 core-min |
+| lf runs in that CI (33 runs, eight at once on 8 cores; the Python part and the merge of fingers included) | each run folder's command file to its log, in the 8-core clone of 202c4f6 | 1 each | 39.2 to 48.7 s | | lf at most 40 s a run |
+| sine and fit runs in that CI | the same | 1 each | sine 522, 560 and 595 s at slow_hot, tt and fast_cold (8.7 to 9.9 min); fit 543 s (9.1 min) | | sine at most 5 min a corner, fit at most 7 min |
+| lf deck of that CI alone, ngspice only (51 simulated us) | the 8-core clone's spec/lf/tt deck under `taskset -c 2` with `/usr/bin/time`, other runs on the other cores | 1 | 40.5 to 50.2 s (three runs at tt), 49.5 s at fast_cold | 0.7 to 0.8 | lf at most 40 s a run |
+| sine deck alone, both loads (527 simulated us) | the same for spec/sine/fast_cold and spec/sine/tt | 1 | 622.4 s at fast_cold (10.4 min), 557.2 s at tt (9.3 min) | 10.4 | sine at most 5 min a corner |
+| fit deck alone, 5 pF (776.7 simulated us) | the same for spec/fit/tt | 1 | 585.1 s (9.8 min) | 9.8 | fit at most 7 min |
 
 The two CI rows of the previous landing (commit 82547d2) ran while other simulations shared the machine, so their
 wall times are upper bounds; their core-minutes count only their own processes.
 
-Not measured yet: the psrr and noise benches (not built; signoff/pending), and the sine and fit benches alone on the
-extracted top (their runs above shared the machine with the rest of the signoff run). Unmet on the extracted top:
-the lf run, 58 to 64 s against 60 s, and the sine bench at fast_cold, 7.7 min against 7; the whole CI at commit
-373f1d6, 102.9 core-min on 6 cores (98.8 on 2, 56 min 30 s of wall time) against 100 (signoff/pending lists all
-three); the fit run stands at its 10 min.
+## What was tried for the budgets (issue 21)
+
+Each lever was measured against the figures it may not move (docs/simulator.md for the settings); a circuit change for
+speed alone was not made.
+
+1. Parallel fingers merged in the switched benches (orctile.measure.fingers, commit 0d21350): the lf deck at 75
+   simulated us from 2 min 44 s to 62 s (above).
+2. Simulator settings per bench, from the settings study at commit 9738683 (docs/simulator.md; CPU summed over the
+   study's runs on a shared machine, so only ratios count): lf klu-trap-1e-04-50n, 248 s over six runs against the
+   old setting's 313 s (0.79); sine klu-trap-5e-05-50n, 1599 s over three corners against 1742 s for the old setting,
+   which the study found unsound (SFDR 0.56 dB off its reference at slow_hot; 0.92); fit klu-trap-2e-04-50n, 1570 s
+   against 2561 s (0.61); supply klu-trap-2e-04-50n, about 55 s a run; clock klu-trap-2e-04-50n, 20 s against 88 s for
+   the old setting, which read a gap 0.32 ns off its reference. Trapezoidal integration at reltol 1e-4 failed the sine
+   deck (-17.7 dB at fast_cold) and the fit deck (its record cut short at fast_cold); 2e-4 failed the lf deck (the gain
+   at code 0 0.071 % off at fast_cold).
+3. lf levels of four periods instead of six (benches/study/levels.py, docs/simulator.md): 75 to 51 simulated us a run,
+   every gain within 0.02 % and f3db within 0.09 % of the longer levels' at each corner.
+4. Only the read vectors kept (`.save v(vout)` and the like; the decks of the 8-core clone of 202c4f6 run again with
+   and without it, one core each, other runs on the machine): the figures and records came out identical, the
+   memory fell from 1.73 GB to 25 MB (sine), 925 MB to 24 MB (fit) and 147 MB to 22 MB (lf), but the CPU time did
+   not move beyond the runs' scatter: sine at tt 550.0 s against 557.2 s, fit 578.5 s against 585.1 s, lf 44.4, 41.0
+   and 40.8 s against 50.2, 43.6 and 40.8 s. Not adopted: it saves no time.
+5. Elsewhere in CI: the loop bench's cases by `alter` in one run (3.5 to 2.2 s a run), the supply bench as a command
+   bench on merged fingers, and every cell's GDS written once a pytest session.
+
+Levers left: the sine bench's 64 us of settling and one tone period of record, and the fit's, are fixed by
+architecture section 6 (ten of the loop's time constants; a coherent record); the clock generator's share of each
+time point is a circuit, changed only as a design improvement.
+
+Unmet after these attempts, with the best figures of the runs above: the lf bench 39.2 to 48.7 s a run against 40 s;
+the sine bench 8.7 to 9.9 min a corner against 5; the fit bench 9.1 min against 7; the integrator's spec and faults
+80.1 core-min against 55; the whole CI 83.4 core-min on 8 cores (85.3 core-min on 2, 45 min 59 s) against 65 before psrr.
+signoff/pending's budget comment lists them.

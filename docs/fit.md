@@ -113,7 +113,8 @@ the circuit's form, 0), which is now z_beats_s.
 
 ## Cost
 
-The run above took 572.7 s of wall time and 573.1 s of CPU (569.8 s user, 3.4 s sys, bash `time` over the `signoff
-sim` command, which ran one ngspice job), for 776.7 simulated us: 0.74 s per us (the Python analysis, run again alone
-on the same records, took 1.7 s of wall time). The fit's cap is 10 min on the extracted netlist (architecture section
-10); the schematic alone takes 9.6 min of it, so the extracted top, once built, is likely to exceed it.
+The fit's run in `.ci/run` on a clean clone of commit 202c4f6 took 543 s from its command to its log, beside the signoff
+run's other jobs on 8 cores; its deck run again alone with ngspice (one core, other runs on the machine) took 585.1 s of
+CPU for 776.7 simulated us, 0.75 s a us, at the bench's setting (KLU, trapezoidal, reltol 2e-4, steps of at most 50
+ns). The target is 7 min (architecture section 10): unmet, listed in signoff/pending's budget comment, with what was
+tried in docs/budget.md. The schematic's first run at the old setting took 573.1 s of CPU (0.74 s a us).

@@ -50,13 +50,13 @@ built; the others wait for the integrator's schematic, benches and layout (signo
 |---|---|---|---|
 | IR1 | C_S's switches in the wrong phase order | cells/sc_integrator.spice: VIN's switch on phi, C_S's summing-side reset on phi-prime; tests/test_lf.py: test_each_switch_is_on_its_phase (every switch's phase and complement read from the schematic) and test_switch_table_reader_catches_a_swapped_phase; the same principle carried to C_F: its summing-side switch on phi-bar-prime, which opens before its output-side switch (docs/integrator.md, docs/clockgen.md) | covered for the schematic; sfdr_5k is open (the sine bench is not built) |
 | IR2 | C_F switched on one plate; the loop bench's hold network left C_F on the summing node | benches/loop.sp: in phi C_F's top plate goes to VREF through XS8 and its bottom plate through XS6, both off the summing node (XS7 and XS5 carry it across the op-amp in phi-bar); tests/test_opamp_loop.py: test_hold_network_takes_both_plates_of_c_f_to_vref and test_hold_network_with_c_f_on_the_summing_node_is_refused; tests/test_opamp.py: test_second_pole_and_feedback_against_their_formulas with the hold feedback 11/(11 + C_P); the op-amp compensated again, Rz alone, 3/gm6 (MZ 3/2 um, docs/opamp.md); `signoff run signoff/integrator.toml` at commit fc44a6d (make plots; docs/opamp.md): phase_margin worst 73.08 deg (fast_cold, sample 27), pm_hold worst 65.99 deg (fast_cold, sample 29), 90 values each; the extracted nominal runs and the four crossings (docs/crossings.md, pm_hold least 70.7 deg at ff_wcs) meet both rows | covered for the loop bench; the ideal-switch model of the switch table (a = 11/15, gain 2.5) is open (sc_integrator not built) |
-| IR3 | the lf and sine benches could not meet their caps | docs/budget.md from a measured run; the lf bench on the extracted top with parallel fingers merged (orctile.measure.fingers): 61 s a run, 0.81 s a simulated us against the schematic's 0.67 (docs/budget.md) | open: on the extracted top the lf run takes 58 to 64 s against 60 s and the sine bench 7.7 min at fast_cold against 7 (inside the signoff run at commit 5fa765f); fit 10.0 min against 10 |
+| IR3 | the lf and sine benches could not meet their caps | docs/budget.md from measured runs (its section on what was tried): parallel fingers merged (orctile.measure.fingers), each bench's simulator setting from the settings study (docs/simulator.md), lf levels of four periods | open: in `.ci/run` on a clean clone of commit 202c4f6 on 8 cores the lf run took 39.2 to 48.7 s against 40 s, the sine bench 8.7 to 9.9 min a corner against 5 and the fit 9.1 min against 7; listed in signoff/pending's budget comment |
 | IR4 | the fit scored the reference's z form, which lags the circuit by one period | orctile.measure.fit: b z/(z - a) times the hold (sinc(fT) e^(-j pi f T), referred to the sampling instant, with the measured step delay) gives fit_f3db_khz; the reference's b/(z - a) fitted and scored beside it, and the s model; docs/fit.md states the one-period lag (18 deg at 25 kHz); tests/test_fit.py: data of each form picks that form in both orders; the held ideal integrator reads 24.89 kHz in b z/(z - a) and 41.67 kHz in the reference's form, fixed residuals 0.8796 and 0.0492 (the review's 0.879 and 0.050); the bench's own deck on the ideal cells reads 24.89 kHz | covered on the schematic (fit_f3db 24.99 kHz at tt, docs/fit.md) |
 | IR5 | a sampling instant moved into phi can't read differently | orctile.design.trim samples 20 ns before each CLK rise, from the bench's own CLK source; tests/test_lf.py: test_sampling_50_ns_into_phi_bar_reads_differently (ideal cells: 50 ns into phi-bar the samples read over 5 mV off, 14 mV at the first; 5 ns before the CLK edge within 0.1 mV) | covered |
 | IR6 | "the worse load" undefined for two-sided windows | orctile.measure.lf prints gain and f3db_khz of the load farther from the window's centre, read from the specification's rows; tests/test_lf.py: test_farther_from_centre_in_both_orders, test_figures_print_the_load_farther_from_the_centre_in_both_orders, test_window_centres_come_from_the_specification | covered for lf; sine is open |
 | IR7 | a deck can't learn its corner | `make trim` writes tests/cases/trim_codes.csv from the lf bench at each corner; `make signoff-integrator` runs `python -m orctile.design.trim check` on signoff's own lf runs and fails on a code that differs (report.json holds no figure that no row names, so the check reads the runs' folders); tests/test_trim_table.py (a code that differs, a missing corner, garbled rows, a missing table or run) | covered: the sine bench (orctile.measure.sine) applies the table's code for $SIGNOFF_CORNER and fails on a corner the table has no row for |
 | IR8 | the extracted C elements hold wiring only | benches/cp.sp on the extracted opamp_miller, cap_array, tgate and trim_switch at their bias point: C_P = the summing node's AC current less the currents through C_S's, C_F's and C_I's far plates, at 1 MHz; `make cp` (tests/cases/cp/cp.csv): 510, 504 and 513 fF at tt, slow_hot and fast_cold, so C_C = 10 + 11 + 5 = 26 units (docs/sizing.md; cap_array signed off again at 26 units, docs/primitives.md) | covered for the cells; the top's wiring is open (sc_integrator's layout not built) |
-| IR9 | CI budget on 2 cores | docs/budget.md: whole CI within 100 core-min, measured under taskset -c 0,1; the CI lines of docs/budget.md at this landing, on 6 and on 2 cores | open: 98.8 core-min and 56 min 30 s on 2 cores, but 102.9 core-min on 6 cores, against 100 (CI at commit 373f1d6) |
+| IR9 | CI budget on 2 cores | docs/budget.md: the whole CI measured on a clean clone on 8 cores and under taskset -c 0,1 at each landing | open: at commit 202c4f6, 83.4 core-min on 8 cores (21 min 49 s) and 85.3 core-min on 2 (45 min 59 s), against 65 before psrr and 100 in all; listed in signoff/pending's budget comment |
 
 ## Review of the next phase's drafts: cost, psrr, noise, views
 
@@ -69,7 +69,7 @@ references) is worked on so far; psrr, noise and the views are not built (signof
 | NR2 | at +-50 mV the psrr bench can't resolve its own limit | psrr tests; the settings study with a 0.5 dB bound | open: the psrr bench is not built |
 | NR3 | the noise plan lost the sampled kT/C | the RC test in both sizings; the noise report | open: the noise bench is not built |
 | NR4 | the Verilog-A model can't hold state under this OpenVAF | the model bench and its test | open: the model is not built |
-| NR5 | the budget left for the next phase could not hold it | docs/budget.md from measured runs; docs/simulator.md (the settings study) | BUDGET_NR5 |
+| NR5 | the budget left for the next phase could not hold it | docs/budget.md from measured runs; docs/simulator.md (the settings study) | open: the benches that run now take 83.4 core-min of CI on 8 cores at commit 202c4f6 against the 65 that would leave psrr, noise, the model bench and the sensor their 35; the integrator's spec and faults 80.1 against 55 (docs/budget.md) |
 | m1 | .noise would run at a railed operating point | the noise bench's static case | open: the noise bench is not built |
 | m2 | the psrr draft moved VREF with VDD | the psrr bench | open: the psrr bench is not built |
 | m3 | the study's references would share the candidates' solver | benches/study/settings.py: every reference run is Sparse 1.3 with Gear, reltol 2e-5 and steps of at most 5 ns (0.05 ns for the clock bench), at all three corners (orctile.design.simulator.REFERENCE); docs/simulator.md names the runs | covered |
