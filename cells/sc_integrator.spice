@@ -10,7 +10,8 @@
 * the phase on its NMOS gate (C) and the complement on its PMOS gate (CB).
 * The two summing-side switches (XSV2SUM, XSFTSUM) are tgate_sum, a quarter of tgate (NMOS 2.5/0.45 um, PMOS
 * 5/0.40 um): their channel charge, when phi-bar-prime opens, splits between SUM and the plates by the op-amp's output
-* impedance, which follows VOUT at 0 pF; at tgate's size it put the second harmonic at -59.6 dBc at fast_cold.
+* impedance, which follows VOUT at 0 pF; at tgate's size it put the second harmonic at -59.6 dBc at fast_cold. C_F's
+* top-plate reset (XSFTREF) is tgate_sum too (below).
 .subckt sc_integrator VDD VSS VREF IBIAS CLK VIN VOUT TRIM2 TRIM1 TRIM0
 XCLK CLK PHI PHIB PHIP PHIPB PHIBAR PHIBARB PHIBARP PHIBARPB VDD VSS clockgen
 XOP INP SUM VOUT VDD VSS IBIAS opamp_miller
@@ -26,8 +27,11 @@ XSV2REF V2 VREF PHIP PHIPB VDD VSS tgate
 XSV2SUM V2 SUM PHIBARP PHIBARPB VDD VSS tgate_sum
 * C_F switched on both plates: both at VREF in phi, so it holds no charge when each integration starts (the
 * reference's C_F (0 - 0) in t1, design review IR2), and across the op-amp in phi-bar; its summing-side switch on
-* phi-bar-prime opens first, so the output-side switch's charge, which follows VOUT, can't reach the summing node
-XSFTREF CFT VREF PHI PHIB VDD VSS tgate
+* phi-bar-prime opens first, so the output-side switch's charge, which follows VOUT, can't reach the summing node.
+* The top plate's reset switch (XSFTREF) is tgate_sum: the channel charge it leaves on CFT when phi opens is carried
+* to SUM in phi-bar and has no twin on INP, and it follows the clocks' swing, which is VDD's; at tgate's size it set
+* the output's move with VDD (PSRR 47.4, 44.2 and 54.0 dB at tt, slow_hot and fast_cold against 49; docs/psrr.md).
+XSFTREF CFT VREF PHI PHIB VDD VSS tgate_sum
 XSFBREF CFB VREF PHI PHIB VDD VSS tgate
 XSFTSUM CFT SUM PHIBARP PHIBARPB VDD VSS tgate_sum
 XSFBOUT CFB VOUT PHIBAR PHIBARB VDD VSS tgate

@@ -9,9 +9,10 @@ origin:
   the two inputs reach their capacitors alike, over the same distance.
 - The switches grouped by phase, each group one orctile.primitives.switch_group in its own pair of guard rings:
   phi-bar-prime (XSV2SUM, XSFTSUM; on SUM; tgate_sum's size) below the top straps' right ends, phi-prime (XSMREF,
-  XSV2REF; on INP and V2) its mirror image above them, C_F's phi reset (XSFTREF) beside them; the bottom plates'
-  phi (XSVIN, XSFBREF) and phi-bar (XSV1REF, XSFBOUT) groups under the array. The trim bits' static switches sit
-  above the trim sub-array's top straps, each bit's plate joined to its switch by a Metal3 line that the block draws.
+  XSV2REF; on INP and V2) its mirror image above them, C_F's phi reset (XSFTREF, tgate_sum's size) beside them; the
+  bottom plates' phi (XSVIN, XSFBREF) and phi-bar (XSV1REF, XSFBOUT) groups under the array. The trim bits' static
+  switches sit above the trim sub-array's top straps, each bit's plate joined to its switch by a Metal3 line that the
+  block draws.
 - The clock generator right of the array, so that no clock wire needs to cross the top-plate straps or pass the
   op-amp's inputs.
 The router joins every net but the clocks (SUM and INP on Metal3 and Metal4 only), then the clocks with a halo round
@@ -72,8 +73,11 @@ GROUPS = {
     "xg_phibar": ((("XSV1REF", "V1", "VREF"), ("XSFBOUT", "CFB", "VOUT")), "PHIBAR", "PHIBARB"),
 }
 # groups of tgate_sum's switches (W_n, W_p, L_n, L_p, finger, um): the summing-side pair, a quarter of tgate, so that
-# their channel charge keeps the second harmonic down (docs/integrator.md); the others are tgate's
-SMALL = {"xg_phibarp": (2.5, 5.0, 0.45, 0.40, 2.5)}
+# their channel charge keeps the second harmonic down (docs/integrator.md), and C_F's top-plate reset, whose channel
+# charge reaches SUM with no twin on INP and follows VDD through the clocks' swing (docs/psrr.md); the others are
+# tgate's
+TGATE_SUM = (2.5, 5.0, 0.45, 0.40, 2.5)
+SMALL = {"xg_phibarp": TGATE_SUM, "xg_phi_top": TGATE_SUM}
 
 
 @dataclass
