@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from orctile.design import simulator, trim
-from orctile.measure import fit, sine
+from orctile.measure import fit, psrr, sine
 from orctile.views import simulator as study
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -67,6 +67,7 @@ def _trans(text):
     ("fit", lambda: fit.deck(Path("h.spice"), Path("n.spice"), 4)),
     ("supply", lambda: (ROOT / "benches/supply.sp").read_text()),
     ("clock", lambda: (ROOT / "benches/clock.sp").read_text()),
+    ("psrr", lambda: psrr.deck(Path("h.spice"), Path("n.spice"), 4)),
 ])
 def test_each_switched_benchs_deck_carries_its_setting(bench, text):
     deck, s = text(), simulator.of(bench)
@@ -91,6 +92,7 @@ def test_a_deck_given_other_settings_takes_them():
     ("sine", "sfdr_5k_db", 64.0, 64.29, 64.31),                          # 0.3 dB
     ("supply", "idd_ua", 157.0, 157.0 * 1.00099, 157.0 * 1.00101),       # 0.1 %
     ("clock", "early_ns", 6.0, 5.91, 5.89),                              # 0.1 ns
+    ("psrr", "psrr_db", 49.0, 49.49, 49.51),                             # 0.5 dB
 ])
 def test_a_figure_just_inside_its_bound_passes_and_just_past_fails(bench, figure, ref, inside, past):
     extra = {"trim_code": "4", "trim_at_end": "0"} if bench == "lf" else {}

@@ -6,9 +6,10 @@ writes one CSV row a run: bench, corner, setting, the CPU seconds of the ngspice
 each figure the bench prints, read by the bench's own reader. orctile.views.simulator judges the CSV against the
 reference, figure by figure, and writes docs/simulator.md.
 
-The lf, sine, fit and supply decks are written by the benches' own deck functions on the run's header and its cells
-with parallel fingers merged as the benches merge them (orctile.measure.fingers); the lf, sine and fit decks take the
-candidate's settings as an argument, and the sine and fit benches the trim table's code for the corner. The supply
+The lf, sine, fit, psrr and supply decks are written by the benches' own deck functions on the run's header and its
+cells with parallel fingers merged as the benches merge them (orctile.measure.fingers); the lf, sine, fit and psrr
+decks take the candidate's settings as an argument, and the sine, fit and psrr benches the trim table's code for the
+corner. The supply
 deck (benches/supply.sp) and the clock deck (signoff's run.sp of the run) have their `.option` line and their tran's
 largest step put to the candidate's; each must hold orctile.design.simulator's line for its bench, or the study stops.
 
@@ -33,11 +34,11 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from orctile.design import simulator, trim
-from orctile.measure import clock, fingers, fit, lf, sine, supply
+from orctile.measure import clock, fingers, fit, lf, psrr, sine, supply
 from orctile.tech import KIT, kit_root
 
 ROOT = Path(__file__).resolve().parents[2]
-BENCHES = ("lf", "sine", "fit", "supply", "clock")
+BENCHES = ("lf", "sine", "fit", "supply", "clock", "psrr")
 CORNERS = ("tt", "slow_hot", "fast_cold")
 TIMEOUT_S = 3 * 3600  # a guard against a hung run
 TRAN_RE = re.compile(r"^(\.?tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$", re.I)
@@ -110,6 +111,8 @@ def figures(bench: str, log: str, work: Path, code: int) -> dict[str, float]:
         lines = fit.figures(h, code, delay)
     elif bench == "clock":
         return clock.measure(clock.read_wrdata(work / clock.FILE))
+    elif bench == "psrr":
+        lines = psrr.figures(psrr.read(log), code)
     else:
         return supply.read(log)
     out = {}
@@ -126,7 +129,7 @@ def one(run: Path, out: Path, bench: str, corner: str, s: simulator.Settings, ta
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    code = trim.corner_code(corner) if bench in ("sine", "fit") else 0
+    code = trim.corner_code(corner) if bench in ("sine", "fit", "psrr") else 0
     if bench == "clock":
         shutil.copy(src / "cells.spice", work / "cells.spice")
         text = deck_bench_text((src / "run.sp").read_text(), bench, s)
@@ -137,6 +140,8 @@ def one(run: Path, out: Path, bench: str, corner: str, s: simulator.Settings, ta
             text = deck_bench_text(supply.deck(header, cells), bench, s)
         elif bench == "lf":
             text = trim.deck(header, cells, settings=s)
+        elif bench == "psrr":
+            text = psrr.deck(header, cells, code, settings=s)
         else:
             text = (sine if bench == "sine" else fit).deck(header, cells, code, settings=s)
     log, cpu, rc = run_ngspice(work, bench, text)
@@ -147,7 +152,7 @@ def one(run: Path, out: Path, bench: str, corner: str, s: simulator.Settings, ta
 
 
 def row_of(work: Path, bench: str, corner: str, tag: str, cpu: float, rc: int, log: str) -> dict:
-    code = trim.corner_code(corner) if bench in ("sine", "fit") else 0
+    code = trim.corner_code(corner) if bench in ("sine", "fit", "psrr") else 0
     row = {"bench": bench, "corner": corner, "setting": tag, "cpu_s": f"{cpu:.1f}", "error": ""}
     try:
         if rc != 0:

@@ -73,6 +73,7 @@ BENCHES = {
     "fit": Settings("klu", "trap", 2e-4, 50.0),
     "supply": Settings("klu", "trap", 2e-4, 50.0),
     "clock": Settings("klu", "trap", 2e-4, 50.0),
+    "psrr": Settings("klu", "trap", 1e-4, 50.0),
 }
 
 

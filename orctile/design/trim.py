@@ -101,11 +101,13 @@ def _steps(first: str, names: list[str], after_us: float) -> str:
     return _pwl(points)
 
 
-def dut_lines(settings: simulator.Settings) -> list[str]:
+def dut_lines(settings: simulator.Settings, vdd_wave: str = "{vdd}") -> list[str]:
     """The integrator, its supplies, bias, reference, CLK and VOUT load (parameter cl_pf), its start (.nodeset, .ic at
-    VREF) and the bench's simulator settings; VIN and TRIM2..0 are the caller's (nets vin, trim2, trim1, trim0)."""
+    VREF) and the bench's simulator settings; VIN and TRIM2..0 are the caller's (nets vin, trim2, trim1, trim0).
+    VDD is the corner's `vdd` unless `vdd_wave` gives its source's value (the psrr bench's steps); VREF, CLK's levels
+    and the bias current stay at the corner's values either way."""
     return [
-        "Vdd vdd 0 {vdd}",
+        f"Vdd vdd 0 {vdd_wave}",
         "Vss vss 0 0",
         "* the bias current into the block (architecture section 5), from its own source",
         "Ibias vdd ibias 10u",

@@ -24,8 +24,9 @@ from orctile.design import simulator, trim
 
 REFERENCE = "reference"
 # (figure, bound, relative) per bench: gain 0.05 %, f3db 0.1 %, SFDR 0.3 dB, supply current 0.1 %, clock gaps 0.1 ns
-# (issue 21; architecture section 10)
+# (issue 21; architecture section 10), PSRR 0.5 dB (design review NR2)
 GAIN, F3DB, SFDR, IDD, GAP = (0.05e-2, True), (0.1e-2, True), (0.3, False), (0.1e-2, True), (0.1, False)
+PSRR = (0.5, False)
 BOUNDS: dict[str, dict[str, tuple[float, bool]]] = {
     "lf": {"gain": GAIN, "gain_5p": GAIN, "gain_0p": GAIN, "gain_untrimmed": GAIN, "gain_code0": GAIN,
            "f3db_khz": F3DB, "f3db_5p_khz": F3DB, "f3db_0p_khz": F3DB},
@@ -34,6 +35,8 @@ BOUNDS: dict[str, dict[str, tuple[float, bool]]] = {
     "supply": {"idd_ua": IDD},
     "clock": {"nonoverlap_ns": GAP, "nonoverlap_open_ns": GAP, "nonoverlap_close_ns": GAP, "early_ns": GAP,
               "early_bar_ns": GAP, "max_gap_ns": GAP},
+    "psrr": {"psrr_db": PSRR, "psrr_5p_plus_db": PSRR, "psrr_5p_minus_db": PSRR, "psrr_0p_plus_db": PSRR,
+             "psrr_0p_minus_db": PSRR},
 }
 EQUAL = {"lf": ("trim_code", "trim_at_end"), "fit": ("follows_s", "z_beats_s")}
 
