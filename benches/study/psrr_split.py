@@ -162,6 +162,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--sum-pmos", type=float, default=1.0)
     ap.add_argument("--resize", nargs="*", default=[], help="NET:PHASE=F, a switch's width scaled by F")
     args = ap.parse_args(argv)
+    args.run, args.out = args.run.resolve(), args.out.resolve()  # ngspice runs in each run's own folder
     jobs = [(c, g) for c in args.corners for g in args.only]
     try:
         with ThreadPoolExecutor(args.jobs) as pool:

@@ -229,7 +229,7 @@ def main(argv: list[str] | None = None) -> int:
         todo += [(simulator.Settings.parse(n), n) for n in args.candidates]
         jobs += [(bench, c, s, tag) for s, tag in todo for c in args.corners]
     # the longest first, so that the pool ends together
-    cost = {"fit": 5, "sine": 4, "supply": 2, "lf": 2, "clock": 1}
+    cost = {"fit": 5, "sine": 4, "supply": 2, "lf": 2, "clock": 1, "psrr": 2}
     jobs.sort(key=lambda j: (-cost[j[0]], -(j[3] == "reference")))
     args.out.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(args.j) as pool:

@@ -21,9 +21,9 @@ box is 380.9 x 166.4 um, 63371 um2 (signoff's sc_integrator.area_um2). orctile.b
 - the switches in five phase groups (orctile.primitives.switch_group: a group's NMOS in one ptap ring, its PMOS in
   one ntap ring, the devices with no tie of their own, so a group without its ring fails the layout check): the
   summing-side pair (phi-bar-prime, tgate_sum's size) below the top straps' right ends, the phi-prime pair (XSMREF,
-  XSV2REF) its mirror image above them, C_F's phi reset beside them, the phi and phi-bar pairs of the bottom plates
-  under the array; the trim switches above the trim sub-array, each bit's plate joined to its switch by a Metal3
-  line that the block draws;
+  XSV2REF) its mirror image above them, C_F's phi reset (tgate_sum's size) beside them, the phi and phi-bar pairs of
+  the bottom plates under the array; the trim switches above the trim sub-array, each bit's plate joined to its
+  switch by a Metal3 line that the block draws;
 - the clock generator right of the array.
 
 The router (orctile.route.router) joins every net but the clocks first, SUM and INP held to Metal3 and Metal4
@@ -62,8 +62,9 @@ Three things the extracted top showed, each mended:
 ## Switch table
 
 Every switch is the project's tgate cell (NMOS 10/0.45 um, PMOS 20/0.40 um; docs/primitives.md) but the two
-summing-side switches, tgate_sum (a quarter of it: NMOS 2.5/0.45 um in one finger, PMOS 5/0.40 um in two fingers of
-the same 2.5 um), and the trim bits' static switches, trim_switch (NMOS 0.3/0.45 um to V2 when the bit is 1, PMOS
+summing-side switches and C_F's top-plate reset, tgate_sum (a quarter of it: NMOS 2.5/0.45 um in one finger, PMOS
+5/0.40 um in two fingers of the same 2.5 um; the reset since commit c4d34b7, docs/psrr.md), and the trim bits' static
+switches, trim_switch (NMOS 0.3/0.45 um to V2 when the bit is 1, PMOS
 0.3/0.40 um to VREF when it is 0).
 tests/test_lf.py (test_each_switch_is_on_its_phase) reads the table below from the schematic.
 
@@ -73,7 +74,7 @@ tests/test_lf.py (test_each_switch_is_on_its_phase) reads the table below from t
 | XSV2REF | phi-prime | V2 - VREF | NMOS 10/0.45, PMOS 20/0.40 um | C_S's top plate held at VREF; opens first, so VIN's switch opens on a floating plate (IR1) |
 | XSV1REF | phi-bar | V1 - VREF | NMOS 10/0.45, PMOS 20/0.40 um | C_S's input plate to the reference |
 | XSV2SUM | phi-bar-prime | V2 - SUM | NMOS 2.5/0.45, PMOS 5/0.40 um (tgate_sum) | C_S's top plate to the summing node |
-| XSFTREF | phi | CFT - VREF | NMOS 10/0.45, PMOS 20/0.40 um | C_F's top plate to the reference (C_F holds no charge after phi, IR2) |
+| XSFTREF | phi | CFT - VREF | NMOS 2.5/0.45, PMOS 5/0.40 um (tgate_sum) | C_F's top plate to the reference (C_F holds no charge after phi, IR2); its channel charge reaches SUM with no twin on INP, so a quarter of tgate (docs/psrr.md) |
 | XSFBREF | phi | CFB - VREF | NMOS 10/0.45, PMOS 20/0.40 um | C_F's bottom plate to the reference |
 | XSFTSUM | phi-bar-prime | CFT - SUM | NMOS 2.5/0.45, PMOS 5/0.40 um (tgate_sum) | C_F's top plate to the summing node |
 | XSFBOUT | phi-bar | CFB - VOUT | NMOS 10/0.45, PMOS 20/0.40 um | C_F's bottom plate to the output |

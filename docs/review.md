@@ -65,13 +65,13 @@ references) is worked on so far; psrr, noise and the views are not built (signof
 
 | id | finding | covered by | state |
 |---|---|---|---|
-| NR1 | the planned psrr fault can't fail a low-frequency row | the psrr fault's signoff run | open: the psrr bench is not built |
-| NR2 | at +-50 mV the psrr bench can't resolve its own limit | psrr tests; the settings study with a 0.5 dB bound | open: the psrr bench is not built |
+| NR1 | the planned psrr fault can't fail a low-frequency row | tests/faults/cf_reset_full_size.patch: C_F's top-plate reset at tgate's size again, schematic and layout together (LVS-clean), whose charge reaches SUM every period; the psrr bench read 47.4 and 44.2 dB at tt and slow_hot with it and 67.8 and 58.7 dB without (docs/psrr.md) | FAULT_RUN |
+| NR2 | at +-50 mV the psrr bench can't resolve its own limit | orctile.measure.psrr: each VDD level extrapolated with its load's VIN-step ratio, VOUT read with all of the simulator's digits (meas keeps seven); tests/test_psrr.py: the ideal cells' 55 dB case within 0.5 dB through the bench's deck and settings; the settings study's psrr section (docs/simulator.md): the held setting's slopes within 5.26e-4 V/V (0.5 dB at 49 dB) of the reference at every corner; the step stays 50 mV (the response is not linear at tt) | covered |
 | NR3 | the noise plan lost the sampled kT/C | the RC test in both sizings; the noise report | open: the noise bench is not built |
 | NR4 | the Verilog-A model can't hold state under this OpenVAF | the model bench and its test | open: the model is not built |
 | NR5 | the budget left for the next phase could not hold it | docs/budget.md from measured runs; docs/simulator.md (the settings study) | open: the benches that run now take 83.4 core-min of CI on 8 cores at commit 202c4f6 against the 65 that would leave psrr, noise, the model bench and the sensor their 35; the integrator's spec and faults 80.1 against 55 (docs/budget.md) |
 | m1 | .noise would run at a railed operating point | the noise bench's static case | open: the noise bench is not built |
-| m2 | the psrr draft moved VREF with VDD | the psrr bench | open: the psrr bench is not built |
+| m2 | the psrr draft moved VREF with VDD | orctile.measure.psrr holds VREF, IBIAS and CLK's levels at the corner's values and steps VDD's source alone; tests/test_psrr.py (test_the_deck_steps_vdd_alone_inside_phi_and_holds_vref_clk_and_the_bias); the second route (benches/study/psrr_offset.py, docs/psrr.md) holds VREF and VIN the same way and agrees within 10 % | covered |
 | m3 | the study's references would share the candidates' solver | benches/study/settings.py: every reference run is Sparse 1.3 with Gear, reltol 2e-5 and steps of at most 5 ns (0.05 ns for the clock bench), at all three corners (orctile.design.simulator.REFERENCE); docs/simulator.md names the runs | covered |
 
 ## Planted faults (architecture section 7)
