@@ -147,9 +147,10 @@ value of one sub-unit (tests/test_lf.py, a listed miss; on the extracted top the
 0.05 % of the reference). The cost is in docs/budget.md.
 
 The trim table, tests/cases/trim_codes.csv, from `make trim` on the extracted top (its first line names the run):
-at commit 84e1b1c, code 4 at every corner; gain before trim 2.50926, 2.50765 and 2.51041, after trim
-2.50912, 2.50768 and 2.51046 at 5 pF and 2.50670, 2.50578 and 2.50733 at 0 pF, at tt, slow_hot and fast_cold. After signoff, `make
-signoff-integrator` compares it with the codes of signoff's own lf runs and fails on a difference (IR7); report.json
+at commit 33c655f (C_F's top-plate reset at tgate_sum's size, docs/psrr.md), code 4 at every corner; gain before
+trim 2.50657, 2.50519 and 2.50794, after trim 2.50653, 2.50519 and 2.50831 at 5 pF and 2.50607, 2.50467 and 2.50721
+at 0 pF, at tt, slow_hot and fast_cold (at commit 84e1b1c, before the mend, 2.50926, 2.50765 and 2.51041 before trim,
+the same code). After signoff, `make signoff-integrator` compares it with the codes of signoff's own lf runs and fails on a difference (IR7); report.json
 holds no bench figure that no row names, so the comparison reads the lf runs' folders (spec/lf/CORNER).
 
 ## Figures on the extracted top

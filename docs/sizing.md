@@ -83,19 +83,19 @@ C_C takes the largest C_P on the top, at fast_cold (393.9 fF): C_C = 10 + 11 + 4
 
 ## Prediction at the measured K and C_P
 
-H(1) = K C_S / (C_S + C_P + (K+1) C_F) and a = (K+1) C_I / (C_S + C_P + (K+1)(C_F + C_I)), f3db from a by the lf bench's formula, at each corner: K from the op-amp's DC gain on its extracted layout (dc_gain_db; make dc-gain: `signoff sim signoff/integrator.toml opamp_ac --samples 0` at commit 47465a1 (the tree had uncommitted changes)), C_P as above; drawn: 10, 4, 11 units of C_u; extracted: the cp bench's C_S, C_F, C_I. The closed form puts all of C_P on V2, reset in phi; the part on the summing node itself keeps its charge across the phases, so it drops out of H(1) and adds its share over (C_S + C_P + (K+1)(C_F + C_I)) to a. Beside them the lf bench on the extracted top (the trim table): the gain before trim (code 4, 5 pF) and f3db_5p_khz (5 pF, at the code the bench picked; C_S enters a only over K+1), signoff sim signoff/integrator.toml lf --samples 0 at commit 84e1b1c; do not edit.
+H(1) = K C_S / (C_S + C_P + (K+1) C_F) and a = (K+1) C_I / (C_S + C_P + (K+1)(C_F + C_I)), f3db from a by the lf bench's formula, at each corner: K from the op-amp's DC gain on its extracted layout (dc_gain_db; make dc-gain: `signoff sim signoff/integrator.toml opamp_ac --samples 0` at commit 47465a1 (the tree had uncommitted changes)), C_P as above; drawn: 10, 4, 11 units of C_u; extracted: the cp bench's C_S, C_F, C_I. The closed form puts all of C_P on V2, reset in phi; the part on the summing node itself keeps its charge across the phases, so it drops out of H(1) and adds its share over (C_S + C_P + (K+1)(C_F + C_I)) to a. Beside them the lf bench on the extracted top (the trim table): the gain before trim (code 4, 5 pF) and f3db_5p_khz (5 pF, at the code the bench picked; C_S enters a only over K+1), signoff sim signoff/integrator.toml lf --samples 0 at commit 33c655f; do not edit.
 
 | corner | K, dB | C_P, fF | H(1), drawn | H(1), extracted | lf gain before trim | lf / drawn |
 |---|---|---|---|---|---|---|
-| tt | 85.38 | 361.1 | 2.49941 | 2.50348 | 2.5093 | +0.394 % |
-| slow_hot | 84.40 | 359.2 | 2.49934 | 2.50178 | 2.5076 | +0.333 % |
-| fast_cold | 85.80 | 362.2 | 2.49944 | 2.50474 | 2.5104 | +0.439 % |
+| tt | 85.38 | 361.1 | 2.49941 | 2.50348 | 2.5066 | +0.287 % |
+| slow_hot | 84.40 | 359.2 | 2.49934 | 2.50178 | 2.5052 | +0.234 % |
+| fast_cold | 85.80 | 362.2 | 2.49944 | 2.50474 | 2.5079 | +0.340 % |
 
 | corner | a, drawn | f3db, drawn, kHz | a, extracted | f3db, extracted, kHz | lf f3db_5p_khz | lf / drawn |
 |---|---|---|---|---|---|---|
-| tt | 0.73330 | 24.886 | 0.73309 | 24.909 | 24.897 | +0.047 % |
-| slow_hot | 0.73329 | 24.886 | 0.73311 | 24.906 | 24.891 | +0.018 % |
-| fast_cold | 0.73330 | 24.885 | 0.73307 | 24.911 | 24.894 | +0.036 % |
+| tt | 0.73330 | 24.886 | 0.73309 | 24.909 | 24.896 | +0.041 % |
+| slow_hot | 0.73329 | 24.886 | 0.73311 | 24.906 | 24.891 | +0.019 % |
+| fast_cold | 0.73330 | 24.885 | 0.73307 | 24.911 | 24.889 | +0.016 % |
 
 Error budget of the LF gain (change of H(1), each corner):
 
@@ -105,7 +105,7 @@ Error budget of the LF gain (change of H(1), each corner):
 | C_P | -0.005 % | -0.005 % | -0.005 % | charge equation with and without the measured C_P |
 | capacitor ratios | +0.163 % | +0.098 % | +0.212 % | extracted C_S, C_F, C_I against the drawn counts (the cp bench's far-plate currents) |
 | capacitor mismatch | not run | not run | not run | not run here: the lf bench's 30 samples at tt (gain_lf_mc) will show it |
-| switch charge and the rest | +0.231 % | +0.235 % | +0.226 % | the lf bench on the extracted top against the extracted prediction: what the charge equation and the cp bench's cells leave out (the switches' channel charge and clock feedthrough, the top's wiring, settling); not separated by a run here |
+| switch charge and the rest | +0.123 % | +0.136 % | +0.128 % | the lf bench on the extracted top against the extracted prediction: what the charge equation and the cp bench's cells leave out (the switches' channel charge and clock feedthrough, the top's wiring, settling); not separated by a run here |
 
 ## Trim LSB error budget
 
