@@ -177,8 +177,9 @@ dc-gain: layouts netlists
 	$(PY) -m orctile.measure.excerpt build/signoff/dc-gain opamp_ac dc_gain_db --out tests/cases/opamp/values_dc_gain.csv \
 	  --source "$(call RUN_SOURCE,$(DC_GAIN_CMD))"
 
-# the lf bench once at each crossing (as for crossings), on the extracted top: docs/crossings_lf.md. The same CROSSING
-# steps with the lf bench alone and folders of their own.
+# the lf bench once at each crossing (as for crossings), on the extracted top: docs/crossings_lf.md, and the codes the
+# routine picked at the crossings' own corners, tests/cases/trim_codes_crossings.csv, which the benches that apply the
+# table's code read at a crossing (psrr). The same CROSSING steps with the lf bench alone and folders of their own.
 crossings-lf: CROSSINGS_BENCHES = lf
 crossings-lf: CROSSINGS_RUNS = build/crossings-lf
 crossings-lf: layouts netlists
@@ -188,6 +189,9 @@ crossings-lf: layouts netlists
 	@$(call CROSSING,ss_bcs,--corner ss_bcs)
 	@$(call CROSSING,ff_wcs,--corner ff_wcs)
 	$(PY) -m orctile.views.lf_report --crossings $(addprefix $(CROSSINGS_RUNS)/,$(CROSSINGS)) --out docs/crossings_lf.md
+	$(PY) -m orctile.design.trim table $(CROSSINGS_RUNS) --crossings --run "$$(sed -n 's/^command: //p' \
+	  $(CROSSINGS_RUNS)/ss_bcs/stamp.txt) and the same for ff_wcs at commit $$(sed -n 's/^commit: //p' \
+	  $(CROSSINGS_RUNS)/ss_bcs/stamp.txt)"
 
 # the psrr bench once at each crossing (as for crossings), on the extracted top, then docs/psrr_runs.md with the last
 # integrator signoff run's corners (its stamp names it)

@@ -85,4 +85,37 @@ def test_command_env_and_corner_code(tmp_path, monkeypatch):
     table = trim.write_table(runs(tmp_path), "run", tmp_path / "t.csv")
     assert trim.corner_code("slow_hot", table) == 5
     with pytest.raises(trim.TrimError, match="no row for corner ss_bcs"):
-        trim.corner_code("ss_bcs", table)
+        trim.corner_code("ss_bcs", table, tmp_path / "no_crossings.csv")
+
+
+def crossing_runs(tmp_path: Path, codes: dict[str, int]) -> Path:
+    for corner, code in codes.items():
+        folder = tmp_path / "crossings" / corner / "spec" / "lf" / corner
+        folder.mkdir(parents=True)
+        lines = {"trim_code": code, "trim_at_end": 0, "gain_untrimmed": 2.51, "gain_5p": 2.51, "gain_0p": 2.5,
+                 "f3db_5p_khz": 24.9, "f3db_0p_khz": 24.9}
+        (folder / "command.log").write_text("".join(f"{k} = {v}\n" for k, v in lines.items()))
+    return tmp_path / "crossings"
+
+
+def test_a_crossings_own_corner_takes_the_crossings_table_and_no_other_corner_does(tmp_path):
+    table = trim.write_table(runs(tmp_path), "run", tmp_path / "t.csv")
+    crossings = trim.write_table(crossing_runs(tmp_path, {"ss_bcs": 3, "ff_wcs": 6}), "run", tmp_path / "x.csv",
+                                 crossings=True)
+    assert "(make crossings-lf)" in crossings.read_text().splitlines()[0]
+    assert trim.corner_code("ss_bcs", table, crossings) == 3 and trim.corner_code("ff_wcs", table, crossings) == 6
+    assert trim.corner_code("slow_hot", table, crossings) == 5  # the main table's, where it has the corner
+    with pytest.raises(trim.TrimError, match="no row for corner ss_cold"):
+        trim.corner_code("ss_cold", table, crossings)
+    with pytest.raises(trim.TrimError, match="no row for corner ss_bcs"):
+        trim.corner_code("ss_bcs", table, tmp_path / "none.csv")
+
+
+def test_a_crossings_table_without_one_of_its_corners_fails(tmp_path):
+    with pytest.raises(trim.TrimError):
+        trim.write_table(crossing_runs(tmp_path, {"ss_bcs": 3}), "run", tmp_path / "x.csv", crossings=True)
+    table = trim.write_table(runs(tmp_path), "run", tmp_path / "t.csv")
+    partial = tmp_path / "p.csv"
+    partial.write_text("\n".join(table.read_text().splitlines()[:3]).replace("tt,", "ss_bcs,") + "\n")
+    with pytest.raises(trim.TrimError, match="no row for ff_wcs"):
+        trim.corner_code("ss_bcs", table, partial)

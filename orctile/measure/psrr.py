@@ -4,7 +4,8 @@ NR2).
     python -m orctile.measure.psrr      (a signoff command bench, cell sc_integrator: once per corner)
 
 Writes its deck with signoff's header and the cells with their parallel fingers merged (orctile.measure.fingers) into
-$SIGNOFF_DIR and runs it: the committed trim table's code for the corner (IR7), one transient per VOUT load (5 pF, then
+$SIGNOFF_DIR and runs it: the committed trim table's code for the corner (IR7; at a crossing's own corner the
+crossings' table, orctile.design.trim.corner_code), one transient per VOUT load (5 pF, then
 0 pF), each a row of four levels of the lf bench's length (orctile.design.trim: LEVEL_PERIODS periods, four samples at
 the ends of phi-bar):
     0. VIN at VREF, VDD at the corner's value (the offset level);
