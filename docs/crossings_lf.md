@@ -5,16 +5,16 @@ Each column is one run of the lf bench (orctile.measure.lf) on the extracted top
 
 | crossing | simulated | run |
 |---|---|---|
-| ss_cold | ss devices, res wcs, cap wcs, -40 C, 3 V | `signoff sim signoff/crossings.toml lf --corner slow_hot --at temp=-40 --at vdd=3.0 --samples 0 --out build/crossings-lf/ss_cold` at commit 8feceea |
-| ff_hot_low | ff devices, res bcs, cap bcs, 125 C, 3 V | `signoff sim signoff/crossings.toml lf --corner fast_cold --at temp=125 --at vdd=3.0 --samples 0 --out build/crossings-lf/ff_hot_low` at commit 8feceea |
-| ss_bcs | ss devices, res bcs, cap bcs, 125 C, 3 V | `signoff sim signoff/crossings.toml lf --corner ss_bcs --samples 0 --out build/crossings-lf/ss_bcs` at commit 8feceea |
-| ff_wcs | ff devices, res wcs, cap wcs, -40 C, 3.6 V | `signoff sim signoff/crossings.toml lf --corner ff_wcs --samples 0 --out build/crossings-lf/ff_wcs` at commit 8feceea |
+| ss_cold | ss devices, res wcs, cap wcs, -40 C, 3 V | `signoff sim signoff/crossings.toml lf --corner slow_hot --at temp=-40 --at vdd=3.0 --samples 0 --out build/crossings-lf/ss_cold` at commit f0ba533 |
+| ff_hot_low | ff devices, res bcs, cap bcs, 125 C, 3 V | `signoff sim signoff/crossings.toml lf --corner fast_cold --at temp=125 --at vdd=3.0 --samples 0 --out build/crossings-lf/ff_hot_low` at commit f0ba533 |
+| ss_bcs | ss devices, res bcs, cap bcs, 125 C, 3 V | `signoff sim signoff/crossings.toml lf --corner ss_bcs --samples 0 --out build/crossings-lf/ss_bcs` at commit f0ba533 |
+| ff_wcs | ff devices, res wcs, cap wcs, -40 C, 3.6 V | `signoff sim signoff/crossings.toml lf --corner ff_wcs --samples 0 --out build/crossings-lf/ff_wcs` at commit f0ba533 |
 
 | figure | window | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
-| gain | 2.45 to 2.55 | 2.5082 pass | 2.5105 pass | 2.5107 pass | 2.5076 pass |
-| f3db_khz | 23.75 to 26.25 | 24.901 pass | 24.886 pass | 24.89 pass | 24.888 pass |
-| gain_untrimmed | - | 2.5082 | 2.5104 | 2.5106 | 2.5075 |
+| gain | 2.45 to 2.55 | 2.5054 pass | 2.5077 pass | 2.5076 pass | 2.5053 pass |
+| f3db_khz | 23.75 to 26.25 | 24.894 pass | 24.89 pass | 24.892 pass | 24.88 pass |
+| gain_untrimmed | - | 2.505 | 2.5076 | 2.5077 | 2.5055 |
 | trim_code | - | 4 | 4 | 4 | 4 |
 | trim_at_end | - | 0 | 0 | 0 | 0 |
-| offset_mv | - | 25.396 | 35.815 | 30.674 | 37.276 |
+| offset_mv | - | 8.6363 | 12.525 | 9.6465 | 15.195 |
