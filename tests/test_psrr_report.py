@@ -59,8 +59,9 @@ def test_a_missing_or_garbled_figure_fails(tmp_path, kw):
 
 def test_a_crossing_without_its_stamp_or_a_config_without_the_row_fails(tmp_path):
     run = make_run(tmp_path)
+    unstamped = make_crossing(tmp_path, "x", 50.0, stamp=False)
     with pytest.raises(psrr_report.ReportError):
-        psrr_report.report(run, "stamp", [make_crossing(tmp_path, "x", 50.0, stamp=False)], tmp_path / "integrator.toml")
+        psrr_report.report(run, "stamp", [unstamped], tmp_path / "integrator.toml")
     (tmp_path / "other.toml").write_text('[[spec]]\nname = "gain_lf"\nmin = 2.45\n')
     with pytest.raises(psrr_report.ReportError):
         psrr_report.report(run, "stamp", [], tmp_path / "other.toml")
