@@ -52,7 +52,7 @@ XSVIN vin v1 phi phib vdd vss tgate
 XSV1REF v1 vref phibar phibarb vdd vss tgate
 XSV2REF v2 vref phi phib vdd vss tgate
 XSV2SUM v2 sum phibar phibarb vdd vss tgate_sum
-XSFTREF cft vref phi phib vdd vss tgate
+XSFTREF cft vref phi phib vdd vss tgate_sum
 XSFBREF cfb vref phi phib vdd vss tgate
 XSFTSUM cft sum phibar phibarb vdd vss tgate_sum
 XSFBOUT cfb vout phibar phibarb vdd vss tgate

@@ -6,10 +6,11 @@ loop: Tian's probe at opamp_miller's output in the integrator's two phase networ
 *   int (phi-bar): C_S (CS + CSF + CT2, 10 units at trim code 4) from V2 = VREF through two on switches (XS1, XS2) to the
 *     summing node; C_F across the op-amp through a switch on each plate (XS7 top plate to the summing node, XS5 bottom
 *     plate to the output) and C_I across it directly; C_C on INP.
-*   hold (phi): C_I alone across the op-amp (LR1); C_F off the summing node with both plates on VREF (XS8, XS6), so it
-*     holds no charge when the next integration starts (the reference's C_F (0 - 0) in t1; design review IR2); C_S off
-*     the summing node (XS2 off), its plates on VREF and V1 = VREF through XS3 and XS4. The summing node keeps the
-*     op-amp's input, C_S's and C_F's off switches and the top plates' wiring.
+*   hold (phi): C_I alone across the op-amp (LR1); C_F off the summing node with both plates on VREF (XS8, XS6; XS8 at
+*     tgate_sum's size, as the integrator's XSFTREF, docs/psrr.md), so it holds no charge when the next integration
+*     starts (the reference's C_F (0 - 0) in t1; design review IR2); C_S off the summing node (XS2 off), its plates
+*     on VREF and V1 = VREF through XS3 and XS4. The summing node keeps the op-amp's input, C_S's and C_F's off
+*     switches and the top plates' wiring.
 * Trim bits 0 and 1 (CT0, CT1) are 0 at code 4: top plate with C_S, bottom plate on VREF. Dummies (DUM) on VSS.
 * DC path (DR3, LR2): bench-only resistors of 100 MOhm from the output to the summing node and from INP to VREF, never
 * an inductor; with C_F + C_I = 1.5 pF the first puts a zero near 1 kHz, over three decades under the crossover, and
@@ -36,7 +37,7 @@ XS4 v1 cs_bot phi phin vdd vss tgate
 XS2 cs_top sum phib phibn vdd vss tgate_sum
 XS3 cs_top vref phi phin vdd vss tgate
 XS7 cf_top sum phib phibn vdd vss tgate_sum
-XS8 cf_top vref phi phin vdd vss tgate
+XS8 cf_top vref phi phin vdd vss tgate_sum
 XS5 cf_bot y phib phibn vdd vss tgate
 XS6 cf_bot vref phi phin vdd vss tgate
 Xcap cs_top cs_bot cf_top cf_bot sum y inp vref cs_top cs_bot cs_top vref cs_top vref cs_top cs_bot vss cap_array
