@@ -146,13 +146,15 @@ CP_FIGURES := cp_ff cs_ff cf_ff ci_ff total_ff cp_10k_ff cp_100k_ff cp_316k_ff c
   inp_1meg_pct
 CP_TOP_CMD := signoff sim signoff/cp.toml cp_top --samples 0
 CP_TOP_FIGURES := top_total_ff top_total_316k_ff top_total_10meg_ff top_spread_pct
+# (both runs' sources are read before either fixture is written, so that the second names the tree as committed)
 cp: layouts netlists
 	$(CP_CMD) --out build/signoff/cp
-	$(PY) -m orctile.measure.excerpt build/signoff/cp cp $(CP_FIGURES) --out tests/cases/cp/cp.csv \
-	  --source "$(call RUN_SOURCE,$(CP_CMD))"
 	$(CP_TOP_CMD) --out build/signoff/cp_top
+	cp_src="$(call RUN_SOURCE,$(CP_CMD))"; top_src="$(call RUN_SOURCE,$(CP_TOP_CMD))"; \
+	$(PY) -m orctile.measure.excerpt build/signoff/cp cp $(CP_FIGURES) --out tests/cases/cp/cp.csv \
+	  --source "$$cp_src" && \
 	$(PY) -m orctile.measure.excerpt build/signoff/cp_top cp_top $(CP_TOP_FIGURES) --out tests/cases/cp/cp_top.csv \
-	  --source "$(call RUN_SOURCE,$(CP_TOP_CMD))"
+	  --source "$$top_src"
 
 # the top's wiring on SUM, INP and VOUT for the loop bench (benches/wiring.spice, generated) from a named `signoff
 # extract` run of the top and the bench's cells, outside CI; orctile.measure.wiring also prints SUM's and INP's coupling
