@@ -49,8 +49,9 @@ Three things the extracted top showed, each mended:
   signoff/integrator.toml lf --corner fast_cold --samples 0` with the changes of commit eda9893 not yet committed).
 - C_P on the drawn top (orctile.measure.cp_top, docs/sizing.md) depends on C_C itself: the array's coupling from
   C_I's top plate to C_C's is part of what the summing node sees. With 26 units of C_C it read 447.2 fF at worst
-  (4.47 units, so 25); with 25 it reads 393.9 fF (3.94 units, so 25). C_C is 25 units, the count that agrees with
-  the measurement it makes; cap_array is signed off again at that count in CI.
+  (4.47 units, so 25); with 25 it read 393.9 fF (3.94 units, so 25), and 386.9 fF with C_F's top-plate reset at
+  tgate_sum's size (`make cp` at commit 4262699). C_C is 25 units, the count that agrees with the measurement it
+  makes; cap_array is signed off again at that count in CI.
 - The cost. Magic writes every finger as a device (287 against the schematic's 115), and the lf run took 165 s. The
   command benches (lf, sine, fit) merge parallel fingers first (orctile.measure.fingers; tests/test_fingers.py
   compares the kit's model on two fingers and on their merged device, within 1e-6): 112 devices, 61 s a run. On one
@@ -200,8 +201,9 @@ each corner are in docs/integrator_runs.md (the op-amp alone draws 150 to 159 uA
 
 ## Sizing and prediction
 
-docs/sizing.md: C_P on the drawn top (orctile.measure.cp_top, 392.8, 391.0 and 393.9 fF at tt, slow_hot and
-fast_cold; `make cp`), so C_C = 10 + 11 + 4 = 25 units (section Layout); the finite-K prediction of H(1) and the pole from the op-amp's
+docs/sizing.md: C_P on the drawn top (orctile.measure.cp_top, 385.6, 383.4 and 386.9 fF at tt, slow_hot and
+fast_cold; `make cp` at commit 4262699, C_F's top-plate reset at tgate_sum's size; 392.8, 391.0 and 393.9 fF
+before), so C_C = 10 + 11 + 4 = 25 units (section Layout); the finite-K prediction of H(1) and the pole from the op-amp's
 DC gain on its extracted layout (`make dc-gain`), beside the lf bench's figures before trim (the trim table) with an
 error budget: the extracted capacitor ratios put H(1) 0.21 to 0.32 % above the drawn 2.5, and the schematic's gain
 before trim lies 0.19 to 0.38 % under the drawn prediction (switch charge and the rest, not separated further).

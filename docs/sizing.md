@@ -71,15 +71,15 @@ C_u = 100 fF. The 10 fF floor of a sub-unit makes 80 fF the smallest unit, where
 
 ## Compensation capacitor C_C
 
-C_C = C_S + C_I + C_P on the op-amp's non-inverting input (reference, "Analysis of the SC Integrator"). C_P is measured by the cp bench on the extracted opamp_miller, cap_array, tgate, tgate_sum and trim_switch cells at their bias point, in the integrating phase at trim code 4 (design review IR8): the summing node's AC current less the currents through C_S's, C_F's and C_I's far plates, read at 1 MHz, where the node is capacitive (spread: the largest difference of the 316 kHz, 3.16 MHz and 10 MHz readings). The bench holds VOUT at VREF (the phi-bar network has no DC path, and with the summing node driven the op-amp is open loop); INP sits on C_C as in phi-bar. Lower in frequency the open first stage swings and INP follows the drive further (at tt 17.2 % of it at 10 kHz against 5.4 % at 1 MHz), so less of the drive lies across the input pair and across the array's coupling from C_I's top plate to C_C's, and the node reads less (the 10 kHz and 100 kHz columns). The same drive on the extracted top (orctile.measure.cp_top: SUM and INP added to a bench copy's ports, CLK held low so that the clock generator holds phi-bar) reads the total at the summing node with the top's wiring; C_P on the top is that total less the same corner's C_S, C_F and C_I (the cap_array cell is the same), and C_C is counted from it. Runs (make cp): `signoff sim signoff/cp.toml cp --samples 0` at commit 379e31a (the tree had uncommitted changes); `signoff sim signoff/cp.toml cp_top --samples 0` at commit 379e31a (the tree had uncommitted changes).
+C_C = C_S + C_I + C_P on the op-amp's non-inverting input (reference, "Analysis of the SC Integrator"). C_P is measured by the cp bench on the extracted opamp_miller, cap_array, tgate, tgate_sum and trim_switch cells at their bias point, in the integrating phase at trim code 4 (design review IR8): the summing node's AC current less the currents through C_S's, C_F's and C_I's far plates, read at 1 MHz, where the node is capacitive (spread: the largest difference of the 316 kHz, 3.16 MHz and 10 MHz readings). The bench holds VOUT at VREF (the phi-bar network has no DC path, and with the summing node driven the op-amp is open loop); INP sits on C_C as in phi-bar. Lower in frequency the open first stage swings and INP follows the drive further (at tt 17.2 % of it at 10 kHz against 5.4 % at 1 MHz), so less of the drive lies across the input pair and across the array's coupling from C_I's top plate to C_C's, and the node reads less (the 10 kHz and 100 kHz columns). The same drive on the extracted top (orctile.measure.cp_top: SUM and INP added to a bench copy's ports, CLK held low so that the clock generator holds phi-bar) reads the total at the summing node with the top's wiring; C_P on the top is that total less the same corner's C_S, C_F and C_I (the cap_array cell is the same), and C_C is counted from it. Runs (make cp): `signoff sim signoff/cp.toml cp --samples 0` at commit 4262699; `signoff sim signoff/cp.toml cp_top --samples 0` at commit 4262699.
 
 | corner | C_P on the top, fF | C_P / C_u (100 fF) | C_P on the cells, fF | C_S, fF | C_F, fF | C_I, fF | C_P on the cells at 10 kHz, fF | at 100 kHz, fF | spread, cells / top |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 392.8 | 3.928 | 361.1 | 1012.8 | 404.4 | 1111.1 | 333.1 | 356.2 | 0.49 % / 0.43 % |
-| slow_hot | 391.0 | 3.910 | 359.2 | 1111.2 | 444.1 | 1220.0 | 356.3 | 356.6 | 1.98 % / 1.78 % |
-| fast_cold | 393.9 | 3.939 | 362.2 | 914.2 | 364.9 | 1002.3 | 331.5 | 354.3 | 0.25 % / 0.12 % |
+| tt | 385.6 | 3.856 | 353.1 | 1012.8 | 404.4 | 1111.1 | 325.2 | 348.2 | 0.50 % / 0.43 % |
+| slow_hot | 383.4 | 3.834 | 350.9 | 1111.2 | 444.1 | 1220.0 | 347.9 | 348.3 | 2.02 % / 1.78 % |
+| fast_cold | 386.9 | 3.869 | 354.6 | 914.2 | 364.9 | 1002.3 | 323.9 | 346.7 | 0.26 % / 0.12 % |
 
-C_C takes the largest C_P on the top, at fast_cold (393.9 fF): C_C = 10 + 11 + 4 = 25 units of C_u = 100 fF (C_P rounded half up). In each corner's own unit (its extracted C_S / 10) C_P reads 3.88 (tt), 3.52 (slow_hot), 4.31 (fast_cold) units; 4 misses them by at most 0.48 unit. The main array's groups: CS 9, CF 4, CI 11, CC 25 units; the trim sub-array's: CSF 4, CT0 1, CT1 2, CT2 4 sub-units.
+C_C takes the largest C_P on the top, at fast_cold (386.9 fF): C_C = 10 + 11 + 4 = 25 units of C_u = 100 fF (C_P rounded half up). In each corner's own unit (its extracted C_S / 10) C_P reads 3.81 (tt), 3.45 (slow_hot), 4.23 (fast_cold) units; 4 misses them by at most 0.55 unit. The main array's groups: CS 9, CF 4, CI 11, CC 25 units; the trim sub-array's: CSF 4, CT0 1, CT1 2, CT2 4 sub-units.
 
 ## Prediction at the measured K and C_P
 
@@ -87,9 +87,9 @@ H(1) = K C_S / (C_S + C_P + (K+1) C_F) and a = (K+1) C_I / (C_S + C_P + (K+1)(C_
 
 | corner | K, dB | C_P, fF | H(1), drawn | H(1), extracted | lf gain before trim | lf / drawn |
 |---|---|---|---|---|---|---|
-| tt | 85.38 | 361.1 | 2.49941 | 2.50348 | 2.5066 | +0.287 % |
-| slow_hot | 84.40 | 359.2 | 2.49934 | 2.50178 | 2.5052 | +0.234 % |
-| fast_cold | 85.80 | 362.2 | 2.49944 | 2.50474 | 2.5079 | +0.340 % |
+| tt | 85.38 | 353.1 | 2.49941 | 2.50348 | 2.5066 | +0.286 % |
+| slow_hot | 84.40 | 350.9 | 2.49934 | 2.50178 | 2.5052 | +0.234 % |
+| fast_cold | 85.80 | 354.6 | 2.49944 | 2.50474 | 2.5079 | +0.340 % |
 
 | corner | a, drawn | f3db, drawn, kHz | a, extracted | f3db, extracted, kHz | lf f3db_5p_khz | lf / drawn |
 |---|---|---|---|---|---|---|
