@@ -175,3 +175,40 @@ def test_a_4ktr_source_at_ten_rc_holds_only_2rc_over_nt_of_what_the_sampled_sour
     na_4ktr = math.sqrt(2 * noise.K_B * noise.kelvin(TEMP) * SWITCH_R / nt)
     ratio = held(tmp_path / "4ktr", na_4ktr) / held(tmp_path / "sampled", noise.sampled_na(ktc_from_noise))
     assert ratio == pytest.approx(math.sqrt(2 * SWITCH_RC / nt), rel=2 * TOL)
+
+
+# ---- the op-amp's white plus 1/f fit, and trnoise's 1/f source alone (a transistor-free deck)
+
+def test_the_fit_recovers_white_and_one_over_f_and_fails_on_a_band_without_points():
+    f = np.logspace(1, 7, 61)
+    w, k = 1e-16, 4e-12  # 10 nV/sqrt(Hz) white, corner at 40 kHz
+    fw, fk = noise.fit_white_flicker(f, np.sqrt(w + k / f), 10, 1e7)
+    assert fw == pytest.approx(w, rel=1e-6) and fk == pytest.approx(k, rel=1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.fit_white_flicker(f, np.sqrt(w + k / f), 2e7, 1e8)
+    with pytest.raises(noise.NoiseError):
+        noise.fit_white_flicker(f, np.sqrt(w * f / 1e4), 10, 1e7)  # a density that rises: k would be negative
+
+
+def test_the_sizes_of_the_white_and_one_over_f_parts():
+    assert noise.white_na(1e-16, 1e-9) == pytest.approx(math.sqrt(1e-16 / 2e-9))
+    assert noise.flicker_namp(4e-12) ** 2 / math.pi == pytest.approx(4e-12)
+    for bad in (lambda: noise.white_na(0, 1e-9), lambda: noise.flicker_namp(-1e-12)):
+        with pytest.raises(noise.NoiseError):
+            bad()
+
+
+def test_trnoises_one_over_f_source_alone_reads_k_over_f(tmp_path):
+    """NAMP = sqrt(pi k) reads k/f over three octave pairs, 2 to 128 kHz, from an 8 ms record (NT 0.1 us)."""
+    k = 3e-11
+    deck = "\n".join(["f: trnoise's 1/f part alone (tests/test_noise.py)",
+                      f"V1 a 0 dc 0 trnoise(0 0.1u 1 {noise.flicker_namp(k):.6g})", "R1 a 0 1k", ".control",
+                      "set num_threads=1", "tran 0.1u 8m 0 0.1u", "linearize v(a)", "wrdata f.data v(a)", ".endc",
+                      ".end"]) + "\n"
+    trim.run(deck, tmp_path, None, "f")
+    d = np.loadtxt(tmp_path / "f.data")
+    f, psd, segments = noise.welch(d[:, 1], 1 / (d[1, 0] - d[0, 0]), 8192)
+    for lo in (2e3, 8e3, 32e3):
+        band = (f >= lo) & (f < 4 * lo)
+        ratio = np.mean(psd[band] * f[band]) / k
+        assert abs(ratio - 1) < 5 / math.sqrt(segments * band.sum()), (lo, ratio)

@@ -16,6 +16,9 @@ A switch's noise is sized two ways (NR3):
   sample instants plus RC; half-way between two it holds their mean, half the variance, and at an instant drawn at
   random two thirds of it (tests/test_noise.py reads the first two). The switching case must put its sampling
   instants on the source's grid, or it reads the sampled noise low.
+The op-amp's input-referred density from .noise is fitted as white plus 1/f, S(f) = w + k/f (`fit_white_flicker`);
+trnoise's 1/f part (NALPHA = 1) has the one-sided PSD NAMP^2 / (pi f) whatever NT (read on the source alone in a
+transistor-free deck, tests/test_noise.py), so NAMP = sqrt(pi k) (`flicker_namp`) and NA = sqrt(w / (2 NT)).
 """
 from __future__ import annotations
 
@@ -144,3 +147,31 @@ def welch(v: np.ndarray, fs: float, n: int) -> tuple[np.ndarray, np.ndarray, int
 def white_psd(na: float, nt: float, f: np.ndarray | float) -> np.ndarray | float:
     """trnoise's one-sided white PSD, 2 NA^2 NT sinc^4(f NT) (the samples joined linearly)."""
     return 2 * na ** 2 * nt * np.sinc(np.asarray(f) * nt) ** 4
+
+
+def fit_white_flicker(freq: np.ndarray, density: np.ndarray, f_lo: float, f_hi: float) -> tuple[float, float]:
+    """(w in V^2/Hz, k in V^2) of S(f) = w + k/f fitted to density^2 between f_lo and f_hi by least squares on the
+    relative error; fails on fewer than four points in the band or a fit that is not positive in both terms."""
+    m = (freq >= f_lo) & (freq <= f_hi)
+    if m.sum() < 4:
+        raise NoiseError(f"fewer than four .noise points between {f_lo:g} and {f_hi:g} Hz")
+    f, s = freq[m], density[m] ** 2
+    a = np.column_stack([np.ones_like(f), 1 / f]) / s[:, None]
+    (w, k), *_ = np.linalg.lstsq(a, np.ones_like(f), rcond=None)
+    if not (w > 0 and k > 0):
+        raise NoiseError(f"the white plus 1/f fit is not positive (w {w:.3g} V^2/Hz, k {k:.3g} V^2)")
+    return float(w), float(k)
+
+
+def flicker_namp(k_v2: float) -> float:
+    """trnoise's NAMP for a one-sided 1/f PSD of k/f (NALPHA = 1): NAMP^2 / (pi f) = k / f."""
+    if not k_v2 > 0:
+        raise NoiseError(f"1/f coefficient {k_v2!r} V^2 is not positive")
+    return math.sqrt(math.pi * k_v2)
+
+
+def white_na(w_v2_hz: float, nt_s: float) -> float:
+    """trnoise's NA for a one-sided white PSD of w below 1/NT: 2 NA^2 NT = w."""
+    if not w_v2_hz > 0 or not nt_s > 0:
+        raise NoiseError(f"white density {w_v2_hz!r} V^2/Hz and NT {nt_s!r} s must be positive")
+    return math.sqrt(w_v2_hz / (2 * nt_s))
