@@ -212,3 +212,44 @@ def test_trnoises_one_over_f_source_alone_reads_k_over_f(tmp_path):
         band = (f >= lo) & (f < 4 * lo)
         ratio = np.mean(psd[band] * f[band]) / k
         assert abs(ratio - 1) < 5 / math.sqrt(segments * band.sum()), (lo, ratio)
+
+
+# ---- inserting the sources by net name
+
+CELLS = """* a flat extract, in the form of Magic's
+.subckt sc_integrator VDD VSS VREF IBIAS CLK VIN VOUT TRIM2 TRIM1 TRIM0
+X1 v2 phibarp sum VSS sg13_hv_nmos w=2.5u l=0.45u
+X2 sum phibarpb v2 VDD sg13_hv_pmos w=5u l=0.4u
+X3 cft phibarp sum VSS sg13_hv_nmos w=2.5u l=0.45u
+X4 xop_tail inp xop_d2 xop_tail sg13_hv_pmos w=30u l=1u
+X5 inp phipb VREF VDD sg13_hv_pmos w=20u l=0.4u
+X6 inp VREF cap_cmim l=8.11u w=8.11u
+C1 sum VSS 1f
+.ends sc_integrator
+"""
+
+
+def test_a_switchs_source_takes_its_two_devices_end_on_the_net_and_nothing_else():
+    out = noise.insert_series(CELLS, "sc_integrator", "sum", noise.switch_devices(("phibarp", "phibarpb"), "v2", "sum"),
+                              "Vn_sv2sum", "dc 0 trnoise(1u 1n 0 0)")
+    lines = out.splitlines()
+    assert "X1 v2 phibarp sum_vn_sv2sum VSS sg13_hv_nmos w=2.5u l=0.45u" in lines
+    assert "X2 sum_vn_sv2sum phibarpb v2 VDD sg13_hv_pmos w=5u l=0.4u" in lines
+    assert "X3 cft phibarp sum VSS sg13_hv_nmos w=2.5u l=0.45u" in lines and "C1 sum VSS 1f" in lines
+    assert lines[lines.index(".ends sc_integrator") - 1] == "Vn_sv2sum sum_vn_sv2sum sum dc 0 trnoise(1u 1n 0 0)"
+
+
+def test_the_op_amps_source_takes_its_input_gate_not_the_reset_switch_or_c_c():
+    out = noise.insert_series(CELLS, "sc_integrator", "inp", noise.opamp_input_devices("inp"), "Vn_op", "dc 0")
+    assert "X4 xop_tail inp_vn_op xop_d2 xop_tail sg13_hv_pmos w=30u l=1u" in out
+    assert "X5 inp phipb VREF VDD sg13_hv_pmos w=20u l=0.4u" in out and "X6 inp VREF cap_cmim" in out
+
+
+@pytest.mark.parametrize("subckt, net, select, says", [
+    ("sc_integrator", "sumx", noise.switch_devices(("phibarp",), "v2", "sumx"), "net sumx"),
+    ("nokit_cell", "sum", noise.switch_devices(("phibarp",), "v2", "sum"), "no subckt nokit_cell"),
+    ("sc_integrator", "sum", noise.switch_devices(("phip",), "v2", "sum"), "no element on net sum"),
+])
+def test_a_net_subckt_or_switch_it_cant_find_fails_with_its_name(subckt, net, select, says):
+    with pytest.raises(noise.NoiseError, match=says):
+        noise.insert_series(CELLS, subckt, net, select, "Vn", "dc 0")

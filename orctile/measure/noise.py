@@ -175,3 +175,73 @@ def white_na(w_v2_hz: float, nt_s: float) -> float:
     if not w_v2_hz > 0 or not nt_s > 0:
         raise NoiseError(f"white density {w_v2_hz!r} V^2/Hz and NT {nt_s!r} s must be positive")
     return math.sqrt(w_v2_hz / (2 * nt_s))
+
+
+# ---- the sources in the extracted netlist (architecture section 6: inserted by net name)
+
+MOS_MODEL = re.compile(r"^sg13_(hv|lv)_[np]mos$", re.I)
+
+
+def mos_nets(tokens: list[str]) -> tuple[str, str, str, str] | None:
+    """(drain, gate, source, bulk), lower case, of an element line's tokens when it is one of the kit's MOS devices
+    (Xname d g s b model ...), else None."""
+    if len(tokens) > 5 and tokens[0][:1] in "Xx" and MOS_MODEL.match(tokens[5]):
+        d, g, s, b = (t.lower() for t in tokens[1:5])
+        return d, g, s, b
+    return None
+
+
+def switch_devices(gates: tuple[str, ...], a: str, b: str):
+    """A selector of the MOS devices of one switch: the gate on one of `gates`, drain and source on nets a and b."""
+    want = {a.lower(), b.lower()}
+    gates = tuple(g.lower() for g in gates)
+
+    def select(tokens: list[str]) -> bool:
+        n = mos_nets(tokens)
+        return n is not None and n[1] in gates and {n[0], n[2]} == want
+    return select
+
+
+def opamp_input_devices(net: str, prefix: str = "xop_"):
+    """A selector of the op-amp's devices whose gate is `net` (its input pair's side on that input)."""
+    net, prefix = net.lower(), prefix.lower()
+
+    def select(tokens: list[str]) -> bool:
+        n = mos_nets(tokens)
+        return n is not None and n[1] == net and (n[0].startswith(prefix) or n[2].startswith(prefix))
+    return select
+
+
+def insert_series(cells: str, subckt: str, net: str, select, name: str, value: str) -> str:
+    """The cells with a voltage source `name` (value `value`, e.g. a trnoise) in series with the selected elements'
+    terminals on `net` inside `subckt`: those terminals move to the new net NET_NAME, and the source runs from
+    NET_NAME to `net`. Fails, naming it, on a subckt or net it can't find, or a selection that takes no element."""
+    out, inside, seen_net, moved = [], False, False, 0
+    new = f"{net}_{name}".lower()
+    for line in cells.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".subckt") and low.split()[1:2] == [subckt.lower()]:
+            inside = True
+        elif inside and low.startswith(".ends"):
+            out.append(f"{name} {new} {net} {value}")
+            inside = False
+        elif inside and line[:1] not in "*+." and line.strip():
+            tokens = line.split()
+            # a MOS's drain, gate or source on the net moves (a switch's channel end, the input pair's gate), never its
+            # bulk; another element's terminals the same
+            last = 4 if mos_nets(tokens) is not None else len(tokens)
+            terms = [i for i in range(1, min(last, len(tokens))) if tokens[i].lower() == net.lower()]
+            seen_net = seen_net or any(t.lower() == net.lower() for t in tokens[1:])
+            if terms and select(tokens):
+                for i in terms:
+                    tokens[i] = new
+                line = " ".join(tokens)
+                moved += 1
+        out.append(line)
+    if not any(ln.strip().lower().startswith(f".subckt {subckt.lower()} ") for ln in cells.splitlines()):
+        raise NoiseError(f"no subckt {subckt} in the cells")
+    if not seen_net:
+        raise NoiseError(f"net {net} is not in subckt {subckt}")
+    if not moved:
+        raise NoiseError(f"no element on net {net} was selected for source {name}")
+    return "\n".join(out) + "\n"

@@ -39,9 +39,41 @@ one RC after a source sample) on the source's grid and NA scaled by the measured
 transfer at the phase it falls on (two thirds of the variance on average over a phase drawn at random). The bench,
 when built, states which.
 
+## The op-amp's source
+
+benches/study/opamp_noise.py: .noise of the extracted op-amp (`signoff sim signoff/integrator.toml loop --samples 0`,
+its cells and each corner's header) in a noiseless copy of the phi-bar network (C_F + C_I = 1.5 pF to SUM, C_S + C_P =
+1.4 pF to VREF, 5 pF of load, the loop bench's DC path marked noisy=0, design review m1), inoise referred to a source
+in series with INP, fitted as S = w + k/f from 10 Hz to 1 MHz (orctile.measure.noise.fit_white_flicker); run at commit
+cd51c32 (the tree's uncommitted changes were docs):
+
+| corner | white, nV/sqrt(Hz) | k, V^2 | 1/f corner, kHz | NA at NT = 10 ns, uV | NAMP, uV | input-referred, 10 Hz to 10 kHz, uVrms (the table integrated) |
+|---|---|---|---|---|---|---|
+| tt | 20.12 | 4.783e-11 | 118.1 | 142.3 | 12.26 | 18.82 |
+| slow_hot | 26.92 | 7.455e-11 | 102.9 | 190.3 | 15.30 | 23.46 |
+| fast_cold | 15.68 | 3.151e-11 | 128.2 | 110.9 | 9.949 | 15.32 |
+
+At tt the fit lies within 6 % of the table's density from 100 Hz to 1 MHz and 14 % under it at 10 Hz (the model's
+flicker slope is a little steeper than 1/f there); above 1 MHz the input-referred density rises as the loop's gain
+falls, outside the fit's band. trnoise's 1/f part has the one-sided PSD NAMP^2 / (pi f) whatever NT, read on the
+source alone in a transistor-free deck (tests/test_noise.py: k/f within five standard errors from 2 to 128 kHz on an
+8 ms record; a one-off run with NT of 1 us and an 80 ms record read the same from 250 Hz to 256 kHz within 15 %).
+
+## Inserting the sources
+
+orctile.measure.noise.insert_series puts a source in series with the selected elements' terminals on a named net of
+the extracted (merged) top: a switch's two devices (the gate on its phase or complement, drain and source on its two
+nets; switch_devices) or the op-amp's input device on INP (opamp_input_devices), and fails, naming it, on a net, cell
+or switch it can't find (tests/test_noise.py). On the merged extracted top of the clean-clone CI run of commit
+f0ba533 every one of the nine switches selects its two devices and INP its one. A one-off run of the lf bench's deck
+at tt on that top with ten 0 V sources inserted (each switch at its summing-side or output-side end, and INP) read
+gain 2.50659 and f3db 24.8945 kHz against the run's 2.50653 and 24.8879 kHz (0.002 % and 0.03 %, inside the
+settings study's bounds: the extra nodes move the time steps) and the offsets within 5 uV.
+
 ## Not built yet
 
-The .noise of the extracted op-amp in the phi-bar network and its white plus 1/f fit, the 1/f source's own check in
-a transistor-free deck, inserting the sources into the extracted netlist by net name, the static case with its match
-over octave bands from 8 to 128 kHz, the switching case by Welch over records, the hand estimate of architecture
-section 6 beside the figure, and the row at each corner (signoff/pending).
+The sources' values for each switch and corner (their on-resistance and node capacitance), the static case with its
+match over octave bands from 8 to 128 kHz (its switch sources' NT of a tenth of a switch's RC, about 0.1 ns, would need
+tens of millions of time points over a few ms: the static case's design is still open), the switching case by Welch
+over records, the hand estimate of architecture section 6 beside the figure, and the row at each corner
+(signoff/pending).
