@@ -123,12 +123,16 @@ CROSSING = cmd="signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) $(2) --samp
   echo "$$cmd"; $$cmd > $(CROSSINGS_RUNS)/$(1).txt 2>&1; rc=$$?; cat $(CROSSINGS_RUNS)/$(1).txt; \
   test $$rc -le 1 && mv $(CROSSINGS_RUNS)/$(1).txt $(CROSSINGS_RUNS)/$(1)/sim.txt && \
   printf 'command: %s\ncommit: %s\ntree: %s\n' "$$cmd" "$$commit" "$$tree" > $(CROSSINGS_RUNS)/$(1)/stamp.txt
+# the four crossings' runs of CROSSINGS_BENCHES into CROSSINGS_RUNS (a recipe of its own in each target below)
+define CROSSING_STEPS
+@mkdir -p $(CROSSINGS_RUNS)
+@$(call CROSSING,ss_cold,--corner slow_hot --at temp=-40 --at vdd=3.0)
+@$(call CROSSING,ff_hot_low,--corner fast_cold --at temp=125 --at vdd=3.0)
+@$(call CROSSING,ss_bcs,--corner ss_bcs)
+@$(call CROSSING,ff_wcs,--corner ff_wcs)
+endef
 crossings: layouts netlists
-	@mkdir -p $(CROSSINGS_RUNS)
-	@$(call CROSSING,ss_cold,--corner slow_hot --at temp=-40 --at vdd=3.0)
-	@$(call CROSSING,ff_hot_low,--corner fast_cold --at temp=125 --at vdd=3.0)
-	@$(call CROSSING,ss_bcs,--corner ss_bcs)
-	@$(call CROSSING,ff_wcs,--corner ff_wcs)
+	$(CROSSING_STEPS)
 	$(MAKE) --no-print-directory crossings-lf
 	$(MAKE) --no-print-directory crossings-psrr
 	$(PY) -m orctile.views.crossings $(addprefix $(CROSSINGS_RUNS)/,$(CROSSINGS)) --config $(CROSSINGS_CONFIG) \
@@ -185,11 +189,7 @@ dc-gain: layouts netlists
 crossings-lf: CROSSINGS_BENCHES = lf
 crossings-lf: CROSSINGS_RUNS = build/crossings-lf
 crossings-lf: layouts netlists
-	@mkdir -p $(CROSSINGS_RUNS)
-	@$(call CROSSING,ss_cold,--corner slow_hot --at temp=-40 --at vdd=3.0)
-	@$(call CROSSING,ff_hot_low,--corner fast_cold --at temp=125 --at vdd=3.0)
-	@$(call CROSSING,ss_bcs,--corner ss_bcs)
-	@$(call CROSSING,ff_wcs,--corner ff_wcs)
+	$(CROSSING_STEPS)
 	$(PY) -m orctile.views.lf_report --crossings $(addprefix $(CROSSINGS_RUNS)/,$(CROSSINGS)) --out docs/crossings_lf.md
 	$(PY) -m orctile.design.trim table $(CROSSINGS_RUNS) --crossings --run "$$(sed -n 's/^command: //p' \
 	  $(CROSSINGS_RUNS)/ss_bcs/stamp.txt) and the same for ff_wcs at commit $$(sed -n 's/^commit: //p' \
@@ -200,11 +200,7 @@ crossings-lf: layouts netlists
 crossings-psrr: CROSSINGS_BENCHES = psrr
 crossings-psrr: CROSSINGS_RUNS = build/crossings-psrr
 crossings-psrr: layouts netlists
-	@mkdir -p $(CROSSINGS_RUNS)
-	@$(call CROSSING,ss_cold,--corner slow_hot --at temp=-40 --at vdd=3.0)
-	@$(call CROSSING,ff_hot_low,--corner fast_cold --at temp=125 --at vdd=3.0)
-	@$(call CROSSING,ss_bcs,--corner ss_bcs)
-	@$(call CROSSING,ff_wcs,--corner ff_wcs)
+	$(CROSSING_STEPS)
 	$(MAKE) --no-print-directory psrr-report
 
 # docs/psrr_runs.md from the last integrator signoff run and the psrr crossings' runs, where make crossings-psrr left them

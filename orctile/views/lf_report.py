@@ -125,18 +125,19 @@ def conditions(header: Path) -> str:
     return f"{parts['mos']} devices, res {parts['res']}, cap {parts['cap']}, {float(temp[1]):g} C, {float(vdd[1]):g} V"
 
 
-def crossing(folder: Path) -> tuple[dict[str, str], str, dict[str, float]]:
-    """(stamp, conditions, figures) of one crossing's run folder."""
+def crossing(folder: Path, bench: str = "lf", names: tuple[str, ...] = CROSS) -> tuple[dict[str, str], str,
+                                                                                     dict[str, float]]:
+    """(stamp, conditions, figures) of one crossing's run folder of `bench` (the lf bench's figures by default)."""
     try:
         stamp = dict(line.split(": ", 1) for line in (folder / "stamp.txt").read_text().splitlines() if ": " in line)
     except OSError as e:
         raise ReportError(f"{folder}: {e}") from None
     if not {"command", "commit", "tree"} <= stamp.keys():
         raise ReportError(f"{folder}/stamp.txt: needs command, commit and tree")
-    points = [p for p in (folder / "spec" / "lf").glob("*") if p.is_dir()]
+    points = [p for p in (folder / "spec" / bench).glob("*") if p.is_dir()]
     if len(points) != 1:
-        raise ReportError(f"{folder}: needs one lf run, found {len(points)}")
-    return stamp, conditions(points[0] / "header.spice"), figures(points[0] / "command.log", CROSS)
+        raise ReportError(f"{folder}: needs one {bench} run, found {len(points)}")
+    return stamp, conditions(points[0] / "header.spice"), figures(points[0] / "command.log", names)
 
 
 def first_point(folder: Path) -> Path:

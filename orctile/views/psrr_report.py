@@ -17,7 +17,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from orctile.views.lf_report import CORNERS, ReportError, conditions, figures
+from orctile.views.lf_report import CORNERS, ReportError, crossing, figures
 
 GENERATOR = "python -m orctile.views.psrr_report"
 LOADS = ("5p", "0p")
@@ -53,19 +53,6 @@ def table(columns: dict[str, dict[str, float]], least: float) -> list[str]:
     return out
 
 
-def crossing(folder: Path) -> tuple[dict[str, str], str, dict[str, float]]:
-    try:
-        stamp = dict(line.split(": ", 1) for line in (folder / "stamp.txt").read_text().splitlines() if ": " in line)
-    except OSError as e:
-        raise ReportError(f"{folder}: {e}") from None
-    if not {"command", "commit", "tree"} <= stamp.keys():
-        raise ReportError(f"{folder}/stamp.txt: needs command, commit and tree")
-    points = [p for p in (folder / "spec" / "psrr").glob("*") if p.is_dir()]
-    if len(points) != 1:
-        raise ReportError(f"{folder}: needs one psrr run, found {len(points)}")
-    return stamp, conditions(points[0] / "header.spice"), figures(points[0] / "command.log", NAMES)
-
-
 def report(run: Path, stamp: str, crossings: list[Path], config: Path = CONFIG) -> str:
     least = bar(config)
     corners = {c: figures(run / "spec" / "psrr" / c / "command.log", NAMES) for c in CORNERS}
@@ -77,7 +64,7 @@ def report(run: Path, stamp: str, crossings: list[Path], config: Path = CONFIG) 
            f"sign); dvout_dvdd in V/V, signed. The bar is the row {ROW}'s, {least:g} dB.", ""]
     out += table(corners, least)
     if crossings:
-        runs = {f.name: crossing(f) for f in crossings}
+        runs = {f.name: crossing(f, "psrr", NAMES) for f in crossings}
         out += ["", "## The crossings", "",
                 "Each column is one run of the psrr bench on the extracted top, no mismatch sample, at a crossing of "
                 "the specification's ranges beyond its three corners (as docs/crossings.md).", "",
