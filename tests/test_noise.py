@@ -253,3 +253,11 @@ def test_the_op_amps_source_takes_its_input_gate_not_the_reset_switch_or_c_c():
 def test_a_net_subckt_or_switch_it_cant_find_fails_with_its_name(subckt, net, select, says):
     with pytest.raises(noise.NoiseError, match=says):
         noise.insert_series(CELLS, subckt, net, select, "Vn", "dc 0")
+
+
+def test_the_hand_estimate_of_architecture_section_6():
+    """C_S of 1 pF (C_u = 100 fF), a = 11/15, b = 10/15, 25 kHz: 89 uVrms in all, 44 from 10 Hz to 10 kHz (at 27 C)."""
+    total, band = noise.hand_estimate(1e-12, 27.0, 11 / 15, 10 / 15, 10, 1e4, 25e3)
+    assert total == pytest.approx(89.2e-6, rel=2e-3) and band == pytest.approx(44.0e-6, rel=1e-2)
+    with pytest.raises(noise.NoiseError):
+        noise.hand_estimate(1e-12, 27.0, 1.0, 10 / 15, 10, 1e4, 25e3)

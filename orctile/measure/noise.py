@@ -245,3 +245,15 @@ def insert_series(cells: str, subckt: str, net: str, select, name: str, value: s
     if not moved:
         raise NoiseError(f"no element on net {net} was selected for source {name}")
     return "\n".join(out) + "\n"
+
+
+def hand_estimate(c_s_f: float, temp_c: float, a: float, b: float, f_lo: float, f_hi: float,
+                  f_pole: float) -> tuple[float, float]:
+    """(total, in-band) output noise in Vrms by architecture section 6's hand estimate: the sampled 2kT/C_S at the
+    integrator's input each period through y[n] = a y[n-1] + b x[n] (variance b^2 / (1 - a^2) of the input's), and
+    the band's share of a one-pole spectrum at f_pole, (2/pi)(atan(f_hi/f_pole) - atan(f_lo/f_pole))."""
+    if not (0 < a < 1 and b > 0 and 0 < f_lo < f_hi and f_pole > 0):
+        raise NoiseError(f"a {a:g}, b {b:g}, band {f_lo:g} to {f_hi:g} Hz or pole {f_pole:g} Hz out of range")
+    total = 2 * ktc(c_s_f, temp_c) * b ** 2 / (1 - a ** 2)
+    share = 2 / math.pi * (math.atan(f_hi / f_pole) - math.atan(f_lo / f_pole))
+    return math.sqrt(total), math.sqrt(total * share)

@@ -59,6 +59,23 @@ falls, outside the fit's band. trnoise's 1/f part has the one-sided PSD NAMP^2 /
 source alone in a transistor-free deck (tests/test_noise.py: k/f within five standard errors from 2 to 128 kHz on an
 8 ms record; a one-off run with NT of 1 us and an 80 ms record read the same from 250 Hz to 256 kHz within 15 %).
 
+## The hand estimate
+
+orctile.measure.noise.hand_estimate, architecture section 6's: the sampled 2kT/C_S each period through y[n] = a y[n-1]
++ b x[n] and the band's share of a one-pole spectrum (tests/test_noise.py reads 89.2 and 44.0 uVrms at C_S = 1 pF,
+a = 11/15, b = 10/15, 25 kHz, 27 C). At the drawn C_u (99.96 fF, docs/sizing.md; C_S = 999.6 fF), with the fit
+bench's a = 0.7325 and b = 0.6699 and 24.89 kHz on the extracted top (docs/fit.md, rounded):
+
+| temperature | in all, uVrms | 10 Hz to 10 kHz, uVrms |
+|---|---|---|
+| 27 C (tt) | 89.6 | 44.2 |
+| 125 C | 103.2 | 50.9 |
+| -40 C | 79.0 | 38.9 |
+
+The op-amp's own input-referred noise from 10 Hz to 10 kHz is 15 to 23 uVrms (above); at DC an input-referred
+source reaches VOUT times 1 + C_S/C_F = 3.5 (docs/psrr.md), so it could add up to 54 to 82 uVrms in the band, which
+the estimate leaves out. Both together stay far under 250 uVrms.
+
 ## Inserting the sources
 
 orctile.measure.noise.insert_series puts a source in series with the selected elements' terminals on a named net of
@@ -73,7 +90,12 @@ settings study's bounds: the extra nodes move the time steps) and the offsets wi
 ## Not built yet
 
 The sources' values for each switch and corner (their on-resistance and node capacitance), the static case with its
-match over octave bands from 8 to 128 kHz (its switch sources' NT of a tenth of a switch's RC, about 0.1 ns, would need
-tens of millions of time points over a few ms: the static case's design is still open), the switching case by Welch
-over records, the hand estimate of architecture section 6 beside the figure, and the row at each corner
-(signoff/pending).
+match over octave bands from 8 to 128 kHz, the switching case by Welch over records, the hand estimate of architecture
+section 6 beside the figure, and the row at each corner (signoff/pending).
+
+The static case's cost is its open question. A one-off probe (the merged extracted top of the clean-clone CI run of
+commit f0ba533 at tt, CLK held low so the phi-bar network is on, the loop bench's DC paths from VOUT to SUM and from
+INP to VREF marked noisy=0, the op-amp's white source alone at INP with NT = 10 ns, the lf bench's settings, steps of
+at most 10 ns) took 98.1 s of CPU for 200 simulated us, 0.49 s a us: a record of 2 ms, which octave bands from 8 kHz
+need, would take about 16 min a corner against the bench's 6 (architecture section 10), before the switches' 4kTR
+sources, whose NT of a tenth of a switch's RC (about 0.1 to 0.2 ns) would force a hundred times the time points.
