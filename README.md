@@ -26,14 +26,15 @@ signoff/layout_rules.toml), `make signoff-primitives`, `make signoff-integrator`
 `make mc MC=300` (the op-amp's rows with more samples), `make opamp-nominal` (the op-amp's benches on the extracted
 cells at each corner without mismatch), `make plots` (docs/opamp.md and its Bode plots from the last two),
 `make clock-plot` (docs/pictures/clock_tt.png), `make crossings` (the benches once at the crossings of the
-specification's ranges, outside CI: docs/crossings.md, then crossings-lf), `make cp` and `make dc-gain` (the summing node's C_P on
-the extracted cells and on the extracted top, and the op-amp's DC gain, outside CI: the fixtures that docs/sizing.md
-is made from), `make wiring` (the top's wiring on SUM, INP and VOUT for the loop bench, benches/wiring.spice, from a
+specification's ranges, outside CI: docs/crossings.md, with crossings-lf and crossings-psrr), `make cp` and `make
+dc-gain` (the summing node's C_P on the extracted cells and on the extracted top, and the op-amp's DC gain, outside
+CI: the fixtures that docs/sizing.md is made from), `make wiring` (the top's wiring on SUM, INP and VOUT for the loop bench, benches/wiring.spice, from a
 named `signoff extract` run) and `make layout-report` (docs/layout.md), `make trim`
 (the integrator's trim code at each corner: tests/cases/trim_codes.csv, which `make signoff-integrator` compares
-with its own lf runs), `make crossings-lf` (the lf bench at the crossings, outside CI: docs/crossings_lf.md), `make integrator-report`
-(docs/integrator_runs.md and the sine bench's spectra from the last integrator signoff run),
-`make pending`.
+with its own lf runs), `make crossings-lf` (the lf bench at the crossings, outside CI: docs/crossings_lf.md and the
+crossings' trim codes), `make crossings-psrr` (the psrr bench at the crossings, then `make psrr-report`:
+docs/psrr_runs.md), `make integrator-report` (docs/integrator_runs.md and the sine bench's spectra from the last
+integrator signoff run), `make simulator-report` (docs/simulator.md from the committed settings study), `make pending`.
 
 ## Layout of the repository
 
@@ -43,9 +44,11 @@ with its own lf runs), `make crossings-lf` (the lf bench at the crossings, outsi
   gates, placement, switch_group) and `route/` (router, via stacks); `blocks/` (ota_stage1, opamp_miller, clockgen,
   sc_integrator); `design/`
   (sizing, gm/Id tables, the op-amp's sizing, trim: the integrator's calibration routine); `measure/` (readers of the
-  benches' prints and the command benches: caparray, clock, hold, loop, lf, sine, fft, fit, cp_top; fingers, which
+  benches' prints and the command benches: caparray, clock, hold, loop, lf, sine, fft, fit, psrr, supply, cp_top;
+  noise, the noise bench's sources and spectra (its bench not built yet); fingers, which
   merges an extracted netlist's parallel fingers; wiring; excerpt, which writes fixtures from runs) and `checks/` (layout
-  check); `views/` (pictures, the op-amp's report, the crossings table, the lf and supply report, the layout report); `cli.py` (`python
+  check); `views/` (pictures, the op-amp's report, the crossings table, the lf and supply report, the psrr report,
+  the settings study's report, the layout report); `cli.py` (`python
   -m orctile layouts|netlists|list`).
 - `cells/`: hand-written schematics of the blocks (their LVS references), sc_integrator's among them.
 - `netlists/`: generated subcircuits of the cells (first line names the generator).

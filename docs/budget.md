@@ -19,7 +19,7 @@ below name the run that made each figure. Core-minutes are user + sys time of th
 | lf bench on the extracted netlist | at most 40 s a run (one corner or sample, both loads and the trim steps) |
 | sine bench on the extracted netlist | at most 5 min a corner (both loads) |
 | fit bench on the extracted netlist | at most 7 min (one load, 5 pF) |
-| psrr bench (not built) | at most 60 s a corner |
+| psrr bench on the extracted netlist | at most 60 s a corner (both loads) |
 | noise bench (not built) | at most 6 min a corner |
 | model bench (not built) | at most 1 min |
 
@@ -81,6 +81,11 @@ early lines recorded wall time only; their core-minutes were not measured.
 | lf deck of that CI alone, ngspice only (51 simulated us) | the 8-core clone's spec/lf/tt deck under `taskset -c 2` with `/usr/bin/time`, other runs on the other cores | 1 | 40.5 to 50.2 s (three runs at tt), 49.5 s at fast_cold | 0.7 to 0.8 | lf at most 40 s a run |
 | sine deck alone, both loads (527 simulated us) | the same for spec/sine/fast_cold and spec/sine/tt | 1 | 622.4 s at fast_cold (10.4 min), 557.2 s at tt (9.3 min) | 10.4 | sine at most 5 min a corner |
 | fit deck alone, 5 pF (776.7 simulated us) | the same for spec/fit/tt | 1 | 585.1 s (9.8 min) | 9.8 | fit at most 7 min |
+| CI from a clean clone, with set-up (813 tests and 2 listed misses; primitives SIGNOFF PASS; the integrator with the psrr bench and its fault, SIGNOFF OPEN with only noise and the views open, all six faults caught, the trim table matched) | `HOME=$(mktemp -d) bash .ci/run` in a clean clone of commit f0ba533, while `make crossings-lf` and `make crossings-psrr` ran at the lowest priority on the same cores | 8 | 23 min 4 s | 92.6 | whole CI 100 core-min with psrr, noise, the model bench and the sensor; 71 with psrr and its fault (65 + 6) |
+| the same on two cores | `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` in a clean clone of commit c577655 (the code of f0ba533; the crossings' docs and a test's line since) | 2 | 49 min 29 s | 88.3 | about 50 min wall on 2 cores (60 at most) |
+| psrr runs in that CI (three corners, eight runs at once on 8 cores; the Python part and the merge of fingers included) | each run folder's command file to its log, in the 8-core clone of f0ba533 | 1 each | 51.5, 54.1 and 60.9 s at slow_hot, tt and fast_cold | | psrr at most 60 s a corner |
+| psrr decks alone at the held setting (66 simulated us) | the settings study's runs at commit 6a089f7 (docs/simulator.md), other runs on the machine | 1 each | 53.0 to 59.3 s of ngspice CPU | 0.9 to 1.0 | psrr at most 60 s a corner |
+| lf, sine and fit runs in that CI | the same folders | 1 each | lf 40.9 to 49.1 s; sine 525.5, 553.4 and 590.4 s at slow_hot, tt and fast_cold; fit 557.9 s | | lf 40 s, sine 5 min, fit 7 min |
 
 The two CI rows of the previous landing (commit 82547d2) ran while other simulations shared the machine, so their
 wall times are upper bounds; their core-minutes count only their own processes.
@@ -114,7 +119,9 @@ Levers left: the sine bench's 64 us of settling and one tone period of record, a
 architecture section 6 (ten of the loop's time constants; a coherent record); the clock generator's share of each
 time point is a circuit, changed only as a design improvement.
 
-Unmet after these attempts, with the best figures of the runs above: the lf bench 39.2 to 48.7 s a run against 40 s;
-the sine bench 8.7 to 9.9 min a corner against 5; the fit bench 9.1 min against 7; the integrator's spec and faults
-80.1 core-min against 55; the whole CI 83.4 core-min on 8 cores (85.3 core-min on 2, 45 min 59 s) against 65 before psrr.
-signoff/pending's budget comment lists them.
+Unmet after these attempts, with the best figures of the runs above: the lf bench 39.2 to 48.7 s a run against 40 s
+(40.9 to 49.1 s at f0ba533); the sine bench 8.7 to 9.9 min a corner against 5; the fit bench 9.1 min against 7 (9.3
+at f0ba533); the integrator's spec and faults 80.1 core-min against 55 (before psrr); the whole CI 83.4 core-min on 8
+cores (85.3 on 2, 45 min 59 s) against 65 before psrr, and at f0ba533, with psrr and its fault, 92.6 on 8 cores
+(88.3 on 2, 49 min 29 s) against 71. The psrr bench keeps its 60 s a corner in CPU time alone (53.0 to 59.3 s) and
+took 60.9 s at fast_cold in CI beside seven other runs. signoff/pending's budget comment lists them.

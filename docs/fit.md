@@ -24,33 +24,35 @@ model.
 
 ## The fit at tt on the extracted top
 
-From `signoff run signoff/integrator.toml` at commit 202c4f6 (`.ci/run` in a clean clone; spec/fit/tt): the
-extracted top (Magic's extraction, its parallel fingers merged, orctile.measure.fingers), the committed trim table's
-code 4, 5 pF. The row fit_f3db was met: 24.9763 kHz against 23.75 to 26.25 kHz.
+From `signoff run signoff/integrator.toml` at commit f0ba533 (`.ci/run` in a clean clone; spec/fit/tt): the
+extracted top (Magic's extraction, its parallel fingers merged, orctile.measure.fingers) with C_F's top-plate reset at
+tgate_sum's size (docs/psrr.md), the committed trim table's code 4, 5 pF. The row fit_f3db was met: 24.9762 kHz
+against 23.75 to 26.25 kHz.
 
 | form | DC gain | b | pole | -3 dB, kHz | residual, V/V |
 |---|---|---|---|---|---|
-| b z/(z - a) x hold, step delay 84.22 ns | 2.5059 | 0.670371 | a = 0.732483 | 24.9763 | 0.00356769 |
-| reference's b/(z - a) x hold, same delay | 2.29128 | 0.921925 | a = 0.597637 | 41.9003 | 0.347313 |
-| s model b w_p/(s + w_p) | 2.5219 | | w_p / 2 pi = 24.1078 kHz | 24.1078 | 0.0234602 |
+| b z/(z - a) x hold, step delay 84.13 ns | 2.50403 | 0.669868 | a = 0.732484 | 24.9762 | 0.00354759 |
+| reference's b/(z - a) x hold, same delay | 2.28957 | 0.921232 | a = 0.597639 | 41.9001 | 0.34703 |
+| s model b w_p/(s + w_p) | 2.52 | | w_p / 2 pi = 24.1081 kHz | 24.1081 | 0.0234482 |
 
-Without the step delay (the hold alone) the circuit's form reads 24.5468 kHz (f3db_z_no_delay_khz), 1.7 % lower.
+Without the step delay (the hold alone) the circuit's form reads 24.5471 kHz (f3db_z_no_delay_khz), 1.7 % lower.
 
-The circuit follows b z/(z - a) times the hold: its residual is 6.6 times smaller than the s model's and 97 times
+The circuit follows b z/(z - a) times the hold: its residual is 6.6 times smaller than the s model's and 98 times
 smaller than the reference's z form's (z_beats_s = 1). Between the reference's own two forms the s model fits better
 (follows_s = 1), as the reference's section "PAC Simulation" found: its z form lags the circuit by one clock period,
 360 f T degrees, and its fit can only bend the pole out to 41.9 kHz and the gain down to 2.29 to meet the phase.
 
 | tone, kHz | measured magnitude, V/V | measured phase, deg | the reference's one-period lag, deg |
 |---|---|---|---|
-| 5 | 2.4583 | -11.6631 | 3.6 |
-| 10 | 2.3247 | -22.4799 | 7.2 |
-| 15 | 2.14247 | -31.9016 | 10.8 |
-| 20 | 1.94883 | -39.875 | 14.4 |
-| 25 | 1.76225 | -46.4425 | 18.0 |
+| 5 | 2.45644 | -11.6638 | 3.6 |
+| 10 | 2.32295 | -22.4806 | 7.2 |
+| 15 | 2.14087 | -31.9006 | 10.8 |
+| 20 | 1.94739 | -39.8749 | 14.4 |
+| 25 | 1.76095 | -46.4417 | 18.0 |
 
-Beside the lf bench of the same run (spec/lf/tt, code 4, 5 pF): gain 2.50912 and 24.8972 kHz; the fit reads 2.5059
-and 24.9763 kHz, 0.13 % lower and 0.32 % higher.
+Beside the lf bench of the same run (spec/lf/tt, code 4, 5 pF): gain 2.50653 and 24.8957 kHz; the fit reads 2.50403
+and 24.9762 kHz, 0.10 % lower and 0.32 % higher. The run of commit 202c4f6, before the mend, read 24.9763 kHz, gain
+2.5059 and residuals 0.00357, 0.347 and 0.0235.
 
 ![fit at tt](pictures/fit_tt.png)
 

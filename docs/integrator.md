@@ -156,38 +156,44 @@ holds no bench figure that no row names, so the comparison reads the lf runs' fo
 
 ## Figures on the extracted top
 
-docs/integrator_runs.md, docs/pictures/sine_fft.png and docs/pictures/fit_tt.png (`make integrator-report`, the fit
-plot by `python -m orctile.views.fit_plot`) from the integrator's signoff in `.ci/run` on a clean clone of commit
-202c4f6, the simulator settings of docs/simulator.md (the whole CI 21 min 49 s on 8 cores, 83.4 core-min;
-docs/budget.md): SIGNOFF OPEN, drc, lvs and pex clean on every cell, sc_integrator's among them, every row met on
-the extracted netlists but psrr_lf_held and noise_out_held (their benches are not built; signoff/pending), the
-rebuilt views open (not built), all five faults caught, and the committed trim table equal to the run's codes (code 4
-at every corner and sample). Beside the previous settings' run on the extracted top (`make signoff-integrator` at
-commit 5fa765f: Sparse, Gear, reltol 2e-4, steps of at most 10 ns) and the schematic's (the run at commit a8a51d1,
-below; the schematic then had tgate-sized summing-side switches and C_C of 26 units):
+docs/integrator_runs.md, docs/psrr_runs.md, docs/pictures/sine_fft.png and docs/pictures/fit_tt.png (`make
+integrator-report`, `python -m orctile.views.psrr_report` and `python -m orctile.views.fit_plot`) from the
+integrator's signoff in `.ci/run` on a clean clone of commit f0ba533, the top with C_F's top-plate reset at
+tgate_sum's size (docs/psrr.md) and the simulator settings of docs/simulator.md (the whole CI 23 min 4 s on 8 cores,
+92.6 core-min; docs/budget.md): SIGNOFF OPEN, drc, lvs and pex clean on every cell, sc_integrator's among them, every
+row met on the extracted netlists but noise_out_held (its bench is not built; signoff/pending), the rebuilt views
+open (not built), all six faults caught, and the committed trim table equal to the run's codes (code 4 at every
+corner and sample). Beside the same top before the mend (`.ci/run` on a clean clone of commit 202c4f6, C_F's reset at
+tgate's size, the same settings) and the schematic's (the run at commit a8a51d1, below; the schematic then had
+tgate-sized summing-side switches and C_C of 26 units):
 
-| row | extracted top, 202c4f6 | extracted top, 5fa765f | schematic, a8a51d1 |
+| row | extracted top, f0ba533 | extracted top, 202c4f6 | schematic, a8a51d1 |
 |---|---|---|---|
-| gain_lf (corners) | 2.5077 to 2.5105 | 2.5082 to 2.5093 | 2.4887 to 2.4937 |
-| gain_lf_mc (30 samples at tt) | 2.5051 to 2.5125 | 2.505 to 2.513 | 2.4827 to 2.5192 |
-| pole_3db (corners) | 24.890 to 24.891 kHz | 24.871 to 24.893 kHz | 24.881 to 25.07 kHz |
-| pole_3db_mc | 24.850 to 24.911 kHz | 24.847 to 24.914 kHz | 24.816 to 25.201 kHz |
-| sfdr_5k | 65.6, 70.0 and 64.1 dB (tt, slow_hot, fast_cold) | 65.6, 70.5 and 63.9 dB | 64.1, 67.0 and 59.6 dB (missed at fast_cold) |
+| gain_lf (corners) | 2.5052 to 2.5083 | 2.5077 to 2.5105 | 2.4887 to 2.4937 |
+| gain_lf_mc (30 samples at tt) | 2.5025 to 2.5100 | 2.5051 to 2.5125 | 2.4827 to 2.5192 |
+| pole_3db (corners) | 24.887 to 24.891 kHz | 24.890 to 24.891 kHz | 24.881 to 25.07 kHz |
+| pole_3db_mc | 24.849 to 24.913 kHz | 24.850 to 24.911 kHz | 24.816 to 25.201 kHz |
+| sfdr_5k | 72.5, 76.5 and 71.5 dB (tt, slow_hot, fast_cold) | 65.6, 70.0 and 64.1 dB | 64.1, 67.0 and 59.6 dB (missed at fast_cold) |
+| psrr_lf_held, psrr_lf | 67.8, 58.7 and 54.8 dB | 47.4, 44.2 and 54.0 dB (the bench's first runs, docs/psrr.md) | not built |
 | fit_f3db (tt) | 24.976 kHz | 24.976 kHz | 24.99 kHz |
-| supply_current | 155.0 to 159.0 uA | 154.9 to 159.0 uA | 153.8 to 157.9 uA |
+| supply_current | 155.0 to 159.1 uA | 155.0 to 159.0 uA | 153.8 to 157.9 uA |
 | phase_margin, pm_hold (loop bench with the top's wiring) | 72.59 and 65.26 deg at worst | 72.59 and 65.26 deg | 73.14 and 65.88 deg |
-| output offset (offset_5p_mv, offset_0p_mv) | 24.4 to 42.4 and 25.5 to 44.6 mV | 24.5 to 42.8 and 25.6 to 44.9 mV | 23 to 103 mV |
+| output offset (offset_5p_mv, offset_0p_mv) | 7.1 to 15.4 and 8.2 to 17.8 mV | 24.4 to 42.4 and 25.5 to 44.6 mV | 23 to 103 mV |
 
-The two extracted columns differ by the simulator settings and, in the lf bench, by its levels of four periods
-(docs/simulator.md): gain within 0.05 %, f3db within 0.08 %, sfdr_5k within 0.52 dB (the old setting's slow_hot
-figure was the one the study found 0.56 dB off its reference).
+The mend took the channel charge of C_F's top-plate reset off the summing node's budget: besides the supply
+rejection, the output offset fell to a third and the second harmonic by 6.5 to 7.5 dB (the spur is still bin 2).
+The two earlier extracted runs (202c4f6 and `make signoff-integrator` at commit 5fa765f, before the settings study)
+differ by the simulator settings and, in the lf bench, by its levels of four periods (docs/simulator.md): gain
+within 0.05 %, f3db within 0.08 %, sfdr_5k within 0.52 dB (the old setting's slow_hot figure was the one the study
+found 0.56 dB off its reference).
 
 The quarter-size summing-side switches (tgate_sum) were a helper's study on the schematic (outside the repository:
-sfdr_5k 71.6, 75.5 and 72.9 dB at fast_cold, tt and slow_hot, lf rows met); on the extracted top the second harmonic
-still sets the spur (bin 2) with 4.1 dB of margin at fast_cold. The faults of the same run: shorted_switch caught by
-lvs, cut_metal_spacing by drc (Metal1 spaces in the switch groups), dropped_switch_ring by the layout check,
-cs_one_unit_short by gain_lf (2.3558 to 2.3594, the layout and the schematic patched together, LVS-clean), and
-miller_removed by phase_margin (-2.35 to +2.71 deg).
+sfdr_5k 71.6, 75.5 and 72.9 dB at fast_cold, tt and slow_hot, lf rows met); on the extracted top at f0ba533 the
+second harmonic still sets the spur (bin 2), with 11.5 dB of margin at fast_cold. The faults of the run at f0ba533:
+shorted_switch caught by lvs, cut_metal_spacing by drc (Metal1 spaces in the switch groups), dropped_switch_ring by
+the layout check, cs_one_unit_short by gain_lf (2.3533 to 2.3571, the layout and the schematic patched together,
+LVS-clean), cf_reset_full_size by psrr_lf_held (44.18 dB at slow_hot and 47.47 at tt, 54.03 at fast_cold; patched
+likewise; docs/psrr.md) and miller_removed by phase_margin (-2.35 to +2.71 deg).
 
 The run on the schematic at commit a8a51d1 (17 min 34 s on 8 cores, 82.3 core-min) had SIGNOFF FAIL for two
 faults of the project, both mended then: the fit bench's own guard stopped its run after 600 s while other runs

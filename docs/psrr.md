@@ -110,13 +110,24 @@ must agree within 10 %:
 | fast_cold | 5 pF | -4.0064 | -4.2066 | 0.952 |
 | fast_cold | 0 pF | -4.3731 | -4.0147 | 1.089 |
 
-## The fault
+## Signoff, the fault and the crossings
+
+The integrator's signoff in `.ci/run` on a clean clone of commit f0ba533 (docs/psrr_runs.md, generated from it):
+psrr_lf_held and psrr_lf met at every corner, 67.8, 58.7 and 54.8 dB at tt, slow_hot and fast_cold, the lowest of
+each corner's four figures (fast_cold: 5 pF, + step); every other row still met (docs/integrator.md, section Figures
+on the extracted top).
 
 tests/faults/cf_reset_full_size.patch draws XSFTREF at tgate's size again, in the schematic and the layout together
 (LVS-clean): the top of before the mend, whose coupling survives a DC step (its charge is carried to SUM every
-period). It read 47.4 and 44.2 dB at tt and slow_hot against the mended 67.8 and 58.7, far beyond the bench's
-resolution (the settings study's worst slope error, 0.4 mV per V, is 0.4 dB at 49 dB). C_C's bottom plate on VDD, the
-plan's first fault, can't fail a low-frequency row (NR1) and is not used.
+period). In that signoff run it was caught by spec:psrr_lf_held: 47.47, 44.18 and 54.03 dB at tt, slow_hot and
+fast_cold, two corners under 49 dB, against the mended 67.8 and 58.7 dB, far beyond the bench's resolution (the
+settings study's worst slope error, 0.4 mV per V, is 0.4 dB at 49 dB). C_C's bottom plate on VDD, the plan's first
+fault, can't fail a low-frequency row (NR1) and is not used.
+
+At the four crossings (`make crossings-psrr` at commit 6b95b98, the mended top; docs/psrr_runs.md, section The
+crossings): 61.9 dB at ss_cold (ss, -40 C, 3.0 V), 61.4 at ff_hot_low (ff, 125 C, 3.0 V), 59.7 at ss_bcs and 57.5 at
+ff_wcs, all met. The crossings' own corners take the code that the routine picked there (make crossings-lf:
+tests/cases/trim_codes_crossings.csv, code 4 at both).
 
 ## Cost
 

@@ -17,7 +17,7 @@ yet. Open parts stand in signoff/pending.
 | DR7 | CI budget on 2 cores | docs/budget.md (make test on 8 cores and under taskset -c 0,1) | covered for what is built; the integrator's budgets are open |
 | DR8 | supply figure sign | benches/supply.sp: VDD feeds the block alone, IBIAS's 10 uA from its own source Vbias, idd_ua = -(mean i(Vdd) + mean i(Vbias)) x 1e6 over 20 periods after 20; tests/test_supply.py: 110 and 60 uA on resistors of 33 and 66 kOhm with the bias, neither lost nor counted twice; the row supply_current on the schematic (docs/integrator_runs.md); `make signoff-integrator` at commit 5fa765f: supply_current 154.9 to 159.0 uA on the extracted top | covered on the extracted top |
 | DR9 | SFDR band included DC | orctile.measure.fft: SFDR over bins 1..N/2, DC and the tone left out; tests/test_fft.py: test_tone_with_dc_and_a_third_harmonic_at_70_db (70.0 dB with a 1.65 V offset, and a 5 V offset still not taken for the spur), spurs at 59.9 and 60.1 dB, the Nyquist bin counted, the FFT against a direct DFT; the sine bench at each corner (docs/integrator_runs.md); `make signoff-integrator` at commit 5fa765f: sfdr_5k 65.6, 70.5 and 63.9 dB at tt, slow_hot and fast_cold on the extracted top (the summing-side switches at tgate_sum's size) | covered; sfdr_5k met at every corner on the extracted top |
-| DR10 | noise plan missed kT/C and repeatability | noise bench static-case match and report | open |
+| DR10 | noise plan missed kT/C and repeatability | noise bench static-case match and report; orctile.measure.noise sizes the kT/C sources from .noise integrated (tests/test_noise.py, docs/noise.md) | open: the noise bench is not built |
 | DR11 | the pole defined two ways | tests/test_sizing.py: test_f3db_of_chosen_units_is_24_88_khz, test_f3db_of_ideal_ratio_is_25_21_khz, test_f3db_matches_numeric_solve (scipy brentq on the magnitude), test_unit_counts_are_4_10_11; the caparray bench holds the drawn array to the same counts (C_S/C_F = 10/4 and C_I/C_S = 11/10 at code 4, each within 0.35 % at every corner, docs/primitives.md); the lf bench's f3db_khz takes the same formula (orctile.measure.lf calls the sizing's f3db_hz; tests/test_lf.py: test_f3db_of_11_15_is_the_sizing_reports, 24.8816 kHz) | covered |
 | DR12 | trim search has no end-of-range behaviour | orctile.design.trim: the code from two gains is clamped to 0..7 and an end code prints trim_at_end = 1 and the gain there, exit 0; tests/test_lf.py: test_gain_curve_that_never_enters_the_window_ends_at_an_end_code (too low and too high at every code, and 7.4 against 7.6 wanted) and test_routine_ends_at_an_end_code_when_the_window_is_out_of_reach (the ngspice control block on ideal cells with C_S at 8 and 10 units: codes 7 and 0, at_end 1, the gain outside its window) | covered |
 
@@ -50,13 +50,13 @@ built; the others wait for the integrator's schematic, benches and layout (signo
 |---|---|---|---|
 | IR1 | C_S's switches in the wrong phase order | cells/sc_integrator.spice: VIN's switch on phi, C_S's summing-side reset on phi-prime; tests/test_lf.py: test_each_switch_is_on_its_phase (every switch's phase and complement read from the schematic) and test_switch_table_reader_catches_a_swapped_phase; the same principle carried to C_F: its summing-side switch on phi-bar-prime, which opens before its output-side switch (docs/integrator.md, docs/clockgen.md) | covered for the schematic; sfdr_5k is open (the sine bench is not built) |
 | IR2 | C_F switched on one plate; the loop bench's hold network left C_F on the summing node | benches/loop.sp: in phi C_F's top plate goes to VREF through XS8 and its bottom plate through XS6, both off the summing node (XS7 and XS5 carry it across the op-amp in phi-bar); tests/test_opamp_loop.py: test_hold_network_takes_both_plates_of_c_f_to_vref and test_hold_network_with_c_f_on_the_summing_node_is_refused; tests/test_opamp.py: test_second_pole_and_feedback_against_their_formulas with the hold feedback 11/(11 + C_P); the op-amp compensated again, Rz alone, 3/gm6 (MZ 3/2 um, docs/opamp.md); `signoff run signoff/integrator.toml` at commit fc44a6d (make plots; docs/opamp.md): phase_margin worst 73.08 deg (fast_cold, sample 27), pm_hold worst 65.99 deg (fast_cold, sample 29), 90 values each; the extracted nominal runs and the four crossings (docs/crossings.md, pm_hold least 70.7 deg at ff_wcs) meet both rows | covered for the loop bench; the ideal-switch model of the switch table (a = 11/15, gain 2.5) is open (sc_integrator not built) |
-| IR3 | the lf and sine benches could not meet their caps | docs/budget.md from measured runs (its section on what was tried): parallel fingers merged (orctile.measure.fingers), each bench's simulator setting from the settings study (docs/simulator.md), lf levels of four periods | open: in `.ci/run` on a clean clone of commit 202c4f6 on 8 cores the lf run took 39.2 to 48.7 s against 40 s, the sine bench 8.7 to 9.9 min a corner against 5 and the fit 9.1 min against 7; listed in signoff/pending's budget comment |
+| IR3 | the lf and sine benches could not meet their caps | docs/budget.md from measured runs (its section on what was tried): parallel fingers merged (orctile.measure.fingers), each bench's simulator setting from the settings study (docs/simulator.md), lf levels of four periods | open: in `.ci/run` on a clean clone of commit f0ba533 on 8 cores the lf run took 40.9 to 49.1 s against 40 s, the sine bench 525.5 to 590.4 s a corner against 5 min and the fit 557.9 s against 7 min (39.2 to 48.7 s, 8.7 to 9.9 min and 9.1 min at commit 202c4f6); listed in signoff/pending's budget comment |
 | IR4 | the fit scored the reference's z form, which lags the circuit by one period | orctile.measure.fit: b z/(z - a) times the hold (sinc(fT) e^(-j pi f T), referred to the sampling instant, with the measured step delay) gives fit_f3db_khz; the reference's b/(z - a) fitted and scored beside it, and the s model; docs/fit.md states the one-period lag (18 deg at 25 kHz); tests/test_fit.py: data of each form picks that form in both orders; the held ideal integrator reads 24.89 kHz in b z/(z - a) and 41.67 kHz in the reference's form, fixed residuals 0.8796 and 0.0492 (the review's 0.879 and 0.050); the bench's own deck on the ideal cells reads 24.89 kHz | covered on the schematic (fit_f3db 24.99 kHz at tt, docs/fit.md) |
 | IR5 | a sampling instant moved into phi can't read differently | orctile.design.trim samples 20 ns before each CLK rise, from the bench's own CLK source; tests/test_lf.py: test_sampling_50_ns_into_phi_bar_reads_differently (ideal cells: 50 ns into phi-bar the samples read over 5 mV off, 14 mV at the first; 5 ns before the CLK edge within 0.1 mV) | covered |
 | IR6 | "the worse load" undefined for two-sided windows | orctile.measure.lf prints gain and f3db_khz of the load farther from the window's centre, read from the specification's rows; tests/test_lf.py: test_farther_from_centre_in_both_orders, test_figures_print_the_load_farther_from_the_centre_in_both_orders, test_window_centres_come_from_the_specification | covered for lf; sine is open |
 | IR7 | a deck can't learn its corner | `make trim` writes tests/cases/trim_codes.csv from the lf bench at each corner; `make signoff-integrator` runs `python -m orctile.design.trim check` on signoff's own lf runs and fails on a code that differs (report.json holds no figure that no row names, so the check reads the runs' folders); tests/test_trim_table.py (a code that differs, a missing corner, garbled rows, a missing table or run) | covered: the sine bench (orctile.measure.sine) applies the table's code for $SIGNOFF_CORNER and fails on a corner the table has no row for |
 | IR8 | the extracted C elements hold wiring only | benches/cp.sp on the extracted opamp_miller, cap_array, tgate and trim_switch at their bias point: C_P = the summing node's AC current less the currents through C_S's, C_F's and C_I's far plates, at 1 MHz; `make cp` (tests/cases/cp/cp.csv): 510, 504 and 513 fF at tt, slow_hot and fast_cold, so C_C = 10 + 11 + 5 = 26 units (docs/sizing.md; cap_array signed off again at 26 units, docs/primitives.md) | covered for the cells; the top's wiring is open (sc_integrator's layout not built) |
-| IR9 | CI budget on 2 cores | docs/budget.md: the whole CI measured on a clean clone on 8 cores and under taskset -c 0,1 at each landing | open: at commit 202c4f6, 83.4 core-min on 8 cores (21 min 49 s) and 85.3 core-min on 2 (45 min 59 s), against 65 before psrr and 100 in all; listed in signoff/pending's budget comment |
+| IR9 | CI budget on 2 cores | docs/budget.md: the whole CI measured on a clean clone on 8 cores and under taskset -c 0,1 at each landing | open: at commit f0ba533, with psrr and its fault, 92.6 core-min on 8 cores (23 min 4 s) and 88.3 on 2 (49 min 29 s), against 71 with psrr (65 before it) and 100 in all; at commit 202c4f6, before psrr, 83.4 and 85.3 (45 min 59 s on 2 cores); listed in signoff/pending's budget comment |
 
 ## Review of the next phase's drafts: cost, psrr, noise, views
 
@@ -65,12 +65,12 @@ references) is worked on so far; psrr, noise and the views are not built (signof
 
 | id | finding | covered by | state |
 |---|---|---|---|
-| NR1 | the planned psrr fault can't fail a low-frequency row | tests/faults/cf_reset_full_size.patch: C_F's top-plate reset at tgate's size again, schematic and layout together (LVS-clean), whose charge reaches SUM every period; the psrr bench read 47.4 and 44.2 dB at tt and slow_hot with it and 67.8 and 58.7 dB without (docs/psrr.md) | FAULT_RUN |
+| NR1 | the planned psrr fault can't fail a low-frequency row | tests/faults/cf_reset_full_size.patch: C_F's top-plate reset at tgate's size again, schematic and layout together (LVS-clean), whose charge reaches SUM every period; the psrr bench read 47.4 and 44.2 dB at tt and slow_hot with it and 67.8 and 58.7 dB without (docs/psrr.md) | covered: in the integrator's signoff of `.ci/run` on a clean clone of commit f0ba533 the fault was caught by spec:psrr_lf_held (47.47, 44.18 and 54.03 dB at tt, slow_hot and fast_cold) while the design met it at 67.8, 58.7 and 54.8 dB |
 | NR2 | at +-50 mV the psrr bench can't resolve its own limit | orctile.measure.psrr: each VDD level extrapolated with its load's VIN-step ratio, VOUT read with all of the simulator's digits (meas keeps seven); tests/test_psrr.py: the ideal cells' 55 dB case within 0.5 dB through the bench's deck and settings; the settings study's psrr section (docs/simulator.md): the held setting's slopes within 5.26e-4 V/V (0.5 dB at 49 dB) of the reference at every corner; the step stays 50 mV (the response is not linear at tt) | covered |
-| NR3 | the noise plan lost the sampled kT/C | the RC test in both sizings; the noise report | open: the noise bench is not built |
+| NR3 | the noise plan lost the sampled kT/C | tests/test_noise.py: the RC in both sizings (orctile.measure.noise): the 4kTR source reads 4kTR in its PSD; .noise integrated gives kT/C within 2 %; a 4kTR source at NT = 10 RC holds 2 RC / NT of what the sampled source holds; docs/noise.md | open: the sampled-variance source holds about 0.92 of sqrt(kT/C) on its grid and 0.69 half-way, since trnoise joins its samples linearly (a listed miss in tests/test_noise.py), and the noise bench is not built |
 | NR4 | the Verilog-A model can't hold state under this OpenVAF | the model bench and its test | open: the model is not built |
-| NR5 | the budget left for the next phase could not hold it | docs/budget.md from measured runs; docs/simulator.md (the settings study) | open: the benches that run now take 83.4 core-min of CI on 8 cores at commit 202c4f6 against the 65 that would leave psrr, noise, the model bench and the sensor their 35; the integrator's spec and faults 80.1 against 55 (docs/budget.md) |
-| m1 | .noise would run at a railed operating point | the noise bench's static case | open: the noise bench is not built |
+| NR5 | the budget left for the next phase could not hold it | docs/budget.md from measured runs; docs/simulator.md (the settings study) | open: the CI took 83.4 core-min on 8 cores before psrr (commit 202c4f6) against the 65 that would leave psrr, noise, the model bench and the sensor their 35, and 92.6 with psrr and its fault (commit f0ba533: psrr added about 9, against its 6); the integrator's spec and faults 80.1 against 55 before psrr (docs/budget.md) |
+| m1 | .noise would run at a railed operating point | the noise bench's static case; benches/study/opamp_noise.py runs .noise of the extracted op-amp with the loop bench's DC path marked noisy=0 (docs/noise.md) | open: the static case is not built |
 | m2 | the psrr draft moved VREF with VDD | orctile.measure.psrr holds VREF, IBIAS and CLK's levels at the corner's values and steps VDD's source alone; tests/test_psrr.py (test_the_deck_steps_vdd_alone_inside_phi_and_holds_vref_clk_and_the_bias); the second route (benches/study/psrr_offset.py, docs/psrr.md) holds VREF and VIN the same way and agrees within 10 % | covered |
 | m3 | the study's references would share the candidates' solver | benches/study/settings.py: every reference run is Sparse 1.3 with Gear, reltol 2e-5 and steps of at most 5 ns (0.05 ns for the clock bench), at all three corners (orctile.design.simulator.REFERENCE); docs/simulator.md names the runs | covered |
 
@@ -101,5 +101,8 @@ weaknesses found by reasoning that no test holds yet.
 |---|---|---|
 | tests/test_opamp_loop.py: test_loop_without_the_miller_capacitor_reads_a_negative_margin | with the summing-side switches at tgate_sum's size the phi-bar network without CC reads pm_deg +0.13 deg at 5 pF at tt (pm_hold_deg -7.06 deg): not the negative margin that LR5 describes; the miller_removed fault is still caught, its margins far under the 55 deg row | tgate_sum (commit e7da6de) |
 | the trim's affine reading (orctile.design.trim) | the routine reads every gain against its load's offset level at code 4, so an offset that moves with the code (as the extracted top's did before the plates were kept clear of the clocks) gives a wrong code and a wrong gain, and no test plants such an offset | found on the extracted top at commit 615f589 |
-| C_C's count at a rounding boundary | C_P on the top reads 3.94 units with C_C of 25 and 4.47 with 26: a layout change of a few fF can move the count, and sizing does not look for the count that agrees with its own measurement; docs/sizing.md shows the one run | commit 379e31a |
+| tests/test_lf.py: test_ideal_switch_table_reads_the_trim_step_of_one_sub_unit | at the lf bench's setting (KLU, trapezoidal) the ideal cells' switch steps ring and the deck reads the trim step 0.28 % low (0.031162 against 0.03125); Gear reads it within 0.01 %; on the extracted top the settings study holds the setting within its bounds (docs/simulator.md) | the lf setting (commit d1425cc) |
+| tests/test_noise.py: test_the_sampled_variance_source_holds_ktc | trnoise joins its samples linearly, so the RC node holds about 0.92 of sqrt(kT/C) one RC after the source's sample instants and 0.69 half-way; the switching case must correct NA or align its sampling instants (docs/noise.md) | commit b12df6a |
+| the lf and sine benches' samples (orctile.design.trim, orctile.measure.sine) | `meas ... find at=` keeps its result to seven digits in the control language, 1 uV at VOUT: under 1e-5 of the lf bench's gain by a hand estimate, under its bounds, but no test holds it; the psrr bench reads its samples with all digits for this reason (docs/psrr.md) | found at commit 6a089f7 |
+| C_C's count at a rounding boundary | C_P on the top reads 3.94 units with C_C of 25 (3.87 with C_F's reset at tgate_sum's size, `make cp` at commit 4262699) and 4.47 with 26: a layout change of a few fF can move the count, and sizing does not look for the count that agrees with its own measurement; docs/sizing.md shows the one run | commit 379e31a |
 
