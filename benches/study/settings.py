@@ -9,9 +9,9 @@ reference, figure by figure, and writes docs/simulator.md.
 The lf, sine, fit, psrr and supply decks are written by the benches' own deck functions on the run's header and its
 cells with parallel fingers merged as the benches merge them (orctile.measure.fingers); the lf, sine, fit and psrr
 decks take the candidate's settings as an argument, and the sine, fit and psrr benches the trim table's code for the
-corner. The supply
-deck (benches/supply.sp) and the clock deck (signoff's run.sp of the run) have their `.option` line and their tran's
-largest step put to the candidate's; each must hold orctile.design.simulator's line for its bench, or the study stops.
+corner (CODED). The supply deck (benches/supply.sp) and the clock deck (signoff's run.sp of the run) have their
+`.option` line and their tran's largest step put to the candidate's; each must hold orctile.design.simulator's line
+for its bench, or the study stops.
 
     python benches/study/settings.py RUN --out DIR [--benches lf sine ...] [--corners tt ...]
         [--candidates NAME ...] [--reference] [-j N]
@@ -40,6 +40,7 @@ from orctile.tech import KIT, kit_root
 ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ("lf", "sine", "fit", "supply", "clock", "psrr")
 CORNERS = ("tt", "slow_hot", "fast_cold")
+CODED = ("sine", "fit", "psrr")  # the benches that apply the trim table's code for their corner
 TIMEOUT_S = 3 * 3600  # a guard against a hung run
 TRAN_RE = re.compile(r"^(\.?tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$", re.I)
 FIGURE_RE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
@@ -129,7 +130,7 @@ def one(run: Path, out: Path, bench: str, corner: str, s: simulator.Settings, ta
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
-    code = trim.corner_code(corner) if bench in ("sine", "fit", "psrr") else 0
+    code = trim.corner_code(corner) if bench in CODED else 0
     if bench == "clock":
         shutil.copy(src / "cells.spice", work / "cells.spice")
         text = deck_bench_text((src / "run.sp").read_text(), bench, s)
@@ -152,7 +153,7 @@ def one(run: Path, out: Path, bench: str, corner: str, s: simulator.Settings, ta
 
 
 def row_of(work: Path, bench: str, corner: str, tag: str, cpu: float, rc: int, log: str) -> dict:
-    code = trim.corner_code(corner) if bench in ("sine", "fit", "psrr") else 0
+    code = trim.corner_code(corner) if bench in CODED else 0
     row = {"bench": bench, "corner": corner, "setting": tag, "cpu_s": f"{cpu:.1f}", "error": ""}
     try:
         if rc != 0:

@@ -276,24 +276,33 @@ def corner_code(corner: str, path: Path | None = None, crossings: Path | None = 
     raise TrimError(f"the trim table has no row for corner {corner}")
 
 
-def read(log: str) -> dict[str, float]:
-    """The `lf_* = number` lines of a run; fails on a name printed twice with different values, a value that is not
-    a finite number, or a run that did not reach its end (no lf_done)."""
+def read_prints(log: str, pattern: re.Pattern, error: type[Exception] = TrimError,
+                repeat_same: bool = True) -> dict[str, float]:
+    """The `name = number` lines of a run whose name `pattern` (group 1 the name, group 2 the value) takes; fails with
+    `error` on a value that is not a finite number, or a name printed twice (with different values where
+    `repeat_same`, at all otherwise)."""
     out: dict[str, float] = {}
     for line in log.splitlines():
-        m = PRINT_RE.match(line.strip())
+        m = pattern.match(line.strip())
         if not m:
             continue
         name, text = m.groups()
         try:
             value = float(text)
         except ValueError:
-            raise TrimError(f"{name} = {text} is not a number") from None
+            raise error(f"{name} = {text} is not a number") from None
         if not math.isfinite(value):
-            raise TrimError(f"{name} = {text} is not finite")
-        if name in out and out[name] != value:
-            raise TrimError(f"{name} printed twice with different values")
+            raise error(f"{name} = {text} is not finite")
+        if name in out and (out[name] != value or not repeat_same):
+            raise error(f"{name} printed twice" + (" with different values" if repeat_same else ""))
         out[name] = value
+    return out
+
+
+def read(log: str) -> dict[str, float]:
+    """The `lf_* = number` lines of a run; fails on a name printed twice with different values, a value that is not
+    a finite number, or a run that did not reach its end (no lf_done)."""
+    out = read_prints(log, PRINT_RE)
     if out.get("lf_done") != 1:
         raise TrimError("the routine did not reach its end (no lf_done = 1)")
     return out

@@ -115,21 +115,7 @@ def deck(header: Path | None, netlist: Path | None, code: int, cell_lines: list[
 def read(log: str) -> dict[str, float]:
     """The `psrr_* = number` lines of a run; fails on a name printed twice, a value that is not a finite number, or a
     run that did not reach its end."""
-    out: dict[str, float] = {}
-    for line in log.splitlines():
-        m = PRINT_RE.match(line.strip())
-        if not m:
-            continue
-        name, text = m.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise PsrrError(f"{name} = {text} is not a number") from None
-        if not math.isfinite(value):
-            raise PsrrError(f"{name} = {text} is not finite")
-        if name in out:
-            raise PsrrError(f"{name} printed twice")
-        out[name] = value
+    out = trim.read_prints(log, PRINT_RE, PsrrError, repeat_same=False)
     if out.pop("psrr_done", None) != 1:
         raise PsrrError("the run did not reach its end (no psrr_done = 1)")
     return out
