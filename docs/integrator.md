@@ -174,7 +174,7 @@ tgate-sized summing-side switches and C_C of 26 units):
 | pole_3db (corners) | 24.887 to 24.891 kHz | 24.890 to 24.891 kHz | 24.881 to 25.07 kHz |
 | pole_3db_mc | 24.849 to 24.913 kHz | 24.850 to 24.911 kHz | 24.816 to 25.201 kHz |
 | sfdr_5k | 72.5, 76.5 and 71.5 dB (tt, slow_hot, fast_cold) | 65.6, 70.0 and 64.1 dB | 64.1, 67.0 and 59.6 dB (missed at fast_cold) |
-| psrr_lf_held, psrr_lf | 67.8, 58.7 and 54.8 dB | 47.4, 44.2 and 54.0 dB (the bench's first runs, docs/psrr.md) | not built |
+| psrr_lf_held, psrr_lf | 67.8, 58.7 and 54.8 dB (VOUT at the end of phi-bar, ideal VIN and VREF sources; VOUT held through phi fails 49 dB) | 47.4, 44.2 and 54.0 dB (the bench's first runs, docs/psrr.md) | not built |
 | fit_f3db (tt) | 24.976 kHz | 24.976 kHz | 24.99 kHz |
 | supply_current | 155.0 to 159.1 uA | 155.0 to 159.0 uA | 153.8 to 157.9 uA |
 | phase_margin, pm_hold (loop bench with the top's wiring) | 72.59 and 65.26 deg at worst | 72.59 and 65.26 deg | 73.14 and 65.88 deg |

@@ -1,7 +1,10 @@
 # Integrator: supply rejection (psrr)
 
 The rows psrr_lf (stretch) and psrr_lf_held (held as binding by the project): at least 49 dB at every corner
-(architecture sections 5.8 and 6; design review NR1, NR2, m2).
+(architecture sections 5.8 and 6; design review NR1, NR2, m2). The figures are of VOUT at the end of phi-bar with
+ideal VIN and VREF sources. VOUT held through phi, as a stage that samples in phi takes it, fails 49 dB at tt and
+slow_hot, and at every corner with VIN through 1 kOhm and VREF through 200 Ohm, because the summing-side switches'
+charge released when phi-bar-prime opens follows VDD. A resistive VIN source also lowers the end-of-phi-bar figure.
 
 ## The bench
 
@@ -113,9 +116,9 @@ must agree within 10 %:
 ## Signoff, the fault and the crossings
 
 The integrator's signoff in `.ci/run` on a clean clone of commit f0ba533 (docs/psrr_runs.md, generated from it):
-psrr_lf_held and psrr_lf met at every corner, 67.8, 58.7 and 54.8 dB at tt, slow_hot and fast_cold, the lowest of
-each corner's four figures (fast_cold: 5 pF, + step); every other row still met (docs/integrator.md, section Figures
-on the extracted top).
+psrr_lf_held and psrr_lf met at every corner at the end of phi-bar, 67.8, 58.7 and 54.8 dB at tt, slow_hot and
+fast_cold, the lowest of each corner's four figures (fast_cold: 5 pF, + step); every other row still met
+(docs/integrator.md, section Figures on the extracted top).
 
 tests/faults/cf_reset_full_size.patch draws XSFTREF at tgate's size again, in the schematic and the layout together
 (LVS-clean): the top of before the mend, whose coupling survives a DC step (its charge is carried to SUM every
