@@ -103,7 +103,7 @@ weaknesses found by reasoning that no test holds yet.
 | the trim's affine reading (orctile.design.trim) | the routine reads every gain against its load's offset level at code 4, so an offset that moves with the code (as the extracted top's did before the plates were kept clear of the clocks) gives a wrong code and a wrong gain, and no test plants such an offset | found on the extracted top at commit 615f589 |
 | tests/test_lf.py: test_ideal_switch_table_reads_the_trim_step_of_one_sub_unit | at the lf bench's setting (KLU, trapezoidal) the ideal cells' switch steps ring and the deck reads the trim step 0.28 % low (0.031162 against 0.03125); Gear reads it within 0.01 %; on the extracted top the settings study holds the setting within its bounds (docs/simulator.md) | the lf setting (commit d1425cc) |
 | tests/test_noise.py: test_the_sampled_variance_source_holds_ktc | trnoise joins its samples linearly, so the RC node holds about 0.92 of sqrt(kT/C) one RC after the source's sample instants and 0.69 half-way; the switching case must correct NA or align its sampling instants (docs/noise.md) | commit b12df6a |
-| VOUT held through phi (docs/psrr.md) | the psrr figures are of VOUT at the end of phi-bar with ideal VIN and VREF sources; held through phi, VOUT fails 49 dB, and no bench reads it | found at commit b07a9ec |
+| VOUT held through phi (docs/psrr.md) | psrr reads VOUT at the end of phi-bar with ideal VIN and VREF sources; held through phi, VOUT fails 49 dB at tt and slow_hot; no bench reads it | stated at commit ec5bba4 |
 | the lf and sine benches' samples (orctile.design.trim, orctile.measure.sine) | `meas ... find at=` keeps its result to seven digits in the control language, 1 uV at VOUT: under 1e-5 of the lf bench's gain by a hand estimate, under its bounds, but no test holds it; the psrr bench reads its samples with all digits for this reason (docs/psrr.md) | found at commit 6a089f7 |
 | C_C's count at a rounding boundary | C_P on the top reads 3.94 units with C_C of 25 (3.87 with C_F's reset at tgate_sum's size, `make cp` at commit 4262699) and 4.47 with 26: a layout change of a few fF can move the count, and sizing does not look for the count that agrees with its own measurement; docs/sizing.md shows the one run | commit 379e31a |
 
