@@ -7,6 +7,8 @@ import pytest
 from orctile import cli
 from orctile.design import sizing
 from orctile.devices.draw import new_layout
+from orctile.devices.mim import MimUnit
+from orctile.primitives import cap_array
 from orctile.primitives.placement import (
     DUMMY,
     SPARE,
@@ -182,6 +184,43 @@ def test_no_wire_runs_under_or_over_another_plate(integrator_array):
     for metal in ("Metal2", "Metal3"):
         assert (region(metal) & plates).is_empty(), metal
     assert (region("Metal4") & mim).is_empty()
+
+
+@pytest.mark.parametrize("width, run, rule", [
+    (0.39, 5.0, "Mn.b"), (0.391, 1.0, "Mn.b"), (0.391, 1.001, "Mn.e"), (5.0, 0.62, "Mn.b"),
+    (10.0, 20.0, "Mn.e"), (10.001, 10.0, "Mn.e"), (10.001, 10.001, "Mn.f")])
+def test_metal_space_takes_the_wide_line_rule_just_past_each_width_and_run(width, run, rule):
+    assert cap_array.metal_space(width, run) == tech().rule(rule)
+
+
+def test_facing_plates_of_adjacent_rows_keep_the_wide_metal_space(integrator_array):
+    # the trim array's 12.5 fF plates are 4.035 um square, so Mn.e (0.24 um) and not Mn.b (0.21 um) holds them
+    _, layout = integrator_array
+    top = layout.top_cell()
+
+    def region(name):
+        return kdb.Region(top.begin_shapes_rec(layout.layer(*tech().layer(name)))).merged()
+
+    plates = [p.bbox() for p in region("Metal5").interacting(region("MIM")).each()]
+    d = layout.dbu
+    rules = set()
+    pairs = 0
+    for a in plates:
+        for b in plates:
+            run = (min(a.right, b.right) - max(a.left, b.left)) * d
+            gap = (b.bottom - a.top) * d
+            if run > 0 and 0 < gap < 2.0:
+                pairs += 1
+                space = cap_array.metal_space(min(a.width(), a.height(), b.width(), b.height()) * d, run)
+                rules.add(space)
+                assert gap >= space - 1e-9, (a, b)
+    assert pairs > 0 and tech().rule("Mn.e") in rules
+
+
+def test_large_units_rows_keep_the_space_of_lines_over_ten_um():
+    s = cap_array._Slot(MimUnit.for_ff(1000.0), 3)
+    assert s.unit.l + 2 * s.c > tech().rule("Mn.f_w")
+    assert s.height - (s.unit.l + 2 * s.c) == pytest.approx(tech().rule("Mn.f"))
 
 
 def test_spice_has_one_line_per_group_with_its_count(integrator_array):

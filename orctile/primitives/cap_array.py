@@ -35,6 +35,17 @@ from orctile.tech import tech
 
 # ---------------------------------------------------------------------------------------------------- geometry
 
+def metal_space(width: float, run: float) -> float:
+    """Least space in um between two lines of Metal2 to Metal5 that face each other over `run` um, the wider of
+    them `width` um wide: Mn.f above Mn.f_w over a run above Mn.f_cr, else Mn.e above Mn.e_w over a run above
+    Mn.e_cr, else Mn.b."""
+    t = tech()
+    for rule in ("Mn.f", "Mn.e"):
+        if width > t.rule(f"{rule}_w") and run > t.rule(f"{rule}_cr"):
+            return t.rule(rule)
+    return t.rule("Mn.b")
+
+
 @dataclass
 class _Slot:
     """One unit's slot: a channel on the left, then the unit; lengths in um from the slot's lower left corner.
@@ -62,18 +73,20 @@ class _Slot:
         tv = via_rules("TopVia1")
         self.pad = t.snap(max(t.rule("TM1.a"), tv.size_um + 2 * t.rule("TV1.d")))  # TopMetal1 pad and tab
         self.island = _r(tv.size_um + 2 * t.rule("TV1.c"))  # Metal5 under the TopVia1 cut
-        # channel from the slot's left edge: Mn.b, the trunks, Mn.b, the Metal5 island, Mn.b, the plate
+        # channel from the slot's left edge: Mn.b, the trunks, Mn.b, the Metal5 island, its space to the plate
         self.trunk0 = t.rule("Mn.b")
         self.tracks_end = _r(self.trunk0 + (self.tracks - 1) * self.pitch + self.wire)
         self.x_island = t.snap(self.tracks_end + t.rule("Mn.b"))  # island's left edge
-        self.channel = t.snap(self.x_island + self.island + t.rule("Mn.b"))
+        self.channel = t.snap(self.x_island + self.island + metal_space(self.island, self.island))
         self.x_mim = _r(self.channel + self.c)
         self.width = _r(self.channel + self.unit.w + 2 * self.c)
-        # rows: Metal5 plates Mn.b apart; TopMetal1 (plate and pad) TM1.b apart; MIMs MIM.b apart
+        # rows: Metal5 plates at the space of lines as wide as the plates over a run of the plate's width (Mn.b,
+        # Mn.e or Mn.f); TopMetal1 (plate and pad) TM1.b apart; MIMs MIM.b apart
         tm_lo = min(plus[1], self.y_top - self.pad / 2)
         tm_hi = max(plus[3], self.y_top + self.pad / 2)
-        self.height = t.snap(max(self.unit.l + 2 * self.c + t.rule("Mn.b"), tm_hi - tm_lo + t.rule("TM1.b"),
-                                 self.unit.l + t.rule("MIM.b")))
+        plate_w, plate_l = self.unit.w + 2 * self.c, self.unit.l + 2 * self.c
+        self.height = t.snap(max(plate_l + metal_space(min(plate_w, plate_l), plate_w),
+                                 tm_hi - tm_lo + t.rule("TM1.b"), self.unit.l + t.rule("MIM.b")))
         self.y_mim = t.snap((self.height - self.unit.l) / 2, up=False)
         x_pad = _r(self.x_island + self.island / 2 - self.pad / 2)
         # TM1.b to the left neighbour's top plate, MIM.e to its MIM (the neighbour's plate ends at x = 0)
