@@ -64,38 +64,38 @@ kT/C of C_S (10 units) is the sampled noise on the input branch; the area is the
 |---|---|---|---|---|---|
 | 80 | 10 | 2.530 | 72.0 | 644 | 15637 |
 | 100 | 12.5 | 2.835 | 64.4 | 576 | 17896 |
-| 120 | 15 | 3.110 | 58.8 | 525 | 20209 |
-| 150 | 18.75 | 3.485 | 52.5 | 470 | 23073 |
+| 120 | 15 | 3.110 | 58.8 | 525 | 20633 |
+| 150 | 18.75 | 3.485 | 52.5 | 470 | 23832 |
 
-C_u = 100 fF. The 10 fF floor of a sub-unit makes 80 fF the smallest unit, where the sub-unit sits on the floor and its plate edge, which does not shrink with it, weighs most against its area. 150 fF lowers the kT/C of C_S by 18% against 100 fF for 29% more area (the channels and buses do not grow with the unit). 100 fF keeps the sub-unit 25% above the floor. Whether the output noise meets its row is the noise bench's to show (not built yet).
+C_u = 100 fF. The 10 fF floor of a sub-unit makes 80 fF the smallest unit, where the sub-unit sits on the floor and its plate edge, which does not shrink with it, weighs most against its area. 150 fF lowers the kT/C of C_S by 18% against 100 fF for 33% more area (the channels and buses do not grow with the unit). 100 fF keeps the sub-unit 25% above the floor. Whether the output noise meets its row is the noise bench's to show (not built yet).
 
 ## Compensation capacitor C_C
 
-C_C = C_S + C_I + C_P on the op-amp's non-inverting input (reference, "Analysis of the SC Integrator"). C_P is measured by the cp bench on the extracted opamp_miller, cap_array, tgate, tgate_sum and trim_switch cells at their bias point, in the integrating phase at trim code 4 (design review IR8): the summing node's AC current less the currents through C_S's, C_F's and C_I's far plates, read at 1 MHz, where the node is capacitive (spread: the largest difference of the 316 kHz, 3.16 MHz and 10 MHz readings). The bench holds VOUT at VREF (the phi-bar network has no DC path, and with the summing node driven the op-amp is open loop); INP sits on C_C as in phi-bar. Lower in frequency the open first stage swings and INP follows the drive further (at tt 17.2 % of it at 10 kHz against 5.4 % at 1 MHz), so less of the drive lies across the input pair and across the array's coupling from C_I's top plate to C_C's, and the node reads less (the 10 kHz and 100 kHz columns). The same drive on the extracted top (orctile.measure.cp_top: SUM and INP added to a bench copy's ports, CLK held low so that the clock generator holds phi-bar) reads the total at the summing node with the top's wiring; C_P on the top is that total less the same corner's C_S, C_F and C_I (the cap_array cell is the same), and C_C is counted from it. Runs (make cp): `signoff sim signoff/cp.toml cp --samples 0` at commit 4262699; `signoff sim signoff/cp.toml cp_top --samples 0` at commit 4262699.
+C_C = C_S + C_I + C_P on the op-amp's non-inverting input (reference, "Analysis of the SC Integrator"). C_P is measured by the cp bench on the extracted opamp_miller, cap_array, tgate, tgate_sum and trim_switch cells at their bias point, in the integrating phase at trim code 4 (design review IR8): the summing node's AC current less the currents through C_S's, C_F's and C_I's far plates, read at 1 MHz, where the node is capacitive (spread: the largest difference of the 316 kHz, 3.16 MHz and 10 MHz readings). The bench holds VOUT at VREF (the phi-bar network has no DC path, and with the summing node driven the op-amp is open loop); INP sits on C_C as in phi-bar. Lower in frequency the open first stage swings and INP follows the drive further (at tt 17.2 % of it at 10 kHz against 5.4 % at 1 MHz), so less of the drive lies across the input pair and across the array's coupling from C_I's top plate to C_C's, and the node reads less (the 10 kHz and 100 kHz columns). The same drive on the extracted top (orctile.measure.cp_top: SUM and INP added to a bench copy's ports, CLK held low so that the clock generator holds phi-bar) reads the total at the summing node with the top's wiring; C_P on the top is that total less the same corner's C_S, C_F and C_I (the cap_array cell is the same), and C_C is counted from it. Runs (make cp): `signoff sim signoff/cp.toml cp --samples 0` at commit 064ea35; `signoff sim signoff/cp.toml cp_top --samples 0` at commit 064ea35.
 
 | corner | C_P on the top, fF | C_P / C_u (100 fF) | C_P on the cells, fF | C_S, fF | C_F, fF | C_I, fF | C_P on the cells at 10 kHz, fF | at 100 kHz, fF | spread, cells / top |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 385.6 | 3.856 | 353.1 | 1012.8 | 404.4 | 1111.1 | 325.2 | 348.2 | 0.50 % / 0.43 % |
-| slow_hot | 383.4 | 3.834 | 350.9 | 1111.2 | 444.1 | 1220.0 | 347.9 | 348.3 | 2.02 % / 1.78 % |
-| fast_cold | 386.9 | 3.869 | 354.6 | 914.2 | 364.9 | 1002.3 | 323.9 | 346.7 | 0.26 % / 0.12 % |
+| tt | 384.4 | 3.844 | 353.2 | 1012.8 | 404.4 | 1111.1 | 325.3 | 348.3 | 0.50 % / 0.43 % |
+| slow_hot | 382.2 | 3.822 | 351.0 | 1111.2 | 444.1 | 1220.0 | 348.0 | 348.4 | 2.02 % / 1.78 % |
+| fast_cold | 385.8 | 3.858 | 354.7 | 914.2 | 364.9 | 1002.3 | 324.0 | 346.8 | 0.26 % / 0.12 % |
 
-C_C takes the largest C_P on the top, at fast_cold (386.9 fF): C_C = 10 + 11 + 4 = 25 units of C_u = 100 fF (C_P rounded half up). In each corner's own unit (its extracted C_S / 10) C_P reads 3.81 (tt), 3.45 (slow_hot), 4.23 (fast_cold) units; 4 misses them by at most 0.55 unit. The main array's groups: CS 9, CF 4, CI 11, CC 25 units; the trim sub-array's: CSF 4, CT0 1, CT1 2, CT2 4 sub-units.
+C_C takes the largest C_P on the top, at fast_cold (385.8 fF): C_C = 10 + 11 + 4 = 25 units of C_u = 100 fF (C_P rounded half up). In each corner's own unit (its extracted C_S / 10) C_P reads 3.80 (tt), 3.44 (slow_hot), 4.22 (fast_cold) units; 4 misses them by at most 0.56 unit. The main array's groups: CS 9, CF 4, CI 11, CC 25 units; the trim sub-array's: CSF 4, CT0 1, CT1 2, CT2 4 sub-units.
 
 ## Prediction at the measured K and C_P
 
-H(1) = K C_S / (C_S + C_P + (K+1) C_F) and a = (K+1) C_I / (C_S + C_P + (K+1)(C_F + C_I)), f3db from a by the lf bench's formula, at each corner: K from the op-amp's DC gain on its extracted layout (dc_gain_db; make dc-gain: `signoff sim signoff/integrator.toml opamp_ac --samples 0` at commit 47465a1 (the tree had uncommitted changes)), C_P as above; drawn: 10, 4, 11 units of C_u; extracted: the cp bench's C_S, C_F, C_I. The closed form puts all of C_P on V2, reset in phi; the part on the summing node itself keeps its charge across the phases, so it drops out of H(1) and adds its share over (C_S + C_P + (K+1)(C_F + C_I)) to a. Beside them the lf bench on the extracted top (the trim table): the gain before trim (code 4, 5 pF) and f3db_5p_khz (5 pF, at the code the bench picked; C_S enters a only over K+1), signoff sim signoff/integrator.toml lf --samples 0 at commit 33c655f; do not edit.
+H(1) = K C_S / (C_S + C_P + (K+1) C_F) and a = (K+1) C_I / (C_S + C_P + (K+1)(C_F + C_I)), f3db from a by the lf bench's formula, at each corner: K from the op-amp's DC gain on its extracted layout (dc_gain_db; make dc-gain: `signoff sim signoff/integrator.toml opamp_ac --samples 0` at commit 47465a1 (the tree had uncommitted changes)), C_P as above; drawn: 10, 4, 11 units of C_u; extracted: the cp bench's C_S, C_F, C_I. The closed form puts all of C_P on V2, reset in phi; the part on the summing node itself keeps its charge across the phases, so it drops out of H(1) and adds its share over (C_S + C_P + (K+1)(C_F + C_I)) to a. Beside them the lf bench on the extracted top (the trim table): the gain before trim (code 4, 5 pF) and f3db_5p_khz (5 pF, at the code the bench picked; C_S enters a only over K+1), signoff sim signoff/integrator.toml lf --samples 0 at commit 064ea35 (the tree had uncommitted changes); do not edit.
 
 | corner | K, dB | C_P, fF | H(1), drawn | H(1), extracted | lf gain before trim | lf / drawn |
 |---|---|---|---|---|---|---|
-| tt | 85.38 | 353.1 | 2.49941 | 2.50348 | 2.5066 | +0.286 % |
-| slow_hot | 84.40 | 350.9 | 2.49934 | 2.50178 | 2.5052 | +0.234 % |
-| fast_cold | 85.80 | 354.6 | 2.49944 | 2.50474 | 2.5079 | +0.340 % |
+| tt | 85.38 | 353.2 | 2.49941 | 2.50348 | 2.5065 | +0.285 % |
+| slow_hot | 84.40 | 351.0 | 2.49934 | 2.50178 | 2.5053 | +0.239 % |
+| fast_cold | 85.80 | 354.7 | 2.49944 | 2.50473 | 2.5082 | +0.350 % |
 
 | corner | a, drawn | f3db, drawn, kHz | a, extracted | f3db, extracted, kHz | lf f3db_5p_khz | lf / drawn |
 |---|---|---|---|---|---|---|
-| tt | 0.73330 | 24.886 | 0.73309 | 24.909 | 24.896 | +0.041 % |
-| slow_hot | 0.73329 | 24.886 | 0.73311 | 24.906 | 24.891 | +0.019 % |
-| fast_cold | 0.73330 | 24.885 | 0.73307 | 24.911 | 24.889 | +0.016 % |
+| tt | 0.73330 | 24.886 | 0.73309 | 24.909 | 24.895 | +0.037 % |
+| slow_hot | 0.73329 | 24.886 | 0.73311 | 24.906 | 24.893 | +0.026 % |
+| fast_cold | 0.73330 | 24.885 | 0.73307 | 24.911 | 24.895 | +0.037 % |
 
 Error budget of the LF gain (change of H(1), each corner):
 
@@ -105,7 +105,7 @@ Error budget of the LF gain (change of H(1), each corner):
 | C_P | -0.005 % | -0.005 % | -0.005 % | charge equation with and without the measured C_P |
 | capacitor ratios | +0.163 % | +0.098 % | +0.212 % | extracted C_S, C_F, C_I against the drawn counts (the cp bench's far-plate currents) |
 | capacitor mismatch | not run | not run | not run | not run here: the lf bench's 30 samples at tt (gain_lf_mc) will show it |
-| switch charge and the rest | +0.123 % | +0.136 % | +0.128 % | the lf bench on the extracted top against the extracted prediction: what the charge equation and the cp bench's cells leave out (the switches' channel charge and clock feedthrough, the top's wiring, settling); not separated by a run here |
+| switch charge and the rest | +0.122 % | +0.141 % | +0.138 % | the lf bench on the extracted top against the extracted prediction: what the charge equation and the cp bench's cells leave out (the switches' channel charge and clock feedthrough, the top's wiring, settling); not separated by a run here |
 
 ## Trim LSB error budget
 
