@@ -137,7 +137,13 @@ crosses a bottom-plate wire: the extraction's couplings between groups are top t
 VREF in the integrator) or bottom to bottom (all driven). A first version with all trunks in one channel and all
 buses below (before commit c6c53f8, not committed) read 120 fF between CC_TOP and CI_TOP in its extraction and had
 top-to-bottom crossings; the present one has none of the latter (`signoff extract signoff/primitives.toml
-cap_array`, read at commit c6c53f8; the layout has not changed since).
+cap_array`, read at commit c6c53f8 and not read since).
+
+Rows are as far apart as the largest of three spaces: the Metal5 plates' (Mn.b, Mn.e or Mn.f by the plates' width and
+the run over which they face each other, `metal_space`), TM1.b between TopMetal1 plates and pads, and MIM.b between
+MIMs. TopMetal1 sets the main array's rows (9.62 um high, 0.31 um between plates); the sub-units' 4.035 um plates face
+each other over their whole width, so Mn.e sets the trim sub-array's rows (4.275 um, 0.24 um between plates).
+tests/test_cap_array.py holds the drawn plates to this.
 
 Figures from `signoff run signoff/primitives.toml -v` at commit 0163893 (drc, lvs and pex pass; area 18291 um2,
 wiring 1275 fF). The caparray bench (`python -m orctile.measure.caparray`, run by signoff at each corner) drives
@@ -167,7 +173,9 @@ hold with a third of their width to spare at the worst corner.
 The figures above and the picture are of the array with CC 23 (an estimated C_P). With CC 26, `signoff run
 signoff/primitives.toml` at commit 47465a1 with uncommitted changes ended in SIGNOFF PASS: area 20004 um2, wiring
 1284 fF; C_S/C_F error +0.219 to +0.316 %, C_I/C_S error -0.179 to -0.266 %, trim steps 1.271 to 1.294 % of C_S(4),
-monotonic at each corner.
+monotonic at each corner. The array as built now, with CC 25 and the trim sub-array's rows at Mn.e: `make
+signoff-primitives` at commit 9bcd155 ended in SIGNOFF PASS: area 17896 um2, wiring 1215 fF; C_S/C_F error
++0.222 to +0.318 %, C_I/C_S error -0.144 to -0.223 %, trim steps 1.271 to 1.294 % of C_S(4), monotonic at each corner.
 
 ## Matched devices
 

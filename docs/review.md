@@ -74,6 +74,12 @@ references) is worked on so far; psrr, noise and the views are not built (signof
 | m2 | the psrr draft moved VREF with VDD | orctile.measure.psrr holds VREF, IBIAS and CLK's levels at the corner's values and steps VDD's source alone; tests/test_psrr.py (test_the_deck_steps_vdd_alone_inside_phi_and_holds_vref_clk_and_the_bias); the second route (benches/study/psrr_offset.py, docs/psrr.md) holds VREF and VIN the same way and agrees within 10 % | covered |
 | m3 | the study's references would share the candidates' solver | benches/study/settings.py: every reference run is Sparse 1.3 with Gear, reltol 2e-5 and steps of at most 5 ns (0.05 ns for the clock bench), at all three corners (orctile.design.simulator.REFERENCE); docs/simulator.md names the runs | covered |
 
+## Kit rules that signoff's drc did not report
+
+| rule | where | covered by | state |
+|---|---|---|---|
+| Mn.e: 0.24 um beside a line wider than 0.39 um over a run of more than 1.0 um | the trim sub-array's Metal5 plates, in cap_array and in sc_integrator: 4.035 um plates of adjacent rows faced each other 0.21 um apart (30 places a cell, commit 8bd8268) | orctile.primitives.cap_array.metal_space sets the rows' space (Mn.b, Mn.e or Mn.f); tests/test_cap_array.py: metal_space just past each width and run limit, the drawn cap_array's facing plates, and a 1 pF unit's rows at Mn.f. signoff's drc passed the 0.21 um rows, so no signoff run stands for this rule | covered: 0.24 um between the sub-array's rows since commit 9b5884b |
+
 ## Planted faults (architecture section 7)
 
 | fault | patch | caught by | run | state |
@@ -105,5 +111,5 @@ weaknesses found by reasoning that no test holds yet.
 | tests/test_noise.py: test_the_sampled_variance_source_holds_ktc | trnoise joins its samples linearly, so the RC node holds about 0.92 of sqrt(kT/C) one RC after the source's sample instants and 0.69 half-way; the switching case must correct NA or align its sampling instants (docs/noise.md) | commit b12df6a |
 | VOUT held through phi (docs/psrr.md) | psrr reads VOUT at the end of phi-bar with ideal VIN and VREF sources; held through phi, VOUT fails 49 dB at tt and slow_hot; no bench reads it | stated at commit ec5bba4 |
 | the lf and sine benches' samples (orctile.design.trim, orctile.measure.sine) | `meas ... find at=` keeps its result to seven digits in the control language, 1 uV at VOUT: under 1e-5 of the lf bench's gain by a hand estimate, under its bounds, but no test holds it; the psrr bench reads its samples with all digits for this reason (docs/psrr.md) | found at commit 6a089f7 |
-| C_C's count at a rounding boundary | C_P on the top reads 3.94 units with C_C of 25 (3.87 with C_F's reset at tgate_sum's size, `make cp` at commit 4262699) and 4.47 with 26: a layout change of a few fF can move the count, and sizing does not look for the count that agrees with its own measurement; docs/sizing.md shows the one run | commit 379e31a |
+| C_C's count at a rounding boundary | C_P on the top reads 3.94 units with C_C of 25 (3.86 now, `make cp` at commit 064ea35) and 4.47 with 26: a layout change of a few fF can move the count, and sizing does not look for the count that agrees with its own measurement; docs/sizing.md shows the one run | commit 379e31a |
 
