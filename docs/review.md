@@ -78,7 +78,7 @@ references) is worked on so far; psrr, noise and the views are not built (signof
 
 | rule | where | covered by | state |
 |---|---|---|---|
-| Mn.e: 0.24 um beside a line wider than 0.39 um over a run of more than 1.0 um | the trim sub-array's Metal5 plates, in cap_array and in sc_integrator: 4.035 um plates of adjacent rows faced each other 0.21 um apart (30 places a cell, commit 8bd8268) | orctile.primitives.cap_array.metal_space sets the rows' space (Mn.b, Mn.e or Mn.f); tests/test_cap_array.py: metal_space just past each width and run limit, the drawn cap_array's facing plates, and a 1 pF unit's rows at Mn.f. signoff's drc passed the 0.21 um rows, so no signoff run stands for this rule | covered: 0.24 um between the sub-array's rows since commit 9b5884b |
+| Mn.e: 0.24 um beside a line wider than 0.39 um over a run of more than 1.0 um | the trim sub-array's Metal5 plates, in cap_array and in sc_integrator: 4.035 um plates of adjacent rows faced each other 0.21 um apart (30 places a cell, commit 8bd8268) | orctile.primitives.cap_array.metal_space sets the rows' space (Mn.b, Mn.e or Mn.f); tests/test_cap_array.py: metal_space just past each width and run limit, the drawn cap_array's facing plates, and a 1 pF unit's rows at Mn.f. signoff's drc passed the 0.21 um rows: the kit's deck checks Mn.e as a separation between the layer and its part wider than 0.39 um, which reported a wide line beside a narrow one but not two wide lines when a three-case GDS went through the kit's run_drc.py (table metaln), so no signoff run stands for this rule | covered: 0.24 um between the sub-array's rows since commit 9b5884b |
 
 ## Planted faults (architecture section 7)
 
@@ -111,5 +111,6 @@ weaknesses found by reasoning that no test holds yet.
 | tests/test_noise.py: test_the_sampled_variance_source_holds_ktc | trnoise joins its samples linearly, so the RC node holds about 0.92 of sqrt(kT/C) one RC after the source's sample instants and 0.69 half-way; the switching case must correct NA or align its sampling instants (docs/noise.md) | commit b12df6a |
 | VOUT held through phi (docs/psrr.md) | psrr reads VOUT at the end of phi-bar with ideal VIN and VREF sources; held through phi, VOUT fails 49 dB at tt and slow_hot; no bench reads it | stated at commit ec5bba4 |
 | the lf and sine benches' samples (orctile.design.trim, orctile.measure.sine) | `meas ... find at=` keeps its result to seven digits in the control language, 1 uV at VOUT: under 1e-5 of the lf bench's gain by a hand estimate, under its bounds, but no test holds it; the psrr bench reads its samples with all digits for this reason (docs/psrr.md) | found at commit 6a089f7 |
+| wide lines beside wide lines outside cap_array (Mn.e, Mn.f) | signoff's drc does not report two wide lines closer than Mn.e (section "Kit rules that signoff's drc did not report"), and no test of the project holds any cell but cap_array to it; a probe outside the repository (the rule as written, Metal2 to Metal5, every cell of build/gds) found no such pair at commit 9bcd155: its only marks, three in sc_integrator, are a 0.9 by 0.79 um join of two Metal2 buses that faces the buses beside it 0.21 um away over 0.9 and 0.945 um, under the rule's 1.0 um run | found at commit 9b5884b |
 | C_C's count at a rounding boundary | C_P on the top reads 3.94 units with C_C of 25 (3.86 now, `make cp` at commit 064ea35) and 4.47 with 26: a layout change of a few fF can move the count, and sizing does not look for the count that agrees with its own measurement; docs/sizing.md shows the one run | commit 379e31a |
 
