@@ -49,9 +49,9 @@ Three things the extracted top showed, each mended:
   signoff/integrator.toml lf --corner fast_cold --samples 0` with the changes of commit eda9893 not yet committed).
 - C_P on the drawn top (orctile.measure.cp_top, docs/sizing.md) depends on C_C itself: the array's coupling from
   C_I's top plate to C_C's is part of what the summing node sees. With 26 units of C_C it read 447.2 fF at worst
-  (4.47 units, so 25); with 25 it read 393.9 fF (3.94 units, so 25), and 386.9 fF with C_F's top-plate reset at
-  tgate_sum's size (`make cp` at commit 4262699). C_C is 25 units, the count that agrees with the measurement it
-  makes; cap_array is signed off again at that count in CI.
+  (4.47 units, so 25); with 25 it read 393.9 fF (3.94 units, so 25), 386.9 fF with C_F's top-plate reset at
+  tgate_sum's size (`make cp` at commit 4262699) and 385.8 fF as built now (`make cp` at commit 064ea35). C_C is 25
+  units, the count that agrees with the measurement it makes; cap_array is signed off again at that count in CI.
 - The cost. Magic writes every finger as a device (287 against the schematic's 115), and the lf run took 165 s. The
   command benches (lf, sine, fit) merge parallel fingers first (orctile.measure.fingers; tests/test_fingers.py
   compares the kit's model on two fingers and on their merged device, within 1e-6): 112 devices, 61 s a run. On one
@@ -148,10 +148,10 @@ value of one sub-unit (tests/test_lf.py, a listed miss; on the extracted top the
 0.05 % of the reference). The cost is in docs/budget.md.
 
 The trim table, tests/cases/trim_codes.csv, from `make trim` on the extracted top (its first line names the run):
-at commit 33c655f (C_F's top-plate reset at tgate_sum's size, docs/psrr.md), code 4 at every corner; gain before
-trim 2.50657, 2.50519 and 2.50794, after trim 2.50653, 2.50519 and 2.50831 at 5 pF and 2.50607, 2.50467 and 2.50721
-at 0 pF, at tt, slow_hot and fast_cold (at commit 84e1b1c, before the mend, 2.50926, 2.50765 and 2.51041 before trim,
-the same code). After signoff, `make signoff-integrator` compares it with the codes of signoff's own lf runs and fails on a difference (IR7); report.json
+at commit 064ea35 (the trim sub-array's rows at Mn.e), code 4 at every corner; gain before trim 2.50654, 2.50532
+and 2.50818, after trim 2.50654, 2.50516 and 2.50792 at 5 pF and 2.50600, 2.50458 and 2.50708 at 0 pF, at tt,
+slow_hot and fast_cold (before trim, the same code: 2.50657, 2.50519 and 2.50794 at commit 33c655f, the rows at
+Mn.b; 2.50926, 2.50765 and 2.51041 at commit 84e1b1c, before the mend). After signoff, `make signoff-integrator` compares it with the codes of signoff's own lf runs and fails on a difference (IR7); report.json
 holds no bench figure that no row names, so the comparison reads the lf runs' folders (spec/lf/CORNER).
 
 ## Figures on the extracted top
@@ -165,20 +165,24 @@ row met on the extracted netlists but noise_out_held (its bench is not built; si
 open (not built), all six faults caught, and the committed trim table equal to the run's codes (code 4 at every
 corner and sample). Beside the same top before the mend (`.ci/run` on a clean clone of commit 202c4f6, C_F's reset at
 tgate's size, the same settings) and the schematic's (the run at commit a8a51d1, below; the schematic then had
-tgate-sized summing-side switches and C_C of 26 units):
+tgate-sized summing-side switches and C_C of 26 units). The first column is the top as built now, with the trim
+sub-array's rows at Mn.e (docs/primitives.md): `make signoff-integrator` at commit 9bcd155,
+SIGNOFF OPEN with the same two open items, drc, lvs and pex clean
+on every cell, all six faults caught and the trim table equal to the run's codes; the reports named above are of
+the run at f0ba533:
 
-| row | extracted top, f0ba533 | extracted top, 202c4f6 | schematic, a8a51d1 |
-|---|---|---|---|
-| gain_lf (corners) | 2.5052 to 2.5083 | 2.5077 to 2.5105 | 2.4887 to 2.4937 |
-| gain_lf_mc (30 samples at tt) | 2.5025 to 2.5100 | 2.5051 to 2.5125 | 2.4827 to 2.5192 |
-| pole_3db (corners) | 24.887 to 24.891 kHz | 24.890 to 24.891 kHz | 24.881 to 25.07 kHz |
-| pole_3db_mc | 24.849 to 24.913 kHz | 24.850 to 24.911 kHz | 24.816 to 25.201 kHz |
-| sfdr_5k | 72.5, 76.5 and 71.5 dB (tt, slow_hot, fast_cold) | 65.6, 70.0 and 64.1 dB | 64.1, 67.0 and 59.6 dB (missed at fast_cold) |
-| psrr_lf_held, psrr_lf | 67.8, 58.7 and 54.8 dB (VOUT at the end of phi-bar, ideal VIN and VREF sources; VOUT held through phi fails 49 dB) | 47.4, 44.2 and 54.0 dB (the bench's first runs, docs/psrr.md) | not built |
-| fit_f3db (tt) | 24.976 kHz | 24.976 kHz | 24.99 kHz |
-| supply_current | 155.0 to 159.1 uA | 155.0 to 159.0 uA | 153.8 to 157.9 uA |
-| phase_margin, pm_hold (loop bench with the top's wiring) | 72.59 and 65.26 deg at worst | 72.59 and 65.26 deg | 73.14 and 65.88 deg |
-| output offset (offset_5p_mv, offset_0p_mv) | 7.1 to 15.4 and 8.2 to 17.8 mV | 24.4 to 42.4 and 25.5 to 44.6 mV | 23 to 103 mV |
+| row | extracted top, 9bcd155 | extracted top, f0ba533 | extracted top, 202c4f6 | schematic, a8a51d1 |
+|---|---|---|---|---|
+| gain_lf (corners) | 2.5052 to 2.5079 | 2.5052 to 2.5083 | 2.5077 to 2.5105 | 2.4887 to 2.4937 |
+| gain_lf_mc (30 samples at tt) | 2.5019 to 2.5111 | 2.5025 to 2.5100 | 2.5051 to 2.5125 | 2.4827 to 2.5192 |
+| pole_3db (corners) | 24.889 to 24.892 kHz | 24.887 to 24.891 kHz | 24.890 to 24.891 kHz | 24.881 to 25.07 kHz |
+| pole_3db_mc | 24.855 to 24.922 kHz | 24.849 to 24.913 kHz | 24.850 to 24.911 kHz | 24.816 to 25.201 kHz |
+| sfdr_5k | 72.7, 76.7 and 71.7 dB (tt, slow_hot, fast_cold) | 72.5, 76.5 and 71.5 dB (tt, slow_hot, fast_cold) | 65.6, 70.0 and 64.1 dB | 64.1, 67.0 and 59.6 dB (missed at fast_cold) |
+| psrr_lf_held, psrr_lf | 67.2, 58.3 and 55.2 dB (VOUT at the end of phi-bar, ideal VIN and VREF sources) | 67.8, 58.7 and 54.8 dB (VOUT at the end of phi-bar, ideal VIN and VREF sources; VOUT held through phi fails 49 dB) | 47.4, 44.2 and 54.0 dB (the bench's first runs, docs/psrr.md) | not built |
+| fit_f3db (tt) | 24.976 kHz | 24.976 kHz | 24.976 kHz | 24.99 kHz |
+| supply_current | 155.0 to 159.1 uA | 155.0 to 159.1 uA | 155.0 to 159.0 uA | 153.8 to 157.9 uA |
+| phase_margin, pm_hold (loop bench with the top's wiring) | 72.55 and 65.26 deg at worst | 72.59 and 65.26 deg at worst | 72.59 and 65.26 deg | 73.14 and 65.88 deg |
+| output offset (offset_5p_mv, offset_0p_mv) | 7.9 to 16.6 and 9.1 to 19.0 mV | 7.1 to 15.4 and 8.2 to 17.8 mV | 24.4 to 42.4 and 25.5 to 44.6 mV | 23 to 103 mV |
 
 The mend took the channel charge of C_F's top-plate reset off the summing node's budget: besides the supply
 rejection, the output offset fell to a third and the second harmonic by 6.5 to 7.5 dB (the spur is still bin 2).
@@ -207,9 +211,9 @@ each corner are in docs/integrator_runs.md (the op-amp alone draws 150 to 159 uA
 
 ## Sizing and prediction
 
-docs/sizing.md: C_P on the drawn top (orctile.measure.cp_top, 385.6, 383.4 and 386.9 fF at tt, slow_hot and
-fast_cold; `make cp` at commit 4262699, C_F's top-plate reset at tgate_sum's size; 392.8, 391.0 and 393.9 fF
-before), so C_C = 10 + 11 + 4 = 25 units (section Layout); the finite-K prediction of H(1) and the pole from the op-amp's
+docs/sizing.md: C_P on the drawn top (orctile.measure.cp_top, 384.4, 382.2 and 385.8 fF at tt, slow_hot and
+fast_cold; `make cp` at commit 064ea35; 385.6, 383.4 and 386.9 fF at commit 4262699 with the trim sub-array's rows at
+Mn.b; 392.8, 391.0 and 393.9 fF before C_F's top-plate reset took tgate_sum's size), so C_C = 10 + 11 + 4 = 25 units (section Layout); the finite-K prediction of H(1) and the pole from the op-amp's
 DC gain on its extracted layout (`make dc-gain`), beside the lf bench's figures before trim (the trim table) with an
 error budget: the extracted capacitor ratios put H(1) 0.21 to 0.32 % above the drawn 2.5, and the schematic's gain
 before trim lies 0.19 to 0.38 % under the drawn prediction (switch charge and the rest, not separated further).
