@@ -211,7 +211,8 @@ def test_facing_plates_of_adjacent_rows_keep_the_wide_metal_space(integrator_arr
             gap = (b.bottom - a.top) * d
             if run > 0 and 0 < gap < 2.0:
                 pairs += 1
-                space = cap_array.metal_space(min(a.width(), a.height(), b.width(), b.height()) * d, run)
+                wider = max(min(a.width(), a.height()), min(b.width(), b.height())) * d  # the wider line's width
+                space = cap_array.metal_space(wider, run)
                 rules.add(space)
                 assert gap >= space - 1e-9, (a, b)
     assert pairs > 0 and tech().rule("Mn.e") in rules
