@@ -78,7 +78,7 @@ references) is worked on so far; psrr, noise and the views are not built (signof
 
 | rule | where | covered by | state |
 |---|---|---|---|
-| Mn.e: 0.24 um beside a line wider than 0.39 um over a run of more than 1.0 um | the trim sub-array's Metal5 plates, in cap_array and in sc_integrator: 4.035 um plates of adjacent rows faced each other 0.21 um apart (30 places a cell, commit 8bd8268) | orctile.primitives.cap_array.metal_space sets the rows' space (Mn.b, Mn.e or Mn.f); tests/test_cap_array.py: metal_space just past each width and run limit, the drawn cap_array's facing plates, and a 1 pF unit's rows at Mn.f. signoff's drc passed the 0.21 um rows: the kit's deck checks Mn.e as a separation between the layer and its part wider than 0.39 um, which reported a wide line beside a narrow one but not two wide lines when a three-case GDS went through the kit's run_drc.py (table metaln), so no signoff run stands for this rule | covered: 0.24 um between the sub-array's rows since commit 9b5884b |
+| Mn.e: 0.24 um beside a line wider than 0.39 um over a run of more than 1.0 um | the trim sub-array's Metal5 plates, in cap_array and in sc_integrator: 4.035 um plates of adjacent rows faced each other 0.21 um apart (30 places a cell at commit 8bd8268; the issue filed on it names them integrator:drc:cap_array/M5.e, integrator:drc:sc_integrator/M5.e and primitives:drc:cap_array/M5.e) | orctile.primitives.cap_array.metal_space sets the rows' space (Mn.b, Mn.e or Mn.f); tests/test_cap_array.py: metal_space just past each width and run limit, the drawn cap_array's facing plates, and a 1 pF unit's rows at Mn.f. signoff's drc passed the 0.21 um rows: the kit's deck checks Mn.e as a separation between the layer and its part wider than 0.39 um, which reported a wide line beside a narrow one but not two wide lines when a three-case GDS went through the kit's run_drc.py (table metaln), so no signoff run stands for this rule | covered: 0.24 um between the sub-array's rows since commit 9b5884b |
 
 ## Planted faults (architecture section 7)
 
